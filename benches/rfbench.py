@@ -1,0 +1,100 @@
+"""Decks and runs shared by the command benches (rf, iip3): the dut on its board, the trim search."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import trim  # noqa: E402
+
+SWEEP = (2.30e9, 2.60e9, 61)
+DUT = "xdut rfin src out vdd 0 iref t0 t1 t2 t3 bistune"
+IREF = "200u"
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed no figure."""
+
+
+def environment():
+    try:
+        return {
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run under signoff") from None
+
+
+def deck(title, env, code, body, control):
+    """The dut on its board at one trim code, then the bench's own sources and analyses."""
+    return "\n".join(
+        [
+            title,
+            f".include {env['header']}",
+            f".include {env['netlist']}",
+            f".include {ROOT / 'benches' / 'board.spice'}",
+            f".param code={code}",
+            "vsup vdd 0 {vdd}",
+            f"iiref vdd iref {IREF}",
+            DUT,
+            body,
+            ".control",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def run(env, name, text):
+    """Run one deck in the bench folder; return its log, or raise on any ngspice error."""
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (env["dir"] / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+    return log
+
+
+def value(log, name):
+    """The number printed as 'name = number'; a missing one is an error."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise BenchError(f"no value printed for {name}")
+    return float(found[-1])
+
+
+def trim_sweep(env):
+    """S11 of every code into code00.s2p .. code15.s2p (port 2 at OUT with the mixer in place)."""
+    body = "\n".join(
+        [
+            ".csparam Rbase=50",
+            "vport1 lgin 0 dc 0 ac 1 portnum 1 z0 50",
+            "vport2 port2 0 dc 0 ac 1 portnum 2 z0 50",
+            "cblock2 port2 out 1u",
+        ]
+    )
+    start, stop, points = SWEEP
+    steps = []
+    for code in trim.CODES:
+        steps += [f"alterparam code={code}", "reset", f"sp lin {points} {start:g} {stop:g}", f"wrs2p code{code:02d}.s2p"]
+    run(env, "sweep", deck("trim sweep, all codes", env, 8, body, "\n".join(steps)))
+    return {code: trim.sweep_path(env["dir"], code) for code in trim.CODES}
+
+
+def pick(env):
+    """The production trim search: sweep all codes, pick the code with the least worst S11 in band."""
+    sweeps = trim_sweep(env)
+    code, worst_db = trim.pick_code(sweeps)
+    return code, worst_db, sweeps

@@ -1,0 +1,18 @@
+.subckt bistune RFIN SRC OUT VDD VSS IREF T0 T1 T2 T3
+
+* signal path and trim
+xstage G SRC OUT VCAS VSS lna_stage
+xbank G SRC T0 T1 T2 T3 VDD VSS trim_bank
+xbias IREF G VCAS VDD VSS lna_bias
+
+* dc block, bottom plate on the pad side; 3.3 pF, over 10 times Ct
+xcdc G RFIN cap_cmim w=46u l=46u
+
+* de-q resistor across the load coil; sets Rp near 80 ohm for 19 to 20 dB, 4 um wide for the dc share it carries
+xrq OUT VDD VSS rppd w=4u l=1u b=0
+
+* wire estimates until drawn
+cwireg G VSS 15f
+cwiresrc SRC VSS 20f
+cwireout OUT VSS 15f
+.ends bistune

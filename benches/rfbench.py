@@ -88,7 +88,7 @@ def trim_sweep(env):
     start, stop, points = SWEEP
     steps = []
     for code in trim.CODES:
-        steps += [f"alterparam code={code}", "reset", f"sp lin {points} {start:g} {stop:g}", f"wrs2p code{code:02d}.s2p"]
+        steps += [f"alterparam code={code}", "reset", f"sp lin {points} {start:g} {stop:g}", f"wrs2p code{code:02d}.s2p", "destroy all"]
     run(env, "sweep", deck("trim sweep, all codes", env, 8, body, "\n".join(steps)))
     return {code: trim.sweep_path(env["dir"], code) for code in trim.CODES}
 

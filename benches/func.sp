@@ -1,0 +1,26 @@
+bistune function: power-up from 0 V, settling, then a -40 dBm tone at 2.44 GHz at mid-code
+.include board.spice
+.param code=8
+
+* supply and reference current ramp up together
+vsup vdd 0 pwl(0 0 100n {vdd})
+iiref vdd iref pwl(0 0 100n 200u)
+xdut rfin src out vdd 0 iref t0 t1 t2 t3 bistune
+
+* -40 dBm available from 50 ohm: emf amplitude sqrt(8 * 50 * 1e-7)
+.param emf=6.3246m
+.param tone_start=3u
+vtone emf 0 dc 0 sin(0 {emf} 2.44e9 {tone_start})
+rsource emf lgin 50
+
+.option method=trap reltol=1e-5
+.tran 10p 3.07u 0 2n
+
+.control
+run
+meas tran idd_avg avg i(vsup) from=2.8u to=3.0u
+let idd_ma = -idd_avg * 1e3
+print idd_ma
+wrdata func_wave v(out) v(emf)
+.endc
+.end

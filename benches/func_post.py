@@ -1,0 +1,44 @@
+"""After func.sp: the tone's gain to the mixer input over 100 whole periods, once the tone has settled."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import rf  # noqa: E402
+
+FREQUENCY = 2.44e9
+TONE_START = 3.0e-6
+SETTLE = 20e-9
+PERIODS = 100
+SAMPLES_PER_PERIOD = 64
+
+
+def main():
+    path = Path(os.environ["SIGNOFF_DIR"]) / "func_wave"
+    if not path.is_file():
+        raise rf.MeasurementError(f"{path}: no such file")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise rf.MeasurementError(f"{path}: expected time, v(out), time, v(emf) columns")
+    time, vout, vemf = data[:, 0], data[:, 1], data[:, 3]
+    start = TONE_START + SETTLE
+    count = PERIODS * SAMPLES_PER_PERIOD
+    grid = start + np.arange(count) / (FREQUENCY * SAMPLES_PER_PERIOD)
+    if time[-1] < grid[-1]:
+        raise rf.MeasurementError(f"the run ends at {time[-1]:g} s, before the {PERIODS} periods are in")
+    out = rf.tone_amplitude(grid, np.interp(grid, time, vout), FREQUENCY)
+    emf = rf.tone_amplitude(grid, np.interp(grid, time, vemf), FREQUENCY)
+    print(f"gain_db = {rf.gain_db(out, emf):.3f}")
+    print(f"out_amplitude_mv = {out * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rf.MeasurementError, ValueError, OSError) as error:
+        print(f"func post failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+"""iip3 bench: trim search, then tones at 2.40 and 2.44 GHz at two levels, IM3 at 2.36 and 2.48 GHz."""
+
+import sys
+
+import numpy as np
+
+from rfbench import BenchError, deck, environment, pick, run
+
+from model import rf, trim
+
+TONES = (2.40e9, 2.44e9)
+LEVELS_DBM = (-30.0, -25.0)
+SETTLE = 10e-9
+RECORD = 25e-9
+STEP = 2.5e-12
+LARGEST_STEP = 5e-12
+
+
+def spectrum(env, code):
+    """Output amplitudes of both tones and both IM3 products at each level."""
+    body = "\n".join(
+        [
+            ".param emf=10m",
+            f"vtone1 emf1 0 dc 0 sin(0 {{emf}} {TONES[0]:g})",
+            f"vtone2 emf emf1 dc 0 sin(0 {{emf}} {TONES[1]:g})",
+            "rsource emf lgin 50",
+            ".option method=trap reltol=1e-5",
+        ]
+    )
+    steps = []
+    for index, level in enumerate(LEVELS_DBM):
+        steps += [
+            f"alterparam emf={rf.emf_from_dbm(level):.6e}",
+            "reset",
+            f"tran {STEP:g} {SETTLE + RECORD:g} {SETTLE:g} {LARGEST_STEP:g}",
+            "linearize v(out)",
+            f"wrdata level{index} v(out)",
+            "destroy all",
+        ]
+    run(env, "two_tone", deck("two tones at the picked code", env, code, body, "\n".join(steps)))
+    frequencies = TONES + rf.im3_frequencies(*TONES)
+    amplitudes = []
+    for index in range(len(LEVELS_DBM)):
+        path = env["dir"] / f"level{index}"
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        data = np.loadtxt(path)
+        time, vout = data[:, 0], data[:, 1]
+        amplitudes.append([rf.tone_amplitude(time, vout, frequency) for frequency in frequencies])
+    return np.array(amplitudes)
+
+
+def main():
+    env = environment()
+    code, _, _ = pick(env)
+    amplitudes = spectrum(env, code)
+    result = rf.iip3_dbm(LEVELS_DBM, amplitudes[:, :2], amplitudes[:, 2:])
+    print(f"code = {code}")
+    print(f"iip3_dbm = {result.iip3_dbm:.3f}")
+    print(f"im3_slope = {result.im3_slope:.3f}")
+    print(f"fundamental_slope = {result.fundamental_slope:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, trim.SweepError, rf.MeasurementError) as error:
+        print(f"iip3 bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -35,11 +35,13 @@ def main():
     code, worst_db, sweeps = pick(env)
     mid_db = trim.band_worst_db(trim.load(sweeps[8]))
     gain_db, nf_db = gain_and_noise(env, code)
+    _, nf_code0_db = gain_and_noise(env, 0)
     print(f"code = {code}")
     print(f"s11_band_max_db = {worst_db:.3f}")
     print(f"s11_mid_band_max_db = {mid_db:.3f}")
     print(f"gain_db = {gain_db:.3f}")
     print(f"nf_db = {nf_db:.3f}")
+    print(f"nf_code0_db = {nf_code0_db:.3f}")
 
 
 if __name__ == "__main__":

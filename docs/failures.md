@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry gives what failed, the cause, and the fix. Runs named here are schematic runs at tt unless a
+corner is given.
+
+## Bias
+
+**Plain diode replica set M1 to 6.8 mA instead of 8 mA.** The replica M3 sat at Vds = Vgs (about 0.69 V)
+while M1 sat near 0.34 V, and at L = 0.13 um the drain current depends strongly on Vds. The replica is now
+cascoded by two M2-density fingers gated by VCAS, which gives M1 8.11 to 8.15 mA at all four corners in the
+block's DC bench.
+
+**Power-up with the reference current source drove IREF to about 8.9 V, and ss_cold stopped with
+"timestep too small".** With VDD still at 0 V, VCAS is 0 V and the cascoded replica is off, so the 200 uA
+source had nowhere to go. A small diode-connected device (w 0.5 um, l 1 um) from IREF to VDD clamps the node
+during the ramp. It is off in normal operation and changes no DC figure.
+
+## Trim bank
+
+**Off-state capacitance over a third of the unit.** With the switch gate tied straight to T, the switch and
+hold off-capacitance was 4.3 fF, or 0.39 of the 11 fF unit, because the overlap capacitance of both gates went
+to the AC-grounded T line. A shared 110 kohm rhigh gate resistor lets both gates follow the switch node, which
+brings it to 3.2 fF (0.29 of the unit).
+
+**Off-capacitance ratio 0.35 at ss_hot.** cap_bcs shrinks the MIM by 10 % while the MOS capacitances stay.
+The switch was narrowed from 4.5 to 4.2 um and the hold lengthened to 4.5 um, giving 0.325 with the switch Q
+still at least 32.9 at every corner.
+
+**Hold resistance under 200 kohm at ff_cold.** At L = 4 um the hold PMOS gave 191 kohm. L = 4.5 um gives
+215 kohm.
+
+## Benches
+
+**ngspice crashed (segmentation fault) in S-parameter benches.** `meas sp` on the S-parameter plot crashes
+ngspice 45. The benches measure the sp plot with `meas ac`, which works on it.
+
+**The trim bench was killed at 3.5 GB per ngspice run.** Every sp analysis keeps a plot of all node vectors
+of the 200 RF transistor instances, and 32 sweeps a run added up. Each sweep now writes its Touchstone file and
+then `destroy all`.
+
+**The func bench read 0.3 dB less gain than the AC analysis (18.19 against 18.50 dB).** Gear integration at
+the 20 ps steps that its error control chose damps a 2.44 GHz tone. Trapezoidal integration with reltol 1e-5
+gives 18.48 dB, within 0.02 dB of the AC figure.

@@ -1,14 +1,12 @@
 """After func.sp: the tone's gain to the mixer input over 100 whole periods, once the tone has settled."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
+from rfbench import guarded
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from model import rf  # noqa: E402
+from model import rf
 
 FREQUENCY = 2.44e9
 TONE_START = 3.0e-6
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rf.MeasurementError, ValueError, OSError) as error:
-        print(f"func post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded(main, "func post")

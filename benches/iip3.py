@@ -1,12 +1,9 @@
 """iip3 bench: trim search, then tones at 2.40 and 2.44 GHz at two levels, IM3 at 2.36 and 2.48 GHz."""
 
-import sys
-
 import numpy as np
+from rfbench import BenchError, deck, environment, guarded, pick, run
 
-from rfbench import BenchError, deck, environment, pick, run
-
-from model import rf, trim
+from model import rf
 
 TONES = (2.40e9, 2.44e9)
 LEVELS_DBM = (-30.0, -25.0)
@@ -62,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, trim.SweepError, rf.MeasurementError) as error:
-        print(f"iip3 bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded(main, "iip3 bench")

@@ -1,8 +1,6 @@
 """rf bench: trim search, then S11, gain and NF at the picked code."""
 
-import sys
-
-from rfbench import BenchError, deck, environment, pick, run, value
+from rfbench import deck, environment, guarded, pick, run, value
 
 from model import rf, trim
 
@@ -45,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, trim.SweepError, rf.MeasurementError) as error:
-        print(f"rf bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded(main, "rf bench")

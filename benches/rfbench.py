@@ -98,3 +98,12 @@ def pick(env):
     sweeps = trim_sweep(env)
     code, worst_db = trim.pick_code(sweeps)
     return code, worst_db, sweeps
+
+
+def guarded(main, name):
+    """Run a bench's main; any failed simulation or unusable result exits non-zero with its reason."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,14 +1,12 @@
 """After stab.sp: the least mu over 0.1 to 10 GHz and all 16 codes, from its Touchstone files."""
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import skrf
+from rfbench import guarded
 
-import skrf  # noqa: E402
-
-from model import rf  # noqa: E402
+from model import rf
 
 CODES = range(16)
 
@@ -30,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rf.MeasurementError, ValueError, OSError) as error:
-        print(f"stab post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded(main, "stab post")

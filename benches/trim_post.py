@@ -1,15 +1,13 @@
 """After trim.sp: the move of the S11 minimum between adjacent codes, positive when a higher code lowers it."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
+from rfbench import guarded
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from model import trim  # noqa: E402
+from model import trim
 
 GRID_HZ = 0.5e6
 
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (trim.SweepError, ValueError, OSError) as error:
-        print(f"trim post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded(main, "trim post")

@@ -69,7 +69,8 @@ Run the tests and the whole sign-off on every configuration in `signoff/` (the c
     make test
 
 CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice` matches its generator, and runs
-`make test`.
+`make test`. A whole CI run took 6 minutes 6 seconds of wall time (35 minutes of CPU) on this machine's 8
+cores on 2026-12-24. The `zin` bench carries no row, so `signoff run` skips it; `make characterise` runs it.
 
 ## Benches
 

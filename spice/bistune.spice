@@ -5,10 +5,10 @@ xstage G SRC OUT VCAS VSS lna_stage
 xbank G SRC T0 T1 T2 T3 VDD VSS trim_bank
 xbias IREF G VCAS VDD VSS lna_bias
 
-* dc block, bottom plate on the pad side; 3.3 pF, over 10 times Ct
-xcdc G RFIN cap_cmim w=46u l=46u
+* dc block, bottom plate on the pad side; 3.32 pF, 10 times the 326 fF of Ct
+xcdc G RFIN cap_cmim w=47u l=47u
 
-* de-q resistor across the load coil; sets Rp near 80 ohm for 19 to 20 dB, 4 um wide for the dc share it carries
+* de-q resistor across the load coil, about 82 ohm: gain near 18.5 dB at tt, 4 um wide for its dc share
 xrq OUT VDD VSS rppd w=4u l=1u b=0
 
 * wire estimates until drawn

@@ -20,7 +20,7 @@ def netlist():
     lines += [f"xm1_{k} X G S VSS {device}" for k in range(FINGERS)]
     lines += [
         "",
-        "* m2: cascode, same fingers as m1; a narrower one raised NF by 0.1 dB and ate M1's Vds",
+        "* m2: cascode, same fingers as m1; a narrower one raised NF and ate M1's Vds",
     ]
     lines += [f"xm2_{k} D VCAS X VSS {device}" for k in range(FINGERS)]
     lines += [".ends lna_stage", ""]

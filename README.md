@@ -30,14 +30,14 @@ Higher codes add capacitance and lower the frequency of the S11 minimum. T3 is t
 ## Results
 
 Every figure below is from the schematic (the core is not drawn yet), from `signoff run
-signoff/bistune.toml` on 2026-12-24. The worst corner is given, and the bench named in the figure printed
+signoff/bistune.toml` in the CI run of commit 4fae1db on 2026-12-24. The worst corner is given, and the bench named in the figure printed
 it. RF rows are taken at the code the production picker chose at that corner.
 
 | row | limit | figure (schematic) | where |
 |---|---|---|---|
-| S11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -22.2 dB (`rf.s11_band_max_db`) | ss_hot, code 10 |
-| voltage gain at 2.44 GHz | at least 12 dB | 16.9 dB (`rf.gain_db`) | ss_hot |
-| NF at 2.44 GHz | at most 3.5 dB | 1.82 dB (`rf.nf_db`) | ss_hot |
+| S11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -22.2 dB (`rf.s11_band_max_db`) | ss_hot, code 9 |
+| voltage gain at 2.44 GHz | at least 12 dB | 17.0 dB (`rf.gain_db`) | ss_hot |
+| NF at 2.44 GHz | at most 3.5 dB | 1.81 dB (`rf.nf_db`) | ss_hot |
 | IIP3 | at least -12 dBm | -2.2 dBm (`iip3.iip3_dbm`) | tt |
 | supply plus reference current | at most 12 mA | 8.15 mA (`func.idd_ma`) | tt |
 | trim step, smallest | at least 10 MHz | 14.9 MHz (`trim.step_min_mhz`) | tt, 10 mismatch samples |
@@ -46,9 +46,9 @@ it. RF rows are taken at the code the production picker chose at that corner.
 | whole circuit from power-up, gain | at least 12 dB | 17.1 dB (`func.gain_db`) | ss_hot; 18.5 dB at tt |
 | model NF against .noise | within 0.4 dB | not built | pending |
 | NF at tt (stretch) | at most 2.5 dB | 1.46 dB (`rf.nf_db`) | tt |
-| S11 at mid-code, tt (stretch) | at most -10 dB | -27.2 dB (`rf.s11_mid_band_max_db`) | tt |
+| S11 at mid-code, tt (stretch) | at most -10 dB | -26.2 dB (`rf.s11_mid_band_max_db`) | tt |
 
-The picked codes are 8 at tt, 10 at ss_hot, 6 at ff_cold and 5 at ss_cold (`rf.code`). What is not built
+The picked codes are 8 at tt, 9 at ss_hot, 5 at ff_cold and 5 at ss_cold (`rf.code`). What is not built
 yet, and the one row without a figure, stand in `signoff/pending`: the model, the drawn core with DRC, LVS
 and extraction, the planted faults, the corner crossings outside CI, and the datasheet.
 
@@ -69,7 +69,7 @@ Run the tests and the whole sign-off on every configuration in `signoff/` (the c
     make test
 
 CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice` matches its generator, and runs
-`make test`. A whole CI run took 6 minutes 6 seconds of wall time (35 minutes of CPU) on this machine's 8
+`make test`. A whole CI run took 6 minutes 38 seconds of wall time (38 minutes of CPU) on this machine's 8
 cores on 2026-12-24. The `zin` bench carries no row, so `signoff run` skips it; `make characterise` runs it.
 
 ## Benches

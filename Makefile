@@ -8,6 +8,7 @@ all: netlists
 
 netlists:
 	$(PYTHON) spice/lna_stage.py
+	$(PYTHON) benches/decks.py
 
 unit:
 	$(PYTHON) -m pytest -q

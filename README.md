@@ -68,7 +68,8 @@ Run the tests and the whole sign-off on every configuration in `signoff/` (the c
 
     make test
 
-CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice` matches its generator, and runs
+CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice`, `benches/stab.sp` and
+`benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`), and runs
 `make test`. A whole CI run took 6 minutes 38 seconds of wall time (38 minutes of CPU) on this machine's 8
 cores on 2026-12-24. The `zin` bench carries no row, so `signoff run` skips it; `make characterise` runs it.
 
@@ -77,8 +78,8 @@ cores on 2026-12-24. The `zin` bench carries no row, so `signoff run` skips it; 
 | bench | kind | prints |
 |---|---|---|
 | `rf` | command (`benches/rf.py`): S-parameter sweep of all 16 codes, the picker, then AC and .noise at the picked code | code, s11_band_max_db, s11_mid_band_max_db, gain_db, nf_db, nf_code0_db |
-| `stab` | deck `benches/stab.sp`, then `benches/stab_post.py` | mu_min over 0.1 to 10 GHz and all codes |
-| `trim` | deck `benches/trim.sp`, then `benches/trim_post.py` | step_min_mhz, step_max_mhz, the S11 minimum of each code |
+| `stab` | deck `benches/stab.sp` (typed out by `benches/decks.py`), then `benches/stab_post.py` | mu_min over 0.1 to 10 GHz and all codes |
+| `trim` | deck `benches/trim.sp` (typed out by `benches/decks.py`), then `benches/trim_post.py` | step_min_mhz, step_max_mhz, the S11 minimum of each code |
 | `func` | deck `benches/func.sp`, then `benches/func_post.py`: power-up from 0 V, 3 us of settling, a -40 dBm tone | gain_db, idd_ma |
 | `iip3` | command (`benches/iip3.py`): trim search, two tones at -30 and -25 dBm, IM3 slope checked | iip3_dbm |
 | `zin` | deck `benches/zin.sp`: impedance at the pad at 2.44 GHz, code 8 | pad_real_ohm, pad_imag_ohm |

@@ -41,3 +41,10 @@ then `destroy all`.
 **The func bench read 0.3 dB less gain than the AC analysis (18.19 against 18.50 dB).** Gear integration at
 the 20 ps steps that its error control chose damps a 2.44 GHz tone. Trapezoidal integration with reltol 1e-5
 gives 18.48 dB, within 0.02 dB of the AC figure.
+
+**Saving only v(out) emptied the S-parameter sweeps.** With `.save v(out)` ngspice no longer keeps the
+S-parameter vectors, so the stab deck failed with "vector S_1_1 is not available". The decks save everything
+and free each sweep with `destroy all` instead.
+
+**The first iip3 run found no spectrum file.** `wrdata` writes the name it is given, with no `.data` suffix,
+and the bench looked for `level0.data`. The bench reads `level0` and `level1`.

@@ -4,7 +4,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
 concrete cases through it. The table keeps each finding, its severity, the fix, and the test or run that
 shows it closed. Figures are from the schematic (no layout is drawn yet), from `signoff run
 signoff/bistune.toml` or `signoff sim signoff/bistune.toml BENCH --corner CORNER` on 2026-12-24, and name the
-bench that printed them.
+bench that printed them. Device values in the fix column (Rb, the hold and switch figures) come from
+the blocks' own decks, run while the blocks were designed and not kept in the project.
 
 | id | failing case | severity | fix | shown by | figure now |
 |---|---|---|---|---|---|

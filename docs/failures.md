@@ -1,9 +1,10 @@
 # Design failures
 
-Each entry gives what failed, the cause, and the fix. Runs named here are schematic runs at tt unless a
-corner is given.
+Each entry gives what failed, the cause, and the fix. Every figure here is from the schematic, at tt unless a
+corner is given. The bias and trim figures come from the blocks' own DC and AC decks, run while the blocks were
+designed and not kept in the project; the bench figures come from the project's benches under `signoff sim`.
 
-## Bias
+## Bias and core
 
 **Plain diode replica set M1 to 6.8 mA instead of 8 mA.** The replica M3 sat at Vds = Vgs (about 0.69 V)
 while M1 sat near 0.34 V, and at L = 0.13 um the drain current depends strongly on Vds. The replica is now
@@ -14,6 +15,9 @@ block's DC bench.
 "timestep too small".** With VDD still at 0 V, VCAS is 0 V and the cascoded replica is off, so the 200 uA
 source had nowhere to go. A small diode-connected device (w 0.5 um, l 1 um) from IREF to VDD clamps the node
 during the ramp. It is off in normal operation and changes no DC figure.
+
+**Cdc fell short of ten times Ct.** A 46 um square MIM gave 3.18 pF, 9.75 times the 326 fF of Ct. The DC
+block is now 47 um square, 3.32 pF. The `rf` bench at tt still picks code 8, with S11 in band at most -26.2 dB.
 
 ## Trim bank
 

@@ -7,13 +7,12 @@ CODES = range(16)
 SETUP = """.include board.spice
 .param code=0
 vsup vdd 0 {vdd}
-iiref vdd iref 200u
-xdut rfin src out vdd 0 iref t0 t1 t2 t3 bistune
+iiref vdd_die iref 200u
 
-* port 1 at the board input, port 2 at the mixer input behind a dc block
+* port 1 at the board input, port 2 at the mixer input on the die behind a dc block
 .csparam Rbase=50
 vport1 lgin 0 dc 0 ac 1 portnum 1 z0 50
-vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
+vport2 port2 vss_die dc 0 ac 1 portnum 2 z0 50
 cblock2 port2 out 1u
 """
 

@@ -4,8 +4,7 @@ bistune function: power-up from 0 V, settling, then a -40 dBm tone at 2.44 GHz a
 
 * supply and reference current ramp up together
 vsup vdd 0 pwl(0 0 100n {vdd})
-iiref vdd iref pwl(0 0 100n 200u)
-xdut rfin src out vdd 0 iref t0 t1 t2 t3 bistune
+iiref vdd_die iref pwl(0 0 100n 200u)
 
 * -40 dBm available from 50 ohm: emf amplitude sqrt(8 * 50 * 1e-7)
 .param emf=6.3246m
@@ -21,6 +20,6 @@ run
 meas tran idd_avg avg i(vsup) from=2.8u to=3.0u
 let idd_ma = -idd_avg * 1e3
 print idd_ma
-wrdata func_wave v(out) v(emf)
+wrdata func_wave v(out)-v(vss_die) v(emf)
 .endc
 .end

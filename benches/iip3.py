@@ -7,10 +7,12 @@ from model import rf
 
 TONES = (2.40e9, 2.44e9)
 LEVELS_DBM = (-30.0, -25.0)
+RAMP = 100e-9
+POWER_UP = 2e-6
 SETTLE = 10e-9
 RECORD = 25e-9
 STEP = 2.5e-12
-LARGEST_STEP = 5e-12
+LARGEST_STEP = 2e-9
 
 
 def spectrum(env, code):
@@ -18,8 +20,8 @@ def spectrum(env, code):
     body = "\n".join(
         [
             ".param emf=10m",
-            f"vtone1 emf1 0 dc 0 sin(0 {{emf}} {TONES[0]:g})",
-            f"vtone2 emf emf1 dc 0 sin(0 {{emf}} {TONES[1]:g})",
+            f"vtone1 emf1 0 dc 0 sin(0 {{emf}} {TONES[0]:g} {POWER_UP:g})",
+            f"vtone2 emf emf1 dc 0 sin(0 {{emf}} {TONES[1]:g} {POWER_UP:g})",
             "rsource emf lgin 50",
             ".option method=trap reltol=1e-5",
         ]
@@ -29,12 +31,15 @@ def spectrum(env, code):
         steps += [
             f"alterparam emf={rf.emf_from_dbm(level):.6e}",
             "reset",
-            f"tran {STEP:g} {SETTLE + RECORD:g} {SETTLE:g} {LARGEST_STEP:g}",
-            "linearize v(out)",
-            f"wrdata level{index} v(out)",
+            f"tran {STEP:g} {POWER_UP + SETTLE + RECORD:g} {POWER_UP + SETTLE:g} {LARGEST_STEP:g}",
+            "linearize v(out) v(vss_die)",
+            f"wrdata level{index} v(out)-v(vss_die)",
             "destroy all",
         ]
-    run(env, "two_tone", deck("two tones at the picked code", env, code, body, "\n".join(steps)))
+    # power-up from 0 V, as the func bench does: started from the operating point, the extracted core's
+    # transient stopped at its first step (timestep too small) under reltol 1e-5; the tones start once the
+    # gate bias has settled, and trapezoidal steps under 2 ns keep the tones undamped
+    run(env, "two_tone", deck("two tones at the picked code", env, code, body, "\n".join(steps), ramp=RAMP))
     frequencies = TONES + rf.im3_frequencies(*TONES)
     amplitudes = []
     for index in range(len(LEVELS_DBM)):

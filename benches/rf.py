@@ -16,9 +16,9 @@ def gain_and_noise(env, code):
     control = "\n".join(
         [
             "ac lin 1 2.44e9 2.44e9",
-            "let vout_mag = mag(v(out))",
+            "let vout_mag = mag(v(out, vss_die))",
             "print vout_mag",
-            "noise v(out) vsource lin 1 2.44e9 2.44e9",
+            "noise v(out, vss_die) vsource lin 1 2.44e9 2.44e9",
             "setplot noise1",
             "let input_noise = inoise_spectrum",
             "print input_noise",

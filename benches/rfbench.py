@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from model import trim  # noqa: E402
 
 SWEEP = (2.30e9, 2.60e9, 61)
-DUT = "xdut rfin src out vdd 0 iref t0 t1 t2 t3 bistune"
 IREF = "200u"
 
 
@@ -32,8 +31,11 @@ def environment():
         raise BenchError(f"{missing} is not set: run under signoff") from None
 
 
-def deck(title, env, code, body, control):
-    """The dut on its board at one trim code, then the bench's own sources and analyses."""
+def deck(title, env, code, body, control, ramp=None):
+    """The dut on its board at one trim code, then the bench's own sources and analyses.
+
+    With ramp (seconds), the supply and the reference current rise together from 0 over that time."""
+    supply, reference = ("{vdd}", IREF) if ramp is None else (f"pwl(0 0 {ramp:g} {{vdd}})", f"pwl(0 0 {ramp:g} {IREF})")
     return "\n".join(
         [
             title,
@@ -41,9 +43,8 @@ def deck(title, env, code, body, control):
             f".include {env['netlist']}",
             f".include {ROOT / 'benches' / 'board.spice'}",
             f".param code={code}",
-            "vsup vdd 0 {vdd}",
-            f"iiref vdd iref {IREF}",
-            DUT,
+            f"vsup vdd 0 {supply}",
+            f"iiref vdd_die iref {reference}",
             body,
             ".control",
             control,
@@ -81,7 +82,7 @@ def trim_sweep(env):
         [
             ".csparam Rbase=50",
             "vport1 lgin 0 dc 0 ac 1 portnum 1 z0 50",
-            "vport2 port2 0 dc 0 ac 1 portnum 2 z0 50",
+            "vport2 port2 vss_die dc 0 ac 1 portnum 2 z0 50",
             "cblock2 port2 out 1u",
         ]
     )

@@ -17,10 +17,12 @@ def main():
     worst = {}
     for code in CODES:
         network = trim.load(folder / f"stab{code:02d}.s2p", F_LOW, F_HIGH)
-        worst[code] = rf.mu_min(network, F_LOW, F_HIGH)
-    code = min(worst, key=worst.get)
-    print(f"mu_min = {worst[code]:.4f}")
+        worst[code] = rf.mu_min_at(network, f_low=F_LOW, f_high=F_HIGH)
+    code = min(worst, key=lambda key: worst[key][0])
+    value, frequency = worst[code]
+    print(f"mu_min = {value:.4f}")
     print(f"mu_min_code = {code}")
+    print(f"mu_min_ghz = {frequency / 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,7 @@ bistune input impedance at the pad at 2.44 GHz, mid-code, and the Lg that resona
 .include board.spice
 .param code=8
 vsup vdd 0 {vdd}
-iiref vdd iref 200u
-xdut rfin src out vdd 0 iref t0 t1 t2 t3 bistune
+iiref vdd_die iref 200u
 
 * 1 A into the pad; the board input is left open (1 Gohm keeps it at dc)
 iprobe 0 rfin dc 0 ac 1

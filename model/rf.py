@@ -34,17 +34,27 @@ def mu_min(network_or_s, f_low=None, f_high=None, frequency=None):
     values = mu(network_or_s)
     if isinstance(network_or_s, skrf.Network):
         frequency = network_or_s.f
-    if f_low is None and f_high is None:
+    if f_low is None and f_high is None and frequency is None:
         return float(np.min(values))
+    return mu_min_at(values, frequency, f_low, f_high)[0]
+
+
+def mu_min_at(network_or_values, frequency=None, f_low=None, f_high=None):
+    """(least mu, its frequency) over f_low..f_high, from a network or from mu values and frequencies."""
+    if isinstance(network_or_values, skrf.Network):
+        values, frequency = mu(network_or_values), network_or_values.f
+    else:
+        values = np.asarray(network_or_values, dtype=float)
     if frequency is None or len(frequency) != len(values):
         raise MeasurementError("a frequency range needs one frequency per S-matrix")
     frequency = np.asarray(frequency, dtype=float)
     low = -np.inf if f_low is None else f_low
     high = np.inf if f_high is None else f_high
-    inside = (frequency >= low) & (frequency <= high)
-    if not np.any(inside):
+    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
+    if len(inside) == 0:
         raise MeasurementError(f"no frequency in {low:g} to {high:g} Hz")
-    return float(np.min(values[inside]))
+    least = inside[np.argmin(values[inside])]
+    return float(values[least]), float(frequency[least])
 
 
 def tone_amplitude(t, v, frequency, tolerance=1e-6):

@@ -12,6 +12,7 @@ from model.rf import (
     im3_frequencies,
     mu,
     mu_min,
+    mu_min_at,
     tone_amplitude,
 )
 
@@ -61,6 +62,16 @@ def test_mu_min_over_a_range():
     assert mu_min(s, 0.5e9, 1e9, frequency=[1e9, 2e9, 3e9]) == pytest.approx(10 ** 0.6, rel=1e-9)
     with pytest.raises(MeasurementError):
         mu_min(network, 1.2e9, 1.8e9)
+
+
+def test_mu_min_names_its_frequency_in_either_order():
+    s = np.array([pi_pad(6.0), s_from_abcd(1, 50j, 0, 1), [[0.5, 0], [10, 0.25]]], dtype=complex)
+    frequency = skrf.Frequency.from_f([1e9, 2e9, 3e9], unit="hz")
+    assert mu_min_at(skrf.Network(frequency=frequency, s=s)) == pytest.approx((1.0, 2e9))
+    assert mu_min_at(skrf.Network(frequency=frequency, s=s[::-1])) == pytest.approx((1.0, 2e9))
+    assert mu_min_at(skrf.Network(frequency=frequency, s=s), f_low=2.5e9) == pytest.approx((4.0, 3e9))
+    with pytest.raises(MeasurementError):
+        mu_min_at([1.0, 2.0], [1e9])
 
 
 def test_tone_amplitude():

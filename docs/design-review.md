@@ -1,20 +1,27 @@
 # Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete cases through it. The table keeps each finding, its severity, the fix, and the test or run that
-shows it closed. Figures are from the schematic (no layout is drawn yet), from `signoff run
-signoff/bistune.toml` or `signoff sim signoff/bistune.toml BENCH --corner CORNER` on 2026-12-24, and name the
-bench that printed them. Device values in the fix column (Rb, the hold and switch figures) come from
-the blocks' own decks, run while the blocks were designed and not kept in the project.
+concrete cases through it; R10 to R12 came from a second review once the circuit met its rows on the
+schematic, and R13 from the drawn core. The table keeps each finding, its severity, the fix, and the test
+or run that shows it closed. Unless a figure says otherwise it is from the extracted core, from `.ci/run`
+on a clean clone of commit e8b0050 on 2026-12-24 (`signoff run signoff/bistune.toml` and
+`signoff/bistune_core.toml`), and names the bench that printed it; a figure from another run names that
+run. Device values in the fix column (Rb, the hold and switch figures)
+come from the blocks' own decks, run while the blocks were designed and not kept in the project.
 
 | id | failing case | severity | fix | shown by | figure now |
 |---|---|---|---|---|---|
-| R1 | The gate capacitance to ground (M1's Cgd seen through the cascode, pads, Cdc) divides the real part of Zin; Ls from Rs Ct/gm alone leaves the source near 18 ohm and S11 near -7.5 dB | high | Ls and Lg set from the simulated S11 and input impedance with M2, pads, Cdc and the bank in place (Ls 0.7 nH, Lg 9.08 nH) | `zin` bench (pad impedance at 2.44 GHz, code 8); `rf.s11_band_max_db` | schematic, tt: pad impedance 44.4 - j136.1 ohm (`zin`), so the source sees 49.0 ohm with Lg's 4.6 ohm; S11 in band at most -26.2 dB (`rf`) |
-| R2 | A trim unit sized on Ct alone gives 10 to 14 MHz steps once the whole gate capacitance is in | high | unit of 11 fF drawn, about 1.6 % of the 0.5 pF gate capacitance | `trim.step_min_mhz`, `trim.step_max_mhz`, 10 mismatch samples | schematic, tt, 10 samples: steps 14.9 to 20.9 MHz; mismatch moves the code-8 minimum over 2431.9 to 2437.0 MHz across the samples (`trim`) |
-| R3 | Resistors shunting the gate (Rb, off-unit holds) add noise, worst at code 0 and ss_hot | medium | Rb 62 kohm rppd; off units held by a 0.15/4.5 um PMOS (at least 215 kohm) behind a 110 kohm gate resistor | `rf.nf_db` at every corner; `rf` also prints `nf_code0_db`, NF forced to code 0 | schematic: NF 1.81 dB at ss_hot (code 9), code-0 NF 1.73 dB at ss_hot (`rf`) |
-| R4 | RF transistors extract with up to 20 % more Cgs; the tt resonance would fall by about 190 MHz | high | M1 and M2 written one finger an instance, as the rfnmos layout extracts; code 8 to be centred on the extracted core and Lg re-chosen there | `rf.s11_mid_band_max_db` and the picked code on the extracted core | not yet built: the core is not drawn, so there is no extracted figure |
-| R5 | Passive corners that follow the process cancel the Cgs and MIM moves, so the trim is never exercised | medium | locked corners set against the match (ss_hot with bcs passives, ff_cold and ss_cold with wcs) | picked code at each corner in `rf` | schematic: code 8 at tt, 9 at ss_hot, 5 at ff_cold, 5 at ss_cold (`rf`) |
+| R1 | The gate capacitance to ground (M1's Cgd seen through the cascode, pads, Cdc) divides the real part of Zin; Ls from Rs Ct/gm alone leaves the source near 18 ohm and S11 near -7.5 dB | high | Ls and Lg set from the simulated S11 and input impedance with M2, pads, Cdc and the bank in place; re-chosen with the package and on the extracted core (Ls 1.6 nH, Lg 8.7 nH) | `zin` bench (pad impedance at 2.44 GHz, code 8); `rf.s11_band_max_db` | extracted: S11 in band at most -11.2 dB (ss_cold, code 5), -14.3 dB at tt (`rf`); pad impedance at tt 26.9 - j123.6 ohm at code 8 (`zin`, `signoff sim` at tt on commit 524f755) |
+| R2 | A trim unit sized on Ct alone gives 10 to 14 MHz steps once the whole gate capacitance is in | high | unit of 25 fF (4 x 4 um cmim, switch 9.6 um): with Ls 1.6 nH the source follows the gate and an 11 fF unit gave 5.6 MHz on the extracted core (`docs/failures.md`) | `trim.step_min_mhz`, `trim.step_max_mhz`, 10 mismatch samples | extracted, tt, 10 samples: steps 15.6 to 18.8 MHz; the code-8 minimum lies at 2366 to 2373 MHz across the samples (`trim`) |
+| R3 | Resistors shunting the gate (Rb, off-unit holds) add noise, worst at code 0 and ss_hot | medium | Rb 62 kohm rppd; off units held by a 0.15/4.5 um PMOS (at least 215 kohm) behind a 110 kohm gate resistor | `rf.nf_db` at every corner; `rf` also prints `nf_code0_db`, NF forced to code 0 | extracted: NF 3.35 dB at ss_hot (code 9), code-0 NF 2.62 dB at ss_hot (`rf`) |
+| R4 | RF transistors extract with up to 20 % more Cgs; the tt resonance would fall by about 190 MHz | high | M1 and M2 written one finger an instance, as the rfnmos layout extracts; Lg re-chosen on the extracted core so that tt picks code 8 | `rf.code` and `rf.s11_mid_band_max_db` on the extracted core | extracted: code 8 picked at tt, S11 at code 8 untrimmed -14.3 dB in band (`rf`) |
+| R5 | Passive corners that follow the process cancel the Cgs and MIM moves, so the trim is never exercised | medium | locked corners set against the match (ss_hot with bcs passives, ff_cold and ss_cold with wcs) | picked code at each corner in `rf` | extracted: code 8 at tt, 9 at ss_hot, 7 at ff_cold, 5 at ss_cold (`rf`) |
 | R6 | A model NF without temperature is about 0.3 dB off at ss_hot and ff_cold | medium | every noise term scaled by T/T0, k fixed at tt, per-code gate shunt | `model.nf_error_db` at every corner | not yet built: the model and its bench are pending |
-| R7 | Under kind models the rows simulate the schematic unless the cell has a layout; DRC and LVS run only under kind analog | high | `layout` key in `signoff/bistune.toml` and an analog configuration `signoff/bistune_core.toml` once drawn | signoff report: rows noted as extracted; drc and lvs items pass | not yet built: the report notes every row as simulated from the schematic |
-| R8 | The switch resistance at the highest code a corner picks costs noise | medium | switch Q of at least 32.9 at every corner; R_sw/Rs budgeted at the highest picked code | `rf.nf_db` at ff_cold | schematic: NF 1.19 dB at ff_cold (`rf`); the highest code picked at any corner is 9 (ss_hot, NF 1.81 dB) |
-| R9 | The load's noise was folded into another budget line; at 16 dB gain it takes 0.05 to 0.075 | low | gain held at 17 to 20 dB by Rq, with IIP3 kept well above the limit | `rf.nf_db` and `iip3.iip3_dbm` at tt | schematic, tt: NF 1.46 dB, gain 18.5 dB (`rf`), IIP3 -2.2 dBm (`iip3`) |
+| R7 | Under kind models the rows simulate the schematic unless the cell has a layout; DRC and LVS run only under kind analog | high | `layout` key for bistune in `signoff/bistune.toml`; `signoff/bistune_core.toml` (kind analog) on the same cell and GDS | signoff report: rows noted as simulated on the configured (extracted) netlists; drc and lvs items pass | extracted: every row of `signoff/bistune.toml` ran on the extracted core (values.csv notes "configured"); `bistune_core`: DRC no violation, LVS 245 devices and 10 ports match, `SIGNOFF PASS` |
+| R8 | The switch resistance at the highest code a corner picks costs noise | medium | switch Q kept when the unit grew (9.6 um for 25 fF); R_sw/Rs budgeted at the highest picked code | `rf.nf_db` at ss_hot and ff_cold | extracted: NF 2.08 dB at ff_cold (code 7); the highest code picked at a locked corner is 9 (ss_hot, NF 3.35 dB against 2.62 dB at code 0) (`rf`) |
+| R9 | The load's noise was folded into another budget line; at 16 dB gain it takes 0.05 to 0.075 | low | Rq kept; with the package's ground feedback gone the gain is 14.3 dB at tt, so the load's share is larger than budgeted | `rf.nf_db` and `iip3.iip3_dbm` at tt | extracted, tt: NF 2.61 dB, gain 14.3 dB (`rf`), IIP3 -5.3 dBm (`iip3`); the NF stretch row (2.5 dB) is missed |
+| R10 | One 1 nH bond wire on VSS: the VCAS decaps return through it, M2's gate sees it, mu 0.21 near 6.3 GHz | high | package on every bench (`benches/board.spice`); 330 ohm rppd stopper in series with M2's gate; the raised Ls and the damped supply decap of R13 | `stab.mu_min` with `stab.mu_min_ghz` and `stab.mu_min_code`, every corner and code | extracted: mu_min 1.284 at 0.56 GHz (tt), 1.280 at 0.56 GHz (ss_hot), 1.315 at 0.60 GHz (ff_cold), 1.301 at 0.60 GHz (ss_cold), code 0 at each (`stab`) |
+| R11 | Extraction adds Cgs and the picked codes would leave the trim range | medium | Lg re-chosen on the extracted core (Lg 8.7 nH, Ls 1.6 nH, in the README's integration table) | `rf.code` at the locked corners, the crossings and 10 mismatch samples | extracted: codes 8 (tt), 9, 7, 5 at the locked corners; 5, 7, 10 and 12 at the crossings and 8 in every mismatch sample (`rf`, `make crossings`, `docs/crossings.md`): all within 2 to 13 |
+| R12 | The schematic's mu minimum lay at the sweep's lower edge (0.1 GHz, code 15), unseen | low | `stab` prints the frequency and the code of the minimum | `stab.mu_min_ghz` | extracted: the minimum lies at 0.56 to 0.60 GHz at code 0, inside the 0.1 to 10 GHz sweep (`stab`) |
+| R13 | With one wire each on VDD and VSS the output current that returns to the die's ground crosses the ground wire: the source fell to 15 to 21 ohm on the schematic and 28 ohm on the extracted core, and every corner picked code 15 | high | a damped supply decap on the die (8 cmim of 58 um, 40 pF, with a 48 x 1 um rppd of about 7 ohm) so that the current returns through both wires; Ls 1.6 nH; 25 fF trim units | `rf.s11_band_max_db` and `rf.code`; `stab.mu_min` for the decap's resonance with the wires | extracted: S11 at most -11.2 dB (ss_cold) with codes 5 to 9; mu 1.28 to 1.31 at 0.56 to 0.60 GHz (`rf`, `stab`); the what-ifs that led here are in `docs/failures.md` |
+| R14 | Layout: a trim unit's switch source on the wrong track would still simulate | low | LVS of the drawn core against the schematic | `faults` in `signoff/bistune_core.toml`: `tests/faults/trim_source_via_on_vss_track.patch` | the planted copy fails LVS (the 15 switch sources leave S), `faults` passes (`bistune_core`) |

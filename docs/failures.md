@@ -33,6 +33,77 @@ still at least 32.9 at every corner.
 **Hold resistance under 200 kohm at ff_cold.** At L = 4 um the hold PMOS gave 191 kohm. L = 4.5 um gives
 215 kohm.
 
+**The NWell ties failed NBL.e at an 8.0 um unit pitch.** The ntap1 PCell draws nBuLay, which must
+keep 1 um from unrelated N+ Activ, and the next unit's switch was 0.34 um away. The unit pitch is now 8.7 um.
+
+**The drawn G wiring came to 26 fF at first, 15 fF of it to the substrate.** One TopMetal1 strap per core
+row ran out to a spine beyond the dummy ring, and nearly all of it was TopMetal1 edge fringe (37 aF/um in the
+kit's extraction). One strip up each core column over its top plates, joined once above the core, has fewer
+edges: 19.6 fF (8.8 fF to the substrate). The free place of the 4 x 4 core is a dummy with both plates on G
+so that its column's strip passes over it.
+
+## Package
+
+The what-ifs below are hand-run copies of a bench's deck with one part changed, in scratch folders that
+were not kept; the runs named by bench (`rf`, `stab`, `trim`) are `signoff sim` runs of the project.
+
+**One ground bond wire: mu 0.21 near 6.3 GHz.** With the package of design-review R10 (1 nH, Q 20 on VDD
+and on VSS), the VCAS decaps return through the ground wire and M2's gate sees that inductance. A 330 ohm
+rppd stopper in series with M2's gate (xrstop) removed the 6 GHz minimum, but `stab` at tt (schematic) then
+printed mu_min 0.770 at 1.06 GHz, code 0.
+
+**The ground bond wire took the source from 50 to 15 to 21 ohm.** With the same package, `rf` at tt
+(schematic) picked code 11 and read S11 -5.76 dB: the output current that returns to the on-die ground
+(port 2, the mixer input) crosses the VSS bond wire, and the die ground it moves feeds back into M1 and the
+cascode gate. What-ifs at code 8 (stab deck, tt, schematic): port 2 and the mixer load on the board ground,
+Re(Zin) 29 ohm; the whole core on the board ground, 26 ohm; the decaps alone on the board ground, 23 ohm;
+an undamped VDD-VSS decap made mu worse (-0.14), as did one with 10 ohm in series (0.45); a 1 kohm stopper
+gave -0.55 at 0.67 GHz. The real part follows gm Ls / Ct, so Ls was raised from 0.7 to 1.4 nH (Lg 9.08 to
+9.7 nH to re-centre): Re(Zin) about 38 ohm at code 8, and `stab` (schematic) mu_min 1.344 at 7.94 GHz (tt,
+code 15), 1.367 at 7.50 GHz (ss_hot), 1.322 at 8.91 GHz (ff_cold, code 0), 1.329 at 7.50 GHz (ss_cold).
+`rf` (schematic) then picked codes 6 (tt), 8 (ss_hot), 2 (ff_cold) and 1 (ss_cold), with S11 at most -15.1,
+-13.8, -14.5 and -11.6 dB; NF at tt rose from 2.17 to 2.44 dB. Ls 1.1 and 1.2 nH left S11 near -10.6 dB at
+code 0.
+
+## Extracted core
+
+**On the extracted core the source fell to 28 ohm and every corner picked code 15.** With Ls 1.4 nH and
+Lg 9.7 nH, `rf` at tt on the first extracted core picked code 15 with S11 -10.5 dB; the real part at the
+S11 minimum rose with the code from 21 ohm (code 0) to 33 ohm (code 15). The extraction puts 51 fF from G
+to VSS (the rfnmos rings and finger edges, the bank's TopMetal1 strips, Cdc's plate) beside the RFIN pad,
+and an off unit hangs its series chain from G to ground while an on unit moves it across G and S, so the
+gate's capacitance to ground falls as the code rises. Raising Ls did not help: at code 8 (ss_cold) Ls 1.8,
+2.0 and 2.2 nH gave 28.5, 29.0 and 29.6 ohm. What did help was the supply: a what-if with a damped decap
+from the die's VDD to its VSS (stab deck, extracted, tt, code 8) gave 36.6 ohm, because the output current
+that returned through the ground wire alone now returns through both wires. 20 pF with 2 ohm dipped mu to
+0.63 at 0.75 GHz (its resonance with the two wires), 20 pF with 10 ohm gave 1.17, 50 pF with 5 ohm 1.38;
+the core carries 8 cmim of 58 um (40 pF) with a 48 x 1 um rppd (about 7 ohm), and `stab` (extracted, Ls 1.8 nH,
+the first trim unit) printed mu_min 1.35 to 1.39 near 0.55 GHz at the four corners; with the final unit, Ls and
+Lg it reads 1.28 to 1.31 at 0.56 to 0.60 GHz (CI run of commit e8b0050). The gain at tt went from 17.4 to 14.4 dB: part of
+the former gain was the same feedback through the ground wire.
+
+**The extracted trim steps were 5.6 MHz.** `trim` (extracted, tt, 10 samples) read steps of -36.9 to 48.3
+MHz with a mean near 5.6 MHz (one sample found a false dip at code 6). With Ls 1.8 nH the source follows
+the gate, so a unit across G and S moves the match about a third as much as a unit from G to ground
+would. What-ifs on the extracted netlist (tt, Ls 1.8 nH): units of 3.5 um gave 13.6 MHz on average and 4 um
+units 18.9 MHz. The unit is now a 4 x 4 um cmim (25 fF) with a switch of 9.6 um (two fingers), and `trim`
+(extracted, tt, 10 samples, Ls 1.6 nH and Lg 8.5 nH) reads 15.6 to 18.8 MHz.
+
+**The larger units cost noise at ss_hot.** With Ls 1.8 nH and Lg 8.3 nH the picked codes were 12 (tt) and
+13 (ss_hot), and `rf` (extracted) read NF 3.72 dB and gain 11.6 dB at ss_hot: the on switches add their
+resistance in series with a larger share of the gate capacitance. Lg 8.7 nH with Ls 1.8 nH still read
+3.56 dB. Ls 1.4 nH (Lg 8.7 nH) brought ss_hot to 3.15 dB but left ss_cold at S11 -9.6 dB. Ls 1.6 nH with
+Lg 8.5, 8.6, 8.7 and 8.8 nH picked 9, 9, 8 and 8 at tt and 6, 6, 5 and 5 at ss_cold (S11 -11.8, -11.5,
+-11.2, -10.9 dB); the benches use Ls 1.6 nH and Lg 8.7 nH.
+
+**The iip3 bench stopped at its first time step on the extracted core.** Started from the operating point,
+the two-tone transient under trapezoidal integration with reltol 1e-5 failed at 25 fs ("timestep too
+small") with any reltol below 1e-3, with gear, with rshunt and with gmin changed; the node it named moved
+when a device was taken out. The bench now powers the core up from 0 V as `func` does (supply and
+reference current ramped over 100 ns), starts the tones at 2 us, and keeps reltol 1e-5 with steps under
+2 ns; `iip3` (extracted, tt) then printed -5.9 dBm, and -5.3 dBm with the final unit, Ls and Lg (CI run of
+commit e8b0050).
+
 ## Benches
 
 **ngspice crashed (segmentation fault) in S-parameter benches.** `meas sp` on the S-parameter plot crashes
@@ -52,3 +123,9 @@ and free each sweep with `destroy all` instead.
 
 **The first iip3 run found no spectrum file.** `wrdata` writes the name it is given, with no `.data` suffix,
 and the bench looked for `level0.data`. The bench reads `level0` and `level1`.
+
+**The crossings record lost its schematic section.** `crossings/record.py` told extracted runs by the word
+"Extracted", which signoff does not print (an extracted run ends with "Configured netlists"), so the first
+extracted run replaced the section of the schematic run of commit f14aa8e. The script now tells them by
+"Schematic of", and the schematic crossings were run again (`make crossings SCHEMATIC=1`) on the same commit
+as the extracted ones.

@@ -68,7 +68,7 @@ units' source vias drawn at the VSS track's height, which LVS must catch).
 
 Every figure below is from the extracted core (`signoff/bistune.toml` simulates the extracted netlist of
 `build/bistune.gds`; signoff marks these runs "configured"), from `.ci/run` on a clean clone of commit
-e8b0050 on 2026-12-24. The worst corner is given, and the bench named in the figure printed it. RF rows are
+bca042b on 2026-12-24. The worst corner is given, and the bench named in the figure printed it. RF rows are
 taken at the code the production picker chose at that corner and sample.
 
 | row | limit | figure (extracted) | where |
@@ -96,8 +96,8 @@ faults, the own script for two kit rules, and the datasheet.
 
 The crossings (slow and cold with bcs passives, fast and hot at 1.14 V, ss with wcs passives, ff with bcs
 passives, and `rf` at tt over 10 fixed-seed mismatch samples) run outside CI with `make crossings` (extracted)
-and `make crossings SCHEMATIC=1`; `docs/crossings.md` holds both records of commit 54a4865 (the extracted run's
-tree differed from that commit by a note in `docs/failures.md` only, hence its "-dirty"). On the extracted
+and `make crossings SCHEMATIC=1`; `docs/crossings.md` holds both records of commit bca042b (the schematic run followed the extracted one in the
+same tree, whose `docs/crossings.md` then held the new extracted record, hence its "-dirty"). On the extracted
 core every row holds at every crossing; the picked codes are 5 to 12 and the mismatch samples all pick 8;
 only the NF stretch row is missed (at tt, x_ff_hot_lv and x_ss_hot_wcs).
 
@@ -120,8 +120,8 @@ Run the tests and the whole sign-off on every configuration in `signoff/` (the c
 CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice`, `benches/stab.sp` and
 `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`), and runs
 `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml` and
-`signoff/bistune_core.toml`. The CI run of commit e8b0050 on a clean clone took 6 minutes 13 seconds of wall
-time (33 minutes of CPU) on this machine's 8 cores on 2026-12-24; it ended `SIGNOFF OPEN` for
+`signoff/bistune_core.toml`. The CI run of commit bca042b on a clean clone took 9 minutes 43 seconds of wall
+time (54 minutes of CPU) on this machine's 8 cores on 2026-12-24; it ended `SIGNOFF OPEN` for
 `bistune` (the model row is pending) and `SIGNOFF PASS` for `bistune_core`. The `zin` bench carries no row,
 so `signoff run` skips it; `make characterise` runs it. `signoff sim signoff/bistune.toml BENCH --schematic`
 runs a bench on the schematic instead of the extracted core.

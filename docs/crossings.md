@@ -7,7 +7,7 @@ the extracted core.
 
 ## Schematic
 
-Run on commit 54a4865, 2026-12-24 08:24 UTC.
+Run on commit bca042b-dirty, 2026-12-24 11:02 UTC.
 
 | run | figures printed | rows (as signoff judged them) |
 |---|---|---|
@@ -20,9 +20,10 @@ Run on commit 54a4865, 2026-12-24 08:24 UTC.
 | x_ss_cold_bcs.rf (Schematic of bistune) | rf x_ss_cold_bcs: code=8, s11_band_max_db=-21.887, s11_mid_band_max_db=-21.887, gain_db=13.204, nf_db=2.584, nf_code0_db=2.198 | s11_trimmed, met on the schematic: -21.887 dB (at most -10) at x_ss_cold_bcs<br>gain, met on the schematic: 13.204 dB (at least 12) at x_ss_cold_bcs<br>nf, met on the schematic: 2.584 dB (at most 3.5) at x_ss_cold_bcs<br>nf_typical_stretch, missed on the schematic: 2.584 dB (at most 2.5) at x_ss_cold_bcs<br>s11_midcode_stretch, met on the schematic: -21.887 dB (at most -10) at x_ss_cold_bcs |
 | x_ss_hot_wcs.func (Schematic of bistune) | func x_ss_hot_wcs: idd_avg=-0.0078792, idd_ma=7.8792, gain_db=12.919, out_amplitude_mv=13.945 | supply_current, met on the schematic: 7.879185 mA (at most 12) at x_ss_hot_wcs<br>function_typical, met on the schematic: 12.919 dB (at least 12) at x_ss_hot_wcs<br>function, met on the schematic: 12.919 dB (at least 12) at x_ss_hot_wcs |
 | x_ss_hot_wcs.rf (Schematic of bistune) | rf x_ss_hot_wcs: code=4, s11_band_max_db=-18.841, s11_mid_band_max_db=-14.78, gain_db=13.99, nf_db=3.328, nf_code0_db=2.962 | s11_trimmed, met on the schematic: -18.841 dB (at most -10) at x_ss_hot_wcs<br>gain, met on the schematic: 13.99 dB (at least 12) at x_ss_hot_wcs<br>nf, met on the schematic: 3.328 dB (at most 3.5) at x_ss_hot_wcs<br>nf_typical_stretch, missed on the schematic: 3.328 dB (at most 2.5) at x_ss_hot_wcs<br>s11_midcode_stretch, met on the schematic: -14.78 dB (at most -10) at x_ss_hot_wcs |
+
 ## Extracted core
 
-Run on commit 54a4865-dirty, 2026-12-24 08:24 UTC.
+Run on commit bca042b, 2026-12-24 10:53 UTC.
 
 | run | figures printed | rows (as signoff judged them) |
 |---|---|---|

@@ -4,7 +4,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
 concrete cases through it; R10 to R12 came from a second review once the circuit met its rows on the
 schematic, and R13 from the drawn core. The table keeps each finding, its severity, the fix, and the test
 or run that shows it closed. Unless a figure says otherwise it is from the extracted core, from `.ci/run`
-on a clean clone of commit e8b0050 on 2026-12-24 (`signoff run signoff/bistune.toml` and
+on a clean clone of commit bca042b on 2026-12-24 (`signoff run signoff/bistune.toml` and
 `signoff/bistune_core.toml`), and names the bench that printed it; a figure from another run names that
 run. Device values in the fix column (Rb, the hold and switch figures)
 come from the blocks' own decks, run while the blocks were designed and not kept in the project.

@@ -79,7 +79,7 @@ that returned through the ground wire alone now returns through both wires. 20 p
 0.63 at 0.75 GHz (its resonance with the two wires), 20 pF with 10 ohm gave 1.17, 50 pF with 5 ohm 1.38;
 the core carries 8 cmim of 58 um (40 pF) with a 48 x 1 um rppd (about 7 ohm), and `stab` (extracted, Ls 1.8 nH,
 the first trim unit) printed mu_min 1.35 to 1.39 near 0.55 GHz at the four corners; with the final unit, Ls and
-Lg it reads 1.28 to 1.31 at 0.56 to 0.60 GHz (CI run of commit e8b0050). The gain at tt went from 17.4 to 14.4 dB: part of
+Lg it reads 1.28 to 1.31 at 0.56 to 0.60 GHz (CI run of commit bca042b). The gain at tt went from 17.4 to 14.4 dB: part of
 the former gain was the same feedback through the ground wire.
 
 **The extracted trim steps were 5.6 MHz.** `trim` (extracted, tt, 10 samples) read steps of -36.9 to 48.3
@@ -102,7 +102,7 @@ small") with any reltol below 1e-3, with gear, with rshunt and with gmin changed
 when a device was taken out. The bench now powers the core up from 0 V as `func` does (supply and
 reference current ramped over 100 ns), starts the tones at 2 us, and keeps reltol 1e-5 with steps under
 2 ns; `iip3` (extracted, tt) then printed -5.9 dBm, and -5.3 dBm with the final unit, Ls and Lg (CI run of
-commit e8b0050).
+commit bca042b).
 
 ## Benches
 

@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
 
-.PHONY: all netlists layout layout-png unit signoff test characterise crossings clean
+.PHONY: all netlists layout layout-png unit rules signoff test characterise crossings clean
 
 all: netlists
 
@@ -25,11 +25,15 @@ layout-png: build/bistune.gds
 unit:
 	$(PYTHON) -m pytest -q
 
+# LU.b and the wide-line spacing rules, measured by the project's own script as well as by the kit's deck
+rules: build/bistune.gds
+	$(PYTHON) layout/rules.py build/bistune.gds
+
 signoff: netlists layout
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit signoff
+test: unit rules signoff
 
 characterise: netlists
 	for bench in $(BENCHES); do signoff sim signoff/bistune.toml $$bench --corner tt || exit 1; done

@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
 
-.PHONY: all netlists layout layout-png unit signoff test characterise crossings clean
+.PHONY: all netlists layout layout-png unit signoff test characterise crossings datasheet touchstone clean
 
 all: netlists
 
@@ -45,6 +45,28 @@ crossings: netlists layout
 	 echo "build/crossings/tt_mismatch.rf rf --corner tt --samples 10") | \
 	 xargs -P 4 -I{} sh -c 'set -- {}; out=$$1; shift; signoff sim crossings/bistune.toml "$$@" $(CROSSINGS_FLAGS) --out $$out > $$out.log 2>&1; true'
 	$(PYTHON) crossings/record.py
+
+DATASHEET_CORNERS := tt ss_hot ff_cold ss_cold
+
+# outside CI: the datasheet's curves on the extracted core at the four locked corners, two runs at a time,
+# each one ngspice thread; datasheet/plots.py then writes docs/*.png and docs/datasheet_curves.md
+datasheet: netlists layout
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	date -u +"%Y-%m-%d %H:%M UTC" > build/datasheet/date
+	git describe --always --dirty > build/datasheet/commit
+	for c in $(DATASHEET_CORNERS); do echo $$c; done | \
+	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml curves --corner {} --out build/datasheet/{} > build/datasheet/{}.log 2>&1 || { echo "curves at {} failed: see build/datasheet/{}.log"; exit 1; }'
+	$(PYTHON) datasheet/plots.py
+
+# outside CI, never committed: each corner's and code's 2-port file over 2.00 to 2.80 GHz from the curves bench
+touchstone: netlists layout
+	rm -rf build/touchstone && mkdir -p build/touchstone/runs
+	for c in $(DATASHEET_CORNERS); do echo $$c; done | \
+	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml curves --corner {} --out build/touchstone/runs/{} > build/touchstone/runs/{}.log 2>&1 || { echo "curves at {} failed: see build/touchstone/runs/{}.log"; exit 1; }'
+	for c in $(DATASHEET_CORNERS); do mkdir -p build/touchstone/$$c; \
+	 for n in 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15; do \
+	  cp build/touchstone/runs/$$c/spec/curves/$$c/wide$$n.s2p build/touchstone/$$c/bistune_code$$n.s2p || exit 1; done; done
+	echo "bistune_codeNN.s2p: extracted core at trim code NN and the corner of its folder, 2.00 to 2.80 GHz, 50 ohm; port 1 at the source side of Lg with the board's Lg (8.7 nH), Ls (1.6 nH), 50 fF pads and 1 nH VDD/VSS bond wires in place; port 2 at OUT, 50 ohm behind a DC block, with Ld and the 100 fF mixer load in place (datasheet/bistune.toml, bench curves, commit $$(git describe --always --dirty))" > build/touchstone/README.txt
 
 clean:
 	rm -rf build

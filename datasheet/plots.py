@@ -225,13 +225,13 @@ def mu_plot(data, date, commit):
         figures = data[corner]["figures"]
         ax.plot(figures["mu_min_ghz"], figures["mu_min"], "o", color=COLOURS[corner], ms=4)
         ax.annotate(f"{corner}: {figures['mu_min']:.3f} at {figures['mu_min_ghz']:.2f} GHz, code {figures['mu_min_code']}",
-                    (figures["mu_min_ghz"], figures["mu_min"]), xytext=(12, -14 - 12 * shown.index(corner)),
-                    textcoords="offset points", fontsize=7, color=COLOURS[corner],
+                    (figures["mu_min_ghz"], figures["mu_min"]), xytext=(0.56, 0.2 - 0.07 * shown.index(corner)),
+                    textcoords="axes fraction", fontsize=7, color=COLOURS[corner],
                     arrowprops={"arrowstyle": "-", "color": COLOURS[corner], "lw": 0.6})
     ax.axhline(1.0, color="k", lw=0.8)
     ax.text(0.11, 1.02, "limit 1", fontsize=7)
     ax.set_xlim(MU_BAND[0] / 1e9, MU_BAND[1] / 1e9)
-    ax.set_ylim(bottom=0.9)
+    ax.set_ylim(bottom=0.8)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("mu")
     which = "tt" if worst == "tt" else f"tt and {worst} (lowest mu)"

@@ -5,11 +5,11 @@
 Exit 0 and one line per rule when clean; exit 1 and one line per violation (rule, layer, location, measured
 value) otherwise; exit 2 with a message when the GDS, its top cell, the layer map or a layer name is missing.
 
-Where the rules are read (all under $PDK_ROOT/ihp-sg13g2):
-  "SG13G2 Layout Rules" (libs.doc/doc/SG13G2_os_layout_rules.pdf), 4.2 Special Layer Configuration,
+Where the rules are read:
+  the kit's document "SG13G2 Layout Rules", sections 4.2 Special Layer Configuration,
       5.16 Metal1 (M1.e, M1.f), 5.17 Metal(n) (Mn.e, Mn.f), 5.25 TopMetal2 (TM2.bR and its Note 1),
       7.2.2 Additional Rules for Substrate and NWell Ties (LU.b);
-  the kit's KLayout DRC deck (libs.tech/klayout/tech/drc): its common derivations (ihp-sg13g2.drc), the
+  under $PDK_ROOT/ihp-sg13g2, the kit's KLayout DRC deck (libs.tech/klayout/tech/drc): its common derivations (ihp-sg13g2.drc), the
       tables "5.16 Metal1", "5.17 Metaln", "5.25 TopMetal2" and "7.2 Latch-up", and the rule values in
       rule_decks/sg13g2_tech_default.json;
   layer numbers: the stream map libs.tech/klayout/tech/sg13g2.map names only the routing layers (Metal1 to

@@ -82,7 +82,7 @@ taken at the code the production picker chose at that corner and sample.
 | trim step, largest | at most 40 MHz | 18.8 MHz (`trim.step_max_mhz`) | tt, 10 mismatch samples |
 | stability factor mu, 0.1 to 10 GHz, all codes | above 1 | 1.28 at 0.56 GHz, code 0 (`stab.mu_min`, `stab.mu_min_ghz`) | ss_hot |
 | whole circuit from power-up, gain | at least 12 dB | 12.9 dB (`func.gain_db`) | ss_hot; 14.3 dB at tt |
-| model NF against .noise | within 0.4 dB | not built | pending |
+| model NF against .noise | within 0.4 dB | 0.168 dB (`model.nf_error_db`), model against extracted | ss_cold; runs of the `model` bench on the code of commit d2346ed |
 | NF at tt (stretch) | at most 2.5 dB | 2.61 dB (`rf.nf_db`), missed | tt |
 | S11 at mid-code, tt (stretch) | at most -10 dB | -14.3 dB (`rf.s11_mid_band_max_db`) | tt |
 | core alone: supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 7.84 mA (`idd.idd_ma`) | tt |
@@ -90,9 +90,8 @@ taken at the code the production picker chose at that corner and sample.
 The picked codes are 8 at tt, 9 at ss_hot, 7 at ff_cold and 5 at ss_cold (`rf.code`); the code-8 S11
 minimum lies at 2366 to 2373 MHz over the 10 samples (`trim`). The NF stretch row, met on the schematic
 before the package and the drawing, is missed on the extracted core: the larger Ls and trim units that the
-package and the extraction asked for cost about 0.4 dB at tt (`docs/failures.md`). What is not built yet,
-and the one row without a figure, stand in `signoff/pending`: the model and its row, the two planted circuit
-faults, the own script for two kit rules, and the datasheet.
+package and the extraction asked for cost about 0.4 dB at tt (`docs/failures.md`). `signoff/pending` is empty: every row of the specification has its figure, and the model, its
+row, the planted faults, the own rule script and the datasheet (`docs/datasheet.md`) are built.
 
 The crossings (slow and cold with bcs passives, fast and hot at 1.14 V, ss with wcs passives, ff with bcs
 passives, and `rf` at tt over 10 fixed-seed mismatch samples) run outside CI with `make crossings` (extracted)
@@ -100,6 +99,18 @@ and `make crossings SCHEMATIC=1`; `docs/crossings.md` holds both records of comm
 same tree, whose `docs/crossings.md` then held the new extracted record, hence its "-dirty"). On the extracted
 core every row holds at every crossing; the picked codes are 5 to 12 and the mismatch samples all pick 8;
 only the NF stretch row is missed (at tt, x_ff_hot_lv and x_ss_hot_wcs).
+
+## Model, faults, rules and datasheet
+
+`model/lna.py` is the model of the match and the noise figure (its equations in its docstring), fed per
+corner and code by block simulations of the extracted core in the `model` bench (`benches/model_nf.py`);
+k is fitted once at tt and kept. Two planted circuit faults in `signoff/bistune.toml`
+(`tests/faults/cascode_bias_resistor_as_rhigh.patch`, `tests/faults/output_resistor_as_rhigh.patch`) are
+slips carried into both schematic and layout, caught by the gain and the stability rows.
+`layout/rules.py` measures LU.b and the wide-line spacing rules on the drawn core (`make rules`, part of
+`make test`), with known-answer layouts typed out at test time by `tests/cases/rule_cases.py`.
+`docs/datasheet.md` is the datasheet; `make datasheet` reruns its curves (outside CI) and `make
+touchstone` writes the extracted core's .s2p per corner and code under `build/touchstone/`.
 
 ## Use
 

@@ -129,3 +129,21 @@ and the bench looked for `level0.data`. The bench reads `level0` and `level1`.
 extracted run replaced the section of the schematic run of commit f14aa8e. The script now tells them by
 "Schematic of", and the schematic crossings were run again (`make crossings SCHEMATIC=1`) on the same commit
 as the extracted ones.
+
+## Model
+
+The model bench's block simulations first put the die on its package (the board's bond wires on VDD and
+VSS). The two-port between gate and source then lumps the ground wire's shared impedance into the gate
+branch: R_g came out at -60 ohm and G_sh at 370 uS at tt, and the model's NF missed .noise by 3.3 dB.
+Fix: the block simulations sit the die on an ideal supply and ground; the NF then agrees within 0.17 dB at
+every corner (`docs/datasheet.md`). The price is the model's S11, which lacks the ground wire and picks
+2 codes above the production sweep; the code stays the sweep's.
+
+The gate-source branch of the biased core has a negative resistance (-16 ohm at code 0, tt): the
+cascode's and the channel's feedback seen through the two-port. It is kept as R_fb, noiseless, in the
+match; R_g comes from the cold transistor (drain at 0 V, no gm), 0.46 ohm at tt, and R_sw from what the
+branch's resistance gains over code 0.
+
+With the cascode gate stopper strapped in a what-if (Metal1 across it, extracted core, tt) mu_min was 1.42
+at 0.50 GHz, above the 1.28 with it: the damped supply decap now holds the stability alone, and the
+stopper stays as margin. It was therefore not used as a planted fault.

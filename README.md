@@ -82,7 +82,7 @@ taken at the code the production picker chose at that corner and sample.
 | trim step, largest | at most 40 MHz | 18.8 MHz (`trim.step_max_mhz`) | tt, 10 mismatch samples |
 | stability factor mu, 0.1 to 10 GHz, all codes | above 1 | 1.28 at 0.56 GHz, code 0 (`stab.mu_min`, `stab.mu_min_ghz`) | ss_hot |
 | whole circuit from power-up, gain | at least 12 dB | 12.9 dB (`func.gain_db`) | ss_hot; 14.3 dB at tt |
-| model NF against .noise | within 0.4 dB | 0.168 dB (`model.nf_error_db`), model against extracted | ss_cold; runs of the `model` bench on the code of commit d2346ed |
+| model NF against .noise | within 0.4 dB | 0.168 dB (`model.nf_error_db`), model against extracted | ss_cold; CI run of commit f54ef9a |
 | NF at tt (stretch) | at most 2.5 dB | 2.61 dB (`rf.nf_db`), missed | tt |
 | S11 at mid-code, tt (stretch) | at most -10 dB | -14.3 dB (`rf.s11_mid_band_max_db`) | tt |
 | core alone: supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 7.84 mA (`idd.idd_ma`) | tt |
@@ -131,9 +131,9 @@ Run the tests and the whole sign-off on every configuration in `signoff/` (the c
 CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice`, `benches/stab.sp` and
 `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`), and runs
 `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml` and
-`signoff/bistune_core.toml`. The CI run of commit bca042b on a clean clone took 9 minutes 43 seconds of wall
-time (54 minutes of CPU) on this machine's 8 cores on 2026-12-24; it ended `SIGNOFF OPEN` for
-`bistune` (the model row is pending) and `SIGNOFF PASS` for `bistune_core`. The `zin` bench carries no row,
+`signoff/bistune_core.toml`. The CI run of commit f54ef9a on a clean clone took 14 minutes 24 seconds of wall
+time on this machine's 8 cores on 2026-12-24, including the three planted faults; it ended `SIGNOFF PASS`
+for `bistune` and for `bistune_core`. The `zin` bench carries no row,
 so `signoff run` skips it; `make characterise` runs it. `signoff sim signoff/bistune.toml BENCH --schematic`
 runs a bench on the schematic instead of the extracted core.
 

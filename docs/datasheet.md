@@ -76,8 +76,9 @@ row holds at slow-cold with bcs passives, fast-hot at 1.14 V, ss with wcs and ff
 
 The model (`model/lna.py`) takes gm, Ct, C_M, R_g, R_sw and G_sh per code from block simulations of the
 extracted core at each corner (the `model` bench), and gives F = 1 + (T/T0)[(R_Lg + R_g + R_sw)/Rs +
-G_sh |Zs'|^2/Rs] + k (T/T0)(w0/wT) with k = 3.9941 fitted once at tt. Runs of `signoff sim
-signoff/bistune.toml model --corner C` on the code of commit d2346ed, 2026-12-24:
+G_sh |Zs'|^2/Rs] + k (T/T0)(w0/wT) with k = 3.9941 fitted once at tt. Figures of the `model` bench
+(`model.*`) in the CI run of commit f54ef9a on a clean clone, 2026-12-24 (the same as runs of `signoff sim
+signoff/bistune.toml model --corner C` on the code of commit d2346ed):
 
 | corner | code | NF, model | NF, extracted (.noise) | difference (limit 0.4 dB) | S11 worst in band, model | model's own pick | gm (model input) |
 |---|---|---|---|---|---|---|---|

@@ -16,7 +16,7 @@ come from the blocks' own decks, run while the blocks were designed and not kept
 | R3 | Resistors shunting the gate (Rb, off-unit holds) add noise, worst at code 0 and ss_hot | medium | Rb 62 kohm rppd; off units held by a 0.15/4.5 um PMOS (at least 215 kohm) behind a 110 kohm gate resistor | `rf.nf_db` at every corner; `rf` also prints `nf_code0_db`, NF forced to code 0 | extracted: NF 3.35 dB at ss_hot (code 9), code-0 NF 2.62 dB at ss_hot (`rf`) |
 | R4 | RF transistors extract with up to 20 % more Cgs; the tt resonance would fall by about 190 MHz | high | M1 and M2 written one finger an instance, as the rfnmos layout extracts; Lg re-chosen on the extracted core so that tt picks code 8 | `rf.code` and `rf.s11_mid_band_max_db` on the extracted core | extracted: code 8 picked at tt, S11 at code 8 untrimmed -14.3 dB in band (`rf`) |
 | R5 | Passive corners that follow the process cancel the Cgs and MIM moves, so the trim is never exercised | medium | locked corners set against the match (ss_hot with bcs passives, ff_cold and ss_cold with wcs) | picked code at each corner in `rf` | extracted: code 8 at tt, 9 at ss_hot, 7 at ff_cold, 5 at ss_cold (`rf`) |
-| R6 | A model NF without temperature is about 0.3 dB off at ss_hot and ff_cold | medium | every noise term scaled by T/T0, k fixed at tt, per-code gate shunt | `model.nf_error_db` at every corner | model against extracted .noise, k = 3.9941 fitted at tt: 0.066 dB at ss_hot, 0.039 dB at ff_cold, 0.168 dB at ss_cold, 0 at tt (`model` bench runs on the code of commit d2346ed, `docs/datasheet.md`) |
+| R6 | A model NF without temperature is about 0.3 dB off at ss_hot and ff_cold | medium | every noise term scaled by T/T0, k fixed at tt, per-code gate shunt | `model.nf_error_db` at every corner | model against extracted .noise, k = 3.9941 fitted at tt: 0.066 dB at ss_hot, 0.039 dB at ff_cold, 0.168 dB at ss_cold, 0 at tt (`model` bench, CI run of commit f54ef9a, `docs/datasheet.md`); both planted circuit faults caught in that run |
 | R7 | Under kind models the rows simulate the schematic unless the cell has a layout; DRC and LVS run only under kind analog | high | `layout` key for bistune in `signoff/bistune.toml`; `signoff/bistune_core.toml` (kind analog) on the same cell and GDS | signoff report: rows noted as simulated on the configured (extracted) netlists; drc and lvs items pass | extracted: every row of `signoff/bistune.toml` ran on the extracted core (values.csv notes "configured"); `bistune_core`: DRC no violation, LVS 245 devices and 10 ports match, `SIGNOFF PASS` |
 | R8 | The switch resistance at the highest code a corner picks costs noise | medium | switch Q kept when the unit grew (9.6 um for 25 fF); R_sw/Rs budgeted at the highest picked code | `rf.nf_db` at ss_hot and ff_cold | extracted: NF 2.08 dB at ff_cold (code 7); the highest code picked at a locked corner is 9 (ss_hot, NF 3.35 dB against 2.62 dB at code 0) (`rf`) |
 | R9 | The load's noise was folded into another budget line; at 16 dB gain it takes 0.05 to 0.075 | low | Rq kept; with the package's ground feedback gone the gain is 14.3 dB at tt, so the load's share is larger than budgeted | `rf.nf_db` and `iip3.iip3_dbm` at tt | extracted, tt: NF 2.61 dB, gain 14.3 dB (`rf`), IIP3 -5.3 dBm (`iip3`); the NF stretch row (2.5 dB) is missed |

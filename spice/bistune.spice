@@ -5,8 +5,9 @@ xstage G SRC OUT VCASG VSS lna_stage
 xbank G SRC T0 T1 T2 T3 VDD VSS trim_bank
 xbias IREF G VCAS VDD VSS lna_bias
 
-* cascode gate stopper, about 330 ohm: the vcas decaps return through the ground bond wire, and
-* without it m2's gate sees that inductance and the cascode shows negative resistance near 6 GHz
+* cascode gate stopper, about 330 ohm: the vcas decaps return through the ground bond wire, and before the
+* damped supply decap m2's gate saw that inductance (mu 0.21 near 6.3 GHz at tt); with that decap in, mu
+* stays above 1 with the stopper strapped (1.42 at tt, extracted), so it is kept as margin
 xrstop VCAS VCASG VSS rppd w=1u l=1u b=0
 
 * dc block, bottom plate on the pad side; 3.32 pF, 10 times the 326 fF of Ct

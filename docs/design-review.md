@@ -25,5 +25,5 @@ come from the blocks' own decks, run while the blocks were designed and not kept
 | R12 | The schematic's mu minimum lay at the sweep's lower edge (0.1 GHz, code 15), unseen | low | `stab` prints the frequency and the code of the minimum | `stab.mu_min_ghz` | extracted: the minimum lies at 0.56 to 0.60 GHz at code 0, inside the 0.1 to 10 GHz sweep (`stab`) |
 | R13 | With one wire each on VDD and VSS the output current that returns to the die's ground crosses the ground wire: the source fell to 15 to 21 ohm on the schematic and 28 ohm on the extracted core, and every corner picked code 15 | high | a damped supply decap on the die (8 cmim of 58 um, 40 pF, with a 48 x 1 um rppd of about 7 ohm) so that the current returns through both wires; Ls 1.6 nH; 25 fF trim units | `rf.s11_band_max_db` and `rf.code`; `stab.mu_min` for the decap's resonance with the wires | extracted: S11 at most -11.2 dB (ss_cold) with codes 5 to 9; mu 1.28 to 1.31 at 0.56 to 0.60 GHz (`rf`, `stab`); the what-ifs that led here are in `docs/failures.md` |
 | R14 | Layout: a trim unit's switch source on the wrong track would still simulate | low | LVS of the drawn core against the schematic | `faults` in `signoff/bistune_core.toml`: `tests/faults/trim_source_via_on_vss_track.patch` | the planted copy fails LVS (the 15 switch sources leave S), `faults` passes (`bistune_core`) |
-| R15 | A circuit slip carried into both schematic and layout passes LVS: R1 of the VCAS branch drawn as rhigh (about 7 kohm) | medium | the rows on the extracted core | `faults` in `signoff/bistune.toml`: `tests/faults/cascode_bias_resistor_as_rhigh.patch`, `fails = "spec:gain"` | in a run of the planted copy at ss_hot: gain 7.1 dB, NF 6.9 dB, S11 -5.0 dB (`rf`); the model's gm at tt falls from 52.0 to 18.3 mS (`model`) |
-| R16 | The same for Rq drawn as rhigh (about 340 ohm) | medium | the rows on the extracted core | `faults` in `signoff/bistune.toml`: `tests/faults/output_resistor_as_rhigh.patch`, `fails = "spec:stability"` | in a run of the planted copy at tt: mu_min 0.89 at 0.75 GHz, gain 23.7 dB (`stab`, `rf`) |
+| R15 | A circuit slip carried into both schematic and layout passes LVS: R1 of the VCAS branch drawn as rhigh (about 7 kohm) | medium | the rows on the extracted core | `faults` in `signoff/bistune.toml`: `tests/faults/cascode_bias_resistor_as_rhigh.patch`, `fails = "spec:gain"` | caught in the CI run of commit f54ef9a; in a `signoff sim` run of the planted copy at ss_hot: gain 7.1 dB, NF 6.9 dB, S11 -5.0 dB (`rf`); the model's gm at tt falls from 52.0 to 18.3 mS (`model`) |
+| R16 | The same for Rq drawn as rhigh (about 340 ohm) | medium | the rows on the extracted core | `faults` in `signoff/bistune.toml`: `tests/faults/output_resistor_as_rhigh.patch`, `fails = "spec:stability"` | caught in the CI run of commit f54ef9a; in a `signoff sim` run of the planted copy at tt: mu_min 0.89 at 0.75 GHz, gain 23.7 dB (`stab`, `rf`) |

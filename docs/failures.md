@@ -132,17 +132,22 @@ as the extracted ones.
 
 ## Model
 
-The model bench's block simulations first put the die on its package (the board's bond wires on VDD and
-VSS). The two-port between gate and source then lumps the ground wire's shared impedance into the gate
-branch: R_g came out at -60 ohm and G_sh at 370 uS at tt, and the model's NF missed .noise by 3.3 dB.
-Fix: the block simulations sit the die on an ideal supply and ground; the NF then agrees within 0.17 dB at
-every corner (`docs/datasheet.md`). The price is the model's S11, which lacks the ground wire and picks
-2 codes above the production sweep; the code stays the sweep's.
+The first cut of the model took the gate-source branch's resistance at code 0 as R_g and only the
+imaginary part of the source's shunt: at tt R_g came out at -15.9 ohm (the cascode's and the channel's
+feedback seen through the two-port) and the model's Re(Zin) at 80 ohm, against a match near 50 ohm on the
+sweep (`signoff sim signoff/bistune.toml model --corner tt`, work tree of 2026-12-24, not committed).
+Fix: the branch's resistance beyond R_g and R_sw is kept as R_fb, noiseless, in the match; R_g comes from
+the cold transistor (drain at 0 V, no gm), 0.46 ohm at tt; R_sw is what the branch's resistance gains over
+code 0, diluted by the added capacitance; and the source's conductance (the body's transconductance,
+12 mS) stays in the match as G_S.
 
-The gate-source branch of the biased core has a negative resistance (-16 ohm at code 0, tt): the
-cascode's and the channel's feedback seen through the two-port. It is kept as R_fb, noiseless, in the
-match; R_g comes from the cold transistor (drain at 0 V, no gm), 0.46 ohm at tt, and R_sw from what the
-branch's resistance gains over code 0.
+A later try put the die on its package in the block simulations (the board's bond wires on VDD and VSS),
+to bring the model's S11 nearer the sweep's. The two-port then lumps the ground wire's shared impedance
+into the gate branch: R_g came out at -60 ohm and G_sh at 370 uS at tt, and the model's NF missed .noise
+by 3.3 dB (same bench at tt and ss_cold, work tree of 2026-12-24, not committed). Fix: back to an ideal
+supply and ground; the NF agrees within 0.17 dB at every corner (CI run of commit f54ef9a,
+`docs/datasheet.md`). The price is the model's S11, which lacks the ground wire and picks 2 codes above
+the production sweep; the code stays the sweep's.
 
 With the cascode gate stopper strapped in a what-if (Metal1 across it, extracted core, tt) mu_min was 1.42
 at 0.50 GHz, above the 1.28 with it: the damped supply decap now holds the stability alone, and the

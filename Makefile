@@ -20,7 +20,7 @@ build/bistune.gds: layout/bistune.py
 
 # the committed picture of the drawn core
 layout-png: build/bistune.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=docs/layout.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/layout.png
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -53,7 +53,7 @@ crossings: netlists layout
 DATASHEET_CORNERS := tt ss_hot ff_cold ss_cold
 
 # outside CI: the datasheet's curves on the extracted core at the four locked corners, two runs at a time,
-# each one ngspice thread; datasheet/plots.py then writes docs/*.png and docs/datasheet_curves.md
+# each one ngspice thread; datasheet/plots.py then writes doc/*.png and doc/datasheet_curves.md
 datasheet: netlists layout
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	date -u +"%Y-%m-%d %H:%M UTC" > build/datasheet/date

@@ -1,4 +1,4 @@
-"""Types out docs/crossings.md from the logs that `make crossings` leaves in build/crossings/.
+"""Types out doc/crossings.md from the logs that `make crossings` leaves in build/crossings/.
 
 Each log is the printed output of one `signoff sim crossings/bistune.toml BENCH --corner C` run;
 this script copies its figure lines and its row lines (met or missed, as signoff printed them)
@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 FOLDER = pathlib.Path("build/crossings")
-RECORD = pathlib.Path("docs/crossings.md")
+RECORD = pathlib.Path("doc/crossings.md")
 HEADER = [
     "# Crossings",
     "",

@@ -1,4 +1,4 @@
-"""Types out the datasheet's curves (docs/*.png) and docs/datasheet_curves.md from the runs of `make datasheet`.
+"""Types out the datasheet's curves (doc/*.png) and doc/datasheet_curves.md from the runs of `make datasheet`.
 
 Each corner's run of the curves bench (datasheet/bistune.toml, the extracted core) leaves its files in
 build/datasheet/CORNER/spec/curves/CORNER/ and its printed output in build/datasheet/CORNER.log. Every
@@ -25,7 +25,7 @@ from model import rf, trim  # noqa: E402
 from model.corners import CORNERS, CornerError, worst_corner  # noqa: E402
 
 RUNS = Path("build/datasheet")
-DOCS = Path("docs")
+DOCS = Path("doc")
 MID_CODE = 8
 MU_CODES = (0, 8, 15)
 SPOT_HZ = 2.44e9
@@ -288,9 +288,9 @@ def table(data, date, commit, nf_worst, mu_worst):
         )
     lines += [
         "",
-        "Gain and NF at the picked code. The curves: `docs/s11.png` (every corner), "
-        f"`docs/nf_gain.png` ({shown(nf_worst, 'the highest NF')}), `docs/mu.png` ({shown(mu_worst, 'the lowest mu')}), "
-        "`docs/trim.png` (every corner).",
+        "Gain and NF at the picked code. The curves: `doc/s11.png` (every corner), "
+        f"`doc/nf_gain.png` ({shown(nf_worst, 'the highest NF')}), `doc/mu.png` ({shown(mu_worst, 'the lowest mu')}), "
+        "`doc/trim.png` (every corner).",
         "",
     ]
     (DOCS / "datasheet_curves.md").write_text("\n".join(lines))

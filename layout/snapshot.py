@@ -1,6 +1,6 @@
-"""Types out docs/layout.png, a small picture of the drawn core, from build/bistune.gds (`make layout-png`).
+"""Types out doc/layout.png, a small picture of the drawn core, from build/bistune.gds (`make layout-png`).
 
-Run as klayout -zz -r layout/snapshot.py -rd gds=build/bistune.gds -rd png=docs/layout.png.
+Run as klayout -zz -r layout/snapshot.py -rd gds=build/bistune.gds -rd png=doc/layout.png.
 """
 
 import os
@@ -8,7 +8,7 @@ import os
 import pya
 
 gds = globals().get("gds", "build/bistune.gds")
-png = globals().get("png", "docs/layout.png")
+png = globals().get("png", "doc/layout.png")
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))

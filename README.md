@@ -44,11 +44,11 @@ What the benches put around the core, and what an integrator must give it:
 | load | the mixer input, 100 fF on the die | `benches/board.spice` |
 | trim pins | static CMOS levels, 0 or VDD, through 1 kohm on the die | `benches/board.spice` |
 
-Lg and Ls were chosen on the extracted core with this package (`docs/failures.md`, "Extracted core").
+Lg and Ls were chosen on the extracted core with this package (`doc/failures.md`, "Extracted core").
 
 ## Layout
 
-![the drawn core](docs/layout.png)
+![the drawn core](doc/layout.png)
 
 `layout/bistune.py` draws the core from the kit's PCells in three block cells, placed left to right and
 wired by straight rectangles and the kit's via stacks: the trim bank (15 units of 4 x 4 um as a
@@ -56,7 +56,7 @@ common-centroid 4 x 4 array in a ring of 20 shorted dummies), M1 and M2 (4 + 4 r
 2 um, M2 above M1) with the replica m3a..m3d beside M1 in M1's row, and the bias block (the three VCAS
 decaps nearest M2, Cdc, Rb, Cb, the VCAS branch, the IREF clamp, the stopper and Rq). The damped supply
 decap sits in two rows under the supply rails. The core measures 340 x 256 um (87,044 um2, `signoff`'s
-area figure). `docs/layout.png` is typed out by `layout/snapshot.py` (`make layout-png`).
+area figure). `doc/layout.png` is typed out by `layout/snapshot.py` (`make layout-png`).
 
 `signoff/bistune_core.toml` (kind analog) judges the drawn core: zero DRC errors in the kit's deck (density
 and antenna rules are not run, as the tool notes), an LVS match (245 devices and 10 ports), the extraction
@@ -90,13 +90,13 @@ taken at the code the production picker chose at that corner and sample.
 The picked codes are 8 at tt, 9 at ss_hot, 7 at ff_cold and 5 at ss_cold (`rf.code`); the code-8 S11
 minimum lies at 2366 to 2373 MHz over the 10 samples (`trim`). The NF stretch row, met on the schematic
 before the package and the drawing, is missed on the extracted core: the larger Ls and trim units that the
-package and the extraction asked for cost about 0.4 dB at tt (`docs/failures.md`). `signoff/pending` is empty: every row of the specification has its figure, and the model, its
-row, the planted faults, the own rule script and the datasheet (`docs/datasheet.md`) are built.
+package and the extraction asked for cost about 0.4 dB at tt (`doc/failures.md`). `signoff/pending` is empty: every row of the specification has its figure, and the model, its
+row, the planted faults, the own rule script and the datasheet (`doc/datasheet.md`) are built.
 
 The crossings (slow and cold with bcs passives, fast and hot at 1.14 V, ss with wcs passives, ff with bcs
 passives, and `rf` at tt over 10 fixed-seed mismatch samples) run outside CI with `make crossings` (extracted)
-and `make crossings SCHEMATIC=1`; `docs/crossings.md` holds both records of commit bca042b (the schematic run followed the extracted one in the
-same tree, whose `docs/crossings.md` then held the new extracted record, hence its "-dirty"). On the extracted
+and `make crossings SCHEMATIC=1`; `doc/crossings.md` holds both records of commit bca042b (the schematic run followed the extracted one in the
+same tree, whose `doc/crossings.md` then held the new extracted record, hence its "-dirty"). On the extracted
 core every row holds at every crossing; the picked codes are 5 to 12 and the mismatch samples all pick 8;
 only the NF stretch row is missed (at tt, x_ff_hot_lv and x_ss_hot_wcs).
 
@@ -109,7 +109,7 @@ k is fitted once at tt and kept. Two planted circuit faults in `signoff/bistune.
 slips carried into both schematic and layout, caught by the gain and the stability rows.
 `layout/rules.py` measures LU.b and the wide-line spacing rules on the drawn core (`make rules`, part of
 `make test`), with known-answer layouts typed out at test time by `tests/cases/rule_cases.py`.
-`docs/datasheet.md` is the datasheet; `make datasheet` reruns its curves (outside CI) and `make
+`doc/datasheet.md` is the datasheet; `make datasheet` reruns its curves (outside CI) and `make
 touchstone` writes the extracted core's .s2p per corner and code under `build/touchstone/`.
 
 ## Use

@@ -47,7 +47,7 @@ so that its column's strip passes over it.
 The what-ifs below are hand-run copies of a bench's deck with one part changed, in scratch folders that
 were not kept; the runs named by bench (`rf`, `stab`, `trim`) are `signoff sim` runs of the project.
 
-**One ground bond wire: mu 0.21 near 6.3 GHz.** With the package of design-review R10 (1 nH, Q 20 on VDD
+**One ground bond wire: mu 0.21 near 6.3 GHz.** With the package of review finding R10 (1 nH, Q 20 on VDD
 and on VSS), the VCAS decaps return through the ground wire and M2's gate sees that inductance. A 330 ohm
 rppd stopper in series with M2's gate (xrstop) removed the 6 GHz minimum, but `stab` at tt (schematic) then
 printed mu_min 0.770 at 1.06 GHz, code 0.
@@ -146,7 +146,7 @@ to bring the model's S11 nearer the sweep's. The two-port then lumps the ground 
 into the gate branch: R_g came out at -60 ohm and G_sh at 370 uS at tt, and the model's NF missed .noise
 by 3.3 dB (same bench at tt and ss_cold, work tree of 2026-12-24, not committed). Fix: back to an ideal
 supply and ground; the NF agrees within 0.17 dB at every corner (CI run of commit f54ef9a,
-`docs/datasheet.md`). The price is the model's S11, which lacks the ground wire and picks 2 codes above
+`doc/datasheet.md`). The price is the model's S11, which lacks the ground wire and picks 2 codes above
 the production sweep; the code stays the sweep's.
 
 With the cascode gate stopper strapped in a what-if (Metal1 across it, extracted core, tt) mu_min was 1.42

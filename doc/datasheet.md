@@ -42,7 +42,7 @@ side of Lg, port 2 at OUT, 50 ohm, behind a DC block, with the mixer load in pla
 
 Rows of the specification from `.ci/run` on a clean clone of commit bca042b, 2026-12-24 (`signoff run
 signoff/bistune.toml`); per-corner curves from `make datasheet` of commit 421473a (same core and board),
-generated into `docs/datasheet_curves.md`. RF figures at the picked code unless named.
+generated into `doc/datasheet_curves.md`. RF figures at the picked code unless named.
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ is missed at 2.61 dB; the mid-code S11 stretch row is met at -14.3 dB.
 Trim steps at tt over 10 fixed-seed mismatch samples (extracted, CI run of bca042b): 15.6 to 18.8 MHz
 (limits 10 to 40 MHz); the code-8 S11 minimum lies at 2366 to 2373 MHz.
 
-Crossings (outside CI, `make crossings`, commit bca042b, `docs/crossings.md`): on the extracted core every
+Crossings (outside CI, `make crossings`, commit bca042b, `doc/crossings.md`): on the extracted core every
 row holds at slow-cold with bcs passives, fast-hot at 1.14 V, ss with wcs and ff with bcs passives; codes
 5 to 12; the 10 mismatch samples at tt all pick code 8.
 
@@ -89,4 +89,4 @@ signoff/bistune.toml model --corner C` on the code of commit d2346ed):
 
 The model's S11 sits the die on an ideal supply and ground: without the package's ground wire it
 predicts a better match and picks 2 codes higher than the production sweep on the board; the code is
-always taken from the sweep (`docs/failures.md`, "Model").
+always taken from the sweep (`doc/failures.md`, "Model").

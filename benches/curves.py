@@ -9,7 +9,7 @@ Writes into $SIGNOFF_DIR:
 """
 
 import numpy as np
-from rfbench import BenchError, deck, environment, guarded, pick, run, value
+from rfbench import BenchError, deck, environment, guarded, noise_source, pick, run, value
 
 from model import rf, trim
 
@@ -51,13 +51,6 @@ def wide_sweep(env):
 def gain_and_noise(env, code):
     """Gain (dB) and NF (dB) against frequency over CURVE at one code, written to gain_nf_codeNN.txt."""
     start, stop, points = CURVE
-    body = "\n".join(
-        [
-            "vsource emf 0 dc 0 ac 1",
-            "* source resistor at 290 K for the noise figure",
-            "rsource emf lgin 50 temp=16.85",
-        ]
-    )
     control = "\n".join(
         [
             "set wr_singlescale",
@@ -72,7 +65,7 @@ def gain_and_noise(env, code):
             "echo curves_done = 1",
         ]
     )
-    log = run(env, f"gain_noise_code{code:02d}", deck(f"gain and noise against frequency, code {code}", env, code, body, control))
+    log = run(env, f"gain_noise_code{code:02d}", deck(f"gain and noise against frequency, code {code}", env, code, noise_source(env), control))
     value(log, "curves_done")
     f_ac, vout = column_pair(env["dir"] / f"ac_code{code:02d}.txt", points)
     f_noise, density = column_pair(env["dir"] / f"noise_code{code:02d}.txt", points)

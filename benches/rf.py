@@ -1,30 +1,27 @@
 """rf bench: trim search, then S11, gain and NF at the picked code."""
 
-from rfbench import deck, environment, guarded, pick, run, value
+from rfbench import deck, environment, guarded, noise_source, pick, run, value
 
 from model import rf, trim
 
 
 def gain_and_noise(env, code):
-    body = "\n".join(
-        [
-            "vsource emf 0 dc 0 ac 1",
-            "* source resistor at 290 K for the noise figure",
-            "rsource emf lgin 50 temp=16.85",
-        ]
-    )
     control = "\n".join(
         [
             "ac lin 1 2.44e9 2.44e9",
             "let vout_mag = mag(v(out, vss_die))",
             "print vout_mag",
-            "noise v(out, vss_die) vsource lin 1 2.44e9 2.44e9",
+            "* a summary point, so that noise1 holds the source resistor's own share",
+            "noise v(out, vss_die) vsource lin 1 2.44e9 2.44e9 1",
             "setplot noise1",
             "let input_noise = inoise_spectrum",
-            "print input_noise",
+            "let gain_noise = onoise_spectrum / inoise_spectrum",
+            "let source_noise = onoise_rsource",
+            "print input_noise gain_noise source_noise",
         ]
     )
-    log = run(env, "gain_noise", deck("gain and noise at the picked code", env, code, body, control))
+    log = run(env, f"gain_noise_code{code:02d}", deck("gain and noise at one code", env, code, noise_source(env), control))
+    rf.check_source_at_t0(value(log, "source_noise"), value(log, "gain_noise"))
     return rf.gain_db(value(log, "vout_mag"), 1.0), rf.noise_figure_db(value(log, "input_noise"))
 
 

@@ -26,9 +26,18 @@ def environment():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run under signoff") from None
+
+
+def noise_source(env):
+    """The source EMF and its 50 ohm resistor at 290 K while the circuit sits at the corner's temperature.
+
+    ngspice 45 reads a resistor's temp= as an offset from 27 C (temp=16.85 gave 317 K at every corner), so the
+    resistor takes dtemp from the corner instead, and the noise runs check its own noise (rf.check_source_at_t0)."""
+    return "\n".join(["vsource emf 0 dc 0 ac 1", f"rsource emf lgin 50 dtemp={16.85 - env['temp']:g}"])
 
 
 def deck(title, env, code, body, control, ramp=None):

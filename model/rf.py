@@ -161,3 +161,20 @@ def noise_figure_db(input_noise_density, rs=50.0):
     if factor < 1:
         raise MeasurementError(f"noise factor {factor:.4f} below 1: the source resistor is not at 290 K or not in the path")
     return float(10 * np.log10(factor))
+
+
+def source_temperature_k(source_output_density, gain, rs=50.0):
+    """The temperature at which the source resistor made its noise, from its own output noise density
+    (V/sqrt(Hz), ngspice's per-device summary) and the voltage gain from the source EMF to the output."""
+    density, gain = float(source_output_density), float(gain)
+    if not (np.isfinite(density) and density > 0 and np.isfinite(gain) and gain > 0):
+        raise MeasurementError(f"source noise {source_output_density!r} or gain {gain!r} is not a positive number")
+    return float((density / gain) ** 2 / (4 * BOLTZMANN * rs))
+
+
+def check_source_at_t0(source_output_density, gain, rs=50.0, tolerance_k=0.5):
+    """Refuse a noise figure whose source resistor was not at 290 K."""
+    temp_k = source_temperature_k(source_output_density, gain, rs)
+    if abs(temp_k - T0_KELVIN) > tolerance_k:
+        raise MeasurementError(f"the source resistor made its noise at {temp_k:.2f} K, not at {T0_KELVIN:g} K")
+    return temp_k

@@ -149,3 +149,21 @@ def test_noise_figure_refuses_a_noise_below_the_source():
         rf.noise_figure_db(0.5 * np.sqrt(4 * rf.BOLTZMANN * 290 * 50))
     with pytest.raises(rf.MeasurementError):
         rf.noise_figure_db(float("nan"))
+
+
+def test_source_temperature_from_its_own_output_noise():
+    at_290 = np.sqrt(4 * rf.BOLTZMANN * 290 * 50)
+    assert rf.source_temperature_k(3.0 * at_290, 3.0) == pytest.approx(290.0, rel=1e-9)
+    assert rf.source_temperature_k(3.0 * at_290 * np.sqrt(317 / 290), 3.0) == pytest.approx(317.0, rel=1e-9)
+    assert rf.source_temperature_k(at_290, 0.5) == pytest.approx(1160.0, rel=1e-9)
+    assert rf.check_source_at_t0(2.0 * at_290, 2.0) == pytest.approx(290.0, rel=1e-9)
+
+
+def test_a_source_resistor_off_290_k_is_refused():
+    at_317 = np.sqrt(4 * rf.BOLTZMANN * 317 * 50)
+    with pytest.raises(rf.MeasurementError):
+        rf.check_source_at_t0(2.0 * at_317, 2.0)
+    with pytest.raises(rf.MeasurementError):
+        rf.check_source_at_t0(float("nan"), 2.0)
+    with pytest.raises(rf.MeasurementError):
+        rf.check_source_at_t0(1e-9, 0.0)

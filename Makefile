@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
 
-.PHONY: all netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone clean
+.PHONY: all netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table clean
 
 all: netlists
 
@@ -71,6 +71,18 @@ touchstone: netlists layout
 	 for n in 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15; do \
 	  cp build/touchstone/runs/$$c/spec/curves/$$c/wide$$n.s2p build/touchstone/$$c/bistune_code$$n.s2p || exit 1; done; done
 	echo "bistune_codeNN.s2p: extracted core at trim code NN and the corner of its folder, 2.00 to 2.80 GHz, 50 ohm; port 1 at the source side of Lg with the board's Lg (8.7 nH), Ls (1.6 nH), 50 fF pads and 1 nH VDD/VSS bond wires in place; port 2 at OUT, 50 ohm behind a DC block, with Ld and the 100 fF mixer load in place (datasheet/bistune.toml, bench curves, commit $$(git describe --always --dirty))" > build/touchstone/README.txt
+
+NOISE_CORNERS := tt ss_hot
+
+# outside CI: where the noise at 2.44 GHz comes from, by group of devices, on the extracted core at tt and
+# ss_hot, two runs at a time, each one ngspice thread; datasheet/noise_table.py then writes docs/noise_contributors.md
+noise-table: netlists layout
+	rm -rf build/noise && mkdir -p build/noise
+	date -u +"%Y-%m-%d %H:%M UTC" > build/noise/date
+	git describe --always --dirty > build/noise/commit
+	for c in $(NOISE_CORNERS); do echo $$c; done | \
+	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml noise --corner {} -j 1 --out build/noise/{} > build/noise/{}.log 2>&1 || { echo "noise at {} failed: see build/noise/{}.log"; exit 1; }'
+	$(PYTHON) datasheet/noise_table.py
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ from model import noise  # noqa: E402
 RUNS = Path("build/noise")
 OUTPUT = Path("docs/noise_contributors.md")
 CORNERS = ("tt", "ss_hot")
+SHUNT_NAMES = {"rb": "Rb", "holds": "the bank's holds (PMOS)", "gate_resistors": "the bank's rhigh gate resistors"}
 FIGURES = ("code", "noise_factor", "nf_db", "nf_inoise_db", "source_kelvin", "groups_over_total", "rb_kohm", "stopper_pct")
 # printed to 4 decimals (shares) and 5 (parts), so sums may miss by the rounding of 18 rows
 SHARE_ROUNDING = 18 * 5e-5
@@ -105,6 +106,8 @@ def write():
         raise RunError(f"the largest gate shunt beyond Rb differs between corners: {largest}")
     leader = largest["tt"]
     labels = {group.key: group.label for group in noise.GROUPS}
+    if set(SHUNT_NAMES) != set(shunts):
+        raise RunError(f"shunt groups {shunts} are not those named here, {sorted(SHUNT_NAMES)}")
     runs = ", ".join(f"`{run_folder(corner)}`" for corner in CORNERS)
 
     lines = [
@@ -130,17 +133,20 @@ def write():
     )
     lines += [
         "",
-        f"Beyond Rb, the largest shunt at the gate is the {labels[leader].lower()}, at both corners. "
-        f"At tt it makes {tt_rows[leader][0] / tt_rows['rb'][0]:.1f} times the noise of Rb "
+        f"Beyond Rb, the largest shunt at the gate is {SHUNT_NAMES[leader]}, at both corners. "
+        f"At tt they make {tt_rows[leader][0] / tt_rows['rb'][0]:.1f} times the noise of Rb "
         f"({tt['rb_kohm']:.1f} kohm), as much as a shunt of {tt[f'{leader}_shunt_us']:.1f} uS at G would, and the three shunt "
-        f"groups together match {sum(tt[f'{key}_shunt_us'] for key in shunts):.0f} uS. The other groups at the gate are M1's "
-        "own parts and the switches of the units that are on, which lie in series in the gate-source branch, not across it.",
+        f"groups together make the noise of {sum(tt[f'{key}_shunt_us'] for key in shunts):.0f} uS at G. The remaining "
+        "gate-side groups are M1's own parts and the switches of the units that are on, which lie in series in the "
+        "gate-source branch, not across it.",
         "",
         "A group is at the gate when its devices have a terminal on G or on a trim unit's inner node (its switch node "
         "or its switch gate). The kit's sg13_lv_nmos with rfmode=1 is one PSP instance whose noise ngspice prints by "
         "generator, and M1 is split by those names: idid, ididedge, igig and flicker make its channel row, rgate its "
-        "gate resistance, and rbulk, rwell, rjuns, rjund, ibs, ibd, igs and igd its substrate row. The bias row is "
-        f"nearly all the cascode gate stopper (xrstop), {tt['stopper_pct']:.1f} % of the output noise at tt.",
+        "gate resistance, and rbulk, rwell, rjuns, rjund, ibs, ibd, igs and igd its substrate row. Of the bias row, "
+        "the cascode gate stopper (xrstop) alone makes "
+        + " and ".join(f"{figure['stopper_pct']:.1f} % at {corner}" for corner, (_, figure) in data.items())
+        + ".",
         "",
         f"ngspice gives rsource, with temp=16.85, its noise at {tt['source_kelvin']:.0f} K instead of 290 K, so the source's "
         "part is set to 4 k T0 Rs |H|^2 with the gain H of the same run, and F is the total over that part. Referred to "

@@ -111,6 +111,8 @@ slips carried into both schematic and layout, caught by the gain and the stabili
 `make test`), with known-answer layouts typed out at test time by `tests/cases/rule_cases.py`.
 `docs/datasheet.md` is the datasheet; `make datasheet` reruns its curves (outside CI) and `make
 touchstone` writes the extracted core's .s2p per corner and code under `build/touchstone/`.
+`make noise-table` (outside CI) runs the `noise` bench at tt and ss_hot and types out
+`docs/noise_contributors.md`, the output noise at 2.44 GHz by group of devices on the extracted core.
 
 ## Use
 

@@ -3,9 +3,15 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
 
-.PHONY: all netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table clean
+PACKAGES := numpy scipy scikit-rf pytest matplotlib
+
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table clean
 
 all: netlists
+
+# the python packages that the benches, the model and the tests import
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 netlists:
 	$(PYTHON) spice/lna_stage.py
@@ -22,20 +28,20 @@ build/bistune.gds: layout/bistune.py
 layout-png: build/bistune.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/layout.png
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q
 
 # LU.b and the wide-line spacing rules, measured by the project's own script as well as by the kit's deck
 rules: build/bistune.gds
 	$(PYTHON) layout/rules.py build/bistune.gds
 
-signoff: netlists layout
+signoff: packages netlists layout
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit rules signoff
 
-characterise: netlists
+characterise: packages netlists layout
 	for bench in $(BENCHES); do signoff sim signoff/bistune.toml $$bench --corner tt || exit 1; done
 
 CROSSINGS := x_ss_cold_bcs x_ff_hot_lv x_ss_hot_wcs x_ff_cold_bcs
@@ -43,7 +49,7 @@ CROSSINGS := x_ss_cold_bcs x_ff_hot_lv x_ss_hot_wcs x_ff_cold_bcs
 # outside CI: rf and func at the crossings, and rf at tt over 10 fixed-seed mismatch samples;
 # four runs at a time, each one ngspice thread; on the extracted core, or with SCHEMATIC=1 on the schematic
 CROSSINGS_FLAGS := $(if $(SCHEMATIC),--schematic,)
-crossings: netlists layout
+crossings: packages netlists layout
 	rm -rf build/crossings && mkdir -p build/crossings && date -u +"%Y-%m-%d %H:%M UTC" > build/crossings/date
 	(for c in $(CROSSINGS); do for b in rf func; do echo "build/crossings/$$c.$$b $$b --corner $$c"; done; done; \
 	 echo "build/crossings/tt_mismatch.rf rf --corner tt --samples 10") | \
@@ -54,7 +60,7 @@ DATASHEET_CORNERS := tt ss_hot ff_cold ss_cold
 
 # outside CI: the datasheet's curves on the extracted core at the four locked corners, two runs at a time,
 # each one ngspice thread; datasheet/plots.py then writes doc/*.png and doc/datasheet_curves.md
-datasheet: netlists layout
+datasheet: packages netlists layout
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	date -u +"%Y-%m-%d %H:%M UTC" > build/datasheet/date
 	git describe --always --dirty > build/datasheet/commit
@@ -63,7 +69,7 @@ datasheet: netlists layout
 	$(PYTHON) datasheet/plots.py
 
 # outside CI, never committed: each corner's and code's 2-port file over 2.00 to 2.80 GHz from the curves bench
-touchstone: netlists layout
+touchstone: packages netlists layout
 	rm -rf build/touchstone && mkdir -p build/touchstone/runs
 	for c in $(DATASHEET_CORNERS); do echo $$c; done | \
 	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml curves --corner {} --out build/touchstone/runs/{} > build/touchstone/runs/{}.log 2>&1 || { echo "curves at {} failed: see build/touchstone/runs/{}.log"; exit 1; }'
@@ -76,7 +82,7 @@ NOISE_CORNERS := tt ss_hot
 
 # outside CI: where the noise at 2.44 GHz comes from, by group of devices, on the extracted core at tt and
 # ss_hot, two runs at a time, each one ngspice thread; datasheet/noise_table.py then writes doc/noise_contributors.md
-noise-table: netlists layout
+noise-table: packages netlists layout
 	rm -rf build/noise && mkdir -p build/noise
 	date -u +"%Y-%m-%d %H:%M UTC" > build/noise/date
 	git describe --always --dirty > build/noise/commit

@@ -4,15 +4,20 @@
 * and sets .param code
 
 .param w0='2*3.14159265*2.44e9'
-.param lg=8.7n ls=1.6n ld=10n lbond=1n
+.param lg=10.8n ls=1.4n ld=10n lbond=1n
 
 xdut rfin src out vdd_die vss_die iref t0 t1 t2 t3 bistune
 
-* package: one bond wire each on the supply and the ground, Q 20, no coupling
+* package: one bond wire on the supply and two on the ground, Q 20; the ground wires run side by side
+* from two pads (coupling 0.3), since with one the ground wire reached the gate and the real part of the
+* input fell to 27 to 37 ohm
 lbondvdd vdd bondvdd {lbond}
 rbondvdd bondvdd vdd_die {w0*lbond/20}
 lbondvss vss_die bondvss {lbond}
 rbondvss bondvss 0 {w0*lbond/20}
+lbondvss2 vss_die bondvss2 {lbond}
+rbondvss2 bondvss2 0 {w0*lbond/20}
+kbondvss lbondvss lbondvss2 0.3
 
 * lg, off-chip, Q 30
 llg lgin lgq {lg}

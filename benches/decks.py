@@ -38,7 +38,7 @@ def deck(title, note, block):
     if note:
         lines.append(note)
     for code in CODES:
-        # each sweep's plot holds every node of 200 RF transistors: free it once written
+        # each sweep's plot holds every node of some 130 RF transistors: free it once written
         lines += [f"alterparam code={code}", "reset", *block(code), "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 

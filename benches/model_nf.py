@@ -17,7 +17,7 @@ import numpy as np
 import skrf
 
 from rf import gain_and_noise
-from rfbench import ROOT, BenchError, environment, guarded, pick, run, value
+from rfbench import IREF, ROOT, BenchError, environment, guarded, pick, run, value
 
 from model import lna, trim
 
@@ -30,6 +30,15 @@ def spice_number(text):
     if not match:
         raise BenchError(f"not a number: {text!r}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def load_coil():
+    """Ld and its series resistance at Q 8, as benches/board.spice has them."""
+    found = re.findall(r"\bld=(\S+)", BOARD.read_text().lower())
+    if len(found) != 1:
+        raise BenchError(f"{BOARD}: ld not found")
+    ld = spice_number(found[0])
+    return ld, lna.W0 * ld / 8
 
 
 def board():
@@ -58,7 +67,7 @@ BLOCKS = """model bench: two-port of the core between gate and source at 2.44 GH
 xdut rfin src out vdd_die 0 iref t0 t1 t2 t3 bistune
 * an ideal die: the supply, the reference current and the trim drivers as on the board, no package
 vsup vdd_die 0 {{vdd}}
-iiref vdd_die iref 200u
+iiref vdd_die iref {iref}
 riref vdd_die iref 1meg
 et0 t0drv 0 vdd_die 0 {{bit0}}
 et1 t1drv 0 vdd_die 0 {{bit1}}
@@ -79,8 +88,8 @@ vsrc src 0 dc 0 ac {{drive_src}}
 """
 
 HOT = """* the load coil keeps the drain's dc; 1 uF holds it at ac ground
-lld vdd_die ldq 10n
-rld ldq out {2*3.14159265*2.44e9*10e-9/8}
+lld vdd_die ldq {ld:g}
+rld ldq out {rld:g}
 cout out outac 1u
 vout outac vdd_die dc 0"""
 # the cold transistor: drain at 0 V, so that M1 and M2 sit in the linear region with no dc current and no gm
@@ -102,7 +111,7 @@ def ac_runs(env, name, drain, runs):
                 names.append(f"{tag}_{probe}_{part[:2]}")
                 steps.append(f"let {names[-1]} = {part}({expression})")
         steps += [f"print {' '.join(names)}", "destroy all"]
-    log = run(env, name, BLOCKS.format(header=env["header"], netlist=env["netlist"], drain=drain, steps="\n".join(steps)))
+    log = run(env, name, BLOCKS.format(header=env["header"], netlist=env["netlist"], iref=IREF, drain=drain, steps="\n".join(steps)))
 
     def read(tag, probe):
         return complex(value(log, f"{tag}_{probe}_re"), value(log, f"{tag}_{probe}_im"))
@@ -128,7 +137,8 @@ def two_port(a, b):
 def cores(env):
     """The model's core at every code, from the biased core's two-ports and the cold transistor's gate resistance."""
     runs = [(f"{d}{code:02d}", code, int(d == "a"), int(d == "b")) for code in trim.CODES for d in "ab"]
-    hot = ac_runs(env, "blocks", HOT, runs)
+    ld, rld = load_coil()
+    hot = ac_runs(env, "blocks", HOT.format(ld=ld, rld=rld), runs)
     cold = ac_runs(env, "cold", COLD, runs[:2])
     r_g = lna.branch_resistance(two_port(cold["a00"], cold["b00"])[0])
     y0 = two_port(hot["a00"], hot["b00"])[0]
@@ -154,7 +164,7 @@ def main():
     nf_model_db = lna.noise_figure_db(core[code], parts, temp_k)
     models = {c: skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=lna.s11(f, core[c], parts), name=f"model code {c}")
               for c in trim.CODES}
-    code_model, s11_model_db = trim.pick_code(models)
+    code_model, _ = trim.pick_code(models)
     c = core[code]
     print(f"code = {code}")
     print(f"nf_ngspice_db = {nf_spice_db:.3f}")

@@ -9,7 +9,7 @@ Writes into $SIGNOFF_DIR:
 import math
 from pathlib import Path
 
-from rfbench import BenchError, deck, environment, guarded, pick, run, value
+from rfbench import BenchError, deck, environment, guarded, noise_source, pick, run, value
 
 from model import noise, rf
 
@@ -18,13 +18,6 @@ BEGIN, END = "noise_vectors_begin", "noise_vectors_end"
 
 
 def contributions(env, code):
-    body = "\n".join(
-        [
-            "vsource emf 0 dc 0 ac 1",
-            "* source resistor at 290 K for the noise figure",
-            "rsource emf lgin 50 temp=16.85",
-        ]
-    )
     control = "\n".join(
         [
             f"noise v(out, vss_die) vsource lin 1 {SPOT:g} {SPOT:g} 1",
@@ -34,7 +27,7 @@ def contributions(env, code):
             f"echo {END}",
         ]
     )
-    log = run(env, "contributors", deck(f"noise contributors at code {code}", env, code, body, control))
+    log = run(env, "contributors", deck(f"noise contributors at code {code}", env, code, noise_source(env), control))
     if BEGIN not in log or END not in log:
         raise BenchError("contributors: no noise vectors printed")
     return noise.parse_vectors(log[log.index(BEGIN) : log.index(END)])
@@ -67,7 +60,6 @@ def main():
     groups = noise.classify(devices)
     side = noise.gate_side(devices, groups)
     (rb,) = [device for device in devices if groups[device.path] == "rb"]
-    (stopper,) = [device for device in devices if groups[device.path] == "bias" and set(device.nets[:2]) == {"vcas", "vcasg"}]
 
     code, worst_db, _ = pick(env)
     vectors, inoise = contributions(env, code)
@@ -93,7 +85,6 @@ def main():
     ]
     figures += [f"{row.key}_pct = {row.share_pct:.4f}" for row in rows]
     figures += [f"{key}_shunt_us = {conductance:.2f}" for key, conductance in shunts.items()]
-    figures.append(f"stopper_pct = {noise.device_share_pct(result, stopper.path):.4f}")
     (env["dir"] / "figures.txt").write_text("\n".join(figures) + "\n")
     print("\n".join(figures))
 

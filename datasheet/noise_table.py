@@ -19,7 +19,7 @@ RUNS = Path("build/noise")
 OUTPUT = Path("doc/noise_contributors.md")
 CORNERS = ("tt", "ss_hot")
 SHUNT_NAMES = {"rb": "Rb", "holds": "the bank's holds (PMOS)", "gate_resistors": "the bank's rhigh gate resistors"}
-FIGURES = ("code", "noise_factor", "nf_db", "nf_inoise_db", "source_kelvin", "groups_over_total", "rb_kohm", "stopper_pct")
+FIGURES = ("code", "noise_factor", "nf_db", "nf_inoise_db", "source_kelvin", "groups_over_total", "rb_kohm")
 # printed to 4 decimals (shares) and 5 (parts), so sums may miss by the rounding of 18 rows
 SHARE_ROUNDING = 18 * 5e-5
 PART_ROUNDING = 18 * 5e-6
@@ -143,14 +143,10 @@ def write():
         "A group is at the gate when its devices have a terminal on G or on a trim unit's inner node (its switch node "
         "or its switch gate). The kit's sg13_lv_nmos with rfmode=1 is one PSP instance whose noise ngspice prints by "
         "generator, and M1 is split by those names: idid, ididedge, igig and flicker make its channel row, rgate its "
-        "gate resistance, and rbulk, rwell, rjuns, rjund, ibs, ibd, igs and igd its substrate row. Of the bias row, "
-        "the cascode gate stopper (xrstop) alone makes "
-        + " and ".join(f"{figure['stopper_pct']:.1f} % at {corner}" for corner, (_, figure) in data.items())
-        + ".",
+        "gate resistance, and rbulk, rwell, rjuns, rjund, ibs, ibd, igs and igd its substrate row.",
         "",
-        f"ngspice gives rsource, with temp=16.85, its noise at {tt['source_kelvin']:.0f} K instead of 290 K, so the source's "
-        "part is set to 4 k T0 Rs |H|^2 with the gain H of the same run, and F is the total over that part. Referred to "
-        "4 k T0 Rs through inoise_spectrum, as the rf bench reads it, the same runs give "
+        f"The source resistor made its noise at {tt['source_kelvin']:.1f} K (the bench's own check), and F is the total "
+        "over the source's part. Referred to 4 k T0 Rs through inoise_spectrum, as the rf bench reads it, the same runs give "
         + " and ".join(f"{figure['nf_inoise_db']:.2f} dB at {corner}" for corner, (_, figure) in data.items())
         + ".",
         "",

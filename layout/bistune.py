@@ -88,7 +88,9 @@ PATTERN = ["2332", "3013", "31D3", "2332"]
 VDD_Y, S_Y, VSS_Y = (0.59, 0.89), (2.00, 2.64), (7.84, 8.14)  # M2 tracks across each unit row
 T_Y = [(3.12 + 0.52 * k, 3.40 + 0.52 * k) for k in range(4)]  # T0..T3, one via to its own bit; 0.48 um
 # from S, whose sidewall coupling to T0 is its largest load
-MIM = (2.15, 3.4)  # the MIM's lower left in a unit, clear of the S and VSS tracks under its plate
+UNIT = 2.85  # the MIM's side, about 12.6 fF
+MIM = (6.15 - UNIT, 7.4 - UNIT)  # its lower left: the upper right corner stays by the plate stack
+SWITCH_W = 4.8  # two fingers
 G_Y = (PY + 0.2, PY + 1.84)  # TopMetal1 collector between the top core row and the dummy row above
 LEFT = [("VSS", -0.9), ("VDD", -1.9), ("T3", -2.9), ("T2", -3.9), ("T1", -4.9), ("T0", -5.9)]  # M3 spines
 X_S = (6 * PX + 0.3, 6 * PX + 1.3)  # S spine on Metal3, on the right edge
@@ -98,22 +100,22 @@ BOTTOM = -1.0
 def draw_unit(c, x, y, bit):
     """One unit at (x, y); bit None draws a dummy with every terminal on VSS, "G" one whose plates are
     both on G (LVS drops both)."""
-    # cap_cmim 4 x 4 (25 fF), top plate (TopMetal1 side, G) over a Metal5 bottom plate
-    c.device("cmim", x + MIM[0], y + MIM[1], w="4u", l="4u")
+    # cap_cmim, top plate (TopMetal1 side, G) over a Metal5 bottom plate
+    c.device("cmim", x + MIM[0], y + MIM[1], w=f"{UNIT}u", l=f"{UNIT}u")
     c.rect("Metal5", x + 6.35, y + 6.895, x + 7.41, y + 7.505)  # bottom plate tab out to the stack
     if bit != "G":
         c.via("Metal1", "Metal5", x + 7.06, y + 7.2)  # bottom plate down to the switch drain
-    # switch: two fingers of 4.8 um around one shared drain (x + 6.98), sources outside
-    c.device("nmos", x + 6.4, y + 1.9, w="9.6u", l="0.13u", ng="2")
+    # switch: two fingers around one shared drain (x + 6.98), sources outside
+    c.device("nmos", x + 6.4, y + 1.9, w=f"{SWITCH_W}u", l="0.13u", ng="2")
     c.rect("GatPoly", x + 5.95, y + 1.42, x + 7.38, y + 1.72)  # gate bar under both fingers
     c.rect("Cont", x + 6.02, y + 1.49, x + 6.18, y + 1.65)
     c.rect("Metal1", x + 5.97, y + 1.44, x + 6.23, y + 1.70)
-    c.rect("Metal1", x + 6.98, y + 6.7, x + 7.14, y + 7.2)  # drain strip up to the plate stack
+    c.rect("Metal1", x + 6.98, y + 1.9 + SWITCH_W / 2, x + 7.14, y + 7.2)  # drain strip up to the plate stack
     c.device("ptap1", x + 6.8, y + 7.6, w="0.78u", l="0.78u")  # substrate tie on VSS
     c.via("Metal1", "Metal2", x + 7.19, y + sum(VSS_Y) / 2, 1, 1)
     if bit is None or bit == "G":
         c.rect("Metal1", x + 5.97, y + 1.44, x + 7.70, y + 8.29)  # switch and tie on VSS
-        c.rect("TopMetal1", x + 6.0, y + 4.18, x + 7.6, y + 5.82)  # top plate to the bottom plate
+        c.rect("TopMetal1", x + MIM[0] + 0.11, y + 4.18, x + 7.6, y + 5.82)  # top plate to the bottom plate
         c.rect("Metal5", x + 6.35, y + 4.5, x + 7.41, y + 5.5)
         c.via("Metal5", "TopMetal1", x + 6.96, y + 5.0, 1, 1)
         return
@@ -164,7 +166,7 @@ def draw_trim_bank(layout):
     # G: one TopMetal1 strip up each core column over its top plates (the fewest edges, whose fringe
     # to the substrate is most of G's wiring), joined above the core and out to the right edge; it
     # starts at the first bottom plate's edge so that the bottom row's plates see it as the others do
-    g_x = (MIM[0] + 0.11, MIM[0] + 3.89)  # the top plate's TopMetal1
+    g_x = (MIM[0] + 0.11, MIM[0] + UNIT - 0.11)  # the top plate's TopMetal1
     for col in range(1, 5):
         c.rect("TopMetal1", col * PX + g_x[0], PY + MIM[1] - 0.6, col * PX + g_x[1], 4 * PY + G_Y[1])
     c.rect("TopMetal1", PX + g_x[0], 4 * PY + G_Y[0], X_S[1], 4 * PY + G_Y[1])
@@ -175,7 +177,7 @@ def draw_trim_bank(layout):
 # ---------------------------------------------------------------- M1, M2 and the replica
 
 GRID = 0.005
-NG = 20                  # fingers of one rfnmos; four make the 80 of m1, four more the 80 of m2
+NG = 15                  # fingers of one rfnmos; four make the 60 of m1, four more the 60 of m2
 # heights above a row's bottom edge, from the rfnmos PCell at w/ng = 2 um, l = 0.13 um
 GUARD_LO, GUARD_HI = (0.03, 0.35), (3.93, 4.25)
 RAIL_LO, RAIL_HI = (0.71, 1.01), (3.27, 3.57)
@@ -330,7 +332,7 @@ def draw_lna_core(layout):
     c.label("VCAS", "Metal3", xr - 0.3, y1 + 3.61)
     c.label("IREF", "Metal3", xr - 0.3, (g_lo + g_hi) / 2)
     c.label("VSS", "Metal2", (vss_x1 + vss_x2) / 2, 0.3)
-    return cell
+    return cell, {"right": xr, "vss": (vss_x1, vss_x2), "g_end": g_end}
 
 
 # ---------------------------------------------------------------- bias, decaps, Cdc, Rb, Rstop, Rq
@@ -370,12 +372,10 @@ def draw_bias_pass(layout):
     for x in (62.0, 74.0, 86.0):
         c.via("Metal1", "Metal5", x, 1.2, columns=6, rows=3)
 
-    # --- Rstop (1 x 1, 330 ohm) by the left edge: VCAS from xcc1 in, VCASG out to M2's gate
-    c.device("rppd", 6.0, 53.0, rotation=1, w="1u", l="1u", b="0")
-    c.rect("Metal1", 2.0, 53.1, 4.87, 53.9)
+    # --- VCAS from xcc1 out to M2's gate, by the left edge
+    c.rect("Metal1", 2.0, 53.1, 10.35, 53.9)
     c.via("Metal1", "Metal2", 2.5, 53.5)
-    c.rect("Metal2", 0, 53.0, 2.85, 54.0)  # VCASG pin
-    c.rect("Metal1", 6.13, 53.1, 10.35, 53.9)
+    c.rect("Metal2", 0, 53.0, 2.85, 54.0)  # pin to M2's gate
     c.via("Metal1", "TopMetal1", 10.0, 53.5)
     c.rect("TopMetal1", 9.18, 52.68, 10.82, 60.0)
 
@@ -446,17 +446,19 @@ def draw_bias_pass(layout):
 # ---------------------------------------------------------------- the core
 
 XC, YC = 57.0, 12.0  # lna_core's origin: 3.5 um right of the trim bank, its S and G level with the bank's S spine
-XB = XC + 60.58 + 11.5  # bias_pass's origin: an 11.5 um channel for IREF, VCAS and VCASG right of the replica
+CHANNEL = 11.5  # between the replica and bias_pass, for IREF, VCAS and VCASG
 VSS_RAIL, VDD_RAIL = (-3.0, -1.5), (-6.5, -4.5)  # rails under the whole core: VSS on Metal2, VDD on TopMetal1
 
 
 def draw_bistune(layout):
     top = layout.create_cell("bistune")
     c = Canvas(layout, top)
+    core, edges = draw_lna_core(layout)
+    xr = XC + edges["right"]
+    XB = xr + CHANNEL
     c.instance(draw_trim_bank(layout), 0, 0)
-    c.instance(draw_lna_core(layout), XC, YC)
+    c.instance(core, XC, YC)
     c.instance(draw_bias_pass(layout), XB, 0)
-    xr = XC + 60.58  # lna_core's right edge
 
     # G: the bank's TopMetal1 collector down the 3.5 um gap, onto a Metal5 tongue of M1's gate band
     c.rect("TopMetal1", 53.4, YC + 0.25, 56.9, 4 * PY + G_Y[1])
@@ -464,8 +466,9 @@ def draw_bistune(layout):
     for y in (YC + 1.4, YC + 4.1):
         c.via("Metal5", "TopMetal1", 55.15, y)
     # G: from M1's gate band to Cdc's top plate (the bias block's G pin), on TopMetal1 over the replica
-    c.rect("TopMetal1", XC + 40.0, 9.0, XB + 2.0, YC + 5.0)
-    for x in (XC + 42.0, XC + 45.0, XC + 48.0, XC + 51.0):
+    g_end = XC + edges["g_end"]
+    c.rect("TopMetal1", g_end - 12.16, 9.0, XB + 2.0, YC + 5.0)
+    for x in (g_end - 10.16, g_end - 7.16, g_end - 4.16, g_end - 1.16):
         c.via("Metal5", "TopMetal1", x, YC + 2.8)
 
     # S: M1's source bus on Metal2 out to the bank's S spine on Metal3
@@ -505,7 +508,7 @@ def draw_bistune(layout):
     c.rect("Metal2", -1.2, VSS_RAIL[0], XB + 205.0, VSS_RAIL[1])
     c.rect("Metal3", -1.2, VSS_RAIL[0], -0.6, -0.9)
     c.via("Metal2", "Metal3", -0.9, -2.25, 1, 2)
-    c.rect("Metal2", XC + 52.31, VSS_RAIL[0], XC + 53.86, YC + 0.5)
+    c.rect("Metal2", XC + edges["vss"][0], VSS_RAIL[0], XC + edges["vss"][1], YC + 0.5)
     c.rect("Metal2", XB + 54.0, VSS_RAIL[0], XB + 205.0, 0.5)
     # VDD: a TopMetal1 rail under the core, from the bias block's VDD strap to the bank's VDD spine
     c.rect("TopMetal1", -2.7, VDD_RAIL[0], XB + 205.0, VDD_RAIL[1])

@@ -35,10 +35,11 @@ F_CENTRE = 2.44e9
 W0 = 2 * np.pi * F_CENTRE
 RS = 50.0
 
-# channel-noise coefficient, fitted once by fit_k at the typical corner at its picked code (code 8) on the
-# extracted core: k_fit printed by `signoff sim signoff/bistune.toml model --corner tt` on 2026-12-24, on
-# the layout of commit bca042b (ngspice NF 2.606 dB); kept constant at every other corner
-K = 3.9941
+# channel-noise coefficient, fitted once by fit_k at the typical corner at its picked code (code 7) on the
+# extracted core: k_fit printed by `signoff sim signoff/bistune.toml model --corner tt` on 2026-12-24, with the
+# 60-finger m1, the 12.6 fF units and the source resistor at 290 K (ngspice NF 1.504 dB); kept constant at every
+# other corner
+K = 1.5762
 
 
 class ModelError(ValueError):

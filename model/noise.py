@@ -45,7 +45,7 @@ GROUPS = (
     Group("switches", "Bank switches", "series"),
     Group("rq", "Rq de-Q resistor (xrq)", "-"),
     Group("ld", "Ld series resistance (rld)", "-"),
-    Group("bias", "Bias (m3a to m3e, m4, R1, R2, stopper)", "-"),
+    Group("bias", "Bias (m3a to m3e, m4, R1, R2)", "-"),
     Group("decap", "Supply decap damping (xrdec)", "-"),
     Group("bond", "Bond wires (rbondvdd, rbondvss)", "-"),
     Group("drivers", "Trim drivers (rt0 to rt3)", "-"),
@@ -220,7 +220,7 @@ def classify_mos(device, near):
     if device.model == "sg13_lv_nmos":
         if gate == GATE and "src" in diffusions and not diffusions & {GATE, "out"}:
             return "m1"
-        if gate == "vcasg" and "out" in diffusions:
+        if gate in ("vcas", "vcasg") and "out" in diffusions:
             return "m2"
         if gate in near.bank_gates and "src" in diffusions and diffusions - {"src"} <= near.bank_bottoms and body == "vss":
             return "switches"

@@ -1,26 +1,21 @@
 .subckt bistune RFIN SRC OUT VDD VSS IREF T0 T1 T2 T3
 
 * signal path and trim
-xstage G SRC OUT VCASG VSS lna_stage
+xstage G SRC OUT VCAS VSS lna_stage
 xbank G SRC T0 T1 T2 T3 VDD VSS trim_bank
 xbias IREF G VCAS VDD VSS lna_bias
-
-* cascode gate stopper, about 330 ohm: the vcas decaps return through the ground bond wire, and before the
-* damped supply decap m2's gate saw that inductance (mu 0.21 near 6.3 GHz at tt); with that decap in, mu
-* stays above 1 with the stopper strapped (1.42 at tt, extracted), so it is kept as margin
-xrstop VCAS VCASG VSS rppd w=1u l=1u b=0
 
 * dc block, bottom plate on the pad side; 3.32 pF, 10 times the 326 fF of Ct
 xcdc G RFIN cap_cmim w=47u l=47u
 
-* de-q resistor across the load coil, about 82 ohm: gain 14.3 dB at tt on the extracted core, 4 um wide for its dc share
+* de-q resistor across the load coil, about 82 ohm: gain 17.0 dB at tt on the extracted core, 4 um wide for its dc share
 xrq OUT VDD VSS rppd w=4u l=1u b=0
 
-* supply decap, damped: with one bond wire each on VDD and VSS, the output current that returns to the
-* die's ground crosses the ground wire and the die ground moves with it; 40 pF lets it return through the
-* supply wire too (source near 37 ohm instead of 31 at code 8 on the extracted core, in a what-if at Ls 1.8 nH),
-* and about 7 ohm in series damps its resonance with the two wires near 0.5 GHz (mu 1.28 to 1.31 there over
-* the locked corners, extracted)
+* supply decap, damped: the output current that returns to the die's ground crosses the ground bond wire
+* and the die ground moves with it; 40 pF lets it return through the supply wire too (source near 37 ohm
+* instead of 31 at code 8 on the extracted core, in a what-if at Ls 1.8 nH), and about 7 ohm in series damps
+* its resonance with the bond wires near 0.5 GHz (mu 1.64 to 1.68 there over the locked corners, extracted);
+* it also holds mu without a stopper at the cascode gate, whose noise was a tenth of the output's
 xcdec0 VDD dmid cap_cmim w=58u l=58u ; 5 pF each, top plate on VDD
 xcdec1 VDD dmid cap_cmim w=58u l=58u
 xcdec2 VDD dmid cap_cmim w=58u l=58u

@@ -1,8 +1,8 @@
 .subckt lna_bias IREF G VCAS VDD VSS
 
-* replica of m1 at n = 40, cascoded so that its vds follows that of m1
-xm3a mid IREF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; m1 finger, 2 of m1's 80 give n = 40
-xm3b mid IREF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; m1 finger, 2 of m1's 80 give n = 40
+* replica of m1 at n = 30, cascoded so that its vds follows that of m1
+xm3a mid IREF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; m1 finger, 2 of m1's 60 give n = 30
+xm3b mid IREF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; m1 finger, 2 of m1's 60 give n = 30
 xm3c IREF VCAS mid VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; m2 finger, replica cascode at m2 density
 xm3d IREF VCAS mid VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; m2 finger, replica cascode at m2 density
 * An ideal reference current with vdd at 0 V would drive IREF far above the rails; this clamp holds it.

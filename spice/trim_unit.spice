@@ -1,11 +1,10 @@
 .subckt trim_unit G S T VDD VSS
 * top plate on G: the bottom plate's substrate parasitic lands on the switch node, shorted when on
-* 4 x 4 um, about 25 fF: with Ls of 1.6 to 1.8 nH the source follows the gate, so a unit between them moves
-* the match about a third as much as a shunt unit would; 2.65 um units gave 5.6 MHz steps on the extracted
-* core (Ls 1.8 nH)
-xcap G bottom cap_cmim w=4u l=4u ; 25 fF
+* 2.85 x 2.85 um, 12.6 fF: each code adds about 12 fF to Ct (306 fF at code 8) and moves the match 11 to
+* 15 MHz on the extracted core; 25 fF units had put 200 fF of bank beside Cgs at mid-code
+xcap G bottom cap_cmim w=2.85u l=2.85u ; 12.6 fF
 * switch, two fingers around one shared drain
-xswitch bottom gate S VSS sg13_lv_nmos w=9.6u l=0.13u ng=2 ; scaled with the unit (2.3 x) from 4.2 um and 169 ohm, so about 74 ohm and q as before (scaled, not re-simulated)
+xswitch bottom gate S VSS sg13_lv_nmos w=4.8u l=0.13u ng=2 ; halved with the unit from the 9.6 um switch of the 25 fF unit, so the same q
 * hold, pulls the off switch node to VDD, which also thins its drain junction
 xhold bottom gate VDD VDD sg13_lv_pmos w=0.15u l=4.5u ; minimum width, long for 215 kohm at ff_cold
 * the gate resistor lets both gates follow the switch node when off: off load 3.2 fF instead of 5.3 fF

@@ -77,8 +77,8 @@ def test_noise_factor_terms():
     core, board = ideal_design()
     core = lna.Core(**{**core.__dict__, "r_g": 2.0, "r_sw": 3.0})
     board = lna.Board(lg=board.lg, ls=board.ls, q_lg=30, q_ls=1e15, c_pad_in=0, c_pad_src=0)
-    w0_ghz = 2 * np.pi * lna.F_CENTRE
-    expected = 1 + (board.r_lg + 5.0) / 50 + 2.0 * w0_ghz / core.wt
+    w0 = 2 * np.pi * lna.F_CENTRE
+    expected = 1 + (board.r_lg + 5.0) / 50 + 2.0 * w0 / core.wt
     assert lna.noise_factor(core, board, 290.0, k=2.0) == pytest.approx(expected, rel=1e-9, abs=0)
     # every term but the 1 scales with T/T0
     assert lna.noise_factor(core, board, 580.0, k=2.0) - 1 == pytest.approx(2 * (expected - 1), rel=1e-9, abs=0)
@@ -166,9 +166,10 @@ def test_bench_two_port_reduction_inverts_the_two_drives():
 
 def test_bench_reads_the_board():
     board = model_nf.board()
-    assert board.lg == pytest.approx(8.7e-9, rel=1e-9, abs=0)
-    assert board.ls == pytest.approx(1.6e-9, rel=1e-9, abs=0)
+    assert board.lg == pytest.approx(10.8e-9, rel=1e-9, abs=0)
+    assert board.ls == pytest.approx(1.4e-9, rel=1e-9, abs=0)
     assert board.c_pad_in == pytest.approx(50e-15, rel=1e-9, abs=0)
+    assert model_nf.load_coil() == pytest.approx((10e-9, lna.W0 * 10e-9 / 8), rel=1e-9, abs=0)
     assert model_nf.spice_number("47f") == pytest.approx(47e-15, rel=1e-9, abs=0)
     with pytest.raises(model_nf.BenchError):
         model_nf.spice_number("8.7q")

@@ -1,4 +1,5 @@
 import math
+import runpy
 from pathlib import Path
 
 import pytest
@@ -170,7 +171,6 @@ def test_the_project_schematic_is_placed_by_its_instance_names():
         "xm4": "bias",
         "xr1": "bias",
         "xr2": "bias",
-        "xrstop": "bias",
         "xc": "other",
     }
     for path, group in groups.items():
@@ -178,7 +178,8 @@ def test_the_project_schematic_is_placed_by_its_instance_names():
         (expected,) = [value for prefix, value in by_name.items() if leaf.startswith(prefix)]
         assert group == expected, path
     counts = {key: list(groups.values()).count(key) for key in set(groups.values())}
-    assert counts["m1"] == counts["m2"] == 80
+    fingers = runpy.run_path("spice/lna_stage.py")["FINGERS"]
+    assert counts["m1"] == counts["m2"] == fingers
     assert counts["switches"] == counts["holds"] == counts["gate_resistors"] == 15
     assert counts["rb"] == counts["rq"] == counts["decap"] == 1
 

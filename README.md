@@ -8,12 +8,12 @@ code is set by four static pins. The code for a part is chosen in production fro
 codes: the code whose worst S11 over 2.40 to 2.48 GHz is least (`model/trim.py`).
 
 ```
- 50 ohm --[Lg 8.7 nH, Q 30]-- RFIN --||Cdc 3.3 pF--+-- G                         VDD --[Ld 10 nH, Q 8]--+
- source      (off-chip)                            |   |                                                 |
-                                     Rb 62 kohm ---+  trim_bank (G to S,   M2 cascode <- VCASG   OUT ---+--[Rq]-- VDD
-                                     (lna_bias)       T3..T0)              M1, 80 x 2 um, rfmode     +-- 100 fF mixer input
-       IREF 200 uA -> lna_bias: cascoded replica 1:40, VB decap,            |
-                      VCAS branch with 16 pF decap, 330 ohm stopper  SRC --+--[Ls 1.6 nH bond wire, Q 20]-- ground
+ 50 ohm --[Lg 10.8 nH, Q 30]-- RFIN --||Cdc 3.3 pF--+-- G                        VDD --[Ld 10 nH, Q 8]--+
+ source      (off-chip)                             |   |                                                |
+                                      Rb 62 kohm ---+  trim_bank (G to S,   M2 cascode <- VCAS    OUT ---+--[Rq]-- VDD
+                                      (lna_bias)       T3..T0, 12.6 fF      M1, 60 x 2 um, rfmode     +-- 100 fF mixer input
+       IREF 200 uA -> lna_bias: cascoded replica 1:30, VB decap,   units)   |
+                      VCAS branch with 16 pF decap                   SRC --+--[Ls 1.4 nH bond wire, Q 20]-- ground
        VDD --||40 pF--[7 ohm]-- VSS  (damped supply decap on the die)
 ```
 
@@ -35,26 +35,27 @@ What the benches put around the core, and what an integrator must give it:
 
 | part | value | where |
 |---|---|---|
-| Lg | 8.7 nH, Q 30, off-chip, from the 50 ohm source to the RFIN pad | `benches/board.spice` |
-| Ls | 1.6 nH, Q 20, a bond wire from the SRC pad to the board's ground | `benches/board.spice` |
+| Lg | 10.8 nH, Q 30, off-chip, from the 50 ohm source to the RFIN pad | `benches/board.spice` |
+| Ls | 1.4 nH, Q 20, a bond wire from the SRC pad to the board's ground | `benches/board.spice` |
 | Ld | 10 nH, Q 8, from the die's VDD to OUT, on the die beside the core | `benches/board.spice` |
-| package | one bond wire on VDD and one on VSS, 1 nH each, series R = w0 L / 20 at 2.44 GHz, no coupling | `benches/board.spice` |
-| pads | four: RFIN, SRC, VDD and VSS (50 fF estimated on RFIN and on SRC; the kit's bondpad has no model) | `benches/board.spice` |
+| package | one bond wire on VDD and two on VSS, 1 nH each, series R = w0 L / 20 at 2.44 GHz; the two VSS wires run side by side (coupling 0.3) | `benches/board.spice` |
+| pads | five: RFIN, SRC, VDD and two for VSS (50 fF estimated on RFIN and on SRC; the kit's bondpad has no model); the second VSS pad is the integrator's, beside the first, and is drawn in no core | `benches/board.spice` |
 | reference current | 200 uA into IREF from the die's supply | every bench |
 | load | the mixer input, 100 fF on the die | `benches/board.spice` |
 | trim pins | static CMOS levels, 0 or VDD, through 1 kohm on the die | `benches/board.spice` |
 
-Lg and Ls were chosen on the extracted core with this package (`doc/failures.md`, "Extracted core").
+Lg and Ls were chosen on the extracted core with this package (`doc/failures.md`, "Noise figure and input
+network"). With one VSS wire the match at ss_cold is only 13.9 dB deep.
 
 ## Layout
 
 ![the drawn core](doc/layout.png)
 
 `layout/bistune.py` draws the core from the kit's PCells in three block cells, placed left to right and
-wired by straight rectangles and the kit's via stacks: the trim bank (15 units of 4 x 4 um as a
-common-centroid 4 x 4 array in a ring of 20 shorted dummies), M1 and M2 (4 + 4 rfnmos of 20 fingers of
+wired by straight rectangles and the kit's via stacks: the trim bank (15 units with a 2.85 um MIM as a
+common-centroid 4 x 4 array in a ring of 20 shorted dummies), M1 and M2 (4 + 4 rfnmos of 15 fingers of
 2 um, M2 above M1) with the replica m3a..m3d beside M1 in M1's row, and the bias block (the three VCAS
-decaps nearest M2, Cdc, Rb, Cb, the VCAS branch, the IREF clamp, the stopper and Rq). The damped supply
+decaps nearest M2, Cdc, Rb, Cb, the VCAS branch, the IREF clamp and Rq). The damped supply
 decap sits in two rows under the supply rails. The core measures 340 x 256 um (87,044 um2, `signoff`'s
 area figure). `doc/layout.png` is typed out by `layout/snapshot.py` (`make layout-png`).
 

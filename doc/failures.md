@@ -150,5 +150,57 @@ supply and ground; the NF agrees within 0.17 dB at every corner (CI run of commi
 the production sweep; the code stays the sweep's.
 
 With the cascode gate stopper strapped in a what-if (Metal1 across it, extracted core, tt) mu_min was 1.42
-at 0.50 GHz, above the 1.28 with it: the damped supply decap now holds the stability alone, and the
-stopper stays as margin. It was therefore not used as a planted fault.
+at 0.50 GHz, above the 1.28 with it: the damped supply decap now holds the stability alone. The stopper was
+later taken out (next section).
+
+## Noise figure and input network
+
+The runs below are `signoff sim` runs of the project's benches on the work tree of 2026-12-24 (not committed
+at the time), each at the corner named and with one ngspice thread; "extracted" marks runs on the drawn core.
+The per-device figures come from ngspice's noise summary (`noise ... 1`, every device's share of the output
+noise), first from hand-run copies of the rf bench's noise deck, then from the `noise` bench.
+
+**Every NF figure was taken with the source resistor at 317 K.** ngspice 45 reads a resistor's `temp=` as an
+offset from 27 C: the benches' `rsource emf lgin 50 temp=16.85` made its noise at 317.0 K whatever the
+circuit's temperature (a deck of the resistor alone at .temp -40, 27 and 85), where `dtemp=-10.15` at 27 C
+gives 290.0 K. The noise factor was therefore read 0.093 too high at every corner, about 0.2 dB at tt (2.61 dB
+read where the source at 290 K gives 2.38 dB, core of commit 12e9acd). Fix: the benches give the source
+`dtemp` from the corner's temperature (`rfbench.noise_source`), and the rf bench reads the source's own output
+noise and stops unless it was made at 290 K within 0.5 K (`rf.check_source_at_t0`). The NF figures of commit
+12e9acd and earlier, in these notes, the crossings record and the review table, carry the error; the model's k
+was fitted to it.
+
+**The cascode gate stopper made a tenth of the output noise.** The noise bench on the core of commit 12e9acd
+(extracted, `doc/noise_contributors.md` of that run) gave xrstop 10.0 % of the output noise power at tt and
+13.0 % at ss_hot, and Rq 10.2 and 13.5 %, against 5.9 and 7.4 % for M1's channel. The stopper's noise voltage
+sits on M2's gate, and at 2.44 GHz the cascode node's capacitance lets M2 pass it to the output. With the
+damped supply decap holding mu, the stopper is strapped. On the final core (extracted) `stab` reads mu_min
+1.65 (tt), 1.64 (ss_hot), 1.68 (ff_cold) and 1.67 (ss_cold) without it and 1.52 to 1.53 with it, and `rf` at
+tt reads NF 1.50 dB and S11 -19.7 dB without it against 1.96 dB and -13.2 dB with it (a what-if copy with the
+stopper drawn back).
+
+**Smaller units and a narrower M1 alone did not lower the NF (schematic, tt, stopper in).** With 12.6 fF
+units (2.85 um) and 4.8 um switches, Ls 1.6 nH and Lg 11.5 or 12.3 nH, M1 as 80 fingers of 1.5 um (8 mA) read
+2.72 dB at code 3 and M1 as 60 fingers of 2 um (6 mA) 2.61 dB at code 6, against 2.76 dB for the core as it
+was, at code 7 (all with the source at 317 K). The per-device summary of the 60-finger run put the stopper at
+0.21 of F - 1, Rq at 0.13, Lg at 0.11 and M1's channel at 0.06: the channel term that the model's k had
+lumped was mostly the stopper and Rq. Fix: the stopper out (above), then the input network resized on the
+extracted core.
+
+**80 fingers with 12.6 fF units gave steps under 10 MHz (extracted, tt).** M1 back at 80 fingers of 2 um
+(8 mA, Ct at code 0 of 271 fF against 208 fF with 60 fingers), Ls 1.4 nH, Lg 10 nH, two ground wires: the S11
+minima of `rf`'s sweep ran from 2495 MHz (code 0) to 2350 MHz (code 15), 9.7 MHz a code, below the
+specification's 10 MHz. With 60 fingers the same units give 11.2 to 14.9 MHz (`trim`, 10 samples, one ground
+wire, Lg 10.6 nH) and 12.4 to 16.1 MHz with the final board. Ct at code 8 is 306 fF (`model`, tt), near the
+procedure's 326 fF, and each code adds 12.1 fF. The on units are 0.29 of Ct at the picked code 7 at tt (Ct
+294 fF, 85 fF above code 0), within the third that the procedure allows; counted with the off units' series
+capacitance (Ct less M1's Cgs of about 189 fF, scaled from the 63 fF that 20 fingers add) the bank is 0.36 of
+Ct. A bank held to a third on that count would need units under 11 fF, and the steps would fall below the
+11 MHz that the trim rows need for margin, so the units stay at 12.6 fF.
+
+**The match was 13.9 dB deep at ss_cold with one ground wire (extracted).** With the 60-finger core, Ls
+1.4 nH and Lg 10.6 nH, `rf` read S11 in band -17.2 dB (tt, code 9), -15.5 dB (ss_hot) and -13.9 dB (ss_cold);
+the real part at the S11 minimum rose from 27 ohm at code 0 to 48 ohm at code 15 (tt). A second VSS pad with
+its own 1 nH bond wire beside the first (coupling 0.3) at Lg 10.5 nH gave -17.3 dB at ss_cold (-14.3 dB with
+one wire at the same Lg) and -21.9 dB at tt, and mu_min 1.64 at ss_hot. The board carries both wires, and Lg
+is 10.8 nH so that tt picks code 7 or 8.

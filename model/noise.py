@@ -47,7 +47,7 @@ GROUPS = (
     Group("ld", "Ld series resistance (rld)", "-"),
     Group("bias", "Bias (m3a to m3e, m4, R1, R2)", "-"),
     Group("decap", "Supply decap damping (xrdec)", "-"),
-    Group("bond", "Bond wires (rbondvdd, rbondvss)", "-"),
+    Group("bond", "Bond wires (rbondvdd, rbondvss, rbondvss2)", "-"),
     Group("drivers", "Trim drivers (rt0 to rt3)", "-"),
     Group("other", "Other (MIM series resistance, dummies, riref, floating-net ties)", "-"),
 )
@@ -61,6 +61,7 @@ BOARD = {
     "rld": "ld",
     "rbondvdd": "bond",
     "rbondvss": "bond",
+    "rbondvss2": "bond",
     "rt0": "drivers",
     "rt1": "drivers",
     "rt2": "drivers",

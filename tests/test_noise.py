@@ -335,3 +335,9 @@ def test_a_vector_that_fits_no_group_is_named(name, message):
     vectors, inoise = made_up(powers)
     with pytest.raises(NoiseError, match=message):
         noise.breakdown(vectors, inoise, EXTRACTED_GROUPS)
+
+
+def test_every_resistor_of_the_board_has_a_group():
+    names = [line.split()[0].lower() for line in Path("benches/board.spice").read_text().splitlines() if line[:1].lower() == "r"]
+    assert names
+    assert sorted(set(names) - set(noise.BOARD)) == []

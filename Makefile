@@ -58,25 +58,30 @@ crossings: packages netlists layout
 
 DATASHEET_CORNERS := tt ss_hot ff_cold ss_cold
 
+# $(call corner_runs,BENCH,CORNERS,FOLDER): BENCH of datasheet/bistune.toml at each corner into FOLDER/CORNER,
+# two runs at a time, each one ngspice thread, with the date and the commit beside them
+define corner_runs
+	date -u +"%Y-%m-%d %H:%M UTC" > $(3)/date
+	git describe --always --dirty > $(3)/commit
+	for c in $(2); do echo $$c; done | \
+	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml $(1) --corner {} -j 1 --out $(3)/{} > $(3)/{}.log 2>&1 || { echo "$(1) at {} failed: see $(3)/{}.log"; exit 1; }'
+endef
+
 # outside CI: the datasheet's curves on the extracted core at the four locked corners, two runs at a time,
 # each one ngspice thread; datasheet/plots.py then writes doc/*.png and doc/datasheet_curves.md
 datasheet: packages netlists layout
 	rm -rf build/datasheet && mkdir -p build/datasheet
-	date -u +"%Y-%m-%d %H:%M UTC" > build/datasheet/date
-	git describe --always --dirty > build/datasheet/commit
-	for c in $(DATASHEET_CORNERS); do echo $$c; done | \
-	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml curves --corner {} --out build/datasheet/{} > build/datasheet/{}.log 2>&1 || { echo "curves at {} failed: see build/datasheet/{}.log"; exit 1; }'
+	$(call corner_runs,curves,$(DATASHEET_CORNERS),build/datasheet)
 	$(PYTHON) datasheet/plots.py
 
 # outside CI, never committed: each corner's and code's 2-port file over 2.00 to 2.80 GHz from the curves bench
 touchstone: packages netlists layout
 	rm -rf build/touchstone && mkdir -p build/touchstone/runs
-	for c in $(DATASHEET_CORNERS); do echo $$c; done | \
-	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml curves --corner {} --out build/touchstone/runs/{} > build/touchstone/runs/{}.log 2>&1 || { echo "curves at {} failed: see build/touchstone/runs/{}.log"; exit 1; }'
+	$(call corner_runs,curves,$(DATASHEET_CORNERS),build/touchstone/runs)
 	for c in $(DATASHEET_CORNERS); do mkdir -p build/touchstone/$$c; \
 	 for n in 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15; do \
 	  cp build/touchstone/runs/$$c/spec/curves/$$c/wide$$n.s2p build/touchstone/$$c/bistune_code$$n.s2p || exit 1; done; done
-	echo "bistune_codeNN.s2p: extracted core at trim code NN and the corner of its folder, 2.00 to 2.80 GHz, 50 ohm; port 1 at the source side of Lg with the board's Lg (8.7 nH), Ls (1.6 nH), 50 fF pads and 1 nH VDD/VSS bond wires in place; port 2 at OUT, 50 ohm behind a DC block, with Ld and the 100 fF mixer load in place (datasheet/bistune.toml, bench curves, commit $$(git describe --always --dirty))" > build/touchstone/README.txt
+	echo "bistune_codeNN.s2p: extracted core at trim code NN and the corner of its folder, 2.00 to 2.80 GHz, 50 ohm; port 1 at the source side of Lg with the Lg, Ls, 50 fF pads and 1 nH VDD and VSS bond wires of benches/board.spice in place; port 2 at OUT, 50 ohm behind a DC block, with Ld and the 100 fF mixer load in place (datasheet/bistune.toml, bench curves, commit $$(git describe --always --dirty))" > build/touchstone/README.txt
 
 NOISE_CORNERS := tt ss_hot
 
@@ -84,10 +89,7 @@ NOISE_CORNERS := tt ss_hot
 # ss_hot, two runs at a time, each one ngspice thread; datasheet/noise_table.py then writes doc/noise_contributors.md
 noise-table: packages netlists layout
 	rm -rf build/noise && mkdir -p build/noise
-	date -u +"%Y-%m-%d %H:%M UTC" > build/noise/date
-	git describe --always --dirty > build/noise/commit
-	for c in $(NOISE_CORNERS); do echo $$c; done | \
-	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml noise --corner {} -j 1 --out build/noise/{} > build/noise/{}.log 2>&1 || { echo "noise at {} failed: see build/noise/{}.log"; exit 1; }'
+	$(call corner_runs,noise,$(NOISE_CORNERS),build/noise)
 	$(PYTHON) datasheet/noise_table.py
 
 clean:

@@ -56,11 +56,11 @@ wired by straight rectangles and the kit's via stacks: the trim bank (15 units w
 common-centroid 4 x 4 array in a ring of 20 shorted dummies), M1 and M2 (4 + 4 rfnmos of 15 fingers of
 2 um, M2 above M1) with the replica m3a..m3d beside M1 in M1's row, and the bias block (the three VCAS
 decaps nearest M2, Cdc, Rb, Cb, the VCAS branch, the IREF clamp and Rq). The damped supply
-decap sits in two rows under the supply rails. The core measures 340 x 256 um (87,044 um2, `signoff`'s
+decap sits in two rows under the supply rails. The core measures 330 x 256 um (84,383 um2, `signoff`'s
 area figure). `doc/layout.png` is typed out by `layout/snapshot.py` (`make layout-png`).
 
 `signoff/bistune_core.toml` (kind analog) judges the drawn core: zero DRC errors in the kit's deck (density
-and antenna rules are not run, as the tool notes), an LVS match (245 devices and 10 ports), the extraction
+and antenna rules are not run, as the tool notes), an LVS match (netgen counts 85 devices once parallel ones are merged, and 10 ports), the extraction
 that `signoff/bistune.toml` simulates (capacitance only; the coils stay lumped on the board), its supply
 current at tt, and a planted layout fault (`tests/faults/trim_source_via_on_vss_track.patch`, the trim
 units' source vias drawn at the VSS track's height, which LVS must catch).
@@ -69,37 +69,45 @@ units' source vias drawn at the VSS track's height, which LVS must catch).
 
 Every figure below is from the extracted core (`signoff/bistune.toml` simulates the extracted netlist of
 `build/bistune.gds`; signoff marks these runs "configured"), from `.ci/run` on a clean clone of commit
-bca042b on 2026-12-24. The worst corner is given, and the bench named in the figure printed it. RF rows are
+e5d2e29 on 2026-12-24. The worst corner is given, and the bench named in the figure printed it. RF rows are
 taken at the code the production picker chose at that corner and sample.
 
 | row | limit | figure (extracted) | where |
 |---|---|---|---|
-| S11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -11.2 dB (`rf.s11_band_max_db`) | ss_cold, code 5 |
-| voltage gain at 2.44 GHz | at least 12 dB | 12.8 dB (`rf.gain_db`) | ss_hot |
-| NF at 2.44 GHz | at most 3.5 dB | 3.35 dB (`rf.nf_db`) | ss_hot |
-| IIP3 | at least -12 dBm | -5.3 dBm (`iip3.iip3_dbm`) | tt |
-| supply plus reference current | at most 12 mA | 7.84 mA (`func.idd_ma`) | tt |
-| trim step, smallest | at least 10 MHz | 15.6 MHz (`trim.step_min_mhz`) | tt, 10 mismatch samples |
-| trim step, largest | at most 40 MHz | 18.8 MHz (`trim.step_max_mhz`) | tt, 10 mismatch samples |
-| stability factor mu, 0.1 to 10 GHz, all codes | above 1 | 1.28 at 0.56 GHz, code 0 (`stab.mu_min`, `stab.mu_min_ghz`) | ss_hot |
-| whole circuit from power-up, gain | at least 12 dB | 12.9 dB (`func.gain_db`) | ss_hot; 14.3 dB at tt |
-| model NF against .noise | within 0.4 dB | 0.168 dB (`model.nf_error_db`), model against extracted | ss_cold; CI run of commit f54ef9a |
-| NF at tt (stretch) | at most 2.5 dB | 2.61 dB (`rf.nf_db`), missed | tt |
-| S11 at mid-code, tt (stretch) | at most -10 dB | -14.3 dB (`rf.s11_mid_band_max_db`) | tt |
-| core alone: supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 7.84 mA (`idd.idd_ma`) | tt |
+| S11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB (`rf.s11_band_max_db`) | ss_cold, code 5 |
+| voltage gain at 2.44 GHz | at least 12 dB | 15.4 dB (`rf.gain_db`) | ss_hot |
+| voltage gain at 2.44 GHz, the project's ceiling | at most 20 dB | 18.2 dB (`rf.gain_db`) | ff_cold |
+| NF at 2.44 GHz | at most 3.5 dB | 1.98 dB (`rf.nf_db`) | ss_hot |
+| IIP3 | at least -12 dBm | -3.9 dBm (`iip3.iip3_dbm`) | tt |
+| supply plus reference current | at most 12 mA | 6.10 mA (`func.idd_ma`) | tt |
+| trim step, smallest | at least 10 MHz | 12.4 MHz (`trim.step_min_mhz`) | tt, 10 mismatch samples |
+| trim step, largest | at most 40 MHz | 16.1 MHz (`trim.step_max_mhz`) | tt, 10 mismatch samples |
+| stability factor mu, 0.1 to 10 GHz, all codes | above 1 | 1.64 at 0.53 GHz, code 0 (`stab.mu_min`, `stab.mu_min_ghz`) | ss_hot |
+| whole circuit from power-up, gain | at least 12 dB | 15.4 dB (`func.gain_db`) | ss_hot; 16.8 dB at tt |
+| model NF against .noise | within 0.4 dB | 0.080 dB (`model.nf_error_db`), model against extracted | ss_hot |
+| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | tt |
+| S11 at mid-code, tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | tt |
+| core alone: supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA (`idd.idd_ma`) | tt |
 
-The picked codes are 8 at tt, 9 at ss_hot, 7 at ff_cold and 5 at ss_cold (`rf.code`); the code-8 S11
-minimum lies at 2366 to 2373 MHz over the 10 samples (`trim`). The NF stretch row, met on the schematic
-before the package and the drawing, is missed on the extracted core: the larger Ls and trim units that the
-package and the extraction asked for cost about 0.4 dB at tt (`doc/failures.md`). `signoff/pending` is empty: every row of the specification has its figure, and the model, its
-row, the planted faults, the own rule script and the datasheet (`doc/datasheet.md`) are built.
+The picked codes are 7 at tt, 8 at ss_hot, 6 at ff_cold and 5 at ss_cold (`rf.code`). The gain ceiling is
+the project's own row, from the plan's budget: above about 20 dB the output stage would set IIP3.
+`signoff/pending` is empty: every row of the specification has its figure, and the model, its row, the
+planted faults, the own rule script and the datasheet (`doc/datasheet.md`) are built.
+
+The NF figures of earlier records (2.61 dB at tt and 3.35 dB at ss_hot for commit 12e9acd) were taken with
+the source resistor at 317 K instead of 290 K, which ngspice gives a resistor written with `temp=16.85`; the
+benches now set it with `dtemp` and check it (`doc/failures.md`, "Noise figure and input network"). The
+redesign that followed took the cascode gate stopper out (it made a tenth of the output noise), brought Ct
+at code 8 to 306 fF with 12.6 fF units and a 60-finger M1, and added a second ground bond wire.
 
 The crossings (slow and cold with bcs passives, fast and hot at 1.14 V, ss with wcs passives, ff with bcs
 passives, and `rf` at tt over 10 fixed-seed mismatch samples) run outside CI with `make crossings` (extracted)
-and `make crossings SCHEMATIC=1`; `doc/crossings.md` holds both records of commit bca042b (the schematic run followed the extracted one in the
-same tree, whose `doc/crossings.md` then held the new extracted record, hence its "-dirty"). On the extracted
-core every row holds at every crossing; the picked codes are 5 to 12 and the mismatch samples all pick 8;
-only the NF stretch row is missed (at tt, x_ff_hot_lv and x_ss_hot_wcs).
+and `make crossings SCHEMATIC=1`; `doc/crossings.md` holds both records of commit e5d2e29 (the schematic run
+followed the extracted one in the same tree, hence its "-dirty"). On the extracted core every row holds at
+every crossing, the stretch rows too: the picked codes are 5 to 10, S11 in band at most -14.9 dB
+(x_ss_hot_wcs), NF at most 1.86 dB, and the mismatch samples all pick 7. On the schematic, with Lg chosen for
+the extracted core, the codes run from 9 to 15, because the schematic lacks the gate capacitance that
+extraction adds (review finding R4); every row still holds there.
 
 ## Model, faults, rules and datasheet
 
@@ -121,24 +129,26 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
-Set up the Python packages, then characterise the amplifier at the typical corner (every bench once, on the
-extracted core):
+Characterise the amplifier at the typical corner (every bench once, on the extracted core). The target
+installs the Python packages it needs (numpy, scipy, scikit-rf, pytest, matplotlib) and draws the core
+first, so on a fresh clone it is the only command needed:
 
-    python3 -m pip install numpy scipy scikit-rf pytest matplotlib
     make characterise
 
-Run the tests and the whole sign-off on every configuration in `signoff/` (the command that CI runs):
+Run the tests and the whole sign-off on every configuration in `signoff/` (the command that CI runs; it
+sets itself up the same way):
 
     make test
 
-CI (`.ci/run`) installs the packages, checks that `spice/lna_stage.spice`, `benches/stab.sp` and
-`benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`), and runs
-`make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml` and
-`signoff/bistune_core.toml`. The CI run of commit f54ef9a on a clean clone took 14 minutes 24 seconds of wall
-time on this machine's 8 cores on 2026-12-24, including the three planted faults; it ended `SIGNOFF PASS`
-for `bistune` and for `bistune_core`. The `zin` bench carries no row,
-so `signoff run` skips it; `make characterise` runs it. `signoff sim signoff/bistune.toml BENCH --schematic`
-runs a bench on the schematic instead of the extracted core.
+CI (`.ci/run`) checks the tools and the kit, installs the packages, checks that `spice/lna_stage.spice`,
+`benches/stab.sp` and `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`),
+and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`
+and `signoff/bistune_core.toml`. The CI run of commit e5d2e29 on a clean clone with an empty HOME took
+6 minutes 57 seconds of wall time on this machine's 8 cores on 2026-12-24, including the three planted
+faults, while other simulations shared the machine; it ended `SIGNOFF PASS` for `bistune` and for
+`bistune_core`. The `zin` bench carries no row, so `signoff run` skips it; `make characterise` runs it.
+`signoff sim signoff/bistune.toml BENCH --schematic` runs a bench on the schematic instead of the extracted
+core.
 
 ## Benches
 

@@ -7,32 +7,32 @@ the extracted core.
 
 ## Schematic
 
-Run on commit bca042b-dirty, 2026-12-24 11:02 UTC.
+Run on commit e5d2e29-dirty, 2026-12-24 18:11 UTC.
 
 | run | figures printed | rows (as signoff judged them) |
 |---|---|---|
-| tt_mismatch.rf (Schematic of bistune) | rf tt: code=7, s11_band_max_db=-25.305, s11_mid_band_max_db=-24.385, gain_db=14.075, nf_db=2.762, nf_code0_db=2.395<br>rf tt mismatch: code=7..8(sigma 0.422), s11_band_max_db=-26.198..-24.454(sigma 0.623), s11_mid_band_max_db=-24.992..-23.781(sigma 0.351), gain_db=13.95..14.148(sigma 0.0619), nf_db=2.75..2.839(sigma 0.0295), nf_code0_db=2.386..2.404(sigma 0.00642) | s11_trimmed, met on the schematic: -25.305 dB (at most -10) at tt<br>gain, met on the schematic: 14.075 dB (at least 12) at tt<br>nf, met on the schematic: 2.762 dB (at most 3.5) at tt<br>nf_typical_stretch, missed on the schematic: 2.762 dB (at most 2.5) at tt<br>s11_midcode_stretch, met on the schematic: -24.385 dB (at most -10) at tt |
-| x_ff_cold_bcs.func (Schematic of bistune) | func x_ff_cold_bcs: idd_avg=-0.0078266, idd_ma=7.8266, gain_db=13.955, out_amplitude_mv=15.705 | supply_current, met on the schematic: 7.826645 mA (at most 12) at x_ff_cold_bcs<br>function_typical, met on the schematic: 13.955 dB (at least 12) at x_ff_cold_bcs<br>function, met on the schematic: 13.955 dB (at least 12) at x_ff_cold_bcs |
-| x_ff_cold_bcs.rf (Schematic of bistune) | rf x_ff_cold_bcs: code=10, s11_band_max_db=-26.941, s11_mid_band_max_db=-21.533, gain_db=13.671, nf_db=2.295, nf_code0_db=1.974 | s11_trimmed, met on the schematic: -26.941 dB (at most -10) at x_ff_cold_bcs<br>gain, met on the schematic: 13.671 dB (at least 12) at x_ff_cold_bcs<br>nf, met on the schematic: 2.295 dB (at most 3.5) at x_ff_cold_bcs<br>nf_typical_stretch, met on the schematic: 2.295 dB (at most 2.5) at x_ff_cold_bcs<br>s11_midcode_stretch, met on the schematic: -21.533 dB (at most -10) at x_ff_cold_bcs |
-| x_ff_hot_lv.func (Schematic of bistune) | func x_ff_hot_lv: idd_avg=-0.0079159, idd_ma=7.9159, gain_db=13.339, out_amplitude_mv=14.636 | supply_current, met on the schematic: 7.915905 mA (at most 12) at x_ff_hot_lv<br>function_typical, met on the schematic: 13.339 dB (at least 12) at x_ff_hot_lv<br>function, met on the schematic: 13.339 dB (at least 12) at x_ff_hot_lv |
-| x_ff_hot_lv.rf (Schematic of bistune) | rf x_ff_hot_lv: code=6, s11_band_max_db=-23.412, s11_mid_band_max_db=-20.681, gain_db=13.801, nf_db=3.106, nf_code0_db=2.725 | s11_trimmed, met on the schematic: -23.412 dB (at most -10) at x_ff_hot_lv<br>gain, met on the schematic: 13.801 dB (at least 12) at x_ff_hot_lv<br>nf, met on the schematic: 3.106 dB (at most 3.5) at x_ff_hot_lv<br>nf_typical_stretch, missed on the schematic: 3.106 dB (at most 2.5) at x_ff_hot_lv<br>s11_midcode_stretch, met on the schematic: -20.681 dB (at most -10) at x_ff_hot_lv |
-| x_ss_cold_bcs.func (Schematic of bistune) | func x_ss_cold_bcs: idd_avg=-0.0077888, idd_ma=7.7888, gain_db=13.159, out_amplitude_mv=14.336 | supply_current, met on the schematic: 7.788839 mA (at most 12) at x_ss_cold_bcs<br>function_typical, met on the schematic: 13.159 dB (at least 12) at x_ss_cold_bcs<br>function, met on the schematic: 13.159 dB (at least 12) at x_ss_cold_bcs |
-| x_ss_cold_bcs.rf (Schematic of bistune) | rf x_ss_cold_bcs: code=8, s11_band_max_db=-21.887, s11_mid_band_max_db=-21.887, gain_db=13.204, nf_db=2.584, nf_code0_db=2.198 | s11_trimmed, met on the schematic: -21.887 dB (at most -10) at x_ss_cold_bcs<br>gain, met on the schematic: 13.204 dB (at least 12) at x_ss_cold_bcs<br>nf, met on the schematic: 2.584 dB (at most 3.5) at x_ss_cold_bcs<br>nf_typical_stretch, missed on the schematic: 2.584 dB (at most 2.5) at x_ss_cold_bcs<br>s11_midcode_stretch, met on the schematic: -21.887 dB (at most -10) at x_ss_cold_bcs |
-| x_ss_hot_wcs.func (Schematic of bistune) | func x_ss_hot_wcs: idd_avg=-0.0078792, idd_ma=7.8792, gain_db=12.919, out_amplitude_mv=13.945 | supply_current, met on the schematic: 7.879185 mA (at most 12) at x_ss_hot_wcs<br>function_typical, met on the schematic: 12.919 dB (at least 12) at x_ss_hot_wcs<br>function, met on the schematic: 12.919 dB (at least 12) at x_ss_hot_wcs |
-| x_ss_hot_wcs.rf (Schematic of bistune) | rf x_ss_hot_wcs: code=4, s11_band_max_db=-18.841, s11_mid_band_max_db=-14.78, gain_db=13.99, nf_db=3.328, nf_code0_db=2.962 | s11_trimmed, met on the schematic: -18.841 dB (at most -10) at x_ss_hot_wcs<br>gain, met on the schematic: 13.99 dB (at least 12) at x_ss_hot_wcs<br>nf, met on the schematic: 3.328 dB (at most 3.5) at x_ss_hot_wcs<br>nf_typical_stretch, missed on the schematic: 3.328 dB (at most 2.5) at x_ss_hot_wcs<br>s11_midcode_stretch, met on the schematic: -14.78 dB (at most -10) at x_ss_hot_wcs |
+| tt_mismatch.rf (Schematic of bistune) | rf tt: code=13, s11_band_max_db=-15.782, s11_mid_band_max_db=-13.579, gain_db=15.294, nf_db=1.763, nf_code0_db=1.505<br>rf tt mismatch: code=12..13(sigma 0.316), s11_band_max_db=-15.848..-15.684(sigma 0.0548), s11_mid_band_max_db=-13.65..-13.28(sigma 0.127), gain_db=15.274..15.593(sigma 0.0903), nf_db=1.731..1.761(sigma 0.0107), nf_code0_db=1.479..1.51(sigma 0.00909) | s11_trimmed, met on the schematic: -15.782 dB (at most -10) at tt<br>gain, met on the schematic: 15.294 dB (at least 12) at tt<br>nf, met on the schematic: 1.763 dB (at most 3.5) at tt<br>nf_typical_stretch, met on the schematic: 1.763 dB (at most 2.5) at tt<br>s11_midcode_stretch, met on the schematic: -13.579 dB (at most -10) at tt |
+| x_ff_cold_bcs.func (Schematic of bistune) | func x_ff_cold_bcs: idd_avg=-0.0061027, idd_ma=6.1027, gain_db=15.834, out_amplitude_mv=19.515 | supply_current, met on the schematic: 6.102702 mA (at most 12) at x_ff_cold_bcs<br>function_typical, met on the schematic: 15.834 dB (at least 12) at x_ff_cold_bcs<br>function, met on the schematic: 15.834 dB (at least 12) at x_ff_cold_bcs |
+| x_ff_cold_bcs.rf (Schematic of bistune) | rf x_ff_cold_bcs: code=15, s11_band_max_db=-14.279, s11_mid_band_max_db=-11.994, gain_db=15.033, nf_db=1.361, nf_code0_db=1.22 | s11_trimmed, met on the schematic: -14.279 dB (at most -10) at x_ff_cold_bcs<br>gain, met on the schematic: 15.033 dB (at least 12) at x_ff_cold_bcs<br>nf, met on the schematic: 1.361 dB (at most 3.5) at x_ff_cold_bcs<br>nf_typical_stretch, met on the schematic: 1.361 dB (at most 2.5) at x_ff_cold_bcs<br>s11_midcode_stretch, met on the schematic: -11.994 dB (at most -10) at x_ff_cold_bcs |
+| x_ff_hot_lv.func (Schematic of bistune) | func x_ff_hot_lv: idd_avg=-0.0061514, idd_ma=6.1514, gain_db=15.661, out_amplitude_mv=19.132 | supply_current, met on the schematic: 6.151399 mA (at most 12) at x_ff_hot_lv<br>function_typical, met on the schematic: 15.661 dB (at least 12) at x_ff_hot_lv<br>function, met on the schematic: 15.661 dB (at least 12) at x_ff_hot_lv |
+| x_ff_hot_lv.rf (Schematic of bistune) | rf x_ff_hot_lv: code=12, s11_band_max_db=-16.974, s11_mid_band_max_db=-14.909, gain_db=15.095, nf_db=2.089, nf_code0_db=1.775 | s11_trimmed, met on the schematic: -16.974 dB (at most -10) at x_ff_hot_lv<br>gain, met on the schematic: 15.095 dB (at least 12) at x_ff_hot_lv<br>nf, met on the schematic: 2.089 dB (at most 3.5) at x_ff_hot_lv<br>nf_typical_stretch, met on the schematic: 2.089 dB (at most 2.5) at x_ff_hot_lv<br>s11_midcode_stretch, met on the schematic: -14.909 dB (at most -10) at x_ff_hot_lv |
+| x_ss_cold_bcs.func (Schematic of bistune) | func x_ss_cold_bcs: idd_avg=-0.0060561, idd_ma=6.0561, gain_db=15.315, out_amplitude_mv=18.383 | supply_current, met on the schematic: 6.056122 mA (at most 12) at x_ss_cold_bcs<br>function_typical, met on the schematic: 15.315 dB (at least 12) at x_ss_cold_bcs<br>function, met on the schematic: 15.315 dB (at least 12) at x_ss_cold_bcs |
+| x_ss_cold_bcs.rf (Schematic of bistune) | rf x_ss_cold_bcs: code=14, s11_band_max_db=-17.28, s11_mid_band_max_db=-13.826, gain_db=14.597, nf_db=1.492, nf_code0_db=1.28 | s11_trimmed, met on the schematic: -17.28 dB (at most -10) at x_ss_cold_bcs<br>gain, met on the schematic: 14.597 dB (at least 12) at x_ss_cold_bcs<br>nf, met on the schematic: 1.492 dB (at most 3.5) at x_ss_cold_bcs<br>nf_typical_stretch, met on the schematic: 1.492 dB (at most 2.5) at x_ss_cold_bcs<br>s11_midcode_stretch, met on the schematic: -13.826 dB (at most -10) at x_ss_cold_bcs |
+| x_ss_hot_wcs.func (Schematic of bistune) | func x_ss_hot_wcs: idd_avg=-0.0061104, idd_ma=6.1104, gain_db=15.683, out_amplitude_mv=19.176 | supply_current, met on the schematic: 6.110389 mA (at most 12) at x_ss_hot_wcs<br>function_typical, met on the schematic: 15.683 dB (at least 12) at x_ss_hot_wcs<br>function, met on the schematic: 15.683 dB (at least 12) at x_ss_hot_wcs |
+| x_ss_hot_wcs.rf (Schematic of bistune) | rf x_ss_hot_wcs: code=9, s11_band_max_db=-19.549, s11_mid_band_max_db=-18.306, gain_db=15.526, nf_db=2.128, nf_code0_db=1.821 | s11_trimmed, met on the schematic: -19.549 dB (at most -10) at x_ss_hot_wcs<br>gain, met on the schematic: 15.526 dB (at least 12) at x_ss_hot_wcs<br>nf, met on the schematic: 2.128 dB (at most 3.5) at x_ss_hot_wcs<br>nf_typical_stretch, met on the schematic: 2.128 dB (at most 2.5) at x_ss_hot_wcs<br>s11_midcode_stretch, met on the schematic: -18.306 dB (at most -10) at x_ss_hot_wcs |
 
 ## Extracted core
 
-Run on commit bca042b, 2026-12-24 10:53 UTC.
+Run on commit e5d2e29, 2026-12-24 18:04 UTC.
 
 | run | figures printed | rows (as signoff judged them) |
 |---|---|---|
-| tt_mismatch.rf (Configured netlists) | rf tt: code=8, s11_band_max_db=-14.312, s11_mid_band_max_db=-14.312, gain_db=14.308, nf_db=2.606, nf_code0_db=2.107<br>rf tt mismatch: code=8, s11_band_max_db=-14.396..-14.063(sigma 0.099), s11_mid_band_max_db=-14.396..-14.063(sigma 0.099), gain_db=14.223..14.483(sigma 0.0882), nf_db=2.591..2.621(sigma 0.0108), nf_code0_db=2.097..2.117(sigma 0.00759) | s11_trimmed, met: -14.312 dB (at most -10) at tt<br>gain, met: 14.308 dB (at least 12) at tt<br>nf, met: 2.606 dB (at most 3.5) at tt<br>nf_typical_stretch, missed: 2.606 dB (at most 2.5) at tt<br>s11_midcode_stretch, met: -14.312 dB (at most -10) at tt |
-| x_ff_cold_bcs.func (Configured netlists) | func x_ff_cold_bcs: idd_avg=-0.0078267, idd_ma=7.8267, gain_db=14.455, out_amplitude_mv=16.643 | supply_current, met: 7.826668 mA (at most 12) at x_ff_cold_bcs<br>function_typical, met: 14.455 dB (at least 12) at x_ff_cold_bcs<br>function, met: 14.455 dB (at least 12) at x_ff_cold_bcs |
-| x_ff_cold_bcs.rf (Configured netlists) | rf x_ff_cold_bcs: code=12, s11_band_max_db=-17.099, s11_mid_band_max_db=-16.375, gain_db=13.826, nf_db=2.2, nf_code0_db=1.733 | s11_trimmed, met: -17.099 dB (at most -10) at x_ff_cold_bcs<br>gain, met: 13.826 dB (at least 12) at x_ff_cold_bcs<br>nf, met: 2.2 dB (at most 3.5) at x_ff_cold_bcs<br>nf_typical_stretch, met: 2.2 dB (at most 2.5) at x_ff_cold_bcs<br>s11_midcode_stretch, met: -16.375 dB (at most -10) at x_ff_cold_bcs |
-| x_ff_hot_lv.func (Configured netlists) | func x_ff_hot_lv: idd_avg=-0.007916, idd_ma=7.916, gain_db=13.799, out_amplitude_mv=15.434 | supply_current, met: 7.915958 mA (at most 12) at x_ff_hot_lv<br>function_typical, met: 13.799 dB (at least 12) at x_ff_hot_lv<br>function, met: 13.799 dB (at least 12) at x_ff_hot_lv |
-| x_ff_hot_lv.rf (Configured netlists) | rf x_ff_hot_lv: code=7, s11_band_max_db=-13.368, s11_mid_band_max_db=-13.339, gain_db=14.063, nf_db=2.951, nf_code0_db=2.421 | s11_trimmed, met: -13.368 dB (at most -10) at x_ff_hot_lv<br>gain, met: 14.063 dB (at least 12) at x_ff_hot_lv<br>nf, met: 2.951 dB (at most 3.5) at x_ff_hot_lv<br>nf_typical_stretch, missed: 2.951 dB (at most 2.5) at x_ff_hot_lv<br>s11_midcode_stretch, met: -13.339 dB (at most -10) at x_ff_hot_lv |
-| x_ss_cold_bcs.func (Configured netlists) | func x_ss_cold_bcs: idd_avg=-0.0077888, idd_ma=7.7888, gain_db=13.519, out_amplitude_mv=14.943 | supply_current, met: 7.788841 mA (at most 12) at x_ss_cold_bcs<br>function_typical, met: 13.519 dB (at least 12) at x_ss_cold_bcs<br>function, met: 13.519 dB (at least 12) at x_ss_cold_bcs |
-| x_ss_cold_bcs.rf (Configured netlists) | rf x_ss_cold_bcs: code=10, s11_band_max_db=-13.008, s11_mid_band_max_db=-12.917, gain_db=13.206, nf_db=2.489, nf_code0_db=1.939 | s11_trimmed, met: -13.008 dB (at most -10) at x_ss_cold_bcs<br>gain, met: 13.206 dB (at least 12) at x_ss_cold_bcs<br>nf, met: 2.489 dB (at most 3.5) at x_ss_cold_bcs<br>nf_typical_stretch, met: 2.489 dB (at most 2.5) at x_ss_cold_bcs<br>s11_midcode_stretch, met: -12.917 dB (at most -10) at x_ss_cold_bcs |
-| x_ss_hot_wcs.func (Configured netlists) | func x_ss_hot_wcs: idd_avg=-0.0078792, idd_ma=7.8792, gain_db=13.297, out_amplitude_mv=14.569 | supply_current, met: 7.879152 mA (at most 12) at x_ss_hot_wcs<br>function_typical, met: 13.297 dB (at least 12) at x_ss_hot_wcs<br>function, met: 13.297 dB (at least 12) at x_ss_hot_wcs |
-| x_ss_hot_wcs.rf (Configured netlists) | rf x_ss_hot_wcs: code=5, s11_band_max_db=-11.106, s11_mid_band_max_db=-10.71, gain_db=14.131, nf_db=3.17, nf_code0_db=2.64 | s11_trimmed, met: -11.106 dB (at most -10) at x_ss_hot_wcs<br>gain, met: 14.131 dB (at least 12) at x_ss_hot_wcs<br>nf, met: 3.17 dB (at most 3.5) at x_ss_hot_wcs<br>nf_typical_stretch, missed: 3.17 dB (at most 2.5) at x_ss_hot_wcs<br>s11_midcode_stretch, met: -10.71 dB (at most -10) at x_ss_hot_wcs |
+| tt_mismatch.rf (Configured netlists) | rf tt: code=7, s11_band_max_db=-19.682, s11_mid_band_max_db=-19.6, gain_db=17.047, nf_db=1.504, nf_code0_db=1.309<br>rf tt mismatch: code=7, s11_band_max_db=-19.882..-19.312(sigma 0.19), s11_mid_band_max_db=-19.846..-19.123(sigma 0.247), gain_db=16.857..17.198(sigma 0.117), nf_db=1.491..1.524(sigma 0.0113), nf_code0_db=1.3..1.325(sigma 0.00833) | s11_trimmed, met: -19.682 dB (at most -10) at tt<br>gain, met: 17.047 dB (at least 12) at tt<br>nf, met: 1.504 dB (at most 3.5) at tt<br>nf_typical_stretch, met: 1.504 dB (at most 2.5) at tt<br>s11_midcode_stretch, met: -19.6 dB (at most -10) at tt |
+| x_ff_cold_bcs.func (Configured netlists) | func x_ff_cold_bcs: idd_avg=-0.0061027, idd_ma=6.1027, gain_db=16.809, out_amplitude_mv=21.832 | supply_current, met: 6.102715 mA (at most 12) at x_ff_cold_bcs<br>function_typical, met: 16.809 dB (at least 12) at x_ff_cold_bcs<br>function, met: 16.809 dB (at least 12) at x_ff_cold_bcs |
+| x_ff_cold_bcs.rf (Configured netlists) | rf x_ff_cold_bcs: code=10, s11_band_max_db=-24.276, s11_mid_band_max_db=-20.369, gain_db=16.504, nf_db=1.209, nf_code0_db=1.051 | s11_trimmed, met: -24.276 dB (at most -10) at x_ff_cold_bcs<br>gain, met: 16.504 dB (at least 12) at x_ff_cold_bcs<br>nf, met: 1.209 dB (at most 3.5) at x_ff_cold_bcs<br>nf_typical_stretch, met: 1.209 dB (at most 2.5) at x_ff_cold_bcs<br>s11_midcode_stretch, met: -20.369 dB (at most -10) at x_ff_cold_bcs |
+| x_ff_hot_lv.func (Configured netlists) | func x_ff_hot_lv: idd_avg=-0.0061514, idd_ma=6.1514, gain_db=16.44, out_amplitude_mv=20.927 | supply_current, met: 6.151428 mA (at most 12) at x_ff_hot_lv<br>function_typical, met: 16.44 dB (at least 12) at x_ff_hot_lv<br>function, met: 16.44 dB (at least 12) at x_ff_hot_lv |
+| x_ff_hot_lv.rf (Configured netlists) | rf x_ff_hot_lv: code=7, s11_band_max_db=-17.855, s11_mid_band_max_db=-17.635, gain_db=16.658, nf_db=1.818, nf_code0_db=1.556 | s11_trimmed, met: -17.855 dB (at most -10) at x_ff_hot_lv<br>gain, met: 16.658 dB (at least 12) at x_ff_hot_lv<br>nf, met: 1.818 dB (at most 3.5) at x_ff_hot_lv<br>nf_typical_stretch, met: 1.818 dB (at most 2.5) at x_ff_hot_lv<br>s11_midcode_stretch, met: -17.635 dB (at most -10) at x_ff_hot_lv |
+| x_ss_cold_bcs.func (Configured netlists) | func x_ss_cold_bcs: idd_avg=-0.0060561, idd_ma=6.0561, gain_db=16.122, out_amplitude_mv=20.175 | supply_current, met: 6.056124 mA (at most 12) at x_ss_cold_bcs<br>function_typical, met: 16.122 dB (at least 12) at x_ss_cold_bcs<br>function, met: 16.122 dB (at least 12) at x_ss_cold_bcs |
+| x_ss_cold_bcs.rf (Configured netlists) | rf x_ss_cold_bcs: code=9, s11_band_max_db=-18.427, s11_mid_band_max_db=-18.406, gain_db=15.979, nf_db=1.319, nf_code0_db=1.119 | s11_trimmed, met: -18.427 dB (at most -10) at x_ss_cold_bcs<br>gain, met: 15.979 dB (at least 12) at x_ss_cold_bcs<br>nf, met: 1.319 dB (at most 3.5) at x_ss_cold_bcs<br>nf_typical_stretch, met: 1.319 dB (at most 2.5) at x_ss_cold_bcs<br>s11_midcode_stretch, met: -18.406 dB (at most -10) at x_ss_cold_bcs |
+| x_ss_hot_wcs.func (Configured netlists) | func x_ss_hot_wcs: idd_avg=-0.0061104, idd_ma=6.1104, gain_db=16.301, out_amplitude_mv=20.595 | supply_current, met: 6.110356 mA (at most 12) at x_ss_hot_wcs<br>function_typical, met: 16.301 dB (at least 12) at x_ss_hot_wcs<br>function, met: 16.301 dB (at least 12) at x_ss_hot_wcs |
+| x_ss_hot_wcs.rf (Configured netlists) | rf x_ss_hot_wcs: code=5, s11_band_max_db=-14.886, s11_mid_band_max_db=-14.184, gain_db=17.016, nf_db=1.864, nf_code0_db=1.616 | s11_trimmed, met: -14.886 dB (at most -10) at x_ss_hot_wcs<br>gain, met: 17.016 dB (at least 12) at x_ss_hot_wcs<br>nf, met: 1.864 dB (at most 3.5) at x_ss_hot_wcs<br>nf_typical_stretch, met: 1.864 dB (at most 2.5) at x_ss_hot_wcs<br>s11_midcode_stretch, met: -14.184 dB (at most -10) at x_ss_hot_wcs |

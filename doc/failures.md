@@ -204,3 +204,12 @@ the real part at the S11 minimum rose from 27 ohm at code 0 to 48 ohm at code 15
 its own 1 nH bond wire beside the first (coupling 0.3) at Lg 10.5 nH gave -17.3 dB at ss_cold (-14.3 dB with
 one wire at the same Lg) and -21.9 dB at tt, and mu_min 1.64 at ss_hot. The board carries both wires, and Lg
 is 10.8 nH so that tt picks code 7 or 8.
+
+**The planted Rq fault was no longer caught.** With the stopper out and the second ground wire in, Rq drawn
+as rhigh (about 340 ohm, `tests/faults/output_resistor_as_rhigh.patch`) left mu_min at 1.06 (ff_cold) to 1.24
+(ss_hot), code 15 at 10 GHz (`stab` on the planted copy), so the stability row passed; the gain rose to
+26.4 dB at tt and the `iip3` bench refused its IM3 slope of 3.5 (compression), which gives no figure, and
+signoff's fault check wants a row that goes from pass to fail (CI run of commit 42bff13 on a clean clone,
+`SIGNOFF FAIL` on `faults`). Fix: the plan's gain budget says the gain must stay under 20 dB so that the
+output does not set IIP3; that ceiling is now the project's own row `gain_ceiling` (`rf.gain_db` at most
+20 dB, 18.2 dB at ff_cold on the design), and the fault names it. CI of e5d2e29 catches it.

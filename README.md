@@ -135,6 +135,9 @@ first, so on a fresh clone it is the only command needed:
 
     make characterise
 
+On a fresh clone of commit e72b130 with an empty HOME it ran every bench once at tt and ended without error
+in 9 minutes 49 seconds on 2026-12-24.
+
 Run the tests and the whole sign-off on every configuration in `signoff/` (the command that CI runs; it
 sets itself up the same way):
 

@@ -1,0 +1,59 @@
+* off-chip parts around the bistune_diff core: package, coils, pads, mixer loads, trim drivers
+* nodes: lgp and lgn (source side of each Lg), rfinp rfinn srcp srcn outp outn; vdd is the board supply,
+* vdd_die and vss_die the die's; the deck brings the balanced source (two 50 ohm halves in antiphase), the
+* supply (vdd to 0) and the reference current (vdd_die to iref), and sets .param code
+
+.param w0='2*3.14159265*2.44e9'
+.param lg=10.8n ls=1.4n ld=10n lbond=1n kls=0.3
+
+xdut rfinp rfinn srcp srcn outp outn vdd_die vss_die iref t0 t1 t2 t3 bistune_diff
+
+* package: one bond wire each on the supply and the ground, Q 20, no coupling
+lbondvdd vdd bondvdd {lbond}
+rbondvdd bondvdd vdd_die {w0*lbond/20}
+lbondvss vss_die bondvss {lbond}
+rbondvss bondvss 0 {w0*lbond/20}
+
+* lg per side, off-chip, Q 30
+llgp lgp lgqp {lg}
+rlgp lgqp rfinp {w0*lg/30}
+llgn lgn lgqn {lg}
+rlgn lgqn rfinn {w0*lg/30}
+
+* ls per side, bond wires to the board ground side by side, Q 20
+llsp srcp lsqp {ls}
+rlsp lsqp 0 {w0*ls/20}
+llsn srcn lsqn {ls}
+rlsn lsqn 0 {w0*ls/20}
+kls llsp llsn {kls}
+
+* ld per side, load coils on the die beside the core, Q 8
+lldp vdd_die ldqp {ld}
+rldp ldqp outp {w0*ld/8}
+lldn vdd_die ldqn {ld}
+rldn ldqn outn {w0*ld/8}
+
+* pads (the kit's bondpad has no model) and the mixer inputs, on the die
+cpadrfp rfinp vss_die 50f
+cpadrfn rfinn vss_die 50f
+cpadsrcp srcp vss_die 50f
+cpadsrcn srcn vss_die 50f
+cmixerp outp vss_die 100f
+cmixern outn vss_die 100f
+
+* reference current's parallel resistance
+riref vdd_die iref 1meg
+
+* trim drivers on the die: static CMOS outputs at 0 or vdd, through 1 kohm
+.param bit0='code-2*floor(code/2)'
+.param bit1='floor(code/2)-2*floor(code/4)'
+.param bit2='floor(code/4)-2*floor(code/8)'
+.param bit3='floor(code/8)-2*floor(code/16)'
+et0 t0drv vss_die vdd_die vss_die {bit0}
+et1 t1drv vss_die vdd_die vss_die {bit1}
+et2 t2drv vss_die vdd_die vss_die {bit2}
+et3 t3drv vss_die vdd_die vss_die {bit3}
+rt0 t0drv t0 1k
+rt1 t1drv t1 1k
+rt2 t2drv t2 1k
+rt3 t3drv t3 1k

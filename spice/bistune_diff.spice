@@ -1,0 +1,28 @@
+.subckt bistune_diff RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3
+
+* halves, both banks on one code
+xstagep GP SRCP OUTP VCAS VSS lna_half
+xstagen GN SRCN OUTN VCAS VSS lna_half
+xbankp GP SRCP T0 T1 T2 T3 VDD VSS trim_bank
+xbankn GN SRCN T0 T1 T2 T3 VDD VSS trim_bank
+xbias IREF GP GN VCAS VDD VSS lna_bias_diff
+
+* dc blocks, bottom plates on the pad side, 3.32 pF as in bistune
+xcdcp GP RFINP cap_cmim w=47u l=47u
+xcdcn GN RFINN cap_cmim w=47u l=47u
+
+* de-q resistors across the load coils, about 82 ohm each as in bistune
+xrqp OUTP VDD VSS rppd w=4u l=1u b=0
+xrqn OUTN VDD VSS rppd w=4u l=1u b=0
+
+* supply decap, damped as in bistune: the common mode still crosses the supply and ground bond wires
+xcdec0 VDD dmid cap_cmim w=58u l=58u ; 5 pF each, top plate on VDD
+xcdec1 VDD dmid cap_cmim w=58u l=58u
+xcdec2 VDD dmid cap_cmim w=58u l=58u
+xcdec3 VDD dmid cap_cmim w=58u l=58u
+xcdec4 VDD dmid cap_cmim w=58u l=58u
+xcdec5 VDD dmid cap_cmim w=58u l=58u
+xcdec6 VDD dmid cap_cmim w=58u l=58u
+xcdec7 VDD dmid cap_cmim w=58u l=58u
+xrdec dmid VSS VSS rppd w=48u l=1u b=0 ; about 7 ohm
+.ends bistune_diff

@@ -2,6 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
+DIFF_BENCHES := rf_diff stab_diff trim_diff
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
@@ -43,6 +44,7 @@ test: unit rules signoff
 
 characterise: packages netlists layout
 	for bench in $(BENCHES); do signoff sim signoff/bistune.toml $$bench --corner tt || exit 1; done
+	for bench in $(DIFF_BENCHES); do signoff sim signoff/bistune_diff.toml $$bench --corner tt || exit 1; done
 
 CROSSINGS := x_ss_cold_bcs x_ff_hot_lv x_ss_hot_wcs x_ff_cold_bcs
 

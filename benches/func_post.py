@@ -1,4 +1,4 @@
-"""After func.sp: the tone's gain to the mixer input over 100 whole periods, once the tone has settled."""
+"""After func.sp or func_diff.sp: the tone's gain to the mixer input over 100 whole periods, once the tone has settled."""
 
 import os
 from pathlib import Path

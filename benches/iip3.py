@@ -1,7 +1,7 @@
 """iip3 bench: trim search, then tones at 2.40 and 2.44 GHz at two levels, IM3 at 2.36 and 2.48 GHz."""
 
 import numpy as np
-from rfbench import BenchError, deck, environment, guarded, pick, run
+from rfbench import BenchError, balanced_source, deck, environment, guarded, pick, run
 
 from model import rf
 
@@ -15,31 +15,35 @@ STEP = 2.5e-12
 LARGEST_STEP = 2e-9
 
 
-def spectrum(env, code):
-    """Output amplitudes of both tones and both IM3 products at each level."""
-    body = "\n".join(
-        [
-            ".param emf=10m",
-            f"vtone1 emf1 0 dc 0 sin(0 {{emf}} {TONES[0]:g} {POWER_UP:g})",
-            f"vtone2 emf emf1 dc 0 sin(0 {{emf}} {TONES[1]:g} {POWER_UP:g})",
-            "rsource emf lgin 50",
-            ".option method=trap reltol=1e-5",
-        ]
-    )
+def spectrum(env, code, differential=False):
+    """Output amplitudes of both tones and both IM3 products at each level.
+
+    differential: the balanced source of board_diff.spice, whose emf is set from the power of both halves
+    together, and the output taken between OUTP and OUTN."""
+    tone1 = f"vtone1 emf1 0 dc 0 sin(0 {{emf}} {TONES[0]:g} {POWER_UP:g})"
+    tone2 = f"sin(0 {{emf}} {TONES[1]:g} {POWER_UP:g})"
+    if differential:
+        source = [tone1, balanced_source(env, f"dc 0 {tone2}", reference="emf1")]
+        board, positive, negative, rs = "board_diff.spice", "v(outp)", "v(outn)", 100.0
+    else:
+        source = [tone1, f"vtone2 emf emf1 dc 0 {tone2}", "rsource emf lgin 50"]
+        board, positive, negative, rs = "board.spice", "v(out)", "v(vss_die)", 50.0
+    body = "\n".join([".param emf=10m", *source, ".option method=trap reltol=1e-5"])
     steps = []
     for index, level in enumerate(LEVELS_DBM):
         steps += [
-            f"alterparam emf={rf.emf_from_dbm(level):.6e}",
+            f"alterparam emf={rf.emf_from_dbm(level, rs):.6e}",
             "reset",
             f"tran {STEP:g} {POWER_UP + SETTLE + RECORD:g} {POWER_UP + SETTLE:g} {LARGEST_STEP:g}",
-            "linearize v(out) v(vss_die)",
-            f"wrdata level{index} v(out)-v(vss_die)",
+            f"linearize {positive} {negative}",
+            f"wrdata level{index} {positive}-{negative}",
             "destroy all",
         ]
     # power-up from 0 V, as the func bench does: started from the operating point, the extracted core's
     # transient stopped at its first step (timestep too small) under reltol 1e-5; the tones start once the
     # gate bias has settled, and trapezoidal steps under 2 ns keep the tones undamped
-    run(env, "two_tone", deck("two tones at the picked code", env, code, body, "\n".join(steps), ramp=RAMP))
+    text = deck("two tones at the picked code", env, code, body, "\n".join(steps), ramp=RAMP, board=board)
+    run(env, "two_tone", text)
     frequencies = TONES + rf.im3_frequencies(*TONES)
     amplitudes = []
     for index in range(len(LEVELS_DBM)):

@@ -1,4 +1,4 @@
-"""Decks and runs shared by the command benches (rf, iip3): the dut on its board, the trim search."""
+"""Decks and runs shared by the command benches (rf, iip3, rf_diff, iip3_diff): the dut on its board, the trim search."""
 
 import os
 import re
@@ -9,7 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import trim  # noqa: E402
+from decks import DIFF_PORTS  # noqa: E402
+
+from model import diff, trim  # noqa: E402
 
 SWEEP = (2.30e9, 2.60e9, 61)
 IREF = "200u"
@@ -40,7 +42,23 @@ def noise_source(env):
     return "\n".join(["vsource emf 0 dc 0 ac 1", f"rsource emf lgin 50 dtemp={16.85 - env['temp']:g}"])
 
 
-def deck(title, env, code, body, control, ramp=None):
+def balanced_source(env, drive="dc 0 ac 1", reference="0"):
+    """A 100 ohm balanced source: one EMF (emf to reference) split into two antiphase halves at lgp and lgn.
+
+    The split is by noiseless controlled sources, so that vsource is the single input that .noise refers
+    to, and each 50 ohm half sits at 290 K by dtemp as in noise_source."""
+    return "\n".join(
+        [
+            f"vsource emf {reference} {drive}",
+            "esourcep emfp 0 emf 0 0.5",
+            "esourcen emfn 0 emf 0 -0.5",
+            f"rsourcep emfp lgp 50 dtemp={16.85 - env['temp']:g}",
+            f"rsourcen emfn lgn 50 dtemp={16.85 - env['temp']:g}",
+        ]
+    )
+
+
+def deck(title, env, code, body, control, ramp=None, board="board.spice"):
     """The dut on its board at one trim code, then the bench's own sources and analyses.
 
     With ramp (seconds), the supply and the reference current rise together from 0 over that time."""
@@ -50,7 +68,7 @@ def deck(title, env, code, body, control, ramp=None):
             title,
             f".include {env['header']}",
             f".include {env['netlist']}",
-            f".include {ROOT / 'benches' / 'board.spice'}",
+            f".include {ROOT / 'benches' / board}",
             f".param code={code}",
             f"vsup vdd 0 {supply}",
             f"iiref vdd_die iref {reference}",
@@ -106,6 +124,29 @@ def trim_sweep(env):
 def pick(env):
     """The production trim search: sweep all codes, pick the code with the least worst S11 in band."""
     sweeps = trim_sweep(env)
+    code, worst_db = trim.pick_code(sweeps)
+    return code, worst_db, sweeps
+
+
+def differential_sweep(env):
+    """The 4-port sweep of every code into code00 .. code15 (wrdata columns, model.diff.read_sweep)."""
+    start, stop, points = SWEEP
+    steps = ["set wr_singlescale", "set wr_vecnames"]
+    for code in trim.CODES:
+        steps += [
+            f"alterparam code={code}",
+            "reset",
+            f"sp lin {points} {start:g} {stop:g}",
+            f"wrdata code{code:02d} {' '.join(diff.names())}",
+            "destroy all",
+        ]
+    run(env, "sweep", deck("4-port sweep, all codes", env, 8, DIFF_PORTS, "\n".join(steps), board="board_diff.spice"))
+    return {code: diff.differential(diff.read_sweep(env["dir"] / f"code{code:02d}")) for code in trim.CODES}
+
+
+def pick_differential(env):
+    """The production trim search on Sdd11: the code with the least worst Sdd11 in band."""
+    sweeps = differential_sweep(env)
     code, worst_db = trim.pick_code(sweeps)
     return code, worst_db, sweeps
 

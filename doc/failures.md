@@ -204,3 +204,19 @@ the real part at the S11 minimum rose from 27 ohm at code 0 to 48 ohm at code 15
 its own 1 nH bond wire beside the first (coupling 0.3) at Lg 10.5 nH gave -17.3 dB at ss_cold (-14.3 dB with
 one wire at the same Lg) and -21.9 dB at tt, and mu_min 1.64 at ss_hot. The board carries both wires, and Lg
 is 10.8 nH so that tt picks code 7 or 8.
+
+## Differential variant
+
+**The first-cut board put the differential match at code 11 and the real part at 61 ohm a side
+(schematic, tt).** With the single-ended board's Lg 10.8 nH and Ls 1.4 nH the `rf_diff` sweep found the
+Sdd11 minimum of code 8 at 2515 MHz, so the picker chose code 11, and the input read 60.8 ohm a side at
+2.44 GHz. The 52-finger halves have less Cgs than the 60-finger stage, and the 0.3 coupling of the two
+source wires leaves the differential mode 0.7 Ls of degeneration. Lg 11.35 nH and Ls 1.05 nH put the code-7
+minimum at 2440 MHz with 50.2 ohm a side, but the real part at ss_hot fell to 44.9 ohm. Ls 1.07 nH holds it
+at 45.3 to 54.4 ohm over the four corners at their picked codes, and tt still picks code 7.
+
+**The first mixed-mode conversion paired the wrong ports.** The benches first numbered the ports lgp, outp,
+lgn, outn, as if scikit-rf's `se2gmm` paired port 1 with port 3. It pairs neighbouring ports, and the
+known-answer test of a 300 ohm resistor across the input pair read Sdd11 = 0.875 instead of 0.5. The ports
+are now lgp, lgn, outp, outn (`model/diff.py`, `benches/decks.py`), and the test stays in
+`tests/test_diff.py`. No bench figure was taken with the old numbering.

@@ -234,8 +234,8 @@ code 0, so the largest step keeps only 4.3 MHz from the limit, and the 12.6 fF u
 are too large a share of a 52-finger half's Ct. The gain at ff_cold is 0.7 dB above the 18 dB budget. Both
 need a change of the halves or of the trim units, which this board cannot make.
 
-The whole configuration took 46 minutes of CPU time (13 minutes of wall time on 4 cores). Each bench at tt,
-on one ngspice thread under `signoff sim`, took: `rf_diff` 61 s, `stab_diff` 64 s, `trim_diff` 114 s a
+The whole configuration took 46 minutes of CPU time (13 minutes of wall time on 4 cores). Each bench at tt
+on one ngspice thread under `signoff sim` (the same circuit with Ls 1.05 nH, before commit 1c5f8bb) took: `rf_diff` 61 s, `stab_diff` 64 s, `trim_diff` 114 s a
 sample (10 samples in CI), `func_diff` 280 s and `iip3_diff` 355 s. `make characterise` runs `rf_diff`,
 `stab_diff` and `trim_diff` at tt. The model, the layout, the crossings and the start-up search are not built
 for this variant.

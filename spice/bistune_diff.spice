@@ -3,17 +3,18 @@
 * halves, both banks on one code
 xstagep GP SRCP OUTP VCAS VSS lna_half
 xstagen GN SRCN OUTN VCAS VSS lna_half
-xbankp GP SRCP T0 T1 T2 T3 VDD VSS trim_bank
-xbankn GN SRCN T0 T1 T2 T3 VDD VSS trim_bank
+xbankp GP SRCP T0 T1 T2 T3 VDD VSS trim_bank_diff
+xbankn GN SRCN T0 T1 T2 T3 VDD VSS trim_bank_diff
 xbias IREF GP GN VCAS VDD VSS lna_bias_diff
 
 * dc blocks, bottom plates on the pad side, 3.32 pF as in bistune
 xcdcp GP RFINP cap_cmim w=47u l=47u
 xcdcn GN RFINN cap_cmim w=47u l=47u
 
-* de-q resistors across the load coils, about 82 ohm each as in bistune
-xrqp OUTP VDD VSS rppd w=4u l=1u b=0
-xrqn OUTN VDD VSS rppd w=4u l=1u b=0
+* de-q resistors across the load coils, about 70 ohm each: bistune's 82 ohm gave 19.1 dB at ff_cold, above
+* the plan's 15 to 18 dB
+xrqp OUTP VDD VSS rppd w=4.7u l=1u b=0
+xrqn OUTN VDD VSS rppd w=4.7u l=1u b=0
 
 * supply decap, damped as in bistune: the common mode still crosses the supply and ground bond wires
 xcdec0 VDD dmid cap_cmim w=58u l=58u ; 5 pF each, top plate on VDD

@@ -173,7 +173,7 @@ OUT with the mixer load in place.
 
 `bistune_diff` drives two halves of the stage in antiphase from a 100 ohm balanced source, so the
 differential signal current stays off the die's supply and ground bond wires. Each half (`lna_half`, 52
-fingers of 2 um, typed out by `spice/lna_stage.py`) carries 5.2 mA and has its own trim bank, and both banks
+fingers of 2 um, typed out by `spice/lna_stage.py`) carries 5.2 mA and has its own trim bank of 7.6 fF units, and both banks
 follow the same four pins. One replica (`lna_bias_diff`) biases both gates through one Rb each and shares
 VCAS. It is simulated on the schematic only, and is judged by `signoff/bistune_diff.toml`, whose four
 corners equal the locked ones and whose rows repeat the specification's limits on the differential figures.
@@ -181,6 +181,8 @@ corners equal the locked ones and whose rows repeat the specification's limits o
 | block | file | ports |
 |---|---|---|
 | lna_half | `spice/lna_half.spice`, typed out by `spice/lna_stage.py` | G S D VCAS VSS |
+| trim_unit_diff | `spice/trim_unit_diff.spice` | G S T VDD VSS |
+| trim_bank_diff | `spice/trim_bank_diff.spice` | G S T0 T1 T2 T3 VDD VSS |
 | lna_bias_diff | `spice/lna_bias_diff.spice` | IREF GP GN VCAS VDD VSS |
 | bistune_diff (core) | `spice/bistune_diff.spice` | RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3 |
 | board (not the IP) | `benches/board_diff.spice` | package, coils, pads, mixer loads, trim drivers |
@@ -189,14 +191,14 @@ The board differs from the single-ended one as follows:
 
 | part | value |
 |---|---|
-| Lg | 11.35 nH, Q 30, one per side |
+| Lg | 12.45 nH, Q 30, one per side |
 | Ls | 1.07 nH, Q 20, one bond wire per side, the two side by side (coupling 0.3), so the differential mode sees 0.75 nH |
 | Ld | 10 nH, Q 8, one per side |
 | package | one 1 nH bond wire each on VDD and VSS |
 | mixer input | 100 fF from each of OUTP and OUTN to the die's VSS |
 
-Lg and Ls put the Sdd11 minimum of code 7 at 2440 MHz at tt and hold the real part of the input at 45.3 to
-54.4 ohm a side over the four corners at their picked codes (`doc/failures.md`, "Differential variant").
+Lg and Ls centre the match on code 7 at tt; with the first-cut unit Ls held the real part of the input at 45.3
+to 54.4 ohm a side over the four corners at their picked codes (`doc/failures.md`, "Differential variant").
 
 ### Benches
 
@@ -223,32 +225,33 @@ each half sees half of it.
 
 ### Results
 
-Every figure below is from the schematic, from `signoff run signoff/bistune_diff.toml -j 4` on commit
-1c5f8bb on 2026-12-24, which ended `SIGNOFF PASS`. RF rows are taken at the code that the picker chose at
-that corner (7 at tt, 9 at ss_hot, 5 at ff_cold and 5 at ss_cold).
+Every figure below is from the schematic, from `signoff run signoff/bistune_diff.toml -j 6` on a clean clone
+of commit a674fe7 on 2026-12-24, which ended `SIGNOFF PASS`. RF rows are taken at the code that the picker
+chose at that corner (7 at tt, 9 at ss_hot, 5 at ff_cold and 5 at ss_cold).
 
 | row | limit | worst figure (schematic) | where | budget |
 |---|---|---|---|---|
-| Sdd11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -21.0 dB (`rf_diff.sdd11_band_max_db`); -24.6 dB at tt | ss_hot | at most -15 dB |
-| gain at 2.44 GHz | at least 12 dB | 15.7 dB (`rf_diff.gain_db`); 17.4 dB at tt, 18.7 dB at ff_cold | ss_hot | 15 to 18 dB, exceeded at ff_cold |
-| NF at 2.44 GHz | at most 3.5 dB | 1.87 dB (`rf_diff.nf_db`); 1.41 dB at tt | ss_hot | at most 2.3 dB at tt, 3.0 dB at the worst corner |
-| IIP3 | at least -12 dBm | -1.0 dBm (`iip3_diff.iip3_dbm`) | tt | at least -8 dBm |
-| supply plus reference current | at most 12 mA | 10.53 mA (`func_diff.idd_ma`) | tt | at most 11.2 mA |
-| trim step, smallest | at least 10 MHz | 21.0 MHz (`trim_diff.step_min_mhz`) | tt, 10 mismatch samples | 13 to 22 MHz |
-| trim step, largest | at most 40 MHz | 35.7 MHz (`trim_diff.step_max_mhz`) | tt, 10 mismatch samples | 13 to 22 MHz, exceeded |
-| mu, differential mode, 0.1 to 10 GHz, all codes | at least 1 | 1.88 at 0.1 GHz, code 15 (`stab_diff.mu_dd_min`) | ss_hot | at least 1.2 |
-| mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | 1.28 at 0.56 GHz, code 0 (`stab_diff.mu_cc_min`) | ss_hot | at least 1.2 |
-| whole circuit from power-up, gain | at least 12 dB | 15.8 dB (`func_diff.gain_db`); 17.2 dB at tt | ss_hot | |
-| NF at tt (stretch) | at most 2.5 dB | 1.41 dB | tt | |
-| Sdd11 at code 8, tt (stretch) | at most -10 dB | -21.1 dB (`rf_diff.sdd11_mid_band_max_db`) | tt | |
+| Sdd11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -20.7 dB (`rf_diff.sdd11_band_max_db`); -22.3 dB at tt | ff_cold | at most -15 dB |
+| gain at 2.44 GHz | at least 12 dB | 15.1 dB (`rf_diff.gain_db`); 16.7 dB at tt, 17.9 dB at ff_cold | ss_hot | 15 to 18 dB |
+| NF at 2.44 GHz | at most 3.5 dB | 1.87 dB (`rf_diff.nf_db`); 1.44 dB at tt | ss_hot | at most 2.3 dB at tt, 3.0 dB at the worst corner |
+| IIP3 | at least -12 dBm | -1.5 dBm (`iip3_diff.iip3_dbm`) | tt | at least -8 dBm |
+| supply plus reference current | at most 12 mA | 10.54 mA (`func_diff.idd_ma`) | tt | at most 11.2 mA |
+| trim step, smallest | at least 10 MHz | 14.6 MHz (`trim_diff.step_min_mhz`) | tt, 10 mismatch samples | 13 to 22 MHz |
+| trim step, largest | at most 40 MHz | 20.3 MHz (`trim_diff.step_max_mhz`) | tt, 10 mismatch samples | 13 to 22 MHz |
+| mu, differential mode, 0.1 to 10 GHz, all codes | at least 1 | 1.84 at 0.1 GHz, code 15 (`stab_diff.mu_dd_min`) | ss_hot | at least 1.2 |
+| mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | 1.31 at 0.53 GHz, code 0 (`stab_diff.mu_cc_min`) | ss_hot | at least 1.2 |
+| whole circuit from power-up, gain | at least 12 dB | 15.1 dB (`func_diff.gain_db`); 16.6 dB at tt | ss_hot | |
+| NF at tt (stretch) | at most 2.5 dB | 1.44 dB | tt | |
+| Sdd11 at code 8, tt (stretch) | at most -10 dB | -21.4 dB (`rf_diff.sdd11_mid_band_max_db`) | tt | |
 
-Two budgets are missed while every limit holds. The trim steps run from 21 MHz near code 15 to 36 MHz near
-code 0, so the largest step keeps only 4.3 MHz from the limit, and the 12.6 fF units of the single-ended core
-are too large a share of a 52-finger half's Ct. The gain at ff_cold is 0.7 dB above the 18 dB budget. Both
-need a change of the halves or of the trim units, which this board cannot make.
+Every budget of the plan is met. The banks use their own 7.6 fF unit (`trim_unit_diff`), because the 12.6 fF
+unit of the single-ended core stepped the match 21 to 36 MHz here, and the de-Q resistors are 70 ohm, because
+82 ohm gave 19.1 dB at ff_cold (`doc/failures.md`, "Differential variant"). The differential mode's mu is
+least at the sweep's lower edge (0.1 GHz, code 15) at every corner, as the single-ended schematic's was
+before the package (review finding R12); the common mode's minimum lies inside the sweep.
 
-The whole configuration took 46 minutes of CPU time (13 minutes of wall time on 4 cores). Each bench at tt
-on one ngspice thread under `signoff sim` (the same circuit with Ls 1.05 nH, before commit 1c5f8bb) took: `rf_diff` 61 s, `stab_diff` 64 s, `trim_diff` 114 s a
-sample (10 samples in CI), `func_diff` 280 s and `iip3_diff` 355 s. `make characterise` runs `rf_diff`,
-`stab_diff` and `trim_diff` at tt. The model, the layout, the crossings and the start-up search are not built
-for this variant.
+The configuration took 10 minutes 27 seconds of wall time (48 minutes of CPU time) on 6 cores. Each bench at
+tt on one ngspice thread under `signoff sim` (the first-cut circuit with Ls 1.05 nH) took: `rf_diff` 61 s,
+`stab_diff` 64 s, `trim_diff` 114 s a sample (10 samples in CI), `func_diff` 280 s and `iip3_diff` 355 s.
+`make characterise` runs `rf_diff`, `stab_diff` and `trim_diff` at tt. The model, the layout, the crossings,
+the planted faults and the start-up search are not built for this variant (`signoff/pending`).

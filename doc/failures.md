@@ -229,3 +229,16 @@ lgn, outn, as if scikit-rf's `se2gmm` paired port 1 with port 3. It pairs neighb
 known-answer test of a 300 ohm resistor across the input pair read Sdd11 = 0.875 instead of 0.5. The ports
 are now lgp, lgn, outp, outn (`model/diff.py`, `benches/decks.py`), and the test stays in
 `tests/test_diff.py`. No bench figure was taken with the old numbering.
+
+**The single-ended trim unit stepped the differential match 21 to 36 MHz (schematic, tt, 10 samples).** A
+52-finger half has less Cgs than the 60-finger stage, and with Ls 1.07 nH its source follows the gate less,
+so each 12.6 fF unit moved the Sdd11 minimum further than in bistune: the largest step came within 4.3 MHz of
+the specification's 40 MHz (`signoff run signoff/bistune_diff.toml` on commit 1c5f8bb). The banks of
+bistune_diff now use their own unit (`trim_unit_diff`, a 2.2 um MIM of 7.6 fF with a 2.9 um switch), and Lg
+rose from 11.35 to 12.45 nH to re-centre tt on code 7: `trim_diff` reads 14.6 to 20.2 MHz over the 10
+samples (`signoff sim signoff/bistune_diff.toml trim_diff --corner tt --samples 10`, work tree of commit
+c81970c with the new unit).
+
+**The differential gain was 19.1 dB at ff_cold, above the plan's 15 to 18 dB (schematic).** With the new unit
+and Lg, `rf_diff` read 19.1 dB at ff_cold and 16.3 dB at ss_hot with bistune's 82 ohm de-Q resistors. They are
+70 ohm in bistune_diff (4.7 um wide): 17.9 and 15.1 dB.

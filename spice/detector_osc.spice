@@ -1,0 +1,2 @@
+.subckt detector_osc VDD VSS
+.ends

@@ -1,0 +1,98 @@
+"""Decks and runs shared by the study's benches: the differential core on its board, one code a deck."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+IREF = "200u"
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed no figure."""
+
+
+def environment():
+    try:
+        return {
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run under signoff") from None
+
+
+def quiet_source(env, emf=("0", "0")):
+    """Both 50 ohm halves of the balanced source, at 290 K by dtemp while the circuit sits at the corner."""
+    dtemp = f"{16.85 - env['temp']:g}"
+    return "\n".join(
+        [
+            f"vsourcep emfp 0 {emf[0]}",
+            f"vsourcen emfn 0 {emf[1]}",
+            f"rsourcep emfp lgp 50 dtemp={dtemp}",
+            f"rsourcen emfn lgn 50 dtemp={dtemp}",
+        ]
+    )
+
+
+def deck(title, env, code, body, control, options=""):
+    return "\n".join(
+        [
+            title,
+            f".include {env['header']}",
+            f".include {env['netlist']}",
+            f".include {ROOT / 'benches' / 'board_diff.spice'}",
+            f".param code={code}",
+            "vsup vdd 0 {vdd}",
+            f"iiref vdd_die iref {IREF}",
+            body,
+            options,
+            ".control",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def run(env, name, text):
+    """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error."""
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(text)
+    start = time.process_time()
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    log = result.stdout + result.stderr
+    (env["dir"] / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b|too small|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+    del start
+    return log, cpu
+
+
+def value(log, name):
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise BenchError(f"no value printed for {name}")
+    return float(found[-1])
+
+
+def guarded(main, name):
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -25,8 +25,12 @@ xinjectp DP SP cap_cmim w=5.2u l=5.2u ; 40 fF, about 8 mV at the gates
 xinjectn DN SN cap_cmim w=5.2u l=5.2u
 
 * mixer drive, a small swing so that the mixer multiplies by the fundamental alone
-xcouplep DP QP cap_cmim w=3.6u l=3.6u ; 20 fF
-xcouplen DN QN cap_cmim w=3.6u l=3.6u
+* The rc lag turns the mixer by about 12 degrees: the gate voltage at the matched code lags the drive by 98 to
+* 100 degrees at every corner (ac runs of the study), not 90, so an unturned mixer chose codes 5 to 6 below the sweep.
+xturnp DP TURNP VSS rppd w=1u l=2.7u b=0 ; about 0.75 kohm
+xturnn DN TURNN VSS rppd w=1u l=2.7u b=0
+xcouplep TURNP QP cap_cmim w=3.6u l=3.6u ; 20 fF
+xcouplen TURNN QN cap_cmim w=3.6u l=3.6u
 xshuntp QP VSS cap_cmim w=5.2u l=5.2u ; 40 fF, a third of DP's swing at the gates
 xshuntn QN VSS cap_cmim w=5.2u l=5.2u
 xbiasp EN QP VSS rhigh w=0.5u l=37u b=0 ; 100 kohm, 25 MHz high pass, quad off when EN is low

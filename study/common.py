@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,11 +64,24 @@ def deck(title, env, code, body, control, options=""):
     )
 
 
-def run(env, name, text):
-    """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error."""
+def run(env, name, text, retry=None):
+    """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error.
+
+    A transient that stops at its first steps with 'timestep too small' is run once more as retry(text)
+    says, and the CPU time of both runs is counted."""
+    try:
+        return run_once(env, name, text)
+    except BenchError as error:
+        if retry is None or "too small" not in str(error):
+            raise
+        spent = error.cpu
+    log, cpu = run_once(env, f"{name}_retry", retry(text))
+    return log + "\nretried = 1\n", cpu + spent
+
+
+def run_once(env, name, text):
     path = env["dir"] / f"{name}.sp"
     path.write_text(text)
-    start = time.process_time()
     before = os.times()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
     after = os.times()
@@ -78,8 +90,9 @@ def run(env, name, text):
     (env["dir"] / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.search(r"\berror\b|too small|aborted", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
-    del start
+        failure = BenchError(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+        failure.cpu = cpu
+        raise failure
     return log, cpu
 
 

@@ -17,10 +17,10 @@ EDGE = 30e-12
 EQUALIZE_END = 1e-9
 WINDOW = 15.625e-9  # half a CLK period after the equalizer lets go
 STROBE = EQUALIZE_END + WINDOW
-STOP = STROBE + 0.4e-9
+STOP = STROBE + 1.2e-9
 
-# DEC is high when OUTA is above OUTB, which the tt run of every code shows to be a resonance above 2.44 GHz
-ABOVE_WHEN_HIGH = True
+# OUTA - OUTB rises with the code and is negative while the resonance is above 2.44 GHz (tt run of every code)
+ABOVE_WHEN_HIGH = False
 
 
 def body(env):
@@ -57,7 +57,10 @@ def decide(env, code):
         ]
     )
     log, cpu = common.run(
-        env, f"lo_code{code:02d}", common.deck("lo detector at one code", env, code, body(env), control, ".option method=gear")
+        env,
+        f"lo_code{code:02d}",
+        common.deck("lo detector at one code", env, code, body(env), control, ".option method=gear"),
+        retry=lambda text: text.replace("tran 5p", "tran 4p").replace(" 0 10p", " 0 8p"),
     )
     difference = common.value(log, "difference_mv")
     dec = common.value(log, "dec_v") > env["vdd"] / 2
@@ -71,6 +74,7 @@ def decide(env, code):
         "idd_ma": common.value(log, "idd_ma"),
         "cpu_s": cpu,
         "rf_ns": STOP * 1e9,
+        "retried": int("retried = 1" in log),
     }
 
 

@@ -13,11 +13,28 @@ import common  # noqa: E402
 from model import trim  # noqa: E402
 
 START, STOP, POINTS = 2.30e9, 2.60e9, 61
+WIDE = (2.0e9, 3.4e9, 141)
+
+# each detector as it sits beside the core, off (normal operation) or on
+DETECTORS = {
+    "": [],
+    "lo_off": [
+        "xdet xdut.gp xdut.gn srcp srcn lop lon en eqb strobe dec vdd_die vss_die detector_lo",
+        "vlop lop vss_die 0",
+        "vlon lon vss_die 0",
+        "ven en vss_die 0",
+        "veqb eqb vss_die 0",
+        "vstrobe strobe vss_die 0",
+    ],
+    "osc_off": ["xdet srcp srcn en vss_die detector_osc", "ven en vss_die 0"],
+    "osc_on": ["xdet srcp srcn en vss_die detector_osc", "ven en vss_die {vdd}"],
+}
 
 
-def sweep(env):
+def sweep(env, detector):
     body = "\n".join(
-        [
+        DETECTORS[detector]
+        + [
             ".csparam Rbase=50",
             "vport1 lgp 0 dc 0 ac 1 portnum 1 z0 50",
             "vport2 lgn 0 dc 0 ac 1 portnum 2 z0 50",
@@ -65,16 +82,19 @@ def series_resonance_hz(network):
 
 def main():
     env = common.environment()
-    networks = sweep(env)
+    networks = sweep(env, sys.argv[1] if len(sys.argv) > 1 else "")
     code, worst_db = trim.pick_code(networks)
+    at_2g44 = {c: n.z[np.argmin(abs(n.f - 2.44e9)), 0, 0] for c, n in networks.items()}
     per_code = {
-        c: {"sdd11_band_max_db": trim.band_worst_db(n), "series_resonance_ghz": series_resonance_hz(n) / 1e9}
+        c: {"sdd11_band_max_db": trim.band_worst_db(n), "series_resonance_ghz": series_resonance_hz(n) / 1e9,
+            "zdd_real_ohm": at_2g44[c].real, "zdd_imag_ohm": at_2g44[c].imag}
         for c, n in networks.items()
     }
     (env["dir"] / "sweep.json").write_text(json.dumps({"code": code, "per_code": per_code}, indent=1))
     for c, row in per_code.items():
         print(f"code{c:02d}_sdd11_db = {row['sdd11_band_max_db']:.3f}")
         print(f"code{c:02d}_resonance_ghz = {row['series_resonance_ghz']:.4f}")
+        print(f"code{c:02d}_zdd_ohm = {row['zdd_real_ohm']:.2f} {row['zdd_imag_ohm']:+.2f}j")
     print(f"code_sweep = {code}")
     print(f"sdd11_sweep_db = {worst_db:.3f}")
 

@@ -5,7 +5,7 @@ BENCHES := rf stab trim func iip3 zin
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
-.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table clean
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record clean
 
 all: netlists
 
@@ -89,6 +89,24 @@ noise-table: packages netlists layout
 	for c in $(NOISE_CORNERS); do echo $$c; done | \
 	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim datasheet/bistune.toml noise --corner {} -j 1 --out build/noise/{} > build/noise/{}.log 2>&1 || { echo "noise at {} failed: see build/noise/{}.log"; exit 1; }'
 	$(PYTHON) datasheet/noise_table.py
+
+SEARCH_CORNERS := tt ss_hot ff_cold ss_cold x_ss_cold_bcs x_ff_hot_lv x_ss_hot_wcs x_ff_cold_bcs
+
+# outside CI: the study that chooses the start-up search's detector, on the differential schematic at the
+# locked corners and the crossings, two runs at a time, each one ngspice thread (about two hours);
+# study/record.py then writes doc/search_method.md
+search-study: packages
+	rm -rf build/search && mkdir -p build/search
+	date -u +"%Y-%m-%d %H:%M UTC" > build/search/date
+	git describe --always --dirty > build/search/commit
+	(for c in $(SEARCH_CORNERS); do for b in sweep lo_search osc_loop; do echo "$$b $$c"; done; done; \
+	 for b in lo_codes load wait osc_start; do echo "$$b tt"; done) | \
+	 xargs -P 2 -L 1 sh -c 'signoff sim study/search.toml $$0 --corner $$1 -j 1 --out build/search/$$0_$$1 > build/search/$$0_$$1.log 2>&1; true'
+	$(PYTHON) study/record.py
+
+# the record alone, from the runs already in build/search
+search-record:
+	$(PYTHON) study/record.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,161 @@
+"""Types out doc/search_method.md from the study's runs in build/search (make search-study)."""
+
+import json
+import re
+import statistics
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "search"
+TEMPLATE = ROOT / "study" / "search_method.md.in"
+OUT = ROOT / "doc" / "search_method.md"
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "x_ss_cold_bcs", "x_ff_hot_lv", "x_ss_hot_wcs", "x_ff_cold_bcs")
+DECISIONS_PER_SEARCH = 4
+
+
+def folder(bench, corner, name=None):
+    return RUNS / f"{name or bench}_{corner}" / "spec" / bench / corner
+
+
+def read_json(bench, corner, file, name=None):
+    path = folder(bench, corner, name) / file
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def printed(bench, corner, name=None):
+    path = folder(bench, corner, name) / "command.log"
+    if not path.is_file():
+        return {}
+    return {key: value for key, value in re.findall(r"^(\w+) = (\S+)\s*$", path.read_text(), re.MULTILINE)}
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def sweep_table():
+    rows = []
+    for corner in CORNERS:
+        sweep = read_json("sweep", corner, "sweep.json")
+        if sweep is None:
+            rows.append([corner, "not run", "", ""])
+            continue
+        per_code = sweep["per_code"]
+        code = sweep["code"]
+        zero = [c for c in range(15) if per_code[str(c)]["series_resonance_ghz"] >= 2.44 > per_code[str(c + 1)]["series_resonance_ghz"]]
+        rows.append([corner, code, f"{per_code[str(code)]['sdd11_band_max_db']:.1f}", f"{zero[0]} to {zero[0] + 1}" if zero else "none"])
+    return table(["corner", "production code", "Sdd11 in band (dB)", "reactance zero at 2.44 GHz between codes"], rows)
+
+
+def lo_rows():
+    rows, cpu = [], {}
+    for corner in CORNERS:
+        sweep = read_json("sweep", corner, "sweep.json")
+        result = read_json("lo_search", corner, "lo.json")
+        if result is None or sweep is None:
+            rows.append([corner, "not run"] + [""] * 6)
+            continue
+        code = result["code"]
+        decisions = result["decisions"]
+        visited = ", ".join(
+            f"{c}: {'above' if d['above'] else 'below'} ({d['difference_mv']:+.3f} mV)" for c, d in sorted(decisions.items(), key=lambda item: int(item[0]))
+        )
+        sdd11 = sweep["per_code"][str(code)]["sdd11_band_max_db"]
+        settle = max(d["settle_ns"] for d in decisions.values())
+        cpu[corner] = [d["cpu_s"] for d in decisions.values()]
+        retried = sum(d.get("retried", 0) for d in decisions.values())
+        rows.append(
+            [corner, code, sweep["code"], f"{code - sweep['code']:+d}", f"{sdd11:.1f}", visited, f"{settle:.1f}", f"{statistics.mean(cpu[corner]):.0f}" + (f" ({retried} retried)" if retried else "")]
+        )
+    return rows, cpu
+
+
+def codes_table(name, title):
+    result = read_json("lo_codes", "tt", "lo.json", name)
+    if result is None:
+        return f"({title}: not run)"
+    rows = [
+        [c, f"{d['difference_mv']:+.3f}", d["dec"], "above" if d["above"] else "below", f"{d['settle_ns']:.1f}", f"{d['cpu_s']:.0f}"]
+        for c, d in sorted(result["decisions"].items(), key=lambda item: int(item[0]))
+    ]
+    return table(["code", "OUTA - OUTB (mV)", "DEC", "read as", "sign settled after (ns)", "CPU (s)"], rows)
+
+
+def load_table():
+    load = read_json("load", "tt", "load.json")
+    if load is None:
+        return "(load: not run)", {}
+    figures = load["figures"]
+    core = figures["core"]
+    rows = []
+    for name, label in (("lo_off", "LO detector, off"), ("osc_off", "oscillation detector, off")):
+        row = figures[name]
+        rows.append(
+            [
+                label,
+                f"{row['c_xdut.gp_ff'] - core['c_xdut.gp_ff']:+.2f}",
+                f"{row['c_xdut.gn_ff'] - core['c_xdut.gn_ff']:+.2f}",
+                f"{row['c_srcp_ff'] - core['c_srcp_ff']:+.1f}",
+                f"{row['nf_db']:.3f}",
+                f"{row['nf_db'] - core['nf_db']:+.3f}",
+            ]
+        )
+    return (
+        table(["detector", "added at GP (fF)", "added at GN (fF)", "added at SRCP (fF)", "NF (dB)", "NF added (dB)"], rows)
+        + f"\n\nThe core alone reads NF {core['nf_db']:.3f} dB and {core['idd_ma']:.2f} mA from the supply at code {load['code']}.",
+        core,
+    )
+
+
+def osc_table():
+    rows = []
+    for corner in CORNERS:
+        values = printed("osc_loop", corner)
+        if not values:
+            rows.append([corner, "not run", "", "", ""])
+            continue
+        rows.append([corner, values.get("code08_zero_ghz"), values.get("code08_loop_ohm"), values.get("code12_zero_ghz"), values.get("code12_loop_ohm")])
+    return table(["corner", "code 8: reactance zero (GHz)", "code 8: loop resistance (ohm)", "code 12: reactance zero (GHz)", "code 12: loop resistance (ohm)"], rows)
+
+
+def main():
+    lo, cpu = lo_rows()
+    load, core = load_table()
+    wait = printed("wait", "tt")
+    start = read_json("osc_start", "tt", "osc.json")
+    wait_cpu = float(wait["cpu_s"]) if wait else float("nan")
+    estimate = [
+        [corner, f"{statistics.mean(cpu[corner]):.0f}", f"{wait_cpu:.0f}", f"{(wait_cpu + DECISIONS_PER_SEARCH * statistics.mean(cpu[corner])) / 60:.1f}"]
+        for corner in CORNERS
+        if corner in cpu
+    ]
+    idd = [d["idd_ma"] for corner in CORNERS for d in (read_json("lo_search", corner, "lo.json") or {"decisions": {}})["decisions"].values()]
+    start_row = "not run"
+    if start:
+        decision = start["decisions"]["11"]
+        start_row = f"peak differential gate voltage {decision['peak_v'] * 1e6:.0f} uV after {decision['rf_ns']:.0f} ns, {decision['cpu_s']:.0f} s of CPU"
+    fields = {
+        "commit": (RUNS / "commit").read_text().strip() if (RUNS / "commit").is_file() else "unknown",
+        "date": (RUNS / "date").read_text().strip() if (RUNS / "date").is_file() else "unknown",
+        "sweep_table": sweep_table(),
+        "lo_table": table(["corner", "LO code", "production code", "error", "Sdd11 at LO code (dB)", "codes visited", "sign settled after (ns)", "CPU a decision (s)"], lo),
+        "lo_codes_table": codes_table("lo_codes", "every code at tt"),
+        "lo_first_table": codes_table("lo_codes_unturned", "first cut at tt"),
+        "load_table": load,
+        "idd_search": f"{max(idd) - core.get('idd_ma', float('nan')):.2f}" if idd and core else "unknown",
+        "estimate_table": table(["corner", "CPU a decision (s)", "CPU of the wait (s)", "CPU of a whole search (min)"], estimate),
+        "wait_gate": wait.get("gate_v", "unknown"),
+        "osc_table": osc_table(),
+        "osc_start": start_row,
+    }
+    text = TEMPLATE.read_text()
+    for key, value in fields.items():
+        text = text.replace("{" + key + "}", str(value))
+    OUT.write_text(text)
+    print(f"wrote {OUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -14,6 +14,8 @@ import common  # noqa: E402
 
 PERIOD = 1 / 2.44e9
 EDGE = 30e-12
+# An LO edge at the very first step stopped ff_cold and two crossings with 'timestep too small'.
+LO_START = 100e-12
 EQUALIZE_END = 1e-9
 WINDOW = 15.625e-9  # half a CLK period after the equalizer lets go
 STROBE = EQUALIZE_END + WINDOW
@@ -30,8 +32,8 @@ def body(env):
             common.quiet_source(env),
             "xdet xdut.gp xdut.gn srcp srcn lop lon en eqb strobe dec vdd_die vss_die detector_lo",
             "* the radio's lo, cmos levels with 30 ps edges, 50 ohm a side",
-            f"vlop losourcep vss_die pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {half:g} {PERIOD:g})",
-            f"vlon losourcen vss_die pulse({{vdd}} 0 0 {EDGE:g} {EDGE:g} {half:g} {PERIOD:g})",
+            f"vlop losourcep vss_die pulse(0 {{vdd}} {LO_START:g} {EDGE:g} {EDGE:g} {half:g} {PERIOD:g})",
+            f"vlon losourcen vss_die pulse({{vdd}} 0 {LO_START:g} {EDGE:g} {EDGE:g} {half:g} {PERIOD:g})",
             "rlop losourcep lop 50",
             "rlon losourcen lon 50",
             "ven en vss_die {vdd}",
@@ -60,7 +62,7 @@ def decide(env, code):
         env,
         f"lo_code{code:02d}",
         common.deck("lo detector at one code", env, code, body(env), control, ".option method=gear"),
-        retry=lambda text: text.replace("tran 5p", "tran 4p").replace(" 0 10p", " 0 8p"),
+        retry=lambda text: text.replace("tran 5p", "tran 4p").replace(" 0 10p", " 0 8p").replace(f" {LO_START:g} ", f" {2 * LO_START:g} "),
     )
     difference = common.value(log, "difference_mv")
     dec = common.value(log, "dec_v") > env["vdd"] / 2

@@ -64,19 +64,20 @@ def deck(title, env, code, body, control, options=""):
     )
 
 
-def run(env, name, text, retry=None):
+def run(env, name, text, retries=()):
     """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error.
 
-    A transient that stops at its first steps with 'timestep too small' is run once more as retry(text)
-    says, and the CPU time of both runs is counted."""
-    try:
-        return run_once(env, name, text)
-    except BenchError as error:
-        if retry is None or "too small" not in str(error):
-            raise
-        spent = error.cpu
-    log, cpu = run_once(env, f"{name}_retry", retry(text))
-    return log + "\nretried = 1\n", cpu + spent
+    A transient that stops at its first steps with 'timestep too small' is run again as each of retries
+    says in turn, and the CPU time of every run is counted."""
+    spent = 0.0
+    for attempt, change in enumerate((None,) + tuple(retries)):
+        try:
+            log, cpu = run_once(env, name if change is None else f"{name}_retry{attempt}", text if change is None else change(text))
+            return log + f"\nretried = {attempt}\n", cpu + spent
+        except BenchError as error:
+            spent += getattr(error, "cpu", 0.0)
+            if "too small" not in str(error) or attempt == len(retries):
+                raise
 
 
 def run_once(env, name, text):

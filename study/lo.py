@@ -62,7 +62,10 @@ def decide(env, code):
         env,
         f"lo_code{code:02d}",
         common.deck("lo detector at one code", env, code, body(env), control, ".option method=gear"),
-        retry=lambda text: text.replace("tran 5p", "tran 4p").replace(" 0 10p", " 0 8p").replace(f" {LO_START:g} ", f" {2 * LO_START:g} "),
+        retries=(
+            lambda text: text.replace(".option method=gear", ".option method=gear rshunt=1e10"),
+            lambda text: text.replace("tran 5p", "tran 4p").replace(" 0 10p", " 0 8p").replace(f" {LO_START:g} ", f" {2 * LO_START:g} "),
+        ),
     )
     difference = common.value(log, "difference_mv")
     dec = common.value(log, "dec_v") > env["vdd"] / 2
@@ -76,7 +79,7 @@ def decide(env, code):
         "idd_ma": common.value(log, "idd_ma"),
         "cpu_s": cpu,
         "rf_ns": STOP * 1e9,
-        "retried": int("retried = 1" in log),
+        "retried": int(common.value(log, "retried")),
     }
 
 

@@ -76,7 +76,7 @@ def measure(env, code):
         env,
         f"osc_code{code:02d}",
         common.deck("oscillation detector at one code", env, code, body(env), control, ".option method=gear"),
-        retry=lambda text: text.replace("tran 5p", "tran 4p").replace(" 0 10p", " 0 8p"),
+        retries=(lambda text: text.replace(".option method=gear", ".option method=gear rshunt=1e10"),),
     )
     wave = np.loadtxt(env["dir"] / f"gates{code:02d}.dat")
     hz, cycles = frequency(wave[:, 0], wave[:, 1])

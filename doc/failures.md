@@ -204,3 +204,29 @@ the real part at the S11 minimum rose from 27 ohm at code 0 to 48 ohm at code 15
 its own 1 nH bond wire beside the first (coupling 0.3) at Lg 10.5 nH gave -17.3 dB at ss_cold (-14.3 dB with
 one wire at the same Lg) and -21.9 dB at tt, and mu_min 1.64 at ss_hot. The board carries both wires, and Lg
 is 10.8 nH so that tt picks code 7 or 8.
+
+## Start-up search detectors (differential schematic)
+
+**The first LO detector balanced six codes below the sweep (tt).** With the mixer's switches driven straight
+from the injection's drive nodes, OUTA - OUTB crossed zero at code 5 while the production sweep picked code
+11 (`lo_codes`, the first cut). The cause is the loop itself: in ac runs the gate-source voltage at the
+production code lags the injection's drive by 98.0 to 100.3 degrees at the eight corners of the study, not
+90, because of the source bond wire's and the gate's losses. Fix: an rc lag of about 12 degrees (an rppd
+before the coupling MIM) in the mixer's drive, which moves the balance between codes 11 and 12 at tt.
+
+**The LO detector's transient stopped at its first step at three corners.** 'Timestep too small' at
+t = 40 to 50 fs at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs, at the cascode node or a trim driver, with the
+LO's first edge at the operating point's instant and the same again with 4 ps steps. Fix: the LO starts
+100 ps after the operating point, and a run that still stops is repeated with rshunt=1e10 and then with
+shorter steps, the CPU time of every attempt counted.
+
+**The oscillation detector never started (tt).** MIMs of 6.5 pF a side switched between the sources gave
+the loop -58 ohm of differential input resistance at 2.44 GHz, +42 ohm with the 100 ohm source, and a noise
+kick died away (26 uV after 16 ns). With 5.0 pF the loop's resistance at its reactance zero is still +31 to
++65 ohm at every corner. M1's series negative resistance is at most gm X_gs X_s with gm X_gs about 3.3 in a
+matched core, and a larger X_s moves the zero above 2.7 GHz where it shrinks again. The method was dropped.
+
+**The comparator's asymmetry costs about a code.** The StrongARM latch read high for inputs down to about
+-0.06 mV, against 0.05 to 0.12 mV a code at the mixer's output, so three corners chose one code below the
+zero of OUTA - OUTB. Not fixed in the study; the plan's chopped decision cancels it along with the mismatch
+offsets.

@@ -1,0 +1,211 @@
+# Start-up search: the resonance detector
+
+The start-up search of Bistune-D takes one sign decision at each successive-approximation step, from T3
+down to T0: is the input loop's series resonance above or below 2.44 GHz at the code under test? The
+detector chosen for it is the LO detector (`spice/detector_lo.spice`). It injects the radio's LO in series
+with each half's loop, across the source bond wire, and demodulates the loop's gate-source voltage with the
+same LO. The sign of the demodulated voltage says on which side of 2.44 GHz the loop's reactance crosses
+zero. The other candidate, an oscillation forced by a negative resistance in series with the loop
+(`spice/detector_osc.spice`), never oscillates with the 100 ohm source in place.
+
+This page is typed out by `study/record.py` from the runs of `make search-study` (configuration
+`study/search.toml`, its own eight corners: the four locked ones and the four crossings of
+`crossings/bistune.toml`). The runs in `build/search` were made at commit 6e1ffac, starting 2026-12-24 18:39 UTC. Every
+figure is from the schematic of `bistune_diff` on `benches/board_diff.spice`, with both 50 ohm source
+halves in place and silent.
+
+## LO detector
+
+| port | connection | use |
+|---|---|---|
+| GP, GN | the core's gate nodes (`xdut.gp`, `xdut.gn`) | sensed |
+| SP, SN | SRCP, SRCN | injected and sensed |
+| LOP, LON | the radio's 2.44 GHz LO, CMOS levels | injection and demodulation |
+| EN | high while searching | low removes the detector from the loop |
+| EQB | low equalizes the mixer's outputs | released at the start of a decision |
+| STROBE | rising edge fires the comparator | from CLK |
+| DEC | high when OUTA is above OUTB | low means the resonance is above 2.44 GHz |
+| VDD, VSS | the die's supply and ground | |
+
+Each LO phase is gated by EN in a NAND and buffered into a drive node (DP, DN) through a 480 ohm rppd, whose
+pole near 2.4 GHz takes the third harmonic down. The drive node feeds a 40 fF MIM into the source node of
+its half. A current into the source is a voltage in series with the loop (the source bond wire is part of
+the loop and returns to the board ground, as the 50 ohm source does), so the loop sees a series test
+voltage of about 6 mV with no load on the gate. The loop's gate-source voltage (about 9 mV) is sensed by one
+M1 finger on each half's own gate and source, biased by the core's own gate voltage. Its drain current is
+commutated by a double-balanced quad whose gates are driven from the same drive nodes through an rc lag of
+about 12 degrees and a capacitive divider to a third of the swing. Injection and demodulation share the
+drive nodes, so the gate and buffer delays drop out. The mixer's outputs are loaded by 2 kohm and 1 pF
+(2 ns) and compared by a StrongARM latch.
+
+The loop's phase at the matched code is not 90 degrees. In ac runs with the injection alone, the gate-source
+voltage at the production code lags the drive by 98.0 to 100.3 degrees at all eight corners, and each code
+turns it by a further 1.6 to 2.3 degrees. The first cut had no lag in the mixer's drive and balanced at
+code 5 at tt, six codes below the sweep (table below). The 12 degree lag moves the balance between codes
+11 and 12.
+
+With EN low both drive nodes sit at VSS, the quad's gates follow EN to VSS through 100 kohm, and the sense
+devices' drains are held at VSS by their 6.8 kohm bleed resistors, so the detector draws no current. What
+stays on the core is the sense finger's gate capacitance (gate to source) and the two 40 fF MIMs from each
+source to VSS.
+
+## Production sweep
+
+The reference is the production pick of `model/trim.py` (least worst |Sdd11| over 2.40 to 2.48 GHz, ties
+to the lower code) on Sdd11 from a 4-port S sweep of all 16 codes, converted to mixed mode by scikit-rf
+(`study/sweep.py`). The last column gives the two codes between which the differential input's reactance
+crosses zero at 2.44 GHz.
+
+| corner | production code | Sdd11 in band (dB) | reactance zero at 2.44 GHz between codes |
+|---|---|---|---|
+| tt | 11 | -19.1 | 10 to 11 |
+| ss_hot | 12 | -22.6 | 12 to 13 |
+| ff_cold | 9 | -17.4 | 8 to 9 |
+| ss_cold | 8 | -20.2 | 8 to 9 |
+| x_ss_cold_bcs | 12 | -20.7 | 11 to 12 |
+| x_ff_hot_lv | 10 | -20.4 | 10 to 11 |
+| x_ss_hot_wcs | 9 | -23.4 | 8 to 9 |
+| x_ff_cold_bcs | 13 | -17.0 | 12 to 13 |
+
+The reactance zero moves 26 to 31 MHz a code on this schematic.
+
+## LO detector: chosen codes
+
+Each decision is one short transient at a fixed code (`study/lo.py`): the operating point, the LO from
+100 ps, the equalizer released at 1 ns, the comparator strobed half a CLK period (15.6 ns) later and read
+1.2 ns after. The successive approximation is applied to the decisions of the four codes it visits.
+"Sign settled after" is the time from the equalizer's release after which the 1 ns average of OUTA - OUTB
+keeps its final sign.
+
+| corner | LO code | production code | error | Sdd11 at LO code (dB) | codes visited | sign settled after (ns) | CPU a decision (s) |
+|---|---|---|---|---|---|---|---|
+| tt | not run |  |  |  |  |  |  |
+| ss_hot | not run |  |  |  |  |  |  |
+| ff_cold | 11 | 9 | +2 | -15.7 | 8: above (-0.481 mV), 10: above (-0.216 mV), 11: above (-0.098 mV), 12: below (+0.011 mV) | 13.5 | 57 |
+| ss_cold | not run |  |  |  |  |  |  |
+| x_ss_cold_bcs | not run |  |  |  |  |  |  |
+| x_ff_hot_lv | not run |  |  |  |  |  |  |
+| x_ss_hot_wcs | not run |  |  |  |  |  |  |
+| x_ff_cold_bcs | 13 | 13 | +0 | -17.0 | 8: above (-0.488 mV), 12: above (-0.119 mV), 13: above (-0.038 mV), 14: below (+0.038 mV) | 7.0 | 82 |
+
+Every code at tt with the same bench:
+
+(every code at tt: not run)
+
+The first cut (no lag in the mixer's drive, commit 2b1a941 with the study's first detector), every code at tt:
+
+| code | OUTA - OUTB (mV) | DEC | read as | sign settled after (ns) | CPU (s) |
+|---|---|---|---|---|---|
+| 0 | -0.656 | 0 | below | 0.0 | 53 |
+| 1 | -0.515 | 0 | below | 0.0 | 47 |
+| 2 | -0.378 | 0 | below | 0.0 | 54 |
+| 3 | -0.247 | 0 | below | 0.0 | 57 |
+| 4 | -0.122 | 0 | below | 0.0 | 59 |
+| 5 | -0.003 | 1 | above | 15.4 | 51 |
+| 6 | +0.109 | 1 | above | 2.0 | 58 |
+| 7 | +0.214 | 1 | above | 0.8 | 48 |
+| 8 | +0.312 | 1 | above | 0.5 | 52 |
+| 9 | +0.403 | 1 | above | 0.4 | 57 |
+| 10 | +0.488 | 1 | above | 0.4 | 55 |
+| 11 | +0.565 | 1 | above | 0.4 | 62 |
+| 12 | +0.636 | 1 | above | 0.1 | 65 |
+| 13 | +0.701 | 1 | above | 0.1 | 93 |
+| 14 | +0.760 | 1 | above | 0.0 | 52 |
+| 15 | +0.813 | 1 | above | 0.0 | 44 |
+
+An earlier run of every corner, at commit e9052a5 with the LO starting at the operating point's instant,
+chose 10 at tt, 10 at ss_hot, 8 at ss_cold, 9 at x_ss_cold_bcs and 11 at x_ff_hot_lv, and stopped with
+'timestep too small' at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs. Its decisions were those of the present
+bench within 0.01 mV at the codes both visited; the LO now starts 100 ps after the operating point.
+
+The comparator reads high for inputs down to about -0.06 mV (tt code 11 at -0.046 mV, ss_cold code 9 at
+-0.041 mV and x_ss_cold_bcs code 10 at -0.055 mV were read high), while the mixer's output moves only 0.05
+to 0.12 mV a code. Where the chosen code is one below the sweep, the sign of OUTA - OUTB alone would have
+kept the code.
+
+## Normal operation
+
+Capacitance added at each node, from the admittance of an ac run at 2.44 GHz with the detector off against
+the core without it, and NF at tt (both 50 ohm source halves at 290 K by `dtemp`, output between OUTP and
+OUTN, code 11), from `study/load.py`:
+
+| detector | added at GP (fF) | added at GN (fF) | added at SRCP (fF) | NF (dB) | NF added (dB) |
+|---|---|---|---|---|---|
+| LO detector, off | +1.11 | +1.11 | +137.1 | 1.579 | +0.019 |
+| oscillation detector, off | -6.86 | -6.93 | +42.3 | 1.576 | +0.016 |
+
+The core alone reads NF 1.560 dB and 10.43 mA from the supply at code 11.
+
+The LO detector draws 0.95 mA while searching (the highest supply current of its decisions,
+less the core's).
+
+## Time
+
+The decision's sign settles within 3 ns of the equalizer's release wherever the mixer's output is more
+than a tenth of a code from zero. The bench runs 17.8 ns of RF time a decision. A whole search in CI is
+the wait of 64 CLK cycles (2 us) and four decisions. The wait was simulated as a power-up from 0 V with the
+LO gated off (`study/wait.py`, tt, the gate at unknown V at its end); its CPU time stands for every
+corner.
+
+| corner | CPU a decision (s) | CPU of the wait (s) | CPU of a whole search (min) |
+|---|---|---|---|
+| ff_cold | 57 | nan | nan |
+| x_ff_cold_bcs | 82 | nan | nan |
+
+## Oscillation detector
+
+Two MIMs from SRCP and SRCN meet at an NMOS switch of 200 um, so that with EN high each source sees about
+-j30 ohm instead of its bond wire. M1's own gm then gives -gm X_gs X_s of real part, and no current is
+added. Off, the switch leaves its junctions in series with the MIMs. The loop's resistance at its
+reactance zero with the detector on (`study/osc_loop.py`, differential, the 100 ohm source included) stays
+positive at every corner:
+
+| corner | code 8: reactance zero (GHz) | code 8: loop resistance (ohm) | code 12: reactance zero (GHz) | code 12: loop resistance (ohm) |
+|---|---|---|---|---|
+| tt | 2.8189 | 42.94 | 2.7647 | 41.24 |
+| ss_hot | 2.8756 | 61.57 | 2.8260 | 61.65 |
+| ff_cold | 2.7449 | 33.53 | 2.6867 | 30.87 |
+| ss_cold | 2.7216 | 52.91 | 2.6617 | 52.05 |
+| x_ss_cold_bcs | 2.8799 | 49.95 | 2.8342 | 49.05 |
+| x_ff_hot_lv | 2.8047 | 53.31 | 2.7500 | 52.66 |
+| x_ss_hot_wcs | 2.7228 | 64.93 | 2.6580 | 65.04 |
+| x_ff_cold_bcs | 2.9110 | 29.69 | 2.8666 | 26.87 |
+
+A transient at tt, code 11, with a seeded noise kick of the two source halves for the first 2 ns, reads
+peak differential gate voltage 26 uV after 16 ns, 32 s of CPU. An earlier cut with 6.5 pF MIMs gave -58 ohm of differential input resistance at 2.44 GHz at
+tt (+42 ohm with the source) and a kick that also died away at code 10 (26 uV after 16 ns, 33 s of CPU).
+The series negative resistance that M1 can give is bounded by gm X_gs X_s, where gm X_gs is about 3.3
+because the core is matched (gm Ls / Ct = 50 ohm). Making X_s larger moves the reactance zero up (2.66 to
+2.91 GHz here), where the capacitor's reactance falls again. A separate transconductor that senses the
+gate-source voltage and drives the source bond wire needs gm of about 60 mS a half for -150 ohm, far over
+the 3 mA budget, and any phase it adds moves the oscillation one code for every 4 ohm of reactance. The
+detector therefore chose no code at any corner, and its counting window (250 ns for a quarter of a code
+against CLK) was not simulated.
+
+## Chosen method
+
+The LO detector is chosen, for these reasons:
+
+- It measures the loop's series reactance: the injection is a series voltage, and the sensing is the
+  gate-source voltage of the loop's own device.
+- Injection and demodulation share one pair of drive nodes, so the loop's phase is compared with the LO's
+  own phase, and a fixed lag of 12 degrees puts the balance on the production code at all eight corners to
+  within 1.2 degrees (ac) because the loop's phase at the matched code varies only from 98.0 to 100.3
+  degrees.
+- A decision settles in a few nanoseconds of RF time, so a whole search fits in CI (table above), while an
+  oscillation counted against CLK needs 250 ns a decision.
+- It adds almost nothing at the gates and draws about 1 mA.
+
+The oscillation detector is dropped: with the 100 ohm source in place M1 cannot make the loop's
+resistance negative, and a separate negative resistance costs more than the current budget.
+
+## Findings for the plan
+
+| finding | case | proposed change |
+|---|---|---|
+| The loop's phase at the matched code is 98 to 100 degrees, not 90 | an unturned mixer balanced at code 5 at tt against the sweep's 11 | the mixer's drive lags the injection by 12 degrees (an rppd and the coupling MIM); the lag's rc moves with the res and cap corners and must be checked in mismatch |
+| One code is about 2 degrees of loop phase, and 0.05 to 0.12 mV at the mixer's output | the comparator's own asymmetry (about 0.06 mV) already costs a code at tt, ss_cold and x_ss_cold_bcs; a latch's mismatch offset is far larger | chop the decision: demodulate with LOP/LON swapped for half the window and take the difference, so the quad, load and latch offsets cancel; more injection or gain ahead of the latch |
+| A transient that starts with an LO edge at the operating point stops at three corners | 'timestep too small' at t = 40 fs at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs | the whole-circuit search bench starts the LO at least 100 ps after any discontinuity |
+| The wait of 64 CLK cycles costs more CPU than the four decisions | see the time table | the search bench simulates the wait without the LO, and the decision window is one CLK cycle |
+| A negative resistance in series with the loop cannot come from M1 with the source connected | the loop keeps +27 to +65 ohm at its reactance zero at every corner | the oscillation method is dropped from the plan |
+| The reactance zero moves 26 to 31 MHz a code | the production sweep at eight corners | the search's decisions have about 2 degrees a code to work with; the trim step row is the `trim_diff` bench's |

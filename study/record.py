@@ -5,10 +5,16 @@ import re
 import statistics
 from pathlib import Path
 
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "search"
 TEMPLATE = ROOT / "study" / "search_method.md.in"
 OUT = ROOT / "doc" / "search_method.md"
+PLOT = ROOT / "doc" / "search_lo_tt.png"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "x_ss_cold_bcs", "x_ff_hot_lv", "x_ss_hot_wcs", "x_ff_cold_bcs")
 DECISIONS_PER_SEARCH = 4
 
@@ -67,7 +73,7 @@ def lo_rows():
         cpu[corner] = [d["cpu_s"] for d in decisions.values()]
         retried = sum(d.get("retried", 0) for d in decisions.values())
         rows.append(
-            [corner, code, sweep["code"], f"{code - sweep['code']:+d}", f"{sdd11:.1f}", visited, f"{settle:.1f}", f"{statistics.mean(cpu[corner]):.0f}" + (f" ({retried} retried)" if retried else "")]
+            [corner, code, sweep["code"], f"{code - sweep['code']:+d}", f"{sdd11:.1f}", visited, f"{settle:.1f}", f"{statistics.mean(cpu[corner]):.0f}" + (f" ({retried} retries)" if retried else "")]
         )
     return rows, cpu
 
@@ -77,10 +83,10 @@ def codes_table(name, title):
     if result is None:
         return f"({title}: not run)"
     rows = [
-        [c, f"{d['difference_mv']:+.3f}", d["dec"], "above" if d["above"] else "below", f"{d['settle_ns']:.1f}", f"{d['cpu_s']:.0f}"]
+        [c, f"{d['difference_mv']:+.3f}", d["dec"], f"{d['settle_ns']:.1f}", f"{d['cpu_s']:.0f}"]
         for c, d in sorted(result["decisions"].items(), key=lambda item: int(item[0]))
     ]
-    return table(["code", "OUTA - OUTB (mV)", "DEC", "read as", "sign settled after (ns)", "CPU (s)"], rows)
+    return table(["code", "OUTA - OUTB (mV)", "DEC", "sign settled after (ns)", "CPU (s)"], rows)
 
 
 def load_table():
@@ -120,6 +126,28 @@ def osc_table():
     return table(["corner", "code 8: reactance zero (GHz)", "code 8: loop resistance (ohm)", "code 12: reactance zero (GHz)", "code 12: loop resistance (ohm)"], rows)
 
 
+def plot():
+    """OUTA - OUTB against the code at tt, for the detector and its first cut, with the production code."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for name, label in (("lo_codes", "LO detector"), ("lo_codes_unturned", "first cut, no lag")):
+        result = read_json("lo_codes", "tt", "lo.json", name)
+        if result:
+            codes = sorted(int(code) for code in result["decisions"])
+            axes.plot(codes, [result["decisions"][str(code)]["difference_mv"] for code in codes], marker="o", label=label)
+    sweep = read_json("sweep", "tt", "sweep.json")
+    if sweep:
+        axes.axvline(sweep["code"], color="gray", linestyle="--", label="production code")
+    axes.axhline(0, color="black", linewidth=0.8)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("OUTA - OUTB (mV)")
+    axes.set_title("LO detector at tt, schematic (make search-study)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOT)
+    plt.close(figure)
+
+
 def main():
     lo, cpu = lo_rows()
     load, core = load_table()
@@ -154,6 +182,7 @@ def main():
     for key, value in fields.items():
         text = text.replace("{" + key + "}", str(value))
     OUT.write_text(text)
+    plot()
     print(f"wrote {OUT.relative_to(ROOT)}")
 
 

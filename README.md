@@ -114,6 +114,9 @@ slips carried into both schematic and layout, caught by the gain and the stabili
 touchstone` writes the extracted core's .s2p per corner and code under `build/touchstone/`.
 `make noise-table` (outside CI) runs the `noise` bench at tt and ss_hot and types out
 `doc/noise_contributors.md`, the output noise at 2.44 GHz by group of devices on the extracted core.
+`make search-study` (outside CI, about two hours) runs the study that chose the differential variant's
+start-up detector, with its own configuration `study/search.toml` at the four locked corners and the four
+crossings, and `study/record.py` types out `doc/search_method.md`.
 
 ## Use
 

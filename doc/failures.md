@@ -222,9 +222,9 @@ shorter steps, the CPU time of every attempt counted.
 
 **The oscillation detector never started (tt).** MIMs of 6.5 pF a side switched between the sources gave
 the loop -58 ohm of differential input resistance at 2.44 GHz, +42 ohm with the 100 ohm source, and a noise
-kick died away (26 uV after 16 ns). With 5.0 pF the loop's resistance at its reactance zero is still +31 to
+kick died away (26 uV after 16 ns). With 5.0 pF the loop's resistance at its reactance zero is still +27 to
 +65 ohm at every corner. M1's series negative resistance is at most gm X_gs X_s with gm X_gs about 3.3 in a
-matched core, and a larger X_s moves the zero above 2.7 GHz where it shrinks again. The method was dropped.
+matched core, and a larger X_s moves the zero to 2.66 to 2.91 GHz, where it shrinks again. The method was dropped.
 
 **The comparator's asymmetry costs about a code.** The StrongARM latch read high for inputs down to about
 -0.06 mV, against 0.05 to 0.12 mV a code at the mixer's output, so three corners chose one code below the

@@ -79,49 +79,69 @@ keeps its final sign.
 
 | corner | LO code | production code | error | Sdd11 at LO code (dB) | codes visited | sign settled after (ns) | CPU a decision (s) |
 |---|---|---|---|---|---|---|---|
-| tt | not run |  |  |  |  |  |  |
-| ss_hot | not run |  |  |  |  |  |  |
+| tt | 11 | 11 | +0 | -19.1 | 8: above (-0.320 mV), 10: above (-0.132 mV), 11: above (-0.046 mV), 12: below (+0.033 mV) | 5.8 | 57 (1 retries) |
+| ss_hot | 11 | 12 | -1 | -19.9 | 8: above (-0.169 mV), 10: above (-0.065 mV), 11: above (-0.017 mV), 12: below (+0.027 mV) | 2.2 | 59 (1 retries) |
 | ff_cold | 11 | 9 | +2 | -15.7 | 8: above (-0.481 mV), 10: above (-0.216 mV), 11: above (-0.098 mV), 12: below (+0.011 mV) | 13.5 | 57 |
-| ss_cold | not run |  |  |  |  |  |  |
-| x_ss_cold_bcs | not run |  |  |  |  |  |  |
-| x_ff_hot_lv | not run |  |  |  |  |  |  |
-| x_ss_hot_wcs | not run |  |  |  |  |  |  |
+| ss_cold | 9 | 8 | +1 | -20.2 | 8: above (-0.140 mV), 9: above (-0.043 mV), 10: below (+0.047 mV), 12: below (+0.204 mV) | 2.6 | 61 (1 retries) |
+| x_ss_cold_bcs | 11 | 12 | -1 | -19.3 | 8: above (-0.179 mV), 10: above (-0.036 mV), 11: above (+0.029 mV), 12: below (+0.090 mV) | 3.0 | 72 (2 retries) |
+| x_ff_hot_lv | 12 | 10 | +2 | -18.3 | 8: above (-0.276 mV), 12: above (+0.000 mV), 13: below (+0.039 mV), 14: below (+0.110 mV) | 15.6 | 68 (4 retries) |
+| x_ss_hot_wcs | 10 | 9 | +1 | -20.1 | 8: above (-0.148 mV), 10: above (-0.014 mV), 11: below (+0.045 mV), 12: below (+0.098 mV) | 9.3 | 75 (2 retries) |
 | x_ff_cold_bcs | 13 | 13 | +0 | -17.0 | 8: above (-0.488 mV), 12: above (-0.119 mV), 13: above (-0.038 mV), 14: below (+0.038 mV) | 7.0 | 82 |
 
 Every code at tt with the same bench:
 
 (every code at tt: not run)
 
-The first cut (no lag in the mixer's drive, commit 2b1a941 with the study's first detector), every code at tt:
+![OUTA - OUTB against the code at tt](search_lo_tt.png)
 
-| code | OUTA - OUTB (mV) | DEC | read as | sign settled after (ns) | CPU (s) |
-|---|---|---|---|---|---|
-| 0 | -0.656 | 0 | below | 0.0 | 53 |
-| 1 | -0.515 | 0 | below | 0.0 | 47 |
-| 2 | -0.378 | 0 | below | 0.0 | 54 |
-| 3 | -0.247 | 0 | below | 0.0 | 57 |
-| 4 | -0.122 | 0 | below | 0.0 | 59 |
-| 5 | -0.003 | 1 | above | 15.4 | 51 |
-| 6 | +0.109 | 1 | above | 2.0 | 58 |
-| 7 | +0.214 | 1 | above | 0.8 | 48 |
-| 8 | +0.312 | 1 | above | 0.5 | 52 |
-| 9 | +0.403 | 1 | above | 0.4 | 57 |
-| 10 | +0.488 | 1 | above | 0.4 | 55 |
-| 11 | +0.565 | 1 | above | 0.4 | 62 |
-| 12 | +0.636 | 1 | above | 0.1 | 65 |
-| 13 | +0.701 | 1 | above | 0.1 | 93 |
-| 14 | +0.760 | 1 | above | 0.0 | 52 |
-| 15 | +0.813 | 1 | above | 0.0 | 44 |
+The first cut (no lag in the mixer's drive, the study's first commit 21d7fd4), every code at tt:
 
-An earlier run of every corner, at commit e9052a5 with the LO starting at the operating point's instant,
-chose 10 at tt, 10 at ss_hot, 8 at ss_cold, 9 at x_ss_cold_bcs and 11 at x_ff_hot_lv, and stopped with
-'timestep too small' at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs. Its decisions were those of the present
-bench within 0.01 mV at the codes both visited; the LO now starts 100 ps after the operating point.
+| code | OUTA - OUTB (mV) | DEC | sign settled after (ns) | CPU (s) |
+|---|---|---|---|---|
+| 0 | -0.656 | 0 | 0.0 | 53 |
+| 1 | -0.515 | 0 | 0.0 | 47 |
+| 2 | -0.378 | 0 | 0.0 | 54 |
+| 3 | -0.247 | 0 | 0.0 | 57 |
+| 4 | -0.122 | 0 | 0.0 | 59 |
+| 5 | -0.003 | 1 | 15.4 | 51 |
+| 6 | +0.109 | 1 | 2.0 | 58 |
+| 7 | +0.214 | 1 | 0.8 | 48 |
+| 8 | +0.312 | 1 | 0.5 | 52 |
+| 9 | +0.403 | 1 | 0.4 | 57 |
+| 10 | +0.488 | 1 | 0.4 | 55 |
+| 11 | +0.565 | 1 | 0.4 | 62 |
+| 12 | +0.636 | 1 | 0.1 | 65 |
+| 13 | +0.701 | 1 | 0.1 | 93 |
+| 14 | +0.760 | 1 | 0.0 | 52 |
+| 15 | +0.813 | 1 | 0.0 | 44 |
 
-The comparator reads high for inputs down to about -0.06 mV (tt code 11 at -0.046 mV, ss_cold code 9 at
--0.041 mV and x_ss_cold_bcs code 10 at -0.055 mV were read high), while the mixer's output moves only 0.05
-to 0.12 mV a code. Where the chosen code is one below the sweep, the sign of OUTA - OUTB alone would have
-kept the code.
+An earlier run of every corner, with the same detector (commit fb6c298) but the LO starting at the
+operating point's instant and a single retry, gave the decisions below, and stopped with 'timestep too
+small' at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs. Its folders were replaced by the runs above.
+
+| corner | code | OUTA - OUTB at the codes visited (mV) |
+|---|---|---|
+| tt | 10 | 8: -0.319, 10: -0.131, 11: -0.046, 12: +0.012 |
+| ss_hot | 10 | 8: -0.170, 10: -0.066, 11: -0.018, 12: +0.027 |
+| ss_cold | 8 | 8: -0.138, 9: -0.041, 10: +0.032, 12: +0.205 |
+| x_ss_cold_bcs | 9 | 8: -0.180, 9: -0.106, 10: -0.055, 12: +0.089 |
+| x_ff_hot_lv | 11 | 8: -0.276, 10: -0.129, 11: -0.062, 12: -0.001 |
+
+All eight choices lie within two codes of the production sweep, with Sdd11 in band at -15.7 dB or
+better. What is left is a drift of the balance over the corners. Interpolated between the codes visited,
+the mixer's output crosses zero from 1.5 codes below the production code (x_ss_cold_bcs) to 2.9 codes
+above it (ff_cold), and the fast corners sit highest (ff_cold +2.9, x_ff_hot_lv +2.0, x_ff_cold_bcs +0.5,
+tt +0.6). The rc lag follows the res and cap corners and the loop's own phase moves with the process, and
+the study has not separated the two.
+
+The comparator decides inputs within about 0.05 mV of zero either way: the earlier run read -0.046 mV high
+at tt, and this run read +0.029 mV low at x_ss_cold_bcs and a tie low at x_ff_hot_lv. The mixer's output
+moves only 0.05 to 0.12 mV a code. Taken from the sign of OUTA - OUTB alone, the codes are the same but
+at x_ss_cold_bcs (10, two below the sweep) and x_ff_hot_lv (a tie at 12).
+
+A retry is a decision whose first run stopped with 'timestep too small' at its first step and was run
+again with rshunt=1e10 (and, for one decision at x_ff_hot_lv, with 4 ps steps as well); its CPU time
+counts every attempt.
 
 ## Normal operation
 
@@ -136,21 +156,28 @@ OUTN, code 11), from `study/load.py`:
 
 The core alone reads NF 1.560 dB and 10.43 mA from the supply at code 11.
 
-The LO detector draws 0.95 mA while searching (the highest supply current of its decisions,
+The LO detector draws 0.96 mA while searching (the highest supply current of its decisions,
 less the core's).
 
 ## Time
 
-The decision's sign settles within 3 ns of the equalizer's release wherever the mixer's output is more
-than a tenth of a code from zero. The bench runs 17.8 ns of RF time a decision. A whole search in CI is
-the wait of 64 CLK cycles (2 us) and four decisions. The wait was simulated as a power-up from 0 V with the
-LO gated off (`study/wait.py`, tt, the gate at unknown V at its end); its CPU time stands for every
-corner.
+A start transient pulls OUTA - OUTB negative for the first few nanoseconds after the equalizer's
+release, so an output of 0.03 mV or more settles within 6 ns and one nearer zero can take the whole
+window. The bench runs 17.8 ns of RF time a decision, within one CLK cycle, so a search of 64 cycles of
+wait and four one-cycle decisions takes 68 cycles. In CI it is the wait (2 us) and four decisions. The
+wait was simulated as a power-up from 0 V with the LO gated off (`study/wait.py`, tt, the gate at
+0.7214 V at its end); without the LO the time steps are long, and its CPU time stands for every corner.
 
 | corner | CPU a decision (s) | CPU of the wait (s) | CPU of a whole search (min) |
 |---|---|---|---|
-| ff_cold | 57 | nan | nan |
-| x_ff_cold_bcs | 82 | nan | nan |
+| tt | 57 | 34 | 4.4 |
+| ss_hot | 59 | 34 | 4.5 |
+| ff_cold | 57 | 34 | 4.4 |
+| ss_cold | 61 | 34 | 4.6 |
+| x_ss_cold_bcs | 72 | 34 | 5.4 |
+| x_ff_hot_lv | 68 | 34 | 5.1 |
+| x_ss_hot_wcs | 75 | 34 | 5.6 |
+| x_ff_cold_bcs | 82 | 34 | 6.0 |
 
 ## Oscillation detector
 
@@ -192,9 +219,11 @@ The LO detector is chosen, for these reasons:
   own phase, and a fixed lag of 12 degrees puts the balance on the production code at all eight corners to
   within 1.2 degrees (ac) because the loop's phase at the matched code varies only from 98.0 to 100.3
   degrees.
-- A decision settles in a few nanoseconds of RF time, so a whole search fits in CI (table above), while an
-  oscillation counted against CLK needs 250 ns a decision.
-- It adds almost nothing at the gates and draws about 1 mA.
+- It chose within two codes of the production sweep at the four locked corners and the four crossings,
+  with Sdd11 in band at -15.7 dB or better.
+- A decision settles within one CLK cycle of RF time, and a whole search costs 4.4 to 6.0 minutes of CPU
+  a corner on the schematic, while an oscillation counted against CLK needs 250 ns a decision.
+- Off, it adds about 1 fF at each gate and 0.02 dB of NF, and it draws about 1 mA while searching.
 
 The oscillation detector is dropped: with the 100 ohm source in place M1 cannot make the loop's
 resistance negative, and a separate negative resistance costs more than the current budget.
@@ -204,8 +233,9 @@ resistance negative, and a separate negative resistance costs more than the curr
 | finding | case | proposed change |
 |---|---|---|
 | The loop's phase at the matched code is 98 to 100 degrees, not 90 | an unturned mixer balanced at code 5 at tt against the sweep's 11 | the mixer's drive lags the injection by 12 degrees (an rppd and the coupling MIM); the lag's rc moves with the res and cap corners and must be checked in mismatch |
-| One code is about 2 degrees of loop phase, and 0.05 to 0.12 mV at the mixer's output | the comparator's own asymmetry (about 0.06 mV) already costs a code at tt, ss_cold and x_ss_cold_bcs; a latch's mismatch offset is far larger | chop the decision: demodulate with LOP/LON swapped for half the window and take the difference, so the quad, load and latch offsets cancel; more injection or gain ahead of the latch |
+| The balance drifts over the corners | its zero lies 1.5 codes below (x_ss_cold_bcs) to 2.9 codes above (ff_cold) the production code; chosen codes +2 at ff_cold and x_ff_hot_lv | a lag set by a ratio rather than an rc product, or a target phase trimmed at tt, before mismatch is added |
+| One code is about 2 degrees of loop phase, and 0.05 to 0.12 mV at the mixer's output | the latch decides inputs within 0.05 mV of zero either way, before any mismatch; a latch's mismatch offset is far larger | chop the decision: demodulate with LOP/LON swapped for half the window and take the difference, so the quad, load and latch offsets cancel; more injection or gain ahead of the latch |
 | A transient that starts with an LO edge at the operating point stops at three corners | 'timestep too small' at t = 40 fs at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs | the whole-circuit search bench starts the LO at least 100 ps after any discontinuity |
-| The wait of 64 CLK cycles costs more CPU than the four decisions | see the time table | the search bench simulates the wait without the LO, and the decision window is one CLK cycle |
+| A decision fits in one CLK cycle, and the search in 68 | 17.8 ns of RF time a decision, 4.4 to 6.0 min of CPU a whole search a corner | the search bench runs once a corner in CI with the wait simulated without the LO |
 | A negative resistance in series with the loop cannot come from M1 with the source connected | the loop keeps +27 to +65 ohm at its reactance zero at every corner | the oscillation method is dropped from the plan |
 | The reactance zero moves 26 to 31 MHz a code | the production sweep at eight corners | the search's decisions have about 2 degrees a code to work with; the trim step row is the `trim_diff` bench's |

@@ -16,17 +16,17 @@ xgaten6 driven nandn VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * drive nodes DP and DN, shared by the injection and the mixer's switches
 * A common node cancels the gate and buffer delays, which must match to a picosecond or so, because a
-* code is only about 2 degrees of loop phase. The rc pole near 2.4 GHz takes the third harmonic down.
+* code is only about 2 degrees of loop phase. The rppd rounds the edges, which lowers the harmonics.
 xfilterp drivep DP VSS rppd w=1u l=1.7u b=0 ; about 480 ohm
 xfiltern driven DN VSS rppd w=1u l=1.7u b=0
 
 * injection across Ls: a current into S is a voltage in series with the loop
-xinjectp DP SP cap_cmim w=5.2u l=5.2u ; 40 fF, about 8 mV at the gates
+xinjectp DP SP cap_cmim w=5.2u l=5.2u ; 40 fF
 xinjectn DN SN cap_cmim w=5.2u l=5.2u
 
 * mixer drive, a small swing so that the mixer multiplies by the fundamental alone
 * The rc lag turns the mixer by about 12 degrees: the gate voltage at the matched code lags the drive by 98 to
-* 100 degrees at every corner (ac runs of the study), not 90, so an unturned mixer chose codes 5 to 6 below the sweep.
+* 100 degrees at every corner (ac runs of the study), not 90, so an unturned mixer balanced six codes below the sweep.
 xturnp DP TURNP VSS rppd w=1u l=2.7u b=0 ; about 0.75 kohm
 xturnn DN TURNN VSS rppd w=1u l=2.7u b=0
 xcouplep TURNP QP cap_cmim w=3.6u l=3.6u ; 20 fF
@@ -39,8 +39,8 @@ xbiasn EN QN VSS rhigh w=0.5u l=37u b=0
 * sense devices: one M1 finger on each half's own gate and source, so they see vgs at M1's density
 xsensep YP GP SP VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xsensen YN GN SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-* A bleed current through the quad lowers the impedance at Y, whose pole otherwise lags the sensed
-* current by about 4 degrees. It also holds Y at VSS when the quad is off.
+* A bleed current through the quad lowers the impedance at Y, whose pole lags the sensed current.
+* It also holds Y at VSS when the quad is off.
 xbleedp YP VSS VSS rppd w=1u l=26u b=0 ; about 6.8 kohm, 0.1 mA
 xbleedn YN VSS VSS rppd w=1u l=26u b=0
 

@@ -55,6 +55,19 @@ def sweep_table():
     return table(["corner", "production code", "Sdd11 in band (dB)", "reactance zero at 2.44 GHz between codes"], rows)
 
 
+def step_range():
+    """Range of the reactance zero's step a code, within two codes of each corner's production code."""
+    steps = []
+    for corner in CORNERS:
+        sweep = read_json("sweep", corner, "sweep.json")
+        if sweep is None:
+            continue
+        zero = [sweep["per_code"][str(c)]["series_resonance_ghz"] * 1e3 for c in range(16)]
+        code = sweep["code"]
+        steps += [zero[c] - zero[c + 1] for c in range(max(code - 2, 0), min(code + 2, 15)) if zero[c] == zero[c] and zero[c + 1] == zero[c + 1]]
+    return f"{min(steps):.0f} to {max(steps):.0f}" if steps else "unknown"
+
+
 def lo_rows():
     rows, cpu = [], {}
     for corner in CORNERS:
@@ -168,6 +181,7 @@ def main():
         "commit": (RUNS / "commit").read_text().strip() if (RUNS / "commit").is_file() else "unknown",
         "date": (RUNS / "date").read_text().strip() if (RUNS / "date").is_file() else "unknown",
         "sweep_table": sweep_table(),
+        "step_range": step_range(),
         "lo_table": table(["corner", "LO code", "production code", "error", "Sdd11 at LO code (dB)", "codes visited", "sign settled after (ns)", "CPU a decision (s)"], lo),
         "lo_codes_table": codes_table("lo_codes", "every code at tt"),
         "lo_first_table": codes_table("lo_codes_unturned", "first cut at tt"),

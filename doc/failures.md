@@ -226,7 +226,7 @@ kick died away (26 uV after 16 ns). With 5.0 pF the loop's resistance at its rea
 +65 ohm at every corner. M1's series negative resistance is at most gm X_gs X_s with gm X_gs about 3.3 in a
 matched core, and a larger X_s moves the zero to 2.66 to 2.91 GHz, where it shrinks again. The method was dropped.
 
-**The comparator's asymmetry costs about a code.** The StrongARM latch read high for inputs down to about
--0.06 mV, against 0.05 to 0.12 mV a code at the mixer's output, so three corners chose one code below the
-zero of OUTA - OUTB. Not fixed in the study; the plan's chopped decision cancels it along with the mismatch
-offsets.
+**The comparator decides small inputs either way.** The StrongARM latch, read 1.2 ns after its strobe,
+read -0.046 mV high at tt in one run and +0.029 mV low at x_ss_cold_bcs in another, against 0.04 to 0.12 mV
+a code at the mixer's output. Not fixed in the study; the plan's chopped decision cancels the latch's
+offset along with the mismatch offsets, and more gain ahead of the latch widens the margin.

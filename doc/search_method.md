@@ -10,8 +10,8 @@ zero. The other candidate, an oscillation forced by a negative resistance in ser
 
 This page is typed out by `study/record.py` from the runs of `make search-study` (configuration
 `study/search.toml`, its own eight corners: the four locked ones and the four crossings of
-`crossings/bistune.toml`). The runs in `build/search` were made at commit 6e1ffac, starting 2026-12-24 18:39 UTC. Every
-figure is from the schematic of `bistune_diff` on `benches/board_diff.spice`, with both 50 ohm source
+`crossings/bistune.toml`). The runs in `build/search` were made at commits 6e1ffac (lo_search at ff_cold and x_ff_cold_bcs, and the sweeps and osc_loop runs) and d2b4542 (the rest), which differ only in how a transient that stops at its first step is retried, starting 2026-12-24 18:39 UTC, with
+the detectors and the board unchanged between them. Every figure is from the schematic of `bistune_diff` on `benches/board_diff.spice`, with both 50 ohm source
 halves in place and silent.
 
 ## LO detector
@@ -27,11 +27,11 @@ halves in place and silent.
 | DEC | high when OUTA is above OUTB | low means the resonance is above 2.44 GHz |
 | VDD, VSS | the die's supply and ground | |
 
-Each LO phase is gated by EN in a NAND and buffered into a drive node (DP, DN) through a 480 ohm rppd, whose
-pole near 2.4 GHz takes the third harmonic down. The drive node feeds a 40 fF MIM into the source node of
+Each LO phase is gated by EN in a NAND and buffered into a drive node (DP, DN) through a 480 ohm rppd,
+which rounds the drive's edges and so lowers its harmonics. The drive node feeds a 40 fF MIM into the source node of
 its half. A current into the source is a voltage in series with the loop (the source bond wire is part of
-the loop and returns to the board ground, as the 50 ohm source does), so the loop sees a series test
-voltage of about 6 mV with no load on the gate. The loop's gate-source voltage (about 9 mV) is sensed by one
+the loop and returns to the board ground, as the 50 ohm source does), and nothing is added at the gate.
+The loop's gate-source voltage (8.8 mV for each volt of the drive's fundamental, ac at tt) is sensed by one
 M1 finger on each half's own gate and source, biased by the core's own gate voltage. Its drain current is
 commutated by a double-balanced quad whose gates are driven from the same drive nodes through an rc lag of
 about 12 degrees and a capacitive divider to a third of the swing. Injection and demodulation share the
@@ -67,7 +67,7 @@ crosses zero at 2.44 GHz.
 | x_ss_hot_wcs | 9 | -23.4 | 8 to 9 |
 | x_ff_cold_bcs | 13 | -17.0 | 12 to 13 |
 
-The reactance zero moves 26 to 31 MHz a code on this schematic.
+Within two codes of each corner's production code, the reactance zero moves 21 to 32 MHz a code.
 
 ## LO detector: chosen codes
 
@@ -90,7 +90,24 @@ keeps its final sign.
 
 Every code at tt with the same bench:
 
-(every code at tt: not run)
+| code | OUTA - OUTB (mV) | DEC | sign settled after (ns) | CPU (s) |
+|---|---|---|---|---|
+| 0 | -1.324 | 0 | 0.0 | 95 |
+| 1 | -1.157 | 0 | 0.0 | 55 |
+| 2 | -1.023 | 0 | 0.0 | 101 |
+| 3 | -0.893 | 0 | 0.0 | 61 |
+| 4 | -0.768 | 0 | 0.0 | 61 |
+| 5 | -0.647 | 0 | 0.0 | 50 |
+| 6 | -0.533 | 0 | 0.0 | 72 |
+| 7 | -0.423 | 0 | 0.0 | 46 |
+| 8 | -0.320 | 0 | 0.0 | 57 |
+| 9 | -0.223 | 0 | 0.0 | 53 |
+| 10 | -0.132 | 0 | 0.0 | 75 |
+| 11 | -0.046 | 0 | 0.0 | 54 |
+| 12 | +0.033 | 1 | 5.8 | 56 |
+| 13 | +0.107 | 1 | 2.1 | 75 |
+| 14 | +0.175 | 1 | 1.3 | 63 |
+| 15 | +0.238 | 1 | 1.0 | 56 |
 
 ![OUTA - OUTB against the code at tt](search_lo_tt.png)
 
@@ -136,7 +153,7 @@ the study has not separated the two.
 
 The comparator decides inputs within about 0.05 mV of zero either way: the earlier run read -0.046 mV high
 at tt, and this run read +0.029 mV low at x_ss_cold_bcs and a tie low at x_ff_hot_lv. The mixer's output
-moves only 0.05 to 0.12 mV a code. Taken from the sign of OUTA - OUTB alone, the codes are the same but
+moves only 0.04 to 0.12 mV a code. Taken from the sign of OUTA - OUTB alone, the codes are the same but
 at x_ss_cold_bcs (10, two below the sweep) and x_ff_hot_lv (a tie at 12).
 
 A retry is a decision whose first run stopped with 'timestep too small' at its first step and was run
@@ -216,9 +233,8 @@ The LO detector is chosen, for these reasons:
 - It measures the loop's series reactance: the injection is a series voltage, and the sensing is the
   gate-source voltage of the loop's own device.
 - Injection and demodulation share one pair of drive nodes, so the loop's phase is compared with the LO's
-  own phase, and a fixed lag of 12 degrees puts the balance on the production code at all eight corners to
-  within 1.2 degrees (ac) because the loop's phase at the matched code varies only from 98.0 to 100.3
-  degrees.
+  own phase. The loop's phase at the production code varies only from 98.0 to 100.3 degrees (ac) over the
+  eight corners, so one fixed lag can serve them all; the transient's balance drifts more, as shown above.
 - It chose within two codes of the production sweep at the four locked corners and the four crossings,
   with Sdd11 in band at -15.7 dB or better.
 - A decision settles within one CLK cycle of RF time, and a whole search costs 4.4 to 6.0 minutes of CPU
@@ -234,8 +250,8 @@ resistance negative, and a separate negative resistance costs more than the curr
 |---|---|---|
 | The loop's phase at the matched code is 98 to 100 degrees, not 90 | an unturned mixer balanced at code 5 at tt against the sweep's 11 | the mixer's drive lags the injection by 12 degrees (an rppd and the coupling MIM); the lag's rc moves with the res and cap corners and must be checked in mismatch |
 | The balance drifts over the corners | its zero lies 1.5 codes below (x_ss_cold_bcs) to 2.9 codes above (ff_cold) the production code; chosen codes +2 at ff_cold and x_ff_hot_lv | a lag set by a ratio rather than an rc product, or a target phase trimmed at tt, before mismatch is added |
-| One code is about 2 degrees of loop phase, and 0.05 to 0.12 mV at the mixer's output | the latch decides inputs within 0.05 mV of zero either way, before any mismatch; a latch's mismatch offset is far larger | chop the decision: demodulate with LOP/LON swapped for half the window and take the difference, so the quad, load and latch offsets cancel; more injection or gain ahead of the latch |
-| A transient that starts with an LO edge at the operating point stops at three corners | 'timestep too small' at t = 40 fs at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs | the whole-circuit search bench starts the LO at least 100 ps after any discontinuity |
+| One code is about 2 degrees of loop phase, and 0.04 to 0.12 mV at the mixer's output | the latch decides inputs within 0.05 mV of zero either way, and mismatch was not simulated | chop the decision: demodulate with LOP/LON swapped for half the window and take the difference, so the quad, load and latch offsets cancel; more injection or gain ahead of the latch |
+| Transients of the core from its operating point stop at their first step | 'timestep too small' at t = 40 to 50 fs at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs, and in 14 of the 48 decisions of the study on a first attempt | the whole-circuit search bench starts the LO 100 ps after the operating point and carries rshunt=1e10 |
 | A decision fits in one CLK cycle, and the search in 68 | 17.8 ns of RF time a decision, 4.4 to 6.0 min of CPU a whole search a corner | the search bench runs once a corner in CI with the wait simulated without the LO |
 | A negative resistance in series with the loop cannot come from M1 with the source connected | the loop keeps +27 to +65 ohm at its reactance zero at every corner | the oscillation method is dropped from the plan |
-| The reactance zero moves 26 to 31 MHz a code | the production sweep at eight corners | the search's decisions have about 2 degrees a code to work with; the trim step row is the `trim_diff` bench's |
+| The reactance zero moves 21 to 32 MHz a code near the production code | the production sweep at eight corners | the search's decisions have about 2 degrees a code to work with; the trim step row is the `trim_diff` bench's |

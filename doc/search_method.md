@@ -173,6 +173,11 @@ OUTN, code 11), from `study/load.py`:
 
 The core alone reads NF 1.560 dB and 10.43 mA from the supply at code 11.
 
+Each figure is the change of the node's whole susceptance to ground divided by 2 pi f, so it also carries
+the detector's effect on the network around the node. At the source that is more than the LO detector's
+own 40 fF MIM and sense finger, and the oscillation detector's switch junctions at the sources read as less
+capacitance at the gates.
+
 The LO detector draws 0.96 mA while searching (the highest supply current of its decisions,
 less the core's).
 

@@ -242,3 +242,29 @@ c81970c with the new unit).
 **The differential gain was 19.1 dB at ff_cold, above the plan's 15 to 18 dB (schematic).** With the new unit
 and Lg, `rf_diff` read 19.1 dB at ff_cold and 16.3 dB at ss_hot with bistune's 82 ohm de-Q resistors. They are
 70 ohm in bistune_diff (4.7 um wide): 17.9 and 15.1 dB.
+
+## Start-up search detectors (differential schematic)
+
+**The first LO detector balanced six codes below the sweep (tt).** With the mixer's switches driven straight
+from the injection's drive nodes, OUTA - OUTB crossed zero at code 5 while the production sweep picked code
+11 (`lo_codes`, the first cut). The cause is the loop itself: in ac runs the gate-source voltage at the
+production code lags the injection's drive by 98.0 to 100.3 degrees at the eight corners of the study, not
+90, because of the source bond wire's and the gate's losses. Fix: an rc lag of about 12 degrees (an rppd
+before the coupling MIM) in the mixer's drive, which moves the balance between codes 11 and 12 at tt.
+
+**The LO detector's transient stopped at its first step at three corners.** 'Timestep too small' at
+t = 40 to 50 fs at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs, at the cascode node or a trim driver, with the
+LO's first edge at the operating point's instant and the same again with 4 ps steps. Fix: the LO starts
+100 ps after the operating point, and a run that still stops is repeated with rshunt=1e10 and then with
+shorter steps, the CPU time of every attempt counted.
+
+**The oscillation detector never started (tt).** MIMs of 6.5 pF a side switched between the sources gave
+the loop -58 ohm of differential input resistance at 2.44 GHz, +42 ohm with the 100 ohm source, and a noise
+kick died away (26 uV after 16 ns). With 5.0 pF the loop's resistance at its reactance zero is still +27 to
++65 ohm at every corner. M1's series negative resistance is at most gm X_gs X_s with gm X_gs about 3.3 in a
+matched core, and a larger X_s moves the zero to 2.66 to 2.91 GHz, where it shrinks again. The method was dropped.
+
+**The comparator decides small inputs either way.** The StrongARM latch, read 1.2 ns after its strobe,
+read -0.046 mV high at tt in one run and +0.029 mV low at x_ss_cold_bcs in another, against 0.04 to 0.12 mV
+a code at the mixer's output. Not fixed in the study; the plan's chopped decision cancels the latch's
+offset along with the mismatch offsets, and more gain ahead of the latch widens the margin.

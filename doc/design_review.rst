@@ -166,7 +166,7 @@ in the project.
      - low
      - the documentation folder is ``doc/``, this table ``doc/design_review.rst``
      - this file
-     - rows R1 to R22 and R28
+     - rows R1 to R22, R28 and R29 to R33
    * - R20
      - Nothing showed where the noise comes from; the model read a gate shunt of 144 uS at tt where Rb alone
        is 16 uS
@@ -202,3 +202,62 @@ in the project.
      - ``tests/test_rf.py``; every ``rf`` run
      - every ``rf`` run of e5d2e29 passed the check; a one-resistor deck read 317.0 K with ``temp=16.85``
        and 290.0 K with ``dtemp`` (``doc/failures.md``)
+
+Differential variant: the study of the search method
+----------------------------------------------------
+
+The findings below come from the study of the start-up search's detector on the differential schematic
+(``make search-study``, recorded in ``doc/search_method.md``) and change the plan of the variant. The
+study ran on the first-cut board and banks (Lg 10.8 nH, Ls 1.4 nH, the 12.6 fF units); the variant now has
+Lg 12.45 nH, Ls 1.07 nH and 7.6 fF units, so its figures must be taken again on that core before the
+detector is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 16 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure now
+   * - R29
+     - An oscillation forced by a negative resistance in series with the loop cannot start: M1 with the
+       source connected leaves the loop +27 to +65 ohm at its reactance zero at every corner
+     - high
+     - the oscillation method is dropped; the LO detector (injection across the source bond wire,
+       demodulation by the same LO) is chosen
+     - ``doc/search_method.md``, "Oscillation detector" and "Chosen method"
+     - no code chosen by the oscillator at any corner; the LO detector within 2 codes of the sweep at all
+       eight corners, Sdd11 at its code -15.7 dB or better
+   * - R30
+     - The loop's phase at the matched code is 98 to 100 degrees, not 90: an unturned mixer balanced at code
+       5 at tt against the sweep's 11
+     - high
+     - a 12 degree rc lag in the mixer's drive
+     - ``doc/search_method.md``, "LO detector"
+     - balance between codes 11 and 12 at tt
+   * - R31
+     - The balance drifts over the corners, from 1.5 codes below to 2.9 codes above the sweep's code, the
+       fast corners highest; the lag is an rc product and moves with the res and cap corners
+     - medium
+     - open: a lag set by a ratio, or a target phase trimmed at tt, before mismatch is added
+     - ``doc/search_method.md``, "LO detector: chosen codes"
+     - open: chosen codes +2 at ff_cold and x_ff_hot_lv
+   * - R32
+     - One code is about 2 degrees of loop phase, 0.04 to 0.12 mV at the mixer's output, and the latch decides
+       inputs within 0.05 mV of zero either way; mismatch was not simulated
+     - high
+     - open: a chopped decision (LOP and LON swapped for half the window) and more gain ahead of the latch
+     - the search bench with mismatch samples, once built
+     - open
+   * - R33
+     - Transients of the core started from its operating point stop at their first step ('timestep too
+       small') at some corners: 14 of the study's 48 decisions on their first attempt
+     - medium
+     - the whole-circuit search bench starts the LO 100 ps after the operating point and carries
+       rshunt=1e10
+     - ``doc/search_method.md``, "Time"
+     - every decision of the study ran; 17.8 ns of RF time a decision, 4.4 to 6.0 min of CPU a whole search a
+       corner

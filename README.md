@@ -258,3 +258,15 @@ tt on one ngspice thread under `signoff sim` (the first-cut circuit with Ls 1.05
 `stab_diff` 64 s, `trim_diff` 114 s a sample (10 samples in CI), `func_diff` 280 s and `iip3_diff` 355 s.
 `make characterise` runs `rf_diff`, `stab_diff` and `trim_diff` at tt. The model, the layout, the crossings,
 the planted faults and the start-up search are not built for this variant (`signoff/pending`).
+
+### Start-up search: the method
+
+The start-up search will take its sign decisions from an LO detector: the radio's 2.44 GHz LO is injected
+through 40 fF into each source, in series with the loop, and the loop's gate-source voltage is demodulated by
+the same LO and compared by a latch. A study on the differential schematic chose it over an oscillation
+forced by a negative resistance in series with the loop, which never started (`doc/search_method.md`, from
+`make search-study`). At the four locked corners and the four crossings the detector's code lies within 2
+codes of the production sweep's, with Sdd11 in band at -15.7 dB or better, and a decision needs 17.8 ns of RF
+time. It adds about 1 fF at each gate and 0.02 dB of NF at tt when off, and 0.96 mA while searching. The study
+ran on the first-cut board and banks; its open findings (the balance's drift over corners, a margin of
+hundredths of a millivolt a code, no mismatch yet) are R31 and R32 in `doc/design_review.rst`.

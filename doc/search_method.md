@@ -134,7 +134,8 @@ The first cut (no lag in the mixer's drive, the study's first commit 21d7fd4), e
 
 An earlier run of every corner, with the same detector (commit fb6c298) but the LO starting at the
 operating point's instant and a single retry, gave the decisions below, and stopped with 'timestep too
-small' at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs. Its folders were replaced by the runs above.
+small' at ff_cold, x_ss_hot_wcs and x_ff_cold_bcs. Its folders were replaced by the runs above; the
+figures below were typed into this record's template from those runs' logs, not read by the script.
 
 | corner | code | OUTA - OUTB at the codes visited (mV) |
 |---|---|---|

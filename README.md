@@ -181,6 +181,17 @@ follow the same four pins. One replica (`lna_bias_diff`) biases both gates throu
 VCAS. It is simulated on the schematic only, and is judged by `signoff/bistune_diff.toml`, whose four
 corners equal the locked ones and whose rows repeat the specification's limits on the differential figures.
 
+```
+ 100 ohm balanced source (the balun is the board's)
+  P: --[Lg 12.45 nH, Q 30]-- RFINP --||Cdc 3.3 pF-- GP --+-- lna_half (52 x 2 um) -- OUTP --[Ld 10 nH]-- VDD, Rq 70 ohm, 100 fF
+                                                         +-- trim_bank_diff (GP to SP, 7.6 fF units)
+  N: --[Lg 12.45 nH, Q 30]-- RFINN --||Cdc 3.3 pF-- GN --+-- lna_half (52 x 2 um) -- OUTN --[Ld 10 nH]-- VDD, Rq 70 ohm, 100 fF
+                                                         +-- trim_bank_diff (GN to SN, 7.6 fF units)
+     SRCP --[Ls 1.07 nH]-- board ground, SRCN --[Ls 1.07 nH]-- board ground (side by side, k 0.3)
+     lna_bias_diff: one replica 1:26, one Rb 62 kohm to each gate, VCAS shared with 16 pF
+     VDD --||40 pF--[7 ohm]-- VSS (damped supply decap), T3..T0 to both banks
+```
+
 | block | file | ports |
 |---|---|---|
 | lna_half | `spice/lna_half.spice`, typed out by `spice/lna_stage.py` | G S D VCAS VSS |

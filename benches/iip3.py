@@ -56,15 +56,20 @@ def spectrum(env, code, differential=False):
     return np.array(amplitudes)
 
 
-def main():
-    env = environment()
-    code, _, _ = pick(env)
-    amplitudes = spectrum(env, code)
+def report(env, code, differential=False):
+    """IIP3 at the code from the two levels' spectra, printed with both slopes."""
+    amplitudes = spectrum(env, code, differential)
     result = rf.iip3_dbm(LEVELS_DBM, amplitudes[:, :2], amplitudes[:, 2:])
     print(f"code = {code}")
     print(f"iip3_dbm = {result.iip3_dbm:.3f}")
     print(f"im3_slope = {result.im3_slope:.3f}")
     print(f"fundamental_slope = {result.fundamental_slope:.3f}")
+
+
+def main():
+    env = environment()
+    code, _, _ = pick(env)
+    report(env, code)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 from rfbench import guarded
+from trim_post import report
 
 from model import diff, trim
 
@@ -21,11 +22,7 @@ def fine_sweep(path):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    minima = np.array([trim.s11_minimum_hz(fine_sweep(folder / f"trim{code:02d}")) for code in trim.CODES])
-    steps_mhz = -np.diff(minima) / 1e6
-    print(f"step_min_mhz = {np.min(steps_mhz):.3f}")
-    print(f"step_max_mhz = {np.max(steps_mhz):.3f}")
-    print(f"code8_minimum_mhz = {minima[8] / 1e6:.3f}")
+    report([trim.s11_minimum_hz(fine_sweep(folder / f"trim{code:02d}")) for code in trim.CODES])
 
 
 if __name__ == "__main__":

@@ -25,13 +25,18 @@ def fine_sweep(path):
     return network
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    minima = np.array([trim.s11_minimum_hz(fine_sweep(folder / f"trim{code:02d}.s2p")) for code in trim.CODES])
+def report(minima):
+    """The steps between adjacent codes' minima (Hz), positive when a higher code lowers the minimum."""
+    minima = np.asarray(minima, dtype=float)
     steps_mhz = -np.diff(minima) / 1e6
     print(f"step_min_mhz = {np.min(steps_mhz):.3f}")
     print(f"step_max_mhz = {np.max(steps_mhz):.3f}")
     print(f"code8_minimum_mhz = {minima[8] / 1e6:.3f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    report([trim.s11_minimum_hz(fine_sweep(folder / f"trim{code:02d}.s2p")) for code in trim.CODES])
 
 
 if __name__ == "__main__":

@@ -148,11 +148,12 @@ sets itself up the same way):
 
 CI (`.ci/run`) checks the tools and the kit, installs the packages, checks that `spice/lna_stage.spice`,
 `benches/stab.sp` and `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`),
-and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`
-and `signoff/bistune_core.toml`. The CI run of commit e5d2e29 on a clean clone with an empty HOME took
-6 minutes 57 seconds of wall time on this machine's 8 cores on 2026-12-24, including the three planted
-faults, while other simulations shared the machine; it ended `SIGNOFF PASS` for `bistune` and for
-`bistune_core`. The `zin` bench carries no row, so `signoff run` skips it; `make characterise` runs it.
+and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`,
+`signoff/bistune_core.toml` and `signoff/bistune_diff.toml`. The CI run of commit 8ef527a on a clean clone
+with an empty HOME took 17 minutes 2 seconds of wall time on this machine's 8 cores on 2026-12-24, including
+the three planted faults; it ended `SIGNOFF PASS` for `bistune`, `bistune_core` and `bistune_diff`, and
+printed the four rows of `signoff/pending` (the differential variant's layout, search, model and faults,
+not built yet). The `zin` bench carries no row, so `signoff run` skips it; `make characterise` runs it.
 `signoff sim signoff/bistune.toml BENCH --schematic` runs a bench on the schematic instead of the extracted
 core.
 

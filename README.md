@@ -280,7 +280,7 @@ forced by a negative resistance in series with the loop, which never started (`d
 `make search-study`). At the four locked corners and the four crossings the detector's code lies within 2
 codes of the production sweep's, with Sdd11 in band at -15.7 dB or better, and a decision needs 17.8 ns of RF
 time. It adds about 1 fF at each gate and 0.02 dB of NF at tt when off, and 0.96 mA while searching. On the
-present banks and board (`signoff sim study/search.toml load --corner tt` on commit 8ef527a, code 11) it adds
+present banks and board (`signoff sim study/search.toml load --corner tt` on the tree of commit 13d6ea2, code 11) it adds
 2.2 fF at each gate and 0.016 dB. The study
 ran on the first-cut board and banks; its open findings (the balance's drift over corners, a margin of
 hundredths of a millivolt a code, no mismatch yet) are R31 and R32 in `doc/design_review.rst`.

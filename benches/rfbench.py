@@ -34,12 +34,17 @@ def environment():
         raise BenchError(f"{missing} is not set: run under signoff") from None
 
 
+def source_dtemp(env):
+    """The dtemp that holds a source resistor at 290 K (16.85 C) while the circuit sits at the corner."""
+    return f"{16.85 - env['temp']:g}"
+
+
 def noise_source(env):
     """The source EMF and its 50 ohm resistor at 290 K while the circuit sits at the corner's temperature.
 
     ngspice 45 reads a resistor's temp= as an offset from 27 C (temp=16.85 gave 317 K at every corner), so the
     resistor takes dtemp from the corner instead, and the noise runs check its own noise (rf.check_source_at_t0)."""
-    return "\n".join(["vsource emf 0 dc 0 ac 1", f"rsource emf lgin 50 dtemp={16.85 - env['temp']:g}"])
+    return "\n".join(["vsource emf 0 dc 0 ac 1", f"rsource emf lgin 50 dtemp={source_dtemp(env)}"])
 
 
 def balanced_source(env, drive="dc 0 ac 1", reference="0"):
@@ -52,8 +57,8 @@ def balanced_source(env, drive="dc 0 ac 1", reference="0"):
             f"vsource emf {reference} {drive}",
             "esourcep emfp 0 emf 0 0.5",
             "esourcen emfn 0 emf 0 -0.5",
-            f"rsourcep emfp lgp 50 dtemp={16.85 - env['temp']:g}",
-            f"rsourcen emfn lgn 50 dtemp={16.85 - env['temp']:g}",
+            f"rsourcep emfp lgp 50 dtemp={source_dtemp(env)}",
+            f"rsourcen emfn lgn 50 dtemp={source_dtemp(env)}",
         ]
     )
 

@@ -9,30 +9,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-IREF = "200u"
+sys.path.insert(0, str(ROOT / "benches"))
 
-
-class BenchError(RuntimeError):
-    """A simulation that failed or printed no figure."""
+import rfbench  # noqa: E402
+from rfbench import IREF, BenchError, guarded, source_dtemp, value  # noqa: E402,F401
 
 
 def environment():
+    """rfbench's environment and the corner's name."""
+    env = rfbench.environment()
     try:
-        return {
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
+        env["corner"] = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run under signoff") from None
+    return env
 
 
 def quiet_source(env, emf=("0", "0")):
     """Both 50 ohm halves of the balanced source, at 290 K by dtemp while the circuit sits at the corner."""
-    dtemp = f"{16.85 - env['temp']:g}"
+    dtemp = source_dtemp(env)
     return "\n".join(
         [
             f"vsourcep emfp 0 {emf[0]}",
@@ -44,24 +39,8 @@ def quiet_source(env, emf=("0", "0")):
 
 
 def deck(title, env, code, body, control, options=""):
-    return "\n".join(
-        [
-            title,
-            f".include {env['header']}",
-            f".include {env['netlist']}",
-            f".include {ROOT / 'benches' / 'board_diff.spice'}",
-            f".param code={code}",
-            "vsup vdd 0 {vdd}",
-            f"iiref vdd_die iref {IREF}",
-            body,
-            options,
-            ".control",
-            control,
-            ".endc",
-            ".end",
-            "",
-        ]
-    )
+    """rfbench's deck on the differential board, with the bench's own options after its sources."""
+    return rfbench.deck(title, env, code, "\n".join([body, options]), control, board="board_diff.spice")
 
 
 def run(env, name, text, retries=()):
@@ -95,18 +74,3 @@ def run_once(env, name, text):
         failure.cpu = cpu
         raise failure
     return log, cpu
-
-
-def value(log, name):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not found:
-        raise BenchError(f"no value printed for {name}")
-    return float(found[-1])
-
-
-def guarded(main, name):
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"{name} failed: {error}", file=sys.stderr)
-        sys.exit(1)

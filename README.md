@@ -246,7 +246,7 @@ chose at that corner (7 at tt, 9 at ss_hot, 5 at ff_cold and 5 at ss_cold).
 
 | row | limit | worst figure (schematic) | where | budget |
 |---|---|---|---|---|
-| Sdd11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -20.7 dB (`rf_diff.sdd11_band_max_db`); -22.3 dB at tt | ff_cold | at most -15 dB |
+| Sdd11 over 2.40 to 2.48 GHz, picked code | at most -10 dB | -20.7 dB (`rf_diff.sdd11_band_max_db`); -22.2 dB at tt | ff_cold | at most -15 dB |
 | gain at 2.44 GHz | at least 12 dB | 15.1 dB (`rf_diff.gain_db`); 16.7 dB at tt, 17.9 dB at ff_cold | ss_hot | 15 to 18 dB |
 | NF at 2.44 GHz | at most 3.5 dB | 1.87 dB (`rf_diff.nf_db`); 1.44 dB at tt | ss_hot | at most 2.3 dB at tt, 3.0 dB at the worst corner |
 | IIP3 | at least -12 dBm | -1.5 dBm (`iip3_diff.iip3_dbm`) | tt | at least -8 dBm |

@@ -4,8 +4,8 @@ Run as KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout
 (`make layout`). Units are um. Three block cells, placed left to right, wired by straight rectangles and the
 kit's via stacks in the channels between them:
   trim_bank  the 15 units as a common-centroid 4 x 4 array in a ring of shorted dummies; G and S on its right
-  lna_core   M1 and M2 (4 + 4 rfnmos of 20 fingers of 2 um), the replica m3a..m3d beside M1 in M1's row
-  bias_pass  the VCAS decaps (nearest M2), Cdc, Rb, Cb, the VCAS branch, the IREF clamp, the stopper and Rq
+  lna_core   M1 and M2 (4 + 4 rfnmos of 15 fingers of 2 um), the replica m3a..m3d beside M1 in M1's row
+  bias_pass  the VCAS decaps (nearest M2), Cdc, Rb, Cb, the VCAS branch, the IREF clamp and Rq
 The top cell carries every port label (the blocks' own labels are removed, so that only the top names nets).
 MIM plates: the cmim PCell's bottom plate is Metal5 (MINUS) and its top plate is reached from TopMetal1 (PLUS).
 """
@@ -240,7 +240,7 @@ def draw_lna_core(layout):
     c = Canvas(layout, cell)
     x0, y1 = 1.0, HS + 0.25
 
-    # m1 (bottom row) and m2 (row above): 4 + 4 rfnmos of 20 fingers; neighbours share a guard ring side
+    # m1 (bottom row) and m2 (row above): 4 + 4 rfnmos of NG fingers; neighbours share a guard ring side
     m1 = [rfnmos(c, x0, y1, NG)]
     pitch, y2 = m1[0][0].width() - 0.38, m1[0][0].top + HX
     m1 += [rfnmos(c, x0 + k * pitch, y1, NG) for k in range(1, 4)]
@@ -335,7 +335,7 @@ def draw_lna_core(layout):
     return cell, {"right": xr, "vss": (vss_x1, vss_x2), "g_end": g_end}
 
 
-# ---------------------------------------------------------------- bias, decaps, Cdc, Rb, Rstop, Rq
+# ---------------------------------------------------------------- bias, decaps, Cdc, Rb, Rq
 
 def draw_bias_pass(layout):
     cell = layout.create_cell("bias_pass")
@@ -446,7 +446,7 @@ def draw_bias_pass(layout):
 # ---------------------------------------------------------------- the core
 
 XC, YC = 57.0, 12.0  # lna_core's origin: 3.5 um right of the trim bank, its S and G level with the bank's S spine
-CHANNEL = 11.5  # between the replica and bias_pass, for IREF, VCAS and VCASG
+CHANNEL = 11.5  # between the replica and bias_pass, for IREF, VCAS and M2's gate (VCASG)
 VSS_RAIL, VDD_RAIL = (-3.0, -1.5), (-6.5, -4.5)  # rails under the whole core: VSS on Metal2, VDD on TopMetal1
 
 
@@ -491,7 +491,7 @@ def draw_bistune(layout):
     c.rect("TopMetal1", a_vcas - 0.82, 80.0, XB + 1.0, 96.0)
     for y in (83.0, 86.0, 89.0):
         c.via("Metal5", "TopMetal1", a_vcas, y)
-    # VCASG: Metal3 out of M2's gate strip, up the channel on Metal2 to the stopper's pin
+    # VCASG: Metal3 out of M2's gate strip, up the channel on Metal2 to VCAS at the bias block
     c.rect("Metal3", xr, YC + 10.13, a_vcasg + 0.5, YC + 11.08)
     c.via("Metal2", "Metal3", a_vcasg, YC + 10.6, 2, 2)
     c.rect("Metal2", a_vcasg - 0.5, YC + 10.13, a_vcasg + 0.5, 54.0)

@@ -100,7 +100,7 @@ in the project.
    * - R11
      - Extraction adds Cgs and the picked codes would leave the trim range
      - medium
-     - Lg re-chosen on the extracted core (10.8 nH, Ls 1.4 nH, in the README's integration table)
+     - Lg re-chosen on the extracted core (10.8 nH, Ls 1.4 nH, in the board table of ``doc/integration.md``)
      - ``rf.code`` at the locked corners, the crossings and 10 mismatch samples
      - codes 5 to 8 at the locked corners (``rf``); the crossings and the samples in
        ``doc/crossings.md``

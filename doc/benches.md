@@ -1,0 +1,96 @@
+# Benches
+
+The benches of Bistune are configured in `signoff/bistune.toml` and simulate the extracted core on the board
+of `benches/board.spice`. `signoff sim signoff/bistune.toml BENCH --schematic` runs a bench on the schematic
+instead of the extracted core. The benches of Bistune-D are configured in `signoff/bistune_diff.toml` and
+simulate the schematic on `benches/board_diff.spice`.
+
+## Bistune
+
+| bench | kind | prints |
+|---|---|---|
+| `rf` | command (`benches/rf.py`): S-parameter sweep of all 16 codes, the picker, then AC and .noise at the picked code | code, s11_band_max_db, s11_mid_band_max_db, gain_db, nf_db, nf_code0_db |
+| `stab` | deck `benches/stab.sp` (typed out by `benches/decks.py`), then `benches/stab_post.py` | mu_min over 0.1 to 10 GHz and all codes, with the code and frequency of the minimum |
+| `trim` | deck `benches/trim.sp` (typed out by `benches/decks.py`), then `benches/trim_post.py` | step_min_mhz, step_max_mhz, the S11 minimum of each code |
+| `func` | deck `benches/func.sp`, then `benches/func_post.py`: power-up from 0 V, 3 us of settling, a -40 dBm tone | gain_db, idd_ma |
+| `iip3` | command (`benches/iip3.py`): trim search, power-up from 0 V, two tones at -30 and -25 dBm after 2 us, IM3 slope checked | iip3_dbm |
+| `zin` | deck `benches/zin.sp`: impedance at the pad at 2.44 GHz, code 8 | pad_real_ohm, pad_imag_ohm |
+| `idd` | deck `benches/idd.sp` (in `signoff/bistune_core.toml`): operating point of the core on the package, code 8 | idd_ma |
+
+The `zin` bench carries no row, so `signoff run` skips it. `make characterise` runs it.
+
+NF is taken from .noise with the source resistor at 290 K and the circuit at the corner's temperature. Gain
+is |v(OUT)| over half the source EMF with only the mixer load at OUT. S-parameters put port 2 (50 ohm) at
+OUT with the mixer load in place.
+
+The NF figures of earlier records (2.61 dB at tt and 3.35 dB at ss_hot for commit 12e9acd) were taken with
+the source resistor at 317 K instead of 290 K, which ngspice gives a resistor written with `temp=16.85`. The
+benches now set it with `dtemp` and check it (`doc/failures.md`, "Noise figure and input network"). The
+redesign that followed took the cascode gate stopper out (it made a tenth of the output noise), brought Ct
+at code 8 to 306 fF with 12.6 fF units and a 60-finger M1, and added a second ground bond wire.
+
+## Bistune-D
+
+The S-parameter benches place four 50 ohm ports: 1 at lgp, 2 at lgn, 3 at OUTP and 4 at OUTN, the last two
+behind 1 uF DC blocks with the mixer loads in place. `model/diff.py` reads each sweep (every s_i_j, written
+by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixed mode with scikit-rf's
+`se2gmm` and returns the differential (100 ohm) and common-mode (25 ohm) 2-ports. The production picker of
+`model/trim.py` then works on Sdd11 unchanged.
+
+| bench | kind | prints |
+|---|---|---|
+| `rf_diff` | command (`benches/rf_diff.py`): 4-port sweep of all 16 codes over 2.30 to 2.60 GHz, the pick on Sdd11, then AC and .noise at the picked code | code, sdd11_band_max_db, sdd11_mid_band_max_db (code 8), gain_db, nf_db |
+| `stab_diff` | deck `benches/stab_diff.sp` (typed out by `benches/decks.py`), then `benches/stab_diff_post.py` | mu_dd_min and mu_cc_min over 0.1 to 10 GHz and all codes, each with its code and frequency |
+| `trim_diff` | deck `benches/trim_diff.sp` (typed out by `benches/decks.py`), then `benches/trim_diff_post.py` | step_min_mhz, step_max_mhz of the Sdd11 minimum on a 0.5 MHz grid, the code-8 minimum |
+| `func_diff` | deck `benches/func_diff.sp`, then `benches/func_post.py`: power-up from 0 V, 3 us of settling, a -40 dBm differential tone at code 8 | gain_db, idd_ma |
+| `iip3_diff` | command (`benches/iip3_diff.py`): the pick on Sdd11, power-up from 0 V, two differential tones at -30 and -25 dBm after 2 us | iip3_dbm, with the IM3 and fundamental slopes |
+
+The balanced source is one EMF split by two noiseless controlled sources into antiphase halves, each behind
+50 ohm, so that .noise refers the noise to the one differential EMF. Gain is |v(OUTP) - v(OUTN)| over half
+that EMF. NF is taken from .noise between OUTP and OUTN with both source resistors at 290 K (set by `dtemp`
+from the corner's temperature) and the circuit at the corner's temperature, and the bench refuses the figure
+unless each half's own output noise shows 290 K. The power of a tone is that of both halves together, so
+each half sees half of it.
+
+### Run times
+
+The signoff run of commit a674fe7 (`signoff run signoff/bistune_diff.toml -j 6`) took 10 minutes 27
+seconds of wall time (48 minutes of CPU time) on 6 cores. Each bench at tt on one ngspice thread under
+`signoff sim` (the first-cut circuit with Ls 1.05 nH) took:
+
+| bench | time |
+|---|---|
+| `rf_diff` | 61 s |
+| `stab_diff` | 64 s |
+| `trim_diff` | 114 s a sample (10 samples in CI) |
+| `func_diff` | 280 s |
+| `iip3_diff` | 355 s |
+
+`make characterise` runs `rf_diff`, `stab_diff` and `trim_diff` at tt.
+
+## Crossings
+
+The crossings of Bistune (slow and cold with bcs passives, fast and hot at 1.14 V, ss with wcs passives, ff
+with bcs passives, and `rf` at tt over 10 fixed-seed mismatch samples) run outside CI with `make crossings`
+(extracted) and `make crossings SCHEMATIC=1`. `doc/crossings.md` holds both records of commit e5d2e29 (the
+schematic run followed the extracted one in the same tree, hence its "-dirty"). On the extracted core every
+row holds at every crossing, the stretch rows too. The picked codes are 5 to 10, S11 in band is at most
+-14.9 dB (x_ss_hot_wcs), NF at most 1.86 dB, and the mismatch samples all pick 7. On the schematic, with Lg
+chosen for the extracted core, the codes run from 9 to 15, because the schematic lacks the gate capacitance
+that extraction adds (review finding R4). Every row still holds there.
+
+## Model and planted faults
+
+`model/lna.py` is the model of the match and the noise figure (its equations in its docstring), fed per
+corner and code by block simulations of the extracted core in the `model` bench (`benches/model_nf.py`).
+k is fitted once at tt and kept. Two planted circuit faults in `signoff/bistune.toml`
+(`tests/faults/cascode_bias_resistor_as_rhigh.patch`, `tests/faults/output_resistor_as_rhigh.patch`) are
+slips carried into both schematic and layout, caught by the gain and the stability rows. The planted layout
+fault is described in `doc/layout.md`.
+
+## Datasheet, Touchstone files and noise table
+
+`doc/datasheet.md` is the datasheet. `make datasheet` reruns its curves (outside CI) and `make touchstone`
+writes the extracted core's .s2p per corner and code under `build/touchstone/`. `make noise-table` (outside
+CI) runs the `noise` bench at tt and ss_hot and types out `doc/noise_contributors.md`, the output noise at
+2.44 GHz by group of devices on the extracted core.

@@ -6,7 +6,7 @@ DIFF_BENCHES := rf_diff stab_diff trim_diff
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
-.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record clean
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop clean
 
 all: netlists
 
@@ -111,6 +111,17 @@ search-study: packages
 # the record alone, from the runs already in build/search
 search-record:
 	$(PYTHON) study/record.py
+
+# outside CI: the study's LO detector on the present core and board at the study's eight corners, two runs at
+# a time, each one ngspice thread (about half an hour); study/loop_record.py then rewrites its own section of
+# doc/search_method.md. A corner that fails leaves its log for the record and does not stop the others.
+search-loop: packages
+	rm -rf build/search_loop && mkdir -p build/search_loop
+	date -u +"%Y-%m-%d %H:%M UTC" > build/search_loop/date
+	git describe --always --dirty > build/search_loop/commit
+	for c in $(SEARCH_CORNERS); do echo $$c; done | \
+	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim study/search.toml loop --corner {} -j 1 --out build/search_loop/loop_{} > build/search_loop/loop_{}.log 2>&1; true'
+	$(PYTHON) study/loop_record.py
 
 clean:
 	rm -rf build

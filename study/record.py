@@ -18,6 +18,10 @@ PLOT = ROOT / "doc" / "search_lo_tt.png"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "x_ss_cold_bcs", "x_ff_hot_lv", "x_ss_hot_wcs", "x_ff_cold_bcs")
 DECISIONS_PER_SEARCH = 4
 
+# study/loop_record.py owns the lines between these markers, so this script carries them over unchanged
+LOOP_BEGIN = "<!-- the present loop: typed out by study/loop_record.py -->"
+LOOP_END = "<!-- end of the present loop -->"
+
 
 def folder(bench, corner, name=None):
     return RUNS / f"{name or bench}_{corner}" / "spec" / bench / corner
@@ -161,6 +165,17 @@ def plot():
     plt.close(figure)
 
 
+def carry_loop_section(text):
+    """The template's empty loop section replaced by the one already in the record, if it has one."""
+    if not OUT.is_file():
+        return text
+    old = OUT.read_text()
+    if LOOP_BEGIN not in old or LOOP_END not in old:
+        return text
+    section = old[old.index(LOOP_BEGIN) : old.index(LOOP_END)]
+    return text[: text.index(LOOP_BEGIN)] + section + text[text.index(LOOP_END) :]
+
+
 def main():
     lo, cpu = lo_rows()
     load, core = load_table()
@@ -195,7 +210,7 @@ def main():
     text = TEMPLATE.read_text()
     for key, value in fields.items():
         text = text.replace("{" + key + "}", str(value))
-    OUT.write_text(text)
+    OUT.write_text(carry_loop_section(text))
     plot()
     print(f"wrote {OUT.relative_to(ROOT)}")
 

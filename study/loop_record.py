@@ -3,9 +3,11 @@
 Only the lines between record.LOOP_BEGIN and record.LOOP_END are rewritten; the rest of the page stays as it is."""
 
 import json
-import statistics
 import sys
+import textwrap
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import record  # noqa: E402
@@ -69,7 +71,17 @@ def figures_row(corner, run):
         f"{run['degrees_per_code']:.2f}",
         ", ".join(outputs),
         where,
+        f"{lag_at_zero(run):.1f}",
     ]
+
+
+def lag_at_zero(run):
+    """The loop's lag where OUTA - OUTB crosses zero, from a straight line through the ac lags of the five codes."""
+    codes = codes_of(run)
+    lags = [run["phase"][str(code)]["lagp_deg"] for code in codes]
+    if len(codes) < 2 or run["balance_codes"] != run["balance_codes"]:
+        return float("nan")
+    return float(np.polyval(np.polyfit(codes, lags, 1), run["p"] + run["balance_codes"]))
 
 
 def slope(run):
@@ -99,7 +111,25 @@ def high_right(run):
     return None if row is None else not row["above"]
 
 
-def plot(runs):
+def latch_disagrees(run):
+    """Decisions whose latch output differs from the sign of OUTA - OUTB, as code: mV."""
+    return [
+        f"{code} ({row['difference_mv']:+.3f} mV, DEC {row['dec']})"
+        for code, row in ((code, decision(run, code)) for code in codes_of(run))
+        if row and row["dec"] != int(row["difference_mv"] > 0)
+    ]
+
+
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=108)
+
+
+def plot(runs, commit):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for corner, run in runs.items():
         decided = [code for code in codes_of(run) if decision(run, code)]
@@ -108,7 +138,7 @@ def plot(runs):
     axes.axvline(0, color="gray", linestyle="--")
     axes.set_xlabel("trim code less the production code p")
     axes.set_ylabel("OUTA - OUTB (mV)")
-    axes.set_title("LO detector on the present loop, schematic (make search-loop)", fontsize=9)
+    axes.set_title(f"LO detector on the present loop, schematic (make search-loop, {commit})", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -130,7 +160,7 @@ def section():
 
     commit = (RUNS / "commit").read_text().strip() if (RUNS / "commit").is_file() else "unknown"
     date = (RUNS / "date").read_text().strip() if (RUNS / "date").is_file() else "unknown"
-    rows = [figures_row(corner, run) for corner, run in runs.items()] + [[corner, "not run" if failed[corner] == "not run" else "failed"] + [""] * 6 for corner in CORNERS if corner not in runs]
+    rows = [figures_row(corner, run) for corner, run in runs.items()] + [[corner, "not run" if failed[corner] == "not run" else "failed"] + [""] * 7 for corner in CORNERS if corner not in runs]
     cpu_rows = []
     for corner, run in runs.items():
         retried = sum(row.get("retried", 0) for row in run["decisions"].values())
@@ -147,13 +177,15 @@ def section():
         "",
         "## The present loop",
         "",
-        "The figures above are of the first-cut loop, whose production codes were 11, 12, 9 and 8 at the four",
-        "locked corners. The core and board have since changed (7.6 fF trim units, Lg 12.45 nH, Ls 1.07 nH a side),",
-        "and this section retakes the loop's phase and the detector's output on the present loop. It is typed out",
-        "by `study/loop_record.py` from the runs of `make search-loop` (bench `loop` of `study/search.toml`,",
-        f"`study/loop.py`) at the same eight corners, made at commit {commit} starting {date}. Every figure is from",
-        "the schematic of `bistune_diff` on `benches/board_diff.spice`, with `spice/detector_lo.spice` as the study",
-        "left it (the 12 degree lag included). No mismatch sample was run.",
+        paragraph(
+            "The figures above are of the first-cut loop, whose production codes were 11, 12, 9 and 8 at the four"
+            " locked corners. The core and board have since changed (7.6 fF trim units, Lg 12.45 nH, Ls 1.07 nH a"
+            " side), and this section retakes the loop's phase and the detector's output on the present loop. It is"
+            " typed out by `study/loop_record.py` from the runs of `make search-loop` (bench `loop` of"
+            f" `study/search.toml`, `study/loop.py`) at the same eight corners, made at commit {commit} starting {date}."
+            " Every figure is from the schematic of `bistune_diff` on `benches/board_diff.spice`, with"
+            " `spice/detector_lo.spice` as the study left it (the 12 degree lag included). No mismatch sample was run."
+        ),
         "",
         "Each run first takes the production pick p from the 4-port sweep of all 16 codes, as above. An ac run at",
         "2.44 GHz then drives SRCP through the detector's own 40 fF MIM (`cap_cmim`, 5.2 by 5.2 um) and SRCN",
@@ -174,30 +206,39 @@ def section():
                 "lag added a code (deg)",
                 "OUTA - OUTB at p - 2 to p + 2 (code: mV)",
                 "zero of OUTA - OUTB against p (codes)",
+                "loop lag at that zero (deg)",
             ],
             rows,
         ),
         "",
-        f"At the production code the gate-source voltage lags the drive by {span([run['phase'][str(run['p'])]['lagp_deg'] for run in runs.values()], 1)}",
-        f"degrees over these corners ({FIRST_CUT['lag']} on the first-cut loop), and each code adds",
-        f"{span([run['degrees_per_code'] for run in runs.values()], 2)} degrees ({FIRST_CUT['per_code']} before). Around p the mixer's output moves",
-        f"{span([slope(run) for run in runs.values()], 3)} mV a code ({FIRST_CUT['slope']} before), and its zero lies",
-        f"{span([run['balance_codes'] for run in runs.values()], 1)} codes from p ({FIRST_CUT['balance']} the production code before).",
-    ]
-    if extrapolated:
-        text += [
-            f"At {', '.join(extrapolated)} OUTA - OUTB keeps one sign from p - 2 to p + 2, and the zero given is",
-            "extrapolated.",
-        ]
-    text += [
+        paragraph(
+            f"At the production code the gate-source voltage lags the drive by {span([run['phase'][str(run['p'])]['lagp_deg'] for run in runs.values()], 1)}"
+            f" degrees over these corners ({FIRST_CUT['lag']} on the first-cut loop), and each code adds"
+            f" {span([run['degrees_per_code'] for run in runs.values()], 2)} degrees ({FIRST_CUT['per_code']} before). Around p the mixer's output"
+            f" moves {span([slope(run) for run in runs.values()], 3)} mV a code ({FIRST_CUT['slope']} before), and its zero lies"
+            f" {span([run['balance_codes'] for run in runs.values()], 1)} codes from p ({FIRST_CUT['balance']} the production code before)."
+            + (f" At {listed(extrapolated)} OUTA - OUTB keeps one sign from p - 2 to p + 2, and the zero given is extrapolated." if extrapolated else "")
+        ),
         "",
-        "A search lands within two codes of p when the latch decides rightly at both p - 2 (resonance above",
-        f"2.44 GHz) and p + 2 (below). It does so at {len(both)} of the {len(runs)} corners run.",
+        paragraph(
+            f"Read on the ac lags, the detector balances where the loop lags the drive by {span([lag_at_zero(run) for run in runs.values()], 1)}"
+            " degrees. The ac run holds the injection alone, so this spread is the detector's own: its rc lag, the"
+            " sense and mixer path, and what the ac run leaves out (the sense finger's load, the drive's harmonics)."
+        ),
     ]
+    edges = (
+        "A search lands within two codes of p when the latch decides rightly at both p - 2 (resonance above"
+        f" 2.44 GHz) and p + 2 (below). It does so at {len(both)} of the {len(runs)} corners run"
+        + (f" ({listed(both)})." if both else ".")
+    )
     if high_wrong:
-        text += [f"At p + 2 it reads the resonance as above 2.44 GHz at {', '.join(high_wrong)}."]
+        edges += f" At p + 2 it reads the resonance as above 2.44 GHz at {listed(high_wrong)}."
     if low_wrong:
-        text += [f"At p - 2 it reads the resonance as below 2.44 GHz at {', '.join(low_wrong)}."]
+        edges += f" At p - 2 it reads the resonance as below 2.44 GHz at {listed(low_wrong)}."
+    disagreeing = [f"{corner} code {item}" for corner, run in runs.items() for item in latch_disagrees(run)]
+    if disagreeing:
+        edges += f" The latch's decision differs from the sign of OUTA - OUTB at {listed(disagreeing)}."
+    text += ["", paragraph(edges)]
     text += [
         "",
         "![OUTA - OUTB against the code less p, present loop](search_loop.png)",
@@ -215,7 +256,7 @@ def section():
         text += ["Every corner's run ended with all its figures."]
     text += ["", record.LOOP_END]
     if runs:
-        plot(runs)
+        plot(runs, commit)
     return "\n".join(text)
 
 

@@ -284,3 +284,7 @@ present banks and board (`signoff sim study/search.toml load --corner tt` on the
 2.2 fF at each gate and 0.016 dB. The study
 ran on the first-cut board and banks; its open findings (the balance's drift over corners, a margin of
 hundredths of a millivolt a code, no mismatch yet) are R31 and R32 in `doc/design_review.rst`.
+Retaken on the present core and board with the detector unchanged (`make search-loop` at commit ca3b1ba, schematic,
+`doc/search_method.md`, "The present loop"), the loop lags its drive by 94.8 to 96.2 degrees at the production
+code, the detector's output balances 1.1 to 5.0 codes above that code, and its decision at p + 2 is wrong at
+seven of the eight corners: the 12 degree lag, fitted to the first-cut loop, no longer centres the detector.

@@ -161,6 +161,74 @@ A retry is a decision whose first run stopped with 'timestep too small' at its f
 again with rshunt=1e10 (and, for one decision at x_ff_hot_lv, with 4 ps steps as well); its CPU time
 counts every attempt.
 
+<!-- the present loop: typed out by study/loop_record.py -->
+
+## The present loop
+
+The figures above are of the first-cut loop, whose production codes were 11, 12, 9 and 8 at the four locked
+corners. The core and board have since changed (7.6 fF trim units, Lg 12.45 nH, Ls 1.07 nH a side), and this
+section retakes the loop's phase and the detector's output on the present loop. It is typed out by
+`study/loop_record.py` from the runs of `make search-loop` (bench `loop` of `study/search.toml`,
+`study/loop.py`) at the same eight corners, made at commit ca3b1ba starting 2026-12-24 23:12 UTC. Every
+figure is from the schematic of `bistune_diff` on `benches/board_diff.spice`, with `spice/detector_lo.spice`
+as the study left it (the 12 degree lag included). No mismatch sample was run.
+
+Each run first takes the production pick p from the 4-port sweep of all 16 codes, as above. An ac run at
+2.44 GHz then drives SRCP through the detector's own 40 fF MIM (`cap_cmim`, 5.2 by 5.2 um) and SRCN
+through another in antiphase, with both 50 ohm source halves in place and silent and no other part of
+the detector present. The phase is that of v(xdut.gp) - v(srcp) against the drive, at codes p - 2 to
+p + 2, and the change a code is the mean over those four steps. Last, the detector's decision
+(`study/lo.py`, unchanged) is taken at the same five codes. The zero of OUTA - OUTB is interpolated
+between the two neighbouring codes whose outputs differ in sign, and it is extrapolated from a straight
+line through the five outputs where they keep one sign.
+
+| corner | p | Sdd11 in band at p (dB) | vgs at p for 1 V of drive (mV) | vgs lags the drive at p (deg) | lag added a code (deg) | OUTA - OUTB at p - 2 to p + 2 (code: mV) | zero of OUTA - OUTB against p (codes) | loop lag at that zero (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | -22.2 | 7.80 | 95.0 | 1.50 | 5: -0.359, 6: -0.286, 7: -0.217, 8: -0.150, 9: -0.087 | +3.2 (extrapolated) | 99.9 |
+| ss_hot | 9 | -23.4 | 7.66 | 94.8 | 1.43 | 7: -0.106, 8: -0.070, 9: -0.036, 10: -0.003, 11: +0.028 | +1.1 | 96.4 |
+| ff_cold | 5 | -20.7 | 8.00 | 95.7 | 1.60 | 3: -0.764, 4: -0.648, 5: -0.537, 6: -0.431, 7: -0.331 | +5.0 (extrapolated) | 103.7 |
+| ss_cold | 5 | -22.6 | 8.55 | 96.2 | 1.71 | 3: -0.361, 4: -0.278, 5: -0.200, 6: -0.125, 7: -0.055 | +2.7 (extrapolated) | 100.7 |
+| x_ss_cold_bcs | 7 | -22.8 | 7.09 | 95.1 | 1.36 | 5: -0.175, 6: -0.122, 7: -0.071, 8: -0.023, 9: +0.023 | +1.5 | 97.1 |
+| x_ff_hot_lv | 7 | -23.5 | 7.98 | 95.4 | 1.53 | 5: -0.305, 6: -0.247, 7: -0.193, 8: -0.141, 9: -0.092 | +3.7 (extrapolated) | 101.0 |
+| x_ss_hot_wcs | 6 | -23.5 | 9.29 | 94.9 | 1.82 | 4: -0.267, 5: -0.209, 6: -0.155, 7: -0.104, 8: -0.056 | +3.0 (extrapolated) | 100.4 |
+| x_ff_cold_bcs | 8 | -20.5 | 6.60 | 96.0 | 1.25 | 6: -0.403, 7: -0.332, 8: -0.265, 9: -0.199, 10: -0.137 | +4.0 (extrapolated) | 101.0 |
+
+At the production code the gate-source voltage lags the drive by 94.8 to 96.2 degrees over these corners
+(98.0 to 100.3 on the first-cut loop), and each code adds 1.25 to 1.82 degrees (1.6 to 2.3 before). Around p
+the mixer's output moves 0.033 to 0.108 mV a code (0.04 to 0.12 before), and its zero lies 1.1 to 5.0 codes
+from p (1.5 codes below to 2.9 above the production code before). At tt, ff_cold, ss_cold, x_ff_hot_lv,
+x_ss_hot_wcs and x_ff_cold_bcs OUTA - OUTB keeps one sign from p - 2 to p + 2, and the zero given is
+extrapolated.
+
+Read on the ac lags, the detector balances where the loop lags the drive by 96.4 to 103.7 degrees. The ac
+run holds the injection alone, so this spread is the detector's own: its rc lag, the sense and mixer path,
+and what the ac run leaves out (the sense finger's load, the drive's harmonics).
+
+A search lands within two codes of p when the latch decides rightly at both p - 2 (resonance above 2.44 GHz)
+and p + 2 (below). It does so at 1 of the 8 corners run (ss_hot). At p + 2 it reads the resonance as above
+2.44 GHz at tt, ff_cold, ss_cold, x_ss_cold_bcs, x_ff_hot_lv, x_ss_hot_wcs and x_ff_cold_bcs. The latch's
+decision differs from the sign of OUTA - OUTB at x_ss_cold_bcs code 9 (+0.023 mV, DEC 0).
+
+![OUTA - OUTB against the code less p, present loop](search_loop.png)
+
+CPU time (s) of each run's ngspice processes on one thread, and the run's wall time. A retry is counted
+in its decision's CPU time, as above.
+
+| corner | sweep | ac runs | decisions (code: s) | decisions retried | CPU in all | wall (min) |
+|---|---|---|---|---|---|---|
+| tt | 53 | 18.4 | 5: 106, 6: 51, 7: 42, 8: 50, 9: 56 | 0 | 377 | 6.3 |
+| ss_hot | 52 | 21.2 | 7: 69, 8: 54, 9: 56, 10: 54, 11: 50 | 1 | 357 | 6.0 |
+| ff_cold | 61 | 18.1 | 3: 56, 4: 72, 5: 58, 6: 70, 7: 70 | 0 | 405 | 6.8 |
+| ss_cold | 59 | 19.0 | 3: 80, 4: 67, 5: 95, 6: 77, 7: 74 | 2 | 472 | 7.9 |
+| x_ss_cold_bcs | 57 | 21.3 | 5: 84, 6: 67, 7: 75, 8: 69, 9: 75 | 1 | 449 | 7.5 |
+| x_ff_hot_lv | 73 | 21.1 | 5: 82, 6: 54, 7: 72, 8: 74, 9: 72 | 1 | 448 | 7.5 |
+| x_ss_hot_wcs | 63 | 20.2 | 4: 77, 5: 78, 6: 81, 7: 69, 8: 58 | 2 | 445 | 7.4 |
+| x_ff_cold_bcs | 72 | 22.3 | 6: 78, 7: 86, 8: 54, 9: 55, 10: 57 | 0 | 425 | 7.1 |
+
+Every corner's run ended with all its figures.
+
+<!-- end of the present loop -->
+
 ## Normal operation
 
 Capacitance added at each node, from the admittance of an ac run at 2.44 GHz with the detector off against

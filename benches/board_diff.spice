@@ -1,14 +1,16 @@
 * off-chip parts around the bistune_diff core: package, coils, pads, mixer loads, trim drivers
 * nodes: lgp and lgn (source side of each Lg), rfinp rfinn srcp srcn outp outn; vdd is the board supply,
 * vdd_die and vss_die the die's; the deck brings the balanced source (two 50 ohm halves in antiphase), the
-* supply (vdd to 0) and the reference current (vdd_die to iref), and sets .param code
+* supply (vdd to 0), the reference current (vdd_die to iref) and the drivers of the trim and search pins
+* (pins_diff.spice for static pins)
 
 .param w0='2*3.14159265*2.44e9'
 * lg and ls centre the match on code 7 at tt with 50 ohm a side; the differential mode sees each source
 * wire as ls (1 - kls), 0.75 nH
 .param lg=12.45n ls=1.07n ld=10n lbond=1n kls=0.3
 
-xdut rfinp rfinn srcp srcn outp outn vdd_die vss_die iref t0 t1 t2 t3 bistune_diff
+xdut rfinp rfinn srcp srcn outp outn vdd_die vss_die iref t0 t1 t2 t3 loip loin loqp loqn en chop eqb strobe dec
++ bistune_diff
 
 * package: one bond wire each on the supply and the ground, Q 20, no coupling
 lbondvdd vdd bondvdd {lbond}
@@ -45,17 +47,3 @@ cmixern outn vss_die 100f
 
 * reference current's parallel resistance
 riref vdd_die iref 1meg
-
-* trim drivers on the die: static CMOS outputs at 0 or vdd, through 1 kohm
-.param bit0='code-2*floor(code/2)'
-.param bit1='floor(code/2)-2*floor(code/4)'
-.param bit2='floor(code/4)-2*floor(code/8)'
-.param bit3='floor(code/8)-2*floor(code/16)'
-et0 t0drv vss_die vdd_die vss_die {bit0}
-et1 t1drv vss_die vdd_die vss_die {bit1}
-et2 t2drv vss_die vdd_die vss_die {bit2}
-et3 t3drv vss_die vdd_die vss_die {bit3}
-rt0 t0drv t0 1k
-rt1 t1drv t1 1k
-rt2 t2drv t2 1k
-rt3 t3drv t3 1k

@@ -30,6 +30,7 @@ cblock4 port4 outn 1u
 """
 
 SETUP_DIFF = f""".include board_diff.spice
+.include pins_diff.spice
 .param code=0
 vsup vdd 0 {{vdd}}
 iiref vdd_die iref 200u

@@ -1,5 +1,6 @@
 bistune_diff function: power-up from 0 V, settling, then a -40 dBm differential tone at 2.44 GHz at mid-code
 .include board_diff.spice
+.include pins_diff.spice
 .param code=8
 
 * supply and reference current ramp up together

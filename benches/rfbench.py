@@ -63,10 +63,11 @@ def balanced_source(env, drive="dc 0 ac 1", reference="0"):
     )
 
 
-def deck(title, env, code, body, control, ramp=None, board="board.spice"):
+def deck(title, env, code, body, control, ramp=None, board="board.spice", static_pins=True):
     """The dut on its board at one trim code, then the bench's own sources and analyses.
 
-    With ramp (seconds), the supply and the reference current rise together from 0 over that time."""
+    With ramp (seconds), the supply and the reference current rise together from 0 over that time. On the
+    differential board the trim and search pins are static (pins_diff.spice) unless static_pins is false."""
     supply, reference = ("{vdd}", IREF) if ramp is None else (f"pwl(0 0 {ramp:g} {{vdd}})", f"pwl(0 0 {ramp:g} {IREF})")
     return "\n".join(
         [
@@ -74,6 +75,7 @@ def deck(title, env, code, body, control, ramp=None, board="board.spice"):
             f".include {env['header']}",
             f".include {env['netlist']}",
             f".include {ROOT / 'benches' / board}",
+            *([f".include {ROOT / 'benches' / 'pins_diff.spice'}"] if board == "board_diff.spice" and static_pins else []),
             f".param code={code}",
             f"vsup vdd 0 {supply}",
             f"iiref vdd_die iref {reference}",

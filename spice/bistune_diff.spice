@@ -1,4 +1,5 @@
-.subckt bistune_diff RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3
+.subckt bistune_diff RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3 LOIP LOIN LOQP LOQN EN CHOP EQB STROBE
++ DEC
 
 * halves, both banks on one code
 xstagep GP SRCP OUTP VCAS VSS lna_half
@@ -6,6 +7,9 @@ xstagen GN SRCN OUTN VCAS VSS lna_half
 xbankp GP SRCP T0 T1 T2 T3 VDD VSS trim_bank_diff
 xbankn GN SRCN T0 T1 T2 T3 VDD VSS trim_bank_diff
 xbias IREF GP GN VCAS VDD VSS lna_bias_diff
+
+* start-up search's detector, off while EN is low
+xdetector GP GN SRCP SRCN LOIP LOIN LOQP LOQN EN CHOP EQB STROBE DEC VDD VSS resonance_detector
 
 * dc blocks, bottom plates on the pad side, 3.32 pF as in bistune
 xcdcp GP RFINP cap_cmim w=47u l=47u

@@ -1,0 +1,180 @@
+"""decide bench: the sample's own production pick p, then one transient with a decision at p - 2 and one at p + 2.
+
+Options: --quadrature DEG delays the radio's lo q by DEG beyond its quarter period; --codes LOW,HIGH takes the
+two decisions at those codes instead and skips the production sweep."""
+
+import argparse
+import os
+import time
+from pathlib import Path
+
+from rfbench import BenchError, balanced_source, deck, environment, guarded, pick_differential, run, value
+
+LO = 2.44e9
+LO_EDGE = 30e-12
+LO_START = 100e-12
+CLK = 32e6
+DUTY = 0.45
+CLK_EDGE = 100e-12
+FIRST_EDGE = 0.5e-9
+# the logic's flip-flops switch this long after CLK rises, with these edges
+CLOCK_TO_OUTPUT = 150e-12
+LOGIC_EDGE = 50e-12
+READ_AFTER = 3e-9
+COMPARATOR = ("v(xdut.xdetector.ina)", "v(xdut.xdetector.inb)")
+
+# DEC is high while the loop's resonance lies above 2.44 GHz, so the code is below the balance
+ABOVE = 1
+
+
+def rising(cycle):
+    return FIRST_EDGE + cycle / CLK
+
+
+def falling(cycle):
+    return rising(cycle) + DUTY / CLK
+
+
+def logic_output(name, node, levels):
+    """A flip-flop's output, levels[n] after the rising edge of cycle n, into a kit buffer that drives node."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = rising(cycle) + CLOCK_TO_OUTPUT
+            points += [(start, levels[cycle - 1]), (start + LOGIC_EDGE, levels[cycle])]
+    pwl = " ".join(f"{t:.7g} {'{vdd}' if level else 0}" for t, level in points)
+    return [f"v{name} {name}_q vss_die pwl({pwl})", f"x{name} {node} {name}_q vdd_die vss_die sg13g2_buf_2"]
+
+
+def trim_pins(codes):
+    """T3..T0 from the logic through the kit's buffers and the die's 1 kohm, one code a cycle."""
+    lines = []
+    for bit in range(4):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines += logic_output(f"t{bit}", f"t{bit}drv", levels)
+        lines.append(f"rt{bit} t{bit}drv t{bit} 1k")
+    return lines
+
+
+def body(env, low, high, quadrature_deg):
+    period = 1 / LO
+    half = period / 2 - LO_EDGE
+    delay_q = LO_START + period / 4 + quadrature_deg / 360 * period
+    lo = []
+    for name, delay, inverted in (("loip", LO_START, False), ("loin", LO_START, True), ("loqp", delay_q, False), ("loqn", delay_q, True)):
+        first, second = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+        lo += [
+            f"v{name} {name}_src vss_die pulse({first} {second} {delay:.6g} {LO_EDGE:g} {LO_EDGE:g} {half:.6g} {period:.6g})",
+            f"r{name} {name}_src {name} 50",
+        ]
+
+    # cycle 0 is the discarded start cycle; each decision is one cycle with EQB low and one with it high,
+    # the injection's polarity swapped between them, and the strobe at the second cycle's falling edge
+    codes = [low, low, low, high, high, high]
+    enable = [1, 1, 1, 1, 1, 1]
+    chop = [0, 0, 1, 0, 1, 1]
+    release = [0, 0, 1, 0, 1, 1]
+    strobe_blocked = [1, 1, 0, 1, 0, 1]
+    high_time = DUTY / CLK - CLK_EDGE
+    return "\n".join(
+        [
+            f".include {Path(os.environ.get('PDK_ROOT', '')) / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+            balanced_source(env, "dc 0"),
+            "* the radio's quadrature lo, cmos levels with 30 ps edges, 50 ohm each",
+            *lo,
+            "* the radio's 32 MHz clock at 45 % duty",
+            f"vclk clk_src vss_die pulse(0 {{vdd}} {FIRST_EDGE:g} {CLK_EDGE:g} {CLK_EDGE:g} {high_time:.6g} {1 / CLK:.6g})",
+            "rclk clk_src clk 50",
+            *logic_output("en", "en", enable),
+            *logic_output("chop", "chop", chop),
+            *logic_output("eqb", "eqb", release),
+            *logic_output("blocked", "blocked", strobe_blocked),
+            "* STROBE rises at CLK's falling edge in a strobe cycle and falls at the next rising edge",
+            "xstrobe strobe clk blocked vdd_die vss_die sg13g2_nor2_1",
+            *trim_pins(codes),
+            "cdec dec vss_die 5f",
+            "* klu halves the cpu time of this transient; it is never used for .noise",
+            ".option method=gear rshunt=1e10 klu",
+        ]
+    )
+
+
+def control(low, high):
+    stop = falling(4) + READ_AFTER
+    lines = [f"tran 5p {stop:.6g} 0 10p", f"let difference = {COMPARATOR[0]} - {COMPARATOR[1]}"]
+    for name, cycle in (("low", 2), ("high", 4)):
+        lines += [
+            f"meas tran input_{name} find difference at={falling(cycle):.6g}",
+            f"meas tran dec_{name} find v(dec) at={falling(cycle) + READ_AFTER:.6g}",
+        ]
+    lines += [
+        f"meas tran idd_off find i(vsup) at={LO_START / 2:g}",
+        f"meas tran idd_avg avg i(vsup) from={rising(1):.6g} to={rising(2):.6g}",
+        "let input_low_mv = input_low * 1e3",
+        "let input_high_mv = input_high * 1e3",
+        "let idd_ma = (idd_off - idd_avg) * 1e3",
+        "print input_low_mv input_high_mv dec_low dec_high idd_ma",
+        "let mixer = v(xdut.xdetector.ma) - v(xdut.xdetector.mb)",
+        "let gain = v(xdut.xdetector.ga) - v(xdut.xdetector.gb)",
+        "linearize difference mixer gain",
+        "wrdata decide_wave difference mixer gain",
+    ]
+    return "\n".join(lines)
+
+
+def decide(env, low, high, quadrature_deg=0.0):
+    """DEC and the comparator's input at each strobe; the margins are signed so that positive is right."""
+    text = deck(
+        "resonance detector: decisions at two codes",
+        env,
+        low,
+        body(env, low, high, quadrature_deg),
+        control(low, high),
+        board="board_diff.spice",
+        static_pins=False,
+    )
+    log = run(env, f"decide_{low:02d}_{high:02d}", text)
+    threshold = env["vdd"] / 2
+    above = {name: (value(log, f"dec_{name}") > threshold) == bool(ABOVE) for name in ("low", "high")}
+    # the comparator reads ina above inb as DEC high
+    sign = 1 if ABOVE else -1
+    return {
+        "right": int(above["low"]) + int(not above["high"]),
+        "margin_low_mv": sign * value(log, "input_low_mv"),
+        "margin_high_mv": -sign * value(log, "input_high_mv"),
+        "idd_ma": value(log, "idd_ma"),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--quadrature", type=float, default=0.0)
+    parser.add_argument("--codes")
+    arguments = parser.parse_args()
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set: the kit's standard cells are needed")
+    env = environment()
+    before = os.times()
+    started = time.time()
+    if arguments.codes:
+        low, high = (int(code) for code in arguments.codes.split(","))
+        code = -1
+    else:
+        code, _, _ = pick_differential(env)
+        low, high = code - 2, code + 2
+    if not (0 <= low and high <= 15):
+        raise BenchError(f"codes {low} and {high} lie outside the bank")
+    result = decide(env, low, high, arguments.quadrature)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"code_sweep = {code}")
+    print(f"decisions_right = {result['right']}")
+    print(f"margin_low_mv = {result['margin_low_mv']:.4f}")
+    print(f"margin_high_mv = {result['margin_high_mv']:.4f}")
+    print(f"idd_search_ma = {result['idd_ma']:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    guarded(main, "decide bench")

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
-DIFF_BENCHES := rf_diff stab_diff trim_diff
+DIFF_BENCHES := rf_diff stab_diff trim_diff decide
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
@@ -36,9 +36,25 @@ unit: packages
 rules: build/bistune.gds
 	$(PYTHON) layout/rules.py build/bistune.gds
 
+# the two configurations of the drawn core run one after the other, since both extract it, and beside them
+# the differential one; their cores add up to the machine's 8
+SIGNOFF_GROUPS := bistune,bistune_core:3 bistune_diff:5
+
 signoff: packages netlists layout
 	cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	rm -rf build/signoff_logs && mkdir -p build/signoff_logs
+	for group in $(SIGNOFF_GROUPS); do \
+	  names=$${group%%:*}; cores=$${group##*:}; \
+	  (for name in $$(echo $$names | tr , ' '); do \
+	     signoff run signoff/$$name.toml -j $$cores > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status; \
+	   done) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+	  if [ -f build/signoff_logs/$$name.status ]; then cat build/signoff_logs/$$name.log; \
+	    [ "$$(cat build/signoff_logs/$$name.status)" = 0 ] || status=1; \
+	  else echo "$$config is in no group of SIGNOFF_GROUPS, so it was not run"; status=1; fi; \
+	done; exit $$status
 
 test: unit rules signoff
 

@@ -8,7 +8,7 @@ import os
 import time
 from pathlib import Path
 
-from rfbench import BenchError, balanced_source, deck, environment, guarded, pick_differential, run, value
+from rfbench import BenchError, balanced_source, deck, environment, guarded, pick_differential, run_retried, value
 
 LO = 2.44e9
 LO_EDGE = 30e-12
@@ -23,8 +23,14 @@ LOGIC_EDGE = 50e-12
 READ_AFTER = 3e-9
 COMPARATOR = ("v(xdut.xdetector.ina)", "v(xdut.xdetector.inb)")
 
-# DEC is high while the loop's resonance lies above 2.44 GHz, so the code is below the balance
-ABOVE = 1
+# transients of this core that stop at their first steps run again without klu, then with shorter steps
+RETRIES = (
+    lambda text: text.replace(" klu ", " "),
+    lambda text: text.replace(" klu ", " ").replace("tran 5p ", "tran 4p ").replace(" 0 10p\n", " 0 8p\n"),
+)
+
+# DEC is high while the loop's resonance lies below 2.44 GHz, so the code is above the balance
+ABOVE = 0
 
 
 def rising(cycle):
@@ -35,12 +41,14 @@ def falling(cycle):
     return rising(cycle) + DUTY / CLK
 
 
-def logic_output(name, node, levels):
-    """A flip-flop's output, levels[n] after the rising edge of cycle n, into a kit buffer that drives node."""
+def logic_output(name, node, levels, initial=None):
+    """A flip-flop's output, levels[n] after the rising edge of cycle n and initial before the first one,
+    into a kit buffer that drives node."""
+    levels = [levels[0] if initial is None else initial] + list(levels)
     points = [(0.0, levels[0])]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = rising(cycle) + CLOCK_TO_OUTPUT
+            start = rising(cycle - 1) + CLOCK_TO_OUTPUT
             points += [(start, levels[cycle - 1]), (start + LOGIC_EDGE, levels[cycle])]
     pwl = " ".join(f"{t:.7g} {'{vdd}' if level else 0}" for t, level in points)
     return [f"v{name} {name}_q vss_die pwl({pwl})", f"x{name} {node} {name}_q vdd_die vss_die sg13g2_buf_2"]
@@ -85,7 +93,7 @@ def body(env, low, high, quadrature_deg):
             "* the radio's 32 MHz clock at 45 % duty",
             f"vclk clk_src vss_die pulse(0 {{vdd}} {FIRST_EDGE:g} {CLK_EDGE:g} {CLK_EDGE:g} {high_time:.6g} {1 / CLK:.6g})",
             "rclk clk_src clk 50",
-            *logic_output("en", "en", enable),
+            *logic_output("en", "en", enable, initial=0),
             *logic_output("chop", "chop", chop),
             *logic_output("eqb", "eqb", release),
             *logic_output("blocked", "blocked", strobe_blocked),
@@ -93,8 +101,9 @@ def body(env, low, high, quadrature_deg):
             "xstrobe strobe clk blocked vdd_die vss_die sg13g2_nor2_1",
             *trim_pins(codes),
             "cdec dec vss_die 5f",
-            "* klu halves the cpu time of this transient; it is never used for .noise",
-            ".option method=gear rshunt=1e10 klu",
+            "* klu halves the cpu time of this transient (it is never used for .noise); with klu the first step",
+            "* at tt stopped with 'timestep too small' until itl4 and gmin were set",
+            ".option method=gear rshunt=1e10 klu itl4=100 gmin=1e-15",
         ]
     )
 
@@ -133,7 +142,7 @@ def decide(env, low, high, quadrature_deg=0.0):
         board="board_diff.spice",
         static_pins=False,
     )
-    log = run(env, f"decide_{low:02d}_{high:02d}", text)
+    log, _ = run_retried(env, f"decide_{low:02d}_{high:02d}", text, RETRIES)
     threshold = env["vdd"] / 2
     above = {name: (value(log, f"dec_{name}") > threshold) == bool(ABOVE) for name in ("low", "high")}
     # the comparator reads ina above inb as DEC high

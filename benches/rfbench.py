@@ -102,6 +102,39 @@ def run(env, name, text):
     return log
 
 
+def run_retried(env, name, text, retries=()):
+    """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error.
+
+    A transient of this core sometimes stops at its first steps with 'timestep too small'; it is run again
+    as each of retries (functions of the deck's text) says in turn, and the CPU time of every run is counted."""
+    spent = 0.0
+    for attempt, change in enumerate((None,) + tuple(retries)):
+        try:
+            log, cpu = run_once(env, name if change is None else f"{name}_retry{attempt}", text if change is None else change(text))
+            return log + f"\nretried = {attempt}\n", cpu + spent
+        except BenchError as error:
+            spent += getattr(error, "cpu", 0.0)
+            if "too small" not in str(error) or attempt == len(retries):
+                raise
+
+
+def run_once(env, name, text):
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(text)
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    log = result.stdout + result.stderr
+    (env["dir"] / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b|too small|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        failure = BenchError(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+        failure.cpu = cpu
+        raise failure
+    return log, cpu
+
+
 def value(log, name):
     """The number printed as 'name = number'; a missing one is an error."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)

@@ -69,18 +69,24 @@ xquad3 MB MP YN VSS sg13_lv_nmos w=2u l=0.13u
 xquad4 MA MN YN VSS sg13_lv_nmos w=2u l=0.13u
 
 * mixer loads and filter
-xloada VDD MA VSS rppd w=1u l=19.2u b=0 ; about 5 kohm
-xloadb VDD MB VSS rppd w=1u l=19.2u b=0
+xloada VDD MA VSS rppd w=1u l=15.4u b=0 ; about 4 kohm
+xloadb VDD MB VSS rppd w=1u l=15.4u b=0
 xfilta MA VSS cap_cmim w=18.3u l=18.3u ; 0.5 pF
 xfiltb MB VSS cap_cmim w=18.3u l=18.3u
 
-* gain ahead of the cds capacitors, so that its offset is taken out with the mixer's
-xgaina GA MA gtail VSS sg13_lv_nmos w=20u l=0.2u ng=4
-xgainb GB MB gtail VSS sg13_lv_nmos w=20u l=0.2u ng=4
-xgainon gtail on gres VSS sg13_lv_nmos w=4u l=0.13u
-xgainres gres VSS VSS rppd w=1u l=22u b=0 ; about 5.7 kohm, 60 uA
-xgloada VDD GA VSS rppd w=0.5u l=38.5u b=0 ; about 20 kohm
-xgloadb VDD GB VSS rppd w=0.5u l=38.5u b=0
+* two gain stages ahead of the cds capacitors, so that their offsets are taken out with the mixer's
+xfirsta FA MA ftail VSS sg13_lv_nmos w=20u l=0.2u ng=4
+xfirstb FB MB ftail VSS sg13_lv_nmos w=20u l=0.2u ng=4
+xfirston ftail on fres VSS sg13_lv_nmos w=4u l=0.13u
+xfirstres fres VSS VSS rppd w=1u l=22u b=0 ; about 5.7 kohm, 60 uA
+xfloada VDD FA VSS rppd w=0.5u l=25u b=0 ; about 13 kohm, outputs near 0.8 V
+xfloadb VDD FB VSS rppd w=0.5u l=25u b=0
+xseconda GA FA gtail VSS sg13_lv_nmos w=20u l=0.2u ng=4
+xsecondb GB FB gtail VSS sg13_lv_nmos w=20u l=0.2u ng=4
+xsecondon gtail on gres VSS sg13_lv_nmos w=4u l=0.13u
+xsecondres gres VSS VSS rppd w=1u l=26u b=0 ; about 6.7 kohm, 60 uA
+xgloada VDD GA VSS rppd w=0.5u l=25u b=0 ; about 13 kohm
+xgloadb VDD GB VSS rppd w=0.5u l=25u b=0
 
 * correlated double sampling: the comparator's inputs are held at vdd while eqb is low
 xcdsa GA INA cap_cmim w=14.1u l=14.1u ; 0.3 pF
@@ -102,15 +108,24 @@ xresetb latb fire VDD VDD sg13_lv_pmos w=1u l=0.13u
 xresetsa sidea fire VDD VDD sg13_lv_pmos w=1u l=0.13u
 xresetsb sideb fire VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* set-reset latch holds the decision while the comparator resets
-xsrp1 held lata VDD VDD sg13_lv_pmos w=1u l=0.13u
-xsrp2 held heldb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xsrn1 held lata srs1 VSS sg13_lv_nmos w=1u l=0.13u
-xsrn2 srs1 heldb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xsrp3 heldb latb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xsrp4 heldb held VDD VDD sg13_lv_pmos w=1u l=0.13u
-xsrn3 heldb latb srs2 VSS sg13_lv_nmos w=1u l=0.13u
-xsrn4 srs2 held VSS VSS sg13_lv_nmos w=1u l=0.13u
+* equal inverters on both outputs, so that neither output's load depends on the latch's state; a nand latch
+* on lata and latb loaded them by its state and gave the comparator a hysteresis of several millivolts
+xwona wona lata VDD VDD sg13_lv_pmos w=1u l=0.13u
+xwonan wona lata VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xwonb wonb latb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xwonbn wonb latb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* nor latch holds the decision while the comparator resets
+xsrp1 srs1 wonb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xsrp2 held heldb srs1 VDD sg13_lv_pmos w=2u l=0.13u
+xsrn1 held wonb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xsrn2 held heldb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xsrp3 srs2 wona VDD VDD sg13_lv_pmos w=2u l=0.13u
+xsrp4 heldb held srs2 VDD sg13_lv_pmos w=2u l=0.13u
+xsrn3 heldb wona VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xsrn4 heldb held VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* held low while off: a latch left to itself at the operating point sits half way and stalls the solver
+xsrclear held enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * dec high when ina was above inb
 xdecp1 decb held VDD VDD sg13_lv_pmos w=1u l=0.13u

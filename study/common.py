@@ -1,8 +1,6 @@
 """Decks and runs shared by the study's benches: the differential core on its board, one code a deck."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -44,33 +42,5 @@ def deck(title, env, code, body, control, options=""):
 
 
 def run(env, name, text, retries=()):
-    """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error.
-
-    A transient that stops at its first steps with 'timestep too small' is run again as each of retries
-    says in turn, and the CPU time of every run is counted."""
-    spent = 0.0
-    for attempt, change in enumerate((None,) + tuple(retries)):
-        try:
-            log, cpu = run_once(env, name if change is None else f"{name}_retry{attempt}", text if change is None else change(text))
-            return log + f"\nretried = {attempt}\n", cpu + spent
-        except BenchError as error:
-            spent += getattr(error, "cpu", 0.0)
-            if "too small" not in str(error) or attempt == len(retries):
-                raise
-
-
-def run_once(env, name, text):
-    path = env["dir"] / f"{name}.sp"
-    path.write_text(text)
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    log = result.stdout + result.stderr
-    (env["dir"] / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|too small|aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        failure = BenchError(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
-        failure.cpu = cpu
-        raise failure
-    return log, cpu
+    """rfbench's run with retries: the log and the CPU seconds of every attempt."""
+    return rfbench.run_retried(env, name, text, retries)

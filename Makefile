@@ -6,7 +6,7 @@ DIFF_BENCHES := rf_diff stab_diff trim_diff
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
-.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop clean
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record clean
 
 all: netlists
 
@@ -122,6 +122,31 @@ search-loop: packages
 	for c in $(SEARCH_CORNERS); do echo $$c; done | \
 	 xargs -P 2 -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim study/search.toml loop --corner {} -j 1 --out build/search_loop/loop_{} > build/search_loop/loop_{}.log 2>&1; true'
 	$(PYTHON) study/loop_record.py
+
+DECIDE_JOBS ?= 6
+DECIDE_SAMPLES ?= 30
+DECIDE_RUNS ?= decide:tt $(CROSSINGS:%=decide:%) $(foreach c,$(DATASHEET_CORNERS),decide_plus2:$(c) decide_minus2:$(c))
+
+# outside CI: the resonance detector's decisions on the differential schematic, as BENCH:CORNER runs of
+# study/decide.toml; decide:tt runs DECIDE_SAMPLES fixed-seed mismatch samples (seeds 1 up). At most
+# DECIDE_JOBS runs at a time, each one ngspice thread: the samples go first with all the jobs, then the
+# other runs. A run that fails keeps its log and exit status for the record, and the others go on.
+# study/decide_record.py then rewrites its own section of doc/search_method.md (run alone, it retypes the
+# section from build/decide). A short check, for example:
+# make decide-record DECIDE_JOBS=2 DECIDE_SAMPLES=2 DECIDE_RUNS="decide:tt decide:x_ff_hot_lv"
+decide-record: packages
+	rm -rf build/decide && mkdir -p build/decide
+	date -u +"%Y-%m-%d %H:%M UTC" > build/decide/date
+	git describe --always --dirty > build/decide/commit
+	echo $(DECIDE_SAMPLES) > build/decide/samples
+	for run in $(DECIDE_RUNS); do echo $$run; done > build/decide/runs
+	if grep -qx 'decide:tt' build/decide/runs; then \
+	 OMP_NUM_THREADS=1 signoff sim study/decide.toml decide --corner tt --samples $(DECIDE_SAMPLES) -j $(DECIDE_JOBS) \
+	  --out build/decide/decide_tt > build/decide/decide_tt.log 2>&1; echo $$? > build/decide/decide_tt.status; fi
+	grep -vx 'decide:tt' build/decide/runs | tr ':' ' ' | \
+	 xargs -r -P $(DECIDE_JOBS) -L 1 sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml $$0 --corner $$1 -j 1 \
+	  --out build/decide/$$0_$$1 > build/decide/$$0_$$1.log 2>&1; echo $$? > build/decide/$$0_$$1.status'
+	$(PYTHON) study/decide_record.py
 
 clean:
 	rm -rf build

@@ -18,9 +18,13 @@ PLOT = ROOT / "doc" / "search_lo_tt.png"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "x_ss_cold_bcs", "x_ff_hot_lv", "x_ss_hot_wcs", "x_ff_cold_bcs")
 DECISIONS_PER_SEARCH = 4
 
-# study/loop_record.py owns the lines between these markers, so this script carries them over unchanged
+# study/loop_record.py and study/decide_record.py own the lines between these markers, so this script
+# carries them over unchanged
 LOOP_BEGIN = "<!-- the present loop: typed out by study/loop_record.py -->"
 LOOP_END = "<!-- end of the present loop -->"
+DECIDE_BEGIN = "<!-- decisions of the resonance detector: typed out by study/decide_record.py -->"
+DECIDE_END = "<!-- end of the decisions of the resonance detector -->"
+CARRIED = ((LOOP_BEGIN, LOOP_END), (DECIDE_BEGIN, DECIDE_END))
 
 
 def folder(bench, corner, name=None):
@@ -165,15 +169,14 @@ def plot():
     plt.close(figure)
 
 
-def carry_loop_section(text):
-    """The template's empty loop section replaced by the one already in the record, if it has one."""
-    if not OUT.is_file():
-        return text
-    old = OUT.read_text()
-    if LOOP_BEGIN not in old or LOOP_END not in old:
-        return text
-    section = old[old.index(LOOP_BEGIN) : old.index(LOOP_END)]
-    return text[: text.index(LOOP_BEGIN)] + section + text[text.index(LOOP_END) :]
+def carry_sections(text, old):
+    """The template's empty marked sections replaced by those already in the old record, where it has them."""
+    for begin, end in CARRIED:
+        if begin not in old or end not in old:
+            continue
+        section = old[old.index(begin) : old.index(end)]
+        text = text[: text.index(begin)] + section + text[text.index(end) :]
+    return text
 
 
 def main():
@@ -210,7 +213,7 @@ def main():
     text = TEMPLATE.read_text()
     for key, value in fields.items():
         text = text.replace("{" + key + "}", str(value))
-    OUT.write_text(carry_loop_section(text))
+    OUT.write_text(carry_sections(text, OUT.read_text() if OUT.is_file() else ""))
     plot()
     print(f"wrote {OUT.relative_to(ROOT)}")
 

@@ -65,3 +65,11 @@ seven of the eight corners: the 12 degree lag, fitted to the first-cut loop, no 
 `make search-study` (outside CI, about two hours) runs the study, with its own configuration
 `study/search.toml` at the four locked corners and the four crossings, and `study/record.py` types out
 `doc/search_method.md`.
+
+`make decide-record` (outside CI, several hours of CPU) takes the resonance detector's two decisions at p - 2
+and p + 2 with the configuration `study/decide.toml`: `decide` at tt over 30 fixed-seed mismatch samples and at
+the four crossings, and `decide_plus2` and `decide_minus2` (the radio's LO Q 2 degrees late and 2 degrees
+early) at the four locked corners. It runs at most `DECIDE_JOBS` runs at a time (6 by default), and
+`DECIDE_SAMPLES` and `DECIDE_RUNS` (a list of BENCH:CORNER) narrow it. `study/decide_record.py` types the
+runs into the section "Decisions of the resonance detector" of `doc/search_method.md`, failed runs included.
+That section stays empty until the target has been run.

@@ -229,6 +229,9 @@ Every corner's run ended with all its figures.
 
 <!-- end of the present loop -->
 
+<!-- decisions of the resonance detector: typed out by study/decide_record.py -->
+<!-- end of the decisions of the resonance detector -->
+
 ## Normal operation
 
 Capacitance added at each node, from the admittance of an ac run at 2.44 GHz with the detector off against

@@ -29,8 +29,8 @@ RETRIES = (
     lambda text: text.replace(" klu ", " ").replace("tran 5p ", "tran 4p ").replace(" 0 10p\n", " 0 8p\n"),
 )
 
-# DEC is high while the loop's resonance lies below 2.44 GHz, so the code is above the balance
-ABOVE = 0
+# DEC is high while the loop's resonance lies above 2.44 GHz, so the code is below the balance
+ABOVE = 1
 
 
 def rising(cycle):

@@ -34,12 +34,13 @@ xinjectip ipos ibar chop chopb on injectip VDD VSS lo_path
 xinjectqp qbar qpos chop chopb on injectqp VDD VSS lo_path
 xinjectin ibar ipos chop chopb on injectin VDD VSS lo_path
 xinjectqn qpos qbar chop chopb on injectqn VDD VSS lo_path
-xcinjectip injectip SP cap_cmim w=8.2u l=8.2u ; 100 fF
-xcinjectqp injectqp SP cap_cmim w=2.79u l=2.79u ; 11.7 fF, sets the balance at tt
-xcinjectin injectin SN cap_cmim w=8.2u l=8.2u
-xcinjectqn injectqn SN cap_cmim w=2.79u l=2.79u
+xcinjectip injectip SP cap_cmim w=7.3u l=7.3u ; 80 fF into the source, in series with the loop
+xcinjectqp injectqp SP cap_cmim w=2.19u l=2.19u ; 7.2 fF, about 1.5 fF a code of balance
+xcinjectin injectin SN cap_cmim w=7.3u l=7.3u
+xcinjectqn injectqn SN cap_cmim w=2.19u l=2.19u
 
-* demodulation by lo i alone, never chopped; the quad switches hard, so only the injection can be turned
+* demodulation by lo i alone, never chopped; the quad switches hard, so its phase cannot be turned by a
+* ratio, and the test signal is turned instead by the small share of inverted lo q
 xdemodp ipos VSS VSS VDD on demodp VDD VSS lo_path
 xdemodn ibar VSS VSS VDD on demodn VDD VSS lo_path
 xcdemodp demodp MP cap_cmim w=5.2u l=5.2u ; 40 fF
@@ -47,8 +48,8 @@ xcdemodn demodn MN cap_cmim w=5.2u l=5.2u
 xshuntp MP VSS cap_cmim w=5.2u l=5.2u ; 40 fF, half the swing
 xshuntn MN VSS cap_cmim w=5.2u l=5.2u
 * The demodulation drives see about the injection's load, so both paths are equally fast at every corner.
-xdummyp demodp VSS cap_cmim w=7.3u l=7.3u ; 80 fF
-xdummyn demodn VSS cap_cmim w=7.3u l=7.3u
+xdummyp demodp VSS cap_cmim w=6.32u l=6.32u ; 60 fF
+xdummyn demodn VSS cap_cmim w=6.32u l=6.32u
 * lo q's inverters get the third load that lo i's have
 xloadqp qpos VSS VSS VDD VSS unusedqp VDD VSS lo_path
 xloadqn qbar VSS VSS VDD VSS unusedqn VDD VSS lo_path

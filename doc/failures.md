@@ -268,3 +268,85 @@ matched core, and a larger X_s moves the zero to 2.66 to 2.91 GHz, where it shri
 read -0.046 mV high at tt in one run and +0.029 mV low at x_ss_cold_bcs in another, against 0.04 to 0.12 mV
 a code at the mixer's output. Not fixed in the study; the plan's chopped decision cancels the latch's
 offset along with the mismatch offsets, and more gain ahead of the latch widens the margin.
+
+## Resonance detector (differential schematic)
+
+These figures come from runs of the `decide` bench with `signoff sim` on the work trees named, while the
+detector was designed, and from short design decks that are not kept in the project. Every figure is from
+the schematic.
+
+**The ratio of two MIMs did not turn the demodulation.** The first cut summed LO I and a sixth of LO Q on the
+quad's gates through two MIMs, to turn the demodulating phase by about 10 degrees. With `decide --codes 7,11`
+at tt (first-cut tree, before commit 94147f8) the mixer's output swung by 20 mV between the two chop states
+and moved less than 0.3 mV between codes 7 and 11: the detector was at the peak of its response, not at its
+zero. The quad switches hard, so it follows the sign of the larger of the two drives and the smaller one only
+moves its edges. Short decks with the injection from LO I alone and from LO Q alone (tt, codes 7 and 9)
+showed the loop's response 79 degrees from LO I in the mixer's frame, 1.5 degrees a code. Fix: the ratio
+moved to the injection, which the loop takes linearly (100 fF from LO I and a small MIM from the inverted
+LO Q), and the quad is driven by LO I alone.
+
+**One gain stage left a code at about the comparator's offset.** With a single resistor-loaded pair (gain
+4.4 in the short decks) the comparator's input moved 4.4 mV a code at ss_hot (`decide`, work tree of
+commit 94147f8), against about 2 mV of offset expected from the 16/0.5 um input pair. Fix: a second equal
+stage ahead of the cds capacitors, where its offset is chopped with the rest: 13.6 mV a code at ss_hot and
+36 mV at tt (commit c916577).
+
+**The comparator kept its last decision for inputs up to several millivolts.** In the same runs DEC never
+changed, although the comparator's input changed sign between the two decisions. A design deck of the
+comparator alone, with 5 mV either way, decided the same way twice: the nand latch that held DEC loaded
+lata and latb with gate capacitance that depends on the latch's state. Fix: one equal inverter on each
+output and a nor latch behind them; the deck then decided 0.5 mV either way correctly.
+
+**The production sweep took over 11 minutes at ss_cold.** The latch that holds DEC sat half way at the
+operating point, and every code's operating point went through gmin stepping. Fix: an NMOS clears the latch
+while EN is low; the operating point and a three-point sweep then took 12 s.
+
+**The transient stopped at its first step at tt once klu was on.** 'Timestep too small' at 50 fs at the
+cascode's inner node (commit 94147f8). Fix: itl4=100 and gmin=1e-15 with klu in `decide`, which ran through
+in a short deck, and retries without klu and then with 4 ps steps, as in the study.
+
+**The two-stage detector read the decisions with the wrong polarity.** The second stage made the chain
+non-inverting, so the comparator's input fell with the code, and the bench's convention (DEC high for a
+code below the balance) had been set for one stage. Every margin of commit c916577 is therefore printed
+with the wrong sign; the balance figures below are read from them with the sign corrected.
+
+**The corners spread the balance over 2.6 codes, the cold ones highest.** With the Q share at 11.7 fF the
+comparator's zero lay 0.5 codes above the production code at ss_hot, 1.0 at tt, about 2.5 at ff_cold and
+about 3 at ss_cold (`decide` at the four corners, commits 94147f8 and c916577), so ff_cold and ss_cold
+decided wrong at p + 2. The cause was not separated. Fix: a Q share of 9 fF centres the spread (ss_hot -1.3,
+ss_cold +1.3 codes), and all four corners decided right.
+
+**Separate gates for the injection and the demodulation made the balance a matter of mismatch.** With the
+centred Q share, five fixed-seed samples at tt (`decide --samples 5`, the tree of commit c916577 with a 9 fF
+Q share) put the comparator's zero from 3.7 codes below to 1.0 code above p, and two samples decided one of
+the two codes wrong. A code is about 1.5 degrees, 1.7 ps at 2.44 GHz, so a few picoseconds of delay mismatch
+between the chain that drove the injection and the one that drove the quad, which the chop does not remove,
+moved the balance by codes. The same tree also drew 3.13 mA at ff_cold; 80 fF of injection and 60 fF of
+dummy load on the demodulation's drive brought that to 2.84 mA with the balance unchanged.
+
+**Swapping the sensed currents ahead of the quad turned the loop's phase by about 18 degrees.** A chop by
+four switches between the sense devices and the quad, with one drive node a half for the injection and the
+quad, put the balance about 12 codes below p at ss_hot and 6.5 at ss_cold. The switches' resistance and
+junctions add a pole in the sense path alone, which moves with the corners. Fix: the chop inverts the shared
+drive node, so the test signal and the demodulation flip together and the quad's product keeps its sign, and
+four PMOS switches behind the quad, which carry only its dc and baseband currents, swap its outputs in step.
+
+
+**Inverting the shared drive node and swapping the quad's outputs left the lo's self-mixing in.** With one
+node a half driving both the injection and the quad, chop inverting that node and four PMOS switches behind
+the quad swapping its outputs in step, tt decided right with the zero 0.95 code above p, but five samples
+at tt read -464 to -94 mV at p - 2 and +195 to +641 mV at p + 2 (`decide`, work tree after commit
+c916577), all zeros several codes below p, and ss_hot, ff_cold and ss_cold each decided p + 2 wrong. The
+lo that reaches the quad's sources through its gate capacitance mixes with the quad's own drive; that
+product is even in the lo and keeps its sign when both flip, so the swap turns it into an offset that the
+cds does not remove, and mismatch makes it large. Fix: back to the chopped injection with the quad's drive
+never inverted, with the lo's gates and the quad about twice as large against delay mismatch.
+
+**Gates twice as large on the lo's path did not narrow the mismatch spread.** With every gate of the lo
+paths and the quad about twice the width (the chopped-injection design otherwise unchanged), the same five
+samples put the zero at -4.1, +0.1, -2.3, -1.4 and +1.2 codes against p (`decide --samples 5`, work tree
+after commit c916577), against -3.7, +0.6, -1.4, -1.3 and +1.0 before, sample by sample alike; ss_hot and
+ff_cold decided p - 2 wrong, and the detector drew 3.56 mA at ff_cold. The spread therefore comes from
+devices that the change left alone, not from the lo gates' delays, and its cause is not found. The design
+went back to the minimum-size lo paths, the one that decides right at the four locked corners; the
+mismatch row stays unmet (`signoff/pending`).

@@ -261,3 +261,116 @@ detector is built.
      - ``doc/search_method.md``, "Time"
      - every decision of the study ran; 17.8 ns of RF time a decision, 4.4 to 6.0 min of CPU a whole search a
        corner
+
+Differential variant: the resonance detector
+--------------------------------------------
+
+R34 to R45 came from the review of the redesigned core and the search study. The detector that answers them
+(``spice/resonance_detector.spice``) chops the injection and compares the settled outputs of the two halves
+of a decision by correlated double sampling. Its figures are from the schematic, from ``decide`` runs with
+``signoff sim signoff/bistune_diff.toml decide`` on a work tree whose netlists and bench equal those of
+commit dc762fc (the locked corners), from earlier trees where named, and from ``make decide-record``
+(``doc/search_method.md``, "Decisions of the resonance detector"). The balance is where the comparator's
+input crosses zero, interpolated between p - 2 and p + 2, in codes against the production pick p.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 16 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure now
+   * - R34
+     - The studied detector decides at random once mismatch is in: four samples read +34.9 to -13.2 mV
+       against 0.04 to 0.12 mV a code
+     - high
+     - the injection's polarity alternates between the two halves of a decision and the comparator sees
+       the difference of the settled outputs (correlated double sampling), so every offset behind the
+       sense devices cancels; 80 fF of injection, a hard-switched quad and two gain stages raise a code to
+       13 to 48 mV at the comparator
+     - ``decide.decisions_right``, rows ``search_decisions`` and ``search_decisions_mismatch``
+     - the four locked corners decide both codes right; in mismatch the balance still spreads by about 1.8
+       codes (sigma, five samples of an earlier tree) and the mismatch row is unmet (``signoff/pending``);
+       the spread was not removed by gates twice as large and its cause is open (``doc/failures.md``)
+   * - R35
+     - The study's figures are of the first-cut loop
+     - medium
+     - the balance and the signal a code retaken on the present core at eight corners
+     - ``make search-loop``, ``doc/search_method.md``, "The present loop"
+     - loop lag 94.8 to 96.2 degrees at p; the studied detector balanced 1.1 to 5.0 codes above p
+       (commit ca3b1ba)
+   * - R36
+     - The phase reference is an rc product, so the balance follows the res and cap corners
+     - high
+     - no rc sets a phase: the test signal is turned by the ratio of 7.2 fF from inverted LO Q to 80 fF
+       from LO I, and the quad's drive sees about the injection's load, so the two LO paths are equally
+       fast at every corner
+     - ``decide`` at the four locked corners and the four crossings
+     - balance +0.2 (ss_hot), +0.8 (tt), +1.3 (ff_cold, from saturated margins) and +1.3 codes (ss_cold);
+       the aim of one code is missed at the cold corners; the crossings are in the record
+   * - R37
+     - Extraction will move the variant's codes down
+     - high
+     - open: the variant is not drawn yet
+     - ``rf_diff.code``, extracted, once drawn
+     - open (``signoff/pending``, ``bistune_diff_layout``)
+   * - R38
+     - The README's results come after its integration and layout sections, and it repeats the datasheet
+     - low
+     - the README opens with the IP, both block diagrams and one table of results; integration, layout,
+       benches and the variant moved to ``doc/``
+     - the README
+     - closed
+   * - R39
+     - ``temp=16.85`` does not put a resistor at 290 K in ngspice 45
+     - medium
+     - the benches hold the sources at 290 K by ``dtemp`` (R28)
+     - every ``rf`` and ``rf_diff`` run checks its source's own noise
+     - closed
+   * - R40
+     - A whole search for every mismatch sample does not fit CI
+     - medium
+     - ``decide`` takes only the decisions at p - 2 and p + 2, in one transient a sample
+     - CI time on a clean clone
+     - 490 to 760 s of CPU a ``decide`` run
+   * - R41
+     - An offset that enters after the output swap is never chopped
+     - high
+     - the sampling point is the comparator's input: every dc path (loads, gain stages, their tails) lies
+       ahead of the cds capacitors, and only those capacitors, the hold switches and the comparator follow
+     - ``decide`` margins
+     - the comparator's own offset (16/0.5 um pair, about 2 mV) against 13 to 48 mV a code
+   * - R42
+     - LO quadrature error adds straight onto the phase reference
+     - high
+     - LO Q enters only through the 7.2 fF share (about a twelfth of the test signal), so its quadrature
+       error turns the balance by less than a tenth of itself
+     - ``decide_plus2`` and ``decide_minus2`` at the locked corners (``make decide-record``)
+     - in the record
+   * - R43
+     - Chop halves timed by both CLK edges depend on CLK's duty cycle
+     - medium
+     - no integration: each half ends on settled outputs, half A a whole cycle from a rising edge and half
+       B from a rising edge to the strobe at the falling edge (14 ns at 45 % duty, about three time
+       constants of the second gain stage); the offsets are the same in both halves whatever their length,
+       so the duty cycle only trims the signal that has settled by the strobe
+     - ``decide`` with CLK at 45 % duty
+     - the locked corners decide right at 45 % duty
+   * - R44
+     - The first decision after the LO starts carries a start transient, and a code change kicks the gates
+     - medium
+     - EN and the LO come on one cycle ahead of the first decision and that cycle is discarded; the code
+       changes at the start of half A, while the comparator's inputs are held
+     - ``decide``: p - 2 after the start cycle, p + 2 after a code change in the same transient
+     - both decisions right at the four locked corners
+   * - R45
+     - CI time does not close once the core is extracted
+     - medium
+     - the two configurations of the drawn core run one after the other, beside ``bistune_diff``; ``decide``
+       runs at four corners and five samples; klu for its transient; each bench's CPU time in
+       ``doc/benches.md``
+     - CI time on a clean clone
+     - see the README

@@ -4,7 +4,10 @@ Bistune is a trimmable low-noise amplifier for the 2.4 GHz ISM band on IHP SG13G
 MOS on a 1.2 V supply (1.14 to 1.26 V, -40 to 85 C). It comes in two variants. Bistune (`bistune`) is a
 single-ended cascode with inductive source degeneration. Bistune-D (`bistune_diff`) drives two halves of
 the stage in antiphase from a 100 ohm balanced source, so the differential signal current stays off the
-die's supply and ground bond wires. Bistune-D is simulated on the schematic only.
+die's supply and ground bond wires. Bistune-D is simulated on the schematic only. It carries a resonance
+detector for a start-up trim search: the radio's LO, injected in series with each half's input loop and
+demodulated from the loop's gate-source voltage, tells whether the loop resonates above or below 2.44 GHz
+at the code under test (`doc/differential.md`). The logic that will run the search is not built yet.
 
 The input match rests on the gate-source capacitance, which drifts with process, temperature and layout,
 so a 4-bit binary MIM bank from gate to source re-centres it. The trim code is set by four static pins (T3
@@ -49,6 +52,9 @@ signoff/bistune_diff.toml -j 6` on a clean clone of commit a674fe7 on 2026-12-24
 PASS`. Each figure is given at its worst corner, and the bench named beside it printed it. RF rows are taken
 at the code the production picker chose at that corner and sample: 7 at tt, 8 at ss_hot, 6 at ff_cold and 5
 at ss_cold for Bistune (`rf.code`), and 7 at tt, 9 at ss_hot, 5 at ff_cold and 5 at ss_cold for Bistune-D.
+These Bistune-D figures precede the resonance detector, which `bistune_diff` now contains; its rows are
+judged again with the detector in place by every CI run. The detector's rows are from `decide` runs on a work
+tree whose netlists equal those of commit dc762fc.
 
 | row | limit | Bistune (extracted, CI run of e5d2e29) | Bistune-D (schematic, signoff run of a674fe7) |
 |---|---|---|---|
@@ -67,6 +73,8 @@ at ss_cold for Bistune (`rf.code`), and 7 at tt, 9 at ss_hot, 5 at ff_cold and 5
 | NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.44 dB (`rf_diff.nf_db`) |
 | S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -21.4 dB (`rf_diff.sdd11_mid_band_max_db`) |
 | core alone, supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | not built |
+| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | right | | right at all four (`decide.decisions_right`, work tree of dc762fc) |
+| the same in five fixed-seed samples at tt (the project's row) | right | | unmet, in `signoff/pending`: the balance spreads about 1.8 codes (sigma) with mismatch |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
 set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) and its figures at every corner in

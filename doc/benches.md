@@ -44,6 +44,7 @@ by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixe
 | `trim_diff` | deck `benches/trim_diff.sp` (typed out by `benches/decks.py`), then `benches/trim_diff_post.py` | step_min_mhz, step_max_mhz of the Sdd11 minimum on a 0.5 MHz grid, the code-8 minimum |
 | `func_diff` | deck `benches/func_diff.sp`, then `benches/func_post.py`: power-up from 0 V, 3 us of settling, a -40 dBm differential tone at code 8 | gain_db, idd_ma |
 | `iip3_diff` | command (`benches/iip3_diff.py`): the pick on Sdd11, power-up from 0 V, two differential tones at -30 and -25 dBm after 2 us | iip3_dbm, with the IM3 and fundamental slopes |
+| `decide` | command (`benches/decide.py`): the pick on Sdd11, then one transient with the resonance detector on: the discarded start cycle, a decision at p - 2, one at p + 2 | code_sweep, decisions_right (0, 1 or 2), margin_low_mv and margin_high_mv (the comparator's input at each strobe, positive when right), idd_search_ma (the detector's own current), cpu_s, wall_s |
 
 The balanced source is one EMF split by two noiseless controlled sources into antiphase halves, each behind
 50 ohm, so that .noise refers the noise to the one differential EMF. Gain is |v(OUTP) - v(OUTN)| over half
@@ -51,6 +52,16 @@ that EMF. NF is taken from .noise between OUTP and OUTN with both source resisto
 from the corner's temperature) and the circuit at the corner's temperature, and the bench refuses the figure
 unless each half's own output noise shows 290 K. The power of a tone is that of both halves together, so
 each half sees half of it.
+
+Every bench but `decide` holds the detector off with the static pins of `benches/pins_diff.spice` (the trim
+code from `.param code`, the radio's LO and the search logic's outputs low). In `decide` the radio's four LO
+phases are 2.44 GHz square waves at CMOS levels with 30 ps edges behind 50 ohm, LO Q a quarter period after
+LO I (`--quadrature DEG` adds DEG degrees), and CLK is 32 MHz at 45 % duty with 100 ps edges behind 50 ohm.
+The logic that will drive the detector is stood in for by flip-flop outputs that switch 150 ps after CLK
+rises, each through a kit buffer (`sg13g2_buf_2`), and STROBE comes from a kit `sg13g2_nor2_1` of CLK and a
+flip-flop output, so it rises at CLK's falling edge. The trim pins follow the same buffers and the die's
+1 kohm. The transient uses klu, which makes it about twice as fast; a transient that stalls at its first
+step is run again without klu and then with 4 ps steps.
 
 ### Run times
 
@@ -65,8 +76,9 @@ seconds of wall time (48 minutes of CPU time) on 6 cores. Each bench at tt on on
 | `trim_diff` | 114 s a sample (10 samples in CI) |
 | `func_diff` | 280 s |
 | `iip3_diff` | 355 s |
+| `decide` | 490 to 760 s a corner or sample, sweep included (schematic, dc762fc's netlists, up to eight runs at once) |
 
-`make characterise` runs `rf_diff`, `stab_diff` and `trim_diff` at tt.
+`make characterise` runs `rf_diff`, `stab_diff`, `trim_diff` and `decide` at tt.
 
 ## Crossings
 

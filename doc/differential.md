@@ -17,8 +17,10 @@ specification's limits on the differential figures. Its block diagram and its re
 | trim_unit_diff | `spice/trim_unit_diff.spice` | G S T VDD VSS |
 | trim_bank_diff | `spice/trim_bank_diff.spice` | G S T0 T1 T2 T3 VDD VSS |
 | lna_bias_diff | `spice/lna_bias_diff.spice` | IREF GP GN VCAS VDD VSS |
-| bistune_diff (core) | `spice/bistune_diff.spice` | RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3 |
-| board (not the IP) | `benches/board_diff.spice` | package, coils, pads, mixer loads, trim drivers |
+| lo_path | `spice/lo_path.spice` | A B SEL SELB EN D VDD VSS |
+| resonance_detector | `spice/resonance_detector.spice` | GP GN SP SN LOIP LOIN LOQP LOQN EN CHOP EQB STROBE DEC VDD VSS |
+| bistune_diff (core) | `spice/bistune_diff.spice` | RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3 LOIP LOIN LOQP LOQN EN CHOP EQB STROBE DEC |
+| board (not the IP) | `benches/board_diff.spice`, static pins in `benches/pins_diff.spice` | package, coils, pads, mixer loads; trim drivers and the idle search pins |
 
 ## Results against the budgets
 
@@ -41,16 +43,70 @@ ff_cold (`doc/failures.md`, "Differential variant"). The differential mode's mu 
 lower edge (0.1 GHz, code 15) at every corner, as the single-ended schematic's was before the package
 (review finding R12). The common mode's minimum lies inside the sweep.
 
-The model, the layout, the crossings, the planted faults and the start-up search are not built for this
-variant (`signoff/pending`).
+The model, the layout, the crossings, the planted faults and the start-up search's logic are not built for
+this variant (`signoff/pending`).
 
-## Start-up search
+## Start-up search: the resonance detector
 
-The start-up search will take its sign decisions from an LO detector. The radio's 2.44 GHz LO is injected
-through 40 fF into each source, in series with the loop, and the loop's gate-source voltage is demodulated by
-the same LO and compared by a latch. A study on the differential schematic chose it over an oscillation
-forced by a negative resistance in series with the loop, which never started (`doc/search_method.md`). At
-the four locked corners and the four crossings the detector's code lies within 2 codes of the production
+The start-up search takes one sign decision at each step of a successive approximation: does the input
+loop resonate above or below 2.44 GHz at the code under test? `resonance_detector` answers it. It is part of
+`bistune_diff`, so every row judges the amplifier with the detector in place, and it draws no current while
+EN is low.
+
+The radio's LO I is injected through 80 fF into each source, across the source bond wire, so that it acts in
+series with the loop; the N half gets the inverted LO. 7.2 fF from the inverted LO Q, summed into the same
+source, turns the test signal, because the loop takes it linearly. One M1 finger on each half's own gate and
+source senses the loop's gate-source voltage, and a double-balanced quad driven by LO I alone demodulates it.
+The quad switches hard, so a ratio could not turn its phase, and its drive sees about the injection's load,
+so both LO paths are equally fast at every corner. No rc product sets a phase. The quad's 4 kohm loads and
+0.5 pF filter, two resistor-loaded gain stages and 0.3 pF coupling capacitors lead to a StrongARM
+comparator, whose result a latch holds on DEC.
+
+A decision takes two CLK cycles. In the first (half A) CHOP is low and EQB is low, which holds the
+comparator's inputs at VDD while the coupling capacitors take up the outputs of the gain stages. At the next
+rising edge EQB is released and CHOP inverts the injection (half B). The comparator is strobed at that
+cycle's falling edge and so sees the change of the outputs between the halves: the signal twice, and none of
+the offsets of the quad, the loads, the gain stages or their tails, which are the same in both halves. Only
+the coupling capacitors, the hold switches and the comparator lie behind the sampling point. A new code is
+set at the start of half A, so its kick on the gates settles while the inputs are held. After EN and the LO
+come on, one cycle is discarded.
+
+| CLK cycle from EN | EN | CHOP | EQB | STROBE | trim code |
+|---|---|---|---|---|---|
+| 0 (discarded) | high | low | low | low | first code |
+| 1 (half A) | high | low | low | low | first code |
+| 2 (half B) | high | high | high | high from the falling edge | first code |
+| 3 (half A) | high | low | low | low until the rising edge | next code |
+| 4 (half B) | high | high | high | high from the falling edge | next code |
+
+DEC is high when the loop resonates above 2.44 GHz, so the code lies below the balance and the search keeps
+the bit. It is valid 1 ns after STROBE rises and held until the next strobe.
+
+| figure | aim | result (schematic) |
+|---|---|---|
+| both decisions right at p - 2 and p + 2, four locked corners | right | right at tt, ss_hot, ff_cold and ss_cold (`decide`) |
+| both decisions right in five fixed-seed samples at tt | right | missed: the balance spreads by about 1.8 codes (sigma), and two of five samples decide one code wrong (earlier tree, `doc/failures.md`) |
+| balance against p | within one code | +0.2 (ss_hot), +0.8 (tt), +1.3 (ff_cold, from saturated margins) and +1.3 codes (ss_cold) |
+| one code's signal at the comparator | three times its offset (about 2 mV) | 13 mV (ss_hot) to 31 mV (tt) and more |
+| current while deciding | at most 3 mA | 2.18 (ss_hot) to 2.84 mA (ff_cold) |
+| decision time | two CLK cycles | two CLK cycles, after one discarded start cycle |
+
+The locked corners' figures are from `decide` runs with `signoff sim signoff/bistune_diff.toml decide` on a
+work tree whose netlists and bench equal those of commit dc762fc. The crossings, 30 samples and the LO's
+quadrature error are recorded in `doc/search_method.md`, "Decisions of the resonance detector".
+
+Off, the detector adds 1.05 fF at each gate, 285 fF at each source (the injection MIMs and the sense finger,
+read as the change of the source node's whole susceptance) and 0.016 dB of NF (1.455 dB with it), and draws
+no current, at tt and code 7 (`signoff sim study/search.toml detector_load --corner tt`, the core with and
+without the detector, commit dc762fc). The aims are 10 fF and 0.1 dB.
+
+### The search study
+
+The method was chosen by a study on the differential schematic. Its LO detector injected the radio's 2.44 GHz LO
+through 40 fF into each source, in series with the loop, demodulated the loop's gate-source voltage by the
+same LO and compared it by a latch. The study chose it over an oscillation forced by a negative resistance in
+series with the loop, which never started (`doc/search_method.md`). On the first-cut loop, at the four locked
+corners and the four crossings, its code lay within 2 codes of the production
 sweep's, with Sdd11 in band at -15.7 dB or better, and a decision needs 17.8 ns of RF time. It adds about
 1 fF at each gate and 0.02 dB of NF at tt when off, and 0.96 mA while searching. On the present banks and
 board (`signoff sim study/search.toml load --corner tt` on the tree of commit 13d6ea2, code 11) it adds
@@ -62,7 +118,8 @@ Retaken on the present core and board with the detector unchanged (`make search-
 code, the detector's output balances 1.1 to 5.0 codes above that code, and its decision at p + 2 is wrong at
 seven of the eight corners: the 12 degree lag, fitted to the first-cut loop, no longer centres the detector.
 
-`make search-study` (outside CI, about two hours) runs the study, with its own configuration
+`make search-study` (outside CI, about two hours) runs the study (its benches now see the core with the
+resonance detector in place and off), with its own configuration
 `study/search.toml` at the four locked corners and the four crossings, and `study/record.py` types out
 `doc/search_method.md`.
 

@@ -45,6 +45,7 @@ The board of Bistune-D (`benches/board_diff.spice`) differs from the single-ende
 | Ld | 10 nH, Q 8, one per side |
 | package | one 1 nH bond wire each on VDD and VSS |
 | mixer input | 100 fF from each of OUTP and OUTN to the die's VSS |
+| search pins | LOIP, LOIN, LOQP and LOQN from the radio's quadrature LO, behind 50 ohm; EN, CHOP, EQB and STROBE from the search logic; DEC into the logic (5 fF); held low by `benches/pins_diff.spice` for static trim pins |
 
 Lg and Ls centre the match on code 7 at tt. With the first-cut unit, Ls held the real part of the input at
 45.3 to 54.4 ohm a side over the four corners at their picked codes (`doc/failures.md`, "Differential

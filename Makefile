@@ -38,7 +38,7 @@ rules: build/bistune.gds
 
 # the two configurations of the drawn core run one after the other, since both extract it, and beside them
 # the differential one; their cores add up to the machine's 8
-SIGNOFF_GROUPS := bistune,bistune_core:3 bistune_diff:5
+SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff:6
 
 signoff: packages netlists layout
 	cat signoff/pending

@@ -6,7 +6,7 @@ DIFF_BENCHES := rf_diff stab_diff trim_diff decide
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
-.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record clean
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record lo-timing clean
 
 all: netlists
 
@@ -163,6 +163,21 @@ decide-record: packages
 	 xargs -r -P $(DECIDE_JOBS) -L 1 sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml $$0 --corner $$1 -j 1 \
 	  --out build/decide/$$0_$$1 > build/decide/$$0_$$1.log 2>&1; echo $$? > build/decide/$$0_$$1.status'
 	$(PYTHON) study/decide_record.py
+
+LO_TIMING_SAMPLES ?= 30
+LO_TIMING_JOBS ?= 2
+
+# outside CI: the timing error between the resonance detector's injection and its demodulation (the detector
+# alone, study/lo_timing.py), nominal and over LO_TIMING_SAMPLES fixed-seed samples at tt, with the kit's
+# mismatch in full and with its size-independent width and length draws at zero; the summaries in
+# build/lo_timing/*.log
+lo-timing: packages
+	rm -rf build/lo_timing && mkdir -p build/lo_timing
+	git describe --always --dirty > build/lo_timing/commit
+	OMP_NUM_THREADS=1 signoff sim study/decide.toml lo_timing --corner tt --out build/lo_timing/nominal > build/lo_timing/nominal.log 2>&1
+	OMP_NUM_THREADS=1 signoff sim study/decide.toml lo_timing lo_timing_no_geometry --corner tt --samples $(LO_TIMING_SAMPLES) \
+	 -j $(LO_TIMING_JOBS) --out build/lo_timing/samples > build/lo_timing/samples.log 2>&1
+	cat build/lo_timing/nominal.log build/lo_timing/samples.log
 
 clean:
 	rm -rf build

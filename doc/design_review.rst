@@ -269,8 +269,9 @@ R34 to R45 came from the review of the redesigned core and the search study. The
 (``spice/resonance_detector.spice``) chops the injection and compares the settled outputs of the two halves
 of a decision by correlated double sampling. Its figures are from the schematic, from ``decide`` runs with
 ``signoff sim signoff/bistune_diff.toml decide`` on a work tree whose netlists and bench equal those of
-commit dc762fc (the locked corners), from earlier trees where named, and from ``make decide-record``
-(``doc/search_method.md``, "Decisions of the resonance detector"). The balance is where the comparator's
+commit dc762fc (the locked corners), from earlier trees where named, from ``make decide-record`` at commit
+ccad9a4, whose netlists and bench equal dc762fc's (``doc/search_method.md``, "Decisions of the resonance
+detector"), and from ``make lo-timing`` at commit f7500e2 (the detector alone). The balance is where the comparator's
 input crosses zero, interpolated between p - 2 and p + 2, in codes against the production pick p.
 
 .. list-table::
@@ -292,9 +293,11 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
        sense devices cancels; 80 fF of injection, a hard-switched quad and two gain stages raise a code to
        13 to 48 mV at the comparator
      - ``decide.decisions_right``, rows ``search_decisions`` and ``search_decisions_mismatch``
-     - the four locked corners decide both codes right; in mismatch the balance still spreads by about 1.8
-       codes (sigma, five samples of an earlier tree) and the mismatch row is unmet (``signoff/pending``);
-       the spread was not removed by gates twice as large and its cause is open (``doc/failures.md``)
+     - the four locked corners and the four crossings decide both codes right; in mismatch the zero spreads
+       by 1.40 codes (sigma, 30 samples at tt), 21 of 30 samples decide both codes right, and the mismatch
+       row is unmet (``signoff/pending``). The timing of the two lo paths spreads by 1.71 ps (about 1.0
+       code), mostly from the kit's per-device length and width draws, which do not shrink with width
+       (``make lo-timing``, ``doc/failures.md``)
    * - R35
      - The study's figures are of the first-cut loop
      - medium
@@ -309,8 +312,9 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
        from LO I, and the quad's drive sees about the injection's load, so the two LO paths are equally
        fast at every corner
      - ``decide`` at the four locked corners and the four crossings
-     - balance +0.2 (ss_hot), +0.8 (tt), +1.3 (ff_cold, from saturated margins) and +1.3 codes (ss_cold);
-       the aim of one code is missed at the cold corners; the crossings are in the record
+     - balance +0.2 (ss_hot), +0.8 (tt), +1.3 (ff_cold, from saturated margins) and +1.3 codes (ss_cold),
+       and +0.30 to +1.56 codes at the crossings; the aim of one code is missed at ff_cold, ss_cold,
+       x_ss_cold_bcs (+1.07) and x_ff_hot_lv (+1.56), where both decisions are still right
    * - R37
      - Extraction will move the variant's codes down
      - high
@@ -342,14 +346,18 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
      - the sampling point is the comparator's input: every dc path (loads, gain stages, their tails) lies
        ahead of the cds capacitors, and only those capacitors, the hold switches and the comparator follow
      - ``decide`` margins
-     - the comparator's own offset (16/0.5 um pair, about 2 mV) against 13 to 48 mV a code
+     - one code is 28.9 mV at the comparator (mean of 30 samples at tt, sigma 3.0 mV); the comparator's
+       own offset is larger than its 16/0.5 um input pair's 2 mV (sigma of the pair's threshold draws): sample
+       8 decided wrong with +18.2 mV at its input, its 2/0.13 um latch pair the likely source, not separated
+       by a run
    * - R42
      - LO quadrature error adds straight onto the phase reference
      - high
      - LO Q enters only through the 7.2 fF share (about a twelfth of the test signal), so its quadrature
        error turns the balance by less than a tenth of itself
      - ``decide_plus2`` and ``decide_minus2`` at the locked corners (``make decide-record``)
-     - in the record
+     - at +2 and -2 degrees every locked corner decides both codes right, and the balance moves by at most
+       0.09 code (+0.11 to +1.37 codes against p)
    * - R43
      - Chop halves timed by both CLK edges depend on CLK's duty cycle
      - medium

@@ -74,7 +74,7 @@ tree whose netlists equal those of commit dc762fc.
 | S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -21.4 dB (`rf_diff.sdd11_mid_band_max_db`) |
 | core alone, supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | not built |
 | start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | right | | right at all four (`decide.decisions_right`, work tree of dc762fc) |
-| the same in five fixed-seed samples at tt (the project's row) | right | | unmet, in `signoff/pending`: the balance spreads about 1.8 codes (sigma) with mismatch |
+| the same in five fixed-seed samples at tt (the project's row) | right | | unmet, in `signoff/pending`: samples 1 and 5 each decide one code wrong; 21 of 30 samples right, zero spread 1.40 codes (sigma) (`make decide-record` at ccad9a4) |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
 set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) and its figures at every corner in

@@ -76,9 +76,15 @@ seconds of wall time (48 minutes of CPU time) on 6 cores. Each bench at tt on on
 | `trim_diff` | 114 s a sample (10 samples in CI) |
 | `func_diff` | 280 s |
 | `iip3_diff` | 355 s |
-| `decide` | 490 to 760 s a corner or sample, sweep included (schematic, dc762fc's netlists, up to eight runs at once) |
+| `decide` | 384 to 698 s a corner or sample, sweep included (schematic, `make decide-record` at ccad9a4, 42 runs, up to six at once) |
 
 `make characterise` runs `rf_diff`, `stab_diff`, `trim_diff` and `decide` at tt.
+
+Outside CI, `make decide-record` runs `decide` over 30 samples at tt, at the crossings and with the LO's
+quadrature error (`doc/search_method.md`, "Decisions of the resonance detector"), and `make lo-timing` runs
+`lo_timing` (`study/lo_timing.py`: the detector alone, the timing error between its injection's and its
+demodulation's drive, about 22 s of CPU a sample) nominal and over 30 samples at tt, with the kit's mismatch
+in full and with its size-independent length and width draws at zero (`doc/failures.md`).
 
 ## Crossings
 

@@ -85,15 +85,22 @@ the bit. It is valid 1 ns after STROBE rises and held until the next strobe.
 | figure | aim | result (schematic) |
 |---|---|---|
 | both decisions right at p - 2 and p + 2, four locked corners | right | right at tt, ss_hot, ff_cold and ss_cold (`decide`) |
-| both decisions right in five fixed-seed samples at tt | right | missed: the balance spreads by about 1.8 codes (sigma), and two of five samples decide one code wrong (earlier tree, `doc/failures.md`) |
-| balance against p | within one code | +0.2 (ss_hot), +0.8 (tt), +1.3 (ff_cold, from saturated margins) and +1.3 codes (ss_cold) |
+| both decisions right in five fixed-seed samples at tt | right | missed: samples 1 and 5 each decide one code wrong; 21 of 30 samples decide both right (`make decide-record`) |
+| residual offset over the samples, sigma | a third of a code | missed: 1.40 codes over 30 samples at tt (`make decide-record`); the lo paths' timing alone spreads it by about 1.0 code (`make lo-timing`) |
+| balance against p, locked corners | within one code | +0.2 (ss_hot), +0.8 (tt); missed at ff_cold (+1.3, from saturated margins) and ss_cold (+1.3 codes) |
+| balance against p, crossings | within one code | +0.30 (x_ff_cold_bcs), +0.58 (x_ss_hot_wcs); missed at x_ss_cold_bcs (+1.07) and x_ff_hot_lv (+1.56 codes); all decide both right (`make decide-record`) |
+| balance with the LO's quadrature error at +2 and -2 degrees, locked corners | within one and a half codes | +0.11 to +1.37 codes, each within 0.09 code of the same corner without the error; all decide both right (`make decide-record`) |
 | one code's signal at the comparator | three times its offset (about 2 mV) | 13 mV (ss_hot) to 31 mV (tt) and more |
 | current while deciding | at most 3 mA | 2.18 (ss_hot) to 2.84 mA (ff_cold) |
 | decision time | two CLK cycles | two CLK cycles, after one discarded start cycle |
 
 The locked corners' figures are from `decide` runs with `signoff sim signoff/bistune_diff.toml decide` on a
 work tree whose netlists and bench equal those of commit dc762fc. The crossings, 30 samples and the LO's
-quadrature error are recorded in `doc/search_method.md`, "Decisions of the resonance detector".
+quadrature error are from `make decide-record` at commit ccad9a4, whose netlists and bench equal dc762fc's,
+recorded in `doc/search_method.md`, "Decisions of the resonance detector". `make lo-timing` (outside CI,
+`study/lo_timing.py`, commit f7500e2) takes the timing error between the injection's and the
+demodulation's drive with the detector alone: 2.70 ps nominal and 1.71 ps sigma over 30 samples at tt, or
+0.85 ps with the kit's size-independent length and width draws at zero (`doc/failures.md`).
 
 Off, the detector adds 1.05 fF at each gate, 285 fF at each source (the injection MIMs and the sense finger,
 read as the change of the source node's whole susceptance) and 0.016 dB of NF (1.455 dB with it), and draws

@@ -350,3 +350,18 @@ ff_cold decided p - 2 wrong, and the detector drew 3.56 mA at ff_cold. The sprea
 devices that the change left alone, not from the lo gates' delays, and its cause is not found. The design
 went back to the minimum-size lo paths, the one that decides right at the four locked corners; the
 mismatch row stays unmet (`signoff/pending`).
+
+**The lo paths' timing, set mostly by the kit's size-independent length and width draws, spreads the
+balance by about a code.** A code is 1.5 degrees of loop lag at tt, 1.7 ps at 2.44 GHz, and every
+picosecond between the injection's drive and the quad's drive that the chop does not remove moves the
+balance by 0.6 code. The detector alone (`make lo-timing`, bench `lo_timing` of `study/decide.toml`,
+`study/lo_timing.py`, schematic, commit f7500e2) puts that error at 2.70 ps nominal, which the Q share
+centres, and spreads it by 1.71 ps (sigma, 30 fixed-seed samples at tt), about 1.0 code. With the kit's
+per-device length and width draws set to zero (2 nm and 4 nm whatever the device's size, bench
+`lo_timing_no_geometry`), the spread is 0.85 ps. Those draws do not shrink with a device's width, which is
+why gates twice as wide left the samples' zeros where they were. The aim, a third of a code, is 0.57 ps: out
+of reach for two separate chains of four gates each even without the length and width draws. What stands
+open for the next attempt: fewer gates between the shared LO input and the two capacitors, or a decision that
+does not rest on the timing of two paths. The comparator adds its own offset: sample 8 at tt decided p - 2
+wrong with +18.2 mV at its input and sample 2 decided p + 2 right with -6.7 mV (`make decide-record`); its
+2 um latch pair at 0.13 um is the likely source, not separated by a run.

@@ -21,13 +21,18 @@ netlists:
 # the drawn core; GDS stays under build/
 layout: build/bistune.gds
 
+# The kit's PCell library writes each preprocessed device module to a fixed name in the temporary folder and
+# deletes it after loading, so two KLayout runs that start together (signoff builds faults side by side) can
+# lose a module between them. Each run here has a temporary folder of its own.
+KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 build/bistune.gds: layout/bistune.py
 	mkdir -p build
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bistune.py -rd out=$@
+	$(KLAYOUT) -r layout/bistune.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # the committed picture of the drawn core
 layout-png: build/bistune.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/layout.png
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=$< -rd png=doc/layout.png; status=$$?; rm -rf $$tmp; exit $$status
 
 unit: packages
 	$(PYTHON) -m pytest -q

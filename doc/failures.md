@@ -130,6 +130,14 @@ extracted run replaced the section of the schematic run of commit f14aa8e. The s
 "Schematic of", and the schematic crossings were run again (`make crossings SCHEMATIC=1`) on the same commit
 as the extracted ones.
 
+**A planted fault's layout build failed: the kit's rfnmos PCell was missing.** In the CI run of commit
+e3b6988 on a clean clone, the fault `output_resistor_as_rhigh` of `bistune` ended in error: its `make
+layout` stopped at `layout/bistune.py` line 207 ('NoneType' object has no attribute 'dbbox'), after the
+kit's PCell library had reported rfnmosHV_code.py as not found. The library writes each module that it
+preprocesses to a fixed name in the temporary folder and deletes it after loading; signoff builds the faults
+side by side, so one KLayout run deleted the module that the other was loading, and the library came up
+without rfnmos. Fix: every KLayout run of the Makefile has a temporary folder of its own (`TMPDIR`).
+
 ## Model
 
 The first cut of the model took the gate-source branch's resistance at code 0 as R_g and only the

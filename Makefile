@@ -42,8 +42,9 @@ rules: build/bistune.gds
 	$(PYTHON) layout/rules.py build/bistune.gds
 
 # the two configurations of the drawn core run one after the other, since both extract it, and beside them
-# the differential one; their cores add up to the machine's 8
-SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff:6
+# the differential one: 2 and 7 cores, one more than the machine's 8 while the drawn core's group runs (about
+# 17 minutes in the CI run of commit e3b6988), so that the differential one has 7 of them after that
+SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff:7
 
 signoff: packages netlists layout
 	cat signoff/pending

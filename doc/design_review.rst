@@ -378,7 +378,8 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
      - CI time does not close once the core is extracted
      - medium
      - the two configurations of the drawn core run one after the other, beside ``bistune_diff``; ``decide``
-       runs at four corners and five samples; klu for its transient; each bench's CPU time in
-       ``doc/benches.md``
+       runs at four corners and five samples, and its rows come first; klu for its transient; each
+       bench's CPU time in the README
      - CI time on a clean clone
-     - see the README
+     - 28 min 57 s, the CI run of commit f225096 on a clean clone with an empty HOME; ``decide`` 490 s of
+       CPU a run at tt

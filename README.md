@@ -41,40 +41,45 @@ Bistune-D:
      SRCP --[Ls 1.07 nH]-- board ground, SRCN --[Ls 1.07 nH]-- board ground (side by side, k 0.3)
      lna_bias_diff: one replica 1:26, one Rb 62 kohm to each gate, VCAS shared with 16 pF
      VDD --||40 pF--[7 ohm]-- VSS (damped supply decap), T3..T0 to both banks
+     resonance_detector (no current with EN low), for the start-up search:
+       radio's LO I --[chop by CHOP]--||80 fF-- SP (inverted: SN), inverted LO Q --[chop]--||7.2 fF-- SP (SN)
+       GP-SP, GN-SN -- sense finger each -- quad driven by LO I -- 4 kohm, 0.5 pF -- two gain stages
+       --||0.3 pF (held by EQB)-- StrongARM comparator on STROBE -- latch -- DEC
 ```
 
 ## Results
 
-The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted netlist of
-`build/bistune.gds`, and signoff marks these runs "configured"), from `.ci/run` on a clean clone of commit
-e5d2e29 on 2026-12-24. The Bistune-D figures are from the schematic, from `signoff run
-signoff/bistune_diff.toml -j 6` on a clean clone of commit a674fe7 on 2026-12-24, which ended `SIGNOFF
-PASS`. Each figure is given at its worst corner, and the bench named beside it printed it. RF rows are taken
-at the code the production picker chose at that corner and sample: 7 at tt, 8 at ss_hot, 6 at ff_cold and 5
-at ss_cold for Bistune (`rf.code`), and 7 at tt, 9 at ss_hot, 5 at ff_cold and 5 at ss_cold for Bistune-D.
-These Bistune-D figures precede the resonance detector, which `bistune_diff` now contains; its rows are
-judged again with the detector in place by every CI run. The detector's rows are from `decide` runs on a work
-tree whose netlists equal those of commit dc762fc.
+All figures are from one run of `.ci/run` on a clean clone of commit f225096 with an empty HOME on
+2026-12-25. The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted
+netlist of `build/bistune.gds`, and signoff marks these runs "configured"); that run ended `SIGNOFF PASS` for
+`bistune` and `bistune_core`. The Bistune-D figures are from the schematic with the resonance detector in
+place and off; `bistune_diff` ended `SIGNOFF OPEN`, its one open row being the detector's decisions under
+mismatch, which stands in `signoff/pending`. Each figure is given at its worst corner, and the bench named
+beside it printed it. RF rows are taken at the code the production picker chose at that corner and sample: 7
+at tt, 8 at ss_hot, 6 at ff_cold and 5 at ss_cold for Bistune (`rf.code`), and 7 at tt, 8 at ss_hot, 4 at
+ff_cold and 4 at ss_cold for Bistune-D (`rf_diff.code`). At ss_hot, ff_cold and ss_cold these are one code below the picks of the core without
+the detector (9, 5 and 5, `doc/search_method.md`, "The present loop"): off, the detector loads each source
+with 285 fF.
 
-| row | limit | Bistune (extracted, CI run of e5d2e29) | Bistune-D (schematic, signoff run of a674fe7) |
+| row | limit | Bistune (extracted) | Bistune-D (schematic) |
 |---|---|---|---|
-| S11 (Sdd11) over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB, ss_cold, code 5 (`rf.s11_band_max_db`) | -20.7 dB, ff_cold; -22.2 dB at tt (`rf_diff.sdd11_band_max_db`) |
-| voltage gain at 2.44 GHz | at least 12 dB | 15.4 dB, ss_hot (`rf.gain_db`) | 15.1 dB, ss_hot; 16.7 dB at tt (`rf_diff.gain_db`) |
+| S11 (Sdd11) over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB, ss_cold, code 5 (`rf.s11_band_max_db`) | -20.2 dB, ff_cold, code 4; -22.0 dB at tt (`rf_diff.sdd11_band_max_db`) |
+| voltage gain at 2.44 GHz | at least 12 dB | 15.4 dB, ss_hot (`rf.gain_db`) | 15.0 dB, ss_hot; 16.6 dB at tt (`rf_diff.gain_db`) |
 | voltage gain at 2.44 GHz, the project's ceiling | at most 20 dB | 18.2 dB, ff_cold (`rf.gain_db`) | no row; 17.9 dB at ff_cold (`rf_diff.gain_db`) |
-| NF at 2.44 GHz | at most 3.5 dB | 1.98 dB, ss_hot (`rf.nf_db`) | 1.87 dB, ss_hot (`rf_diff.nf_db`) |
-| IIP3 | at least -12 dBm | -3.9 dBm, tt (`iip3.iip3_dbm`) | -1.5 dBm, tt (`iip3_diff.iip3_dbm`) |
+| NF at 2.44 GHz | at most 3.5 dB | 1.98 dB, ss_hot (`rf.nf_db`) | 1.88 dB, ss_hot (`rf_diff.nf_db`) |
+| IIP3 | at least -12 dBm | -3.9 dBm, tt (`iip3.iip3_dbm`) | -1.3 dBm, tt (`iip3_diff.iip3_dbm`) |
 | supply plus reference current | at most 12 mA | 6.10 mA, tt (`func.idd_ma`) | 10.54 mA, tt (`func_diff.idd_ma`) |
-| trim step, smallest | at least 10 MHz | 12.4 MHz, tt, 10 mismatch samples (`trim.step_min_mhz`) | 14.6 MHz, tt, 10 mismatch samples (`trim_diff.step_min_mhz`) |
-| trim step, largest | at most 40 MHz | 16.1 MHz, tt, 10 mismatch samples (`trim.step_max_mhz`) | 20.3 MHz, tt, 10 mismatch samples (`trim_diff.step_max_mhz`) |
+| trim step, smallest | at least 10 MHz | 12.4 MHz, tt, 10 mismatch samples (`trim.step_min_mhz`) | 14.4 MHz, tt, 10 mismatch samples (`trim_diff.step_min_mhz`) |
+| trim step, largest | at most 40 MHz | 16.1 MHz, tt, 10 mismatch samples (`trim.step_max_mhz`) | 20.1 MHz, tt, 10 mismatch samples (`trim_diff.step_max_mhz`) |
 | mu, 0.1 to 10 GHz, all codes (Bistune-D: differential mode) | at least 1 | 1.64 at 0.53 GHz, code 0, ss_hot (`stab.mu_min`, `stab.mu_min_ghz`) | 1.84 at 0.1 GHz, code 15, ss_hot (`stab_diff.mu_dd_min`) |
-| mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | | 1.31 at 0.53 GHz, code 0, ss_hot (`stab_diff.mu_cc_min`) |
-| whole circuit from power-up, gain | at least 12 dB | 15.4 dB, ss_hot; 16.8 dB at tt (`func.gain_db`) | 15.1 dB, ss_hot; 16.6 dB at tt (`func_diff.gain_db`) |
+| mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | | 1.33 at 0.53 GHz, code 0, ss_hot (`stab_diff.mu_cc_min`) |
+| whole circuit from power-up, gain | at least 12 dB | 15.4 dB, ss_hot; 16.8 dB at tt (`func.gain_db`) | 15.0 dB, ss_hot; 16.5 dB at tt (`func_diff.gain_db`) |
 | model NF against .noise | within 0.4 dB | 0.080 dB, ss_hot, model against extracted (`model.nf_error_db`) | not built |
-| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.44 dB (`rf_diff.nf_db`) |
-| S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -21.4 dB (`rf_diff.sdd11_mid_band_max_db`) |
+| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.46 dB (`rf_diff.nf_db`) |
+| S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -20.1 dB (`rf_diff.sdd11_mid_band_max_db`) |
 | core alone, supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | not built |
-| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | right | | right at all four (`decide.decisions_right`, work tree of dc762fc) |
-| the same in five fixed-seed samples at tt (the project's row) | right | | unmet, in `signoff/pending`: samples 1 and 5 each decide one code wrong; 21 of 30 samples right, zero spread 1.40 codes (sigma) (`make decide-record` at ccad9a4) |
+| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | 2 right | | 2 right at all four; the least margin at the comparator 24.7 mV, ss_hot (`decide.decisions_right`, `decide.margin_high_mv`) |
+| the same in five fixed-seed samples at tt (the project's row) | 2 right | | unmet, in `signoff/pending`: samples 1 and 5 each decide one code wrong (margins -17.1 and -15.9 mV) (`decide`); over 30 samples 21 decide both right, and the comparator's zero spreads 1.40 codes (sigma) (`make decide-record` at ccad9a4, outside CI) |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
 set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) and its figures at every corner in
@@ -106,11 +111,40 @@ sets itself up the same way:
 CI (`.ci/run`) checks the tools and the kit, installs the packages, checks that `spice/lna_stage.spice`,
 `benches/stab.sp` and `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`),
 and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`,
-`signoff/bistune_core.toml` and `signoff/bistune_diff.toml`. The CI run of commit 8ef527a on a clean clone
-with an empty HOME took 17 minutes 2 seconds of wall time on this machine's 8 cores on 2026-12-24, including
-the three planted faults. It ended `SIGNOFF PASS` for `bistune`, `bistune_core` and `bistune_diff`, and
-printed the four rows of `signoff/pending` (the differential variant's layout, search, model and faults,
-not built yet).
+`signoff/bistune_core.toml` and `signoff/bistune_diff.toml`, the first two one after the other on 2 cores
+and beside them the third on 7 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit f225096 on a clean
+clone with an empty HOME took 28 minutes 57 seconds of wall time on this machine's 8 cores on 2026-12-25,
+including the three planted faults. It ended `SIGNOFF PASS` for `bistune` and `bistune_core`, and `SIGNOFF
+OPEN` for `bistune_diff`, whose one open row, the detector's decisions in five mismatch samples, stands in
+`signoff/pending`. It printed the five rows of `signoff/pending`: the differential variant's layout, search
+logic, model and faults, not built yet, and that decide row, unmet after three recorded attempts. The
+`spec` groups took 950 s (`bistune`) and 1713 s (`bistune_diff`) of wall time.
+
+Each bench's CPU time, user and system, for one run at tt without mismatch, from `/usr/bin/time` around
+`signoff sim CONFIG BENCH --corner tt --samples 0` on the clean clone of commit f225096 (four at a time on
+the 8 cores, 2026-12-25; the single-ended benches include the extraction of the drawn core, a few seconds),
+and the runs that CI makes of it:
+
+| configuration | bench | CPU a run | runs in CI |
+|---|---|---|---|
+| `bistune` (extracted) | `rf` | 24 s | 4 corners |
+| | `stab` | 21 s | 4 corners |
+| | `trim` | 37 s | 10 samples at tt |
+| | `func` | 108 s | 4 corners |
+| | `iip3` | 190 s | tt |
+| | `model` | 60 s | 4 corners |
+| | `zin` | 3 s | none (no row reads it) |
+| `bistune_core` (extracted) | `idd` | 4 s | tt |
+| `bistune_diff` (schematic) | `rf_diff` | 147 s | 4 corners |
+| | `stab_diff` | 120 s | 4 corners |
+| | `trim_diff` | 192 s | 10 samples at tt |
+| | `func_diff` | 329 s | 4 corners |
+| | `iip3_diff` | 486 s | tt |
+| | `decide` | 490 s | 4 corners and 5 samples at tt |
+
+In the CI run the decide runs printed 479 to 592 s of CPU (`decide.cpu_s`), and one `trim_diff` sample (7)
+took 520 s of wall time against 200 to 415 s for the others, since one of its operating points fell back
+to source stepping.
 
 ## Documents
 

@@ -65,18 +65,14 @@ step is run again without klu and then with 4 ps steps.
 
 ### Run times
 
-The signoff run of commit a674fe7 (`signoff run signoff/bistune_diff.toml -j 6`) took 10 minutes 27
-seconds of wall time (48 minutes of CPU time) on 6 cores. Each bench at tt on one ngspice thread under
-`signoff sim` (the first-cut circuit with Ls 1.05 nH) took:
-
-| bench | time |
-|---|---|
-| `rf_diff` | 61 s |
-| `stab_diff` | 64 s |
-| `trim_diff` | 114 s a sample (10 samples in CI) |
-| `func_diff` | 280 s |
-| `iip3_diff` | 355 s |
-| `decide` | 384 to 698 s a corner or sample, sweep included (schematic, `make decide-record` at ccad9a4, 42 runs, up to six at once) |
+The CI run of commit f225096 (`.ci/run` on a clean clone, 2026-12-25) took 28 minutes 57 seconds; its
+`bistune_diff` spec group took 1713 s of wall time on 7 cores, beside the drawn core's two configurations
+on 2. The README lists each bench's CPU time for one run at tt (`signoff sim CONFIG BENCH --corner tt
+--samples 0` under `/usr/bin/time`, same clone) and the runs that CI makes of it. The nine `decide` runs
+(490 s of CPU at tt, 479 to 592 s in the CI run) are the largest share, so the detector's rows come first
+in `signoff/bistune_diff.toml`: in the CI run of commit e3b6988 signoff started the runs in the order of
+the rows. In `make decide-record` at ccad9a4 (42 runs,
+up to six at once) a `decide` run took 384 to 698 s of CPU, sweep included.
 
 `make characterise` runs `rf_diff`, `stab_diff`, `trim_diff` and `decide` at tt.
 

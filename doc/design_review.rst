@@ -339,7 +339,8 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
      - medium
      - ``decide`` takes only the decisions at p - 2 and p + 2, in one transient a sample
      - CI time on a clean clone
-     - 490 to 760 s of CPU a ``decide`` run
+     - 384 to 698 s of CPU a ``decide`` run, sweep included (``make decide-record`` at ccad9a4, 42 runs);
+       479 to 592 s in the CI run of commit f225096
    * - R41
      - An offset that enters after the output swap is never chopped
      - high
@@ -348,8 +349,8 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
      - ``decide`` margins
      - one code is 28.9 mV at the comparator (mean of 30 samples at tt, sigma 3.0 mV); the comparator's
        own offset is larger than its 16/0.5 um input pair's 2 mV (sigma of the pair's threshold draws): sample
-       8 decided wrong with +18.2 mV at its input, its 2/0.13 um latch pair the likely source, not separated
-       by a run
+       8 decided wrong with +18.2 mV at its input, and sample 19 one of its two decisions with +28.8 and
+       +49.7 mV; its 2/0.13 um latch pair is the likely source, not separated by a run
    * - R42
      - LO quadrature error adds straight onto the phase reference
      - high

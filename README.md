@@ -86,7 +86,11 @@ set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) a
 [doc/datasheet.md](doc/datasheet.md). The budgets of Bistune-D are in [doc/differential.md](doc/differential.md).
 
 `signoff/pending` holds no entry for Bistune: every row of its specification has its figure, and the model,
-its row, the planted faults, the project's own rule script and the datasheet are built.
+its row, the planted faults, the project's own rule script and the datasheet are built. For Bistune-D it
+holds the layout, the search logic, the model and the planted faults, not built yet, the decide row in
+mismatch samples, and the detector's aim of a balance within one code of the production pick, missed at
+two locked corners and two crossings (`doc/differential.md`; this last row was added after the CI run of
+f225096, which printed the other five).
 
 ## Use
 

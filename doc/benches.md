@@ -71,16 +71,16 @@ on 2. The README lists each bench's CPU time for one run at tt (`signoff sim CON
 --samples 0` under `/usr/bin/time`, same clone) and the runs that CI makes of it. The nine `decide` runs
 (490 s of CPU at tt, 479 to 592 s in the CI run) are the largest share, so the detector's rows come first
 in `signoff/bistune_diff.toml`: in the CI run of commit e3b6988 signoff started the runs in the order of
-the rows. In `make decide-record` at ccad9a4 (42 runs,
-up to six at once) a `decide` run took 384 to 698 s of CPU, sweep included.
+the rows. In `make decide-record` at ccad9a4 (42 runs, up to six at once) a `decide` run took 384 to 698 s
+of CPU, sweep included.
 
 `make characterise` runs `rf_diff`, `stab_diff`, `trim_diff` and `decide` at tt.
 
 Outside CI, `make decide-record` runs `decide` over 30 samples at tt, at the crossings and with the LO's
 quadrature error (`doc/search_method.md`, "Decisions of the resonance detector"), and `make lo-timing` runs
 `lo_timing` (`study/lo_timing.py`: the detector alone, the timing error between its injection's and its
-demodulation's drive, about 22 s of CPU a sample) nominal and over 30 samples at tt, with the kit's mismatch
-in full and with its size-independent length and width draws at zero (`doc/failures.md`).
+demodulation's drive, about 22 s of CPU a sample at commit f7500e2) nominal and over 30 samples at tt, with
+the kit's mismatch in full and with its size-independent length and width draws at zero (`doc/failures.md`).
 
 ## Crossings
 

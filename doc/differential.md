@@ -95,10 +95,10 @@ the bit. It is valid 1 ns after STROBE rises and held until the next strobe.
 | decision time | two CLK cycles | two CLK cycles, after one discarded start cycle |
 
 The locked corners' figures are from `decide` runs with `signoff sim signoff/bistune_diff.toml decide` on a
-work tree whose netlists and bench equal those of commit dc762fc. The CI run of commit f225096 (clean clone,
-2026-12-25) decided the same: both right at the four locked corners, with margins of 24.7 mV (ss_hot, p +
-2) and more, and one wrong in samples 1 and 5 (-17.1 and -15.9 mV), both right in samples 2 to 4. The crossings, 30 samples and the LO's
-quadrature error are from `make decide-record` at commit ccad9a4, whose netlists and bench equal dc762fc's,
+work tree whose netlists and bench equal those of commit dc762fc. The CI run of commit f225096 (clean
+clone, 2026-12-25) decided the same: both right at the four locked corners, with margins of 24.7 mV
+(ss_hot, p + 2) and more, one code wrong in samples 1 and 5 (-17.1 and -15.9 mV), and both right in
+samples 2 to 4. The crossings, 30 samples and the LO's quadrature error are from `make decide-record` at commit ccad9a4, whose netlists and bench equal dc762fc's,
 recorded in `doc/search_method.md`, "Decisions of the resonance detector". `make lo-timing` (outside CI,
 `study/lo_timing.py`, commit f7500e2) takes the timing error between the injection's and the
 demodulation's drive with the detector alone: 2.70 ps nominal and 1.71 ps sigma over 30 samples at tt, or

@@ -138,6 +138,14 @@ preprocesses to a fixed name in the temporary folder and deletes it after loadin
 side by side, so one KLayout run deleted the module that the other was loading, and the library came up
 without rfnmos. Fix: every KLayout run of the Makefile has a temporary folder of its own (`TMPDIR`).
 
+**One `trim_diff` sample runs twice as long as the others.** In the CI run of commit f225096, sample 7 at tt
+took 520 s of wall time against 200 to 415 s for the other nine: at code 6 its operating point failed
+dynamic and true gmin stepping and only source stepping found it, 3.5 minutes of CPU for that one point
+(the same deck alone). Run beside about 25 other ngspice processes on the 8 cores, the same sample went past
+the bench's 20 minute time-out and gave no value. `.option rshunt=1e12` found that point in 4 s but made the whole sample's
+deck slower, so it was not kept. The cause, which nodes stop Newton's method there, is not separated; not
+fixed.
+
 ## Model
 
 The first cut of the model took the gate-source branch's resistance at code 0 as R_g and only the
@@ -371,5 +379,6 @@ why gates twice as wide left the samples' zeros where they were. The aim, a thir
 of reach for two separate chains of four gates each even without the length and width draws. What stands
 open for the next attempt: fewer gates between the shared LO input and the two capacitors, or a decision that
 does not rest on the timing of two paths. The comparator adds its own offset: sample 8 at tt decided p - 2
-wrong with +18.2 mV at its input and sample 2 decided p + 2 right with -6.7 mV (`make decide-record`); its
-2 um latch pair at 0.13 um is the likely source, not separated by a run.
+wrong with +18.2 mV at its input, sample 19 decided one of its two codes wrong with +28.8 and +49.7 mV, and
+sample 2 decided p + 2 right with -6.7 mV (`make decide-record`); its 2 um latch pair at 0.13 um is the
+likely source, not separated by a run.

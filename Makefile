@@ -6,7 +6,7 @@ DIFF_BENCHES := rf_diff stab_diff trim_diff decide
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
-.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record lo-timing clean
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record whole-search lo-timing clean
 
 all: netlists
 
@@ -169,6 +169,30 @@ decide-record: packages
 	 xargs -r -P $(DECIDE_JOBS) -L 1 sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml $$0 --corner $$1 -j 1 \
 	  --out build/decide/$$0_$$1 > build/decide/$$0_$$1.log 2>&1; echo $$? > build/decide/$$0_$$1.status'
 	$(PYTHON) study/decide_record.py
+
+WHOLE_SEARCH_JOBS ?= 6
+WHOLE_SEARCH_SAMPLES ?= 5
+WHOLE_SEARCH_CROSSINGS ?= $(CROSSINGS)
+
+# outside CI: the whole start-up search from power-up (bench search of study/decide.toml) on the differential
+# schematic, over WHOLE_SEARCH_SAMPLES fixed-seed mismatch samples at tt (seeds 1 up) and once at each of
+# WHOLE_SEARCH_CROSSINGS. A run costs 15 to 25 minutes of CPU. At most WHOLE_SEARCH_JOBS runs at a time, each
+# one ngspice thread: the samples go first with all the jobs, then the crossings. A run that fails keeps its
+# log and exit status for the record, and the others go on. study/whole_search_record.py then rewrites its
+# own section of doc/search_method.md (run alone, it retypes the section from build/whole_search).
+whole-search: packages
+	rm -rf build/whole_search && mkdir -p build/whole_search
+	date -u +"%Y-%m-%d %H:%M UTC" > build/whole_search/date
+	git describe --always --dirty > build/whole_search/commit
+	echo $(WHOLE_SEARCH_SAMPLES) > build/whole_search/samples
+	for c in $(WHOLE_SEARCH_CROSSINGS); do echo $$c; done > build/whole_search/crossings
+	if [ $(WHOLE_SEARCH_SAMPLES) -gt 0 ]; then \
+	 OMP_NUM_THREADS=1 signoff sim study/decide.toml search --corner tt --samples $(WHOLE_SEARCH_SAMPLES) -j $(WHOLE_SEARCH_JOBS) \
+	  --out build/whole_search/search_tt > build/whole_search/search_tt.log 2>&1; echo $$? > build/whole_search/search_tt.status; fi
+	xargs -r -P $(WHOLE_SEARCH_JOBS) -I{} sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml search --corner {} --samples 0 -j 1 \
+	  --out build/whole_search/search_{} > build/whole_search/search_{}.log 2>&1; echo $$? > build/whole_search/search_{}.status' \
+	  < build/whole_search/crossings
+	$(PYTHON) study/whole_search_record.py
 
 LO_TIMING_SAMPLES ?= 30
 LO_TIMING_JOBS ?= 2

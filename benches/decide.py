@@ -21,6 +21,7 @@ FIRST_EDGE = 0.5e-9
 CLOCK_TO_OUTPUT = 150e-12
 LOGIC_EDGE = 50e-12
 READ_AFTER = 3e-9
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COMPARATOR = ("v(xdut.xdetector.ina)", "v(xdut.xdetector.inb)")
 
 # transients of this core that stop at their first steps run again without klu, then with shorter steps
@@ -64,17 +65,37 @@ def trim_pins(codes):
     return lines
 
 
-def body(env, low, high, quadrature_deg):
+def picoseconds(seconds):
+    """A time to a femtosecond: the lo's edges must keep their quarter period microseconds into a run."""
+    return f"{seconds * 1e12:.3f}p"
+
+
+def lo_sources(start, quadrature_deg=0.0):
+    """The radio's quadrature lo from start on: cmos levels with LO_EDGE edges behind 50 ohm each, lo q a
+    quarter period and quadrature_deg after lo i."""
     period = 1 / LO
     half = period / 2 - LO_EDGE
-    delay_q = LO_START + period / 4 + quadrature_deg / 360 * period
-    lo = []
-    for name, delay, inverted in (("loip", LO_START, False), ("loin", LO_START, True), ("loqp", delay_q, False), ("loqn", delay_q, True)):
+    delay_q = start + period / 4 + quadrature_deg / 360 * period
+    lines = []
+    for name, delay, inverted in (("loip", start, False), ("loin", start, True), ("loqp", delay_q, False), ("loqn", delay_q, True)):
         first, second = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-        lo += [
-            f"v{name} {name}_src vss_die pulse({first} {second} {delay:.6g} {LO_EDGE:g} {LO_EDGE:g} {half:.6g} {period:.6g})",
+        lines += [
+            f"v{name} {name}_src vss_die pulse({first} {second} {picoseconds(delay)} {LO_EDGE:g} {LO_EDGE:g} {picoseconds(half)} {picoseconds(period)})",
             f"r{name} {name}_src {name} 50",
         ]
+    return lines
+
+
+def clock_source():
+    """The radio's 32 MHz clock at DUTY behind 50 ohm, rising first at FIRST_EDGE."""
+    high_time = DUTY / CLK - CLK_EDGE
+    return [
+        f"vclk clk_src vss_die pulse(0 {{vdd}} {FIRST_EDGE:g} {CLK_EDGE:g} {CLK_EDGE:g} {high_time:.6g} {1 / CLK:.6g})",
+        "rclk clk_src clk 50",
+    ]
+
+
+def body(env, low, high, quadrature_deg):
 
     # cycle 0 is the discarded start cycle; each decision is one cycle with EQB low and one with it high,
     # the injection's polarity swapped between them, and the strobe at the second cycle's falling edge
@@ -83,16 +104,14 @@ def body(env, low, high, quadrature_deg):
     chop = [0, 0, 1, 0, 1, 1]
     release = [0, 0, 1, 0, 1, 1]
     strobe_blocked = [1, 1, 0, 1, 0, 1]
-    high_time = DUTY / CLK - CLK_EDGE
     return "\n".join(
         [
-            f".include {Path(os.environ.get('PDK_ROOT', '')) / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+            f".include {STANDARD_CELLS}",
             balanced_source(env, "dc 0"),
             "* the radio's quadrature lo, cmos levels with 30 ps edges, 50 ohm each",
-            *lo,
+            *lo_sources(LO_START, quadrature_deg),
             "* the radio's 32 MHz clock at 45 % duty",
-            f"vclk clk_src vss_die pulse(0 {{vdd}} {FIRST_EDGE:g} {CLK_EDGE:g} {CLK_EDGE:g} {high_time:.6g} {1 / CLK:.6g})",
-            "rclk clk_src clk 50",
+            *clock_source(),
             *logic_output("en", "en", enable, initial=0),
             *logic_output("chop", "chop", chop),
             *logic_output("eqb", "eqb", release),

@@ -22,16 +22,21 @@ def main():
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 4:
         raise rf.MeasurementError(f"{path}: expected time, v(out), time, v(emf) columns")
-    time, vout, vemf = data[:, 0], data[:, 1], data[:, 3]
-    start = TONE_START + SETTLE
-    count = PERIODS * SAMPLES_PER_PERIOD
+    gain, out = tone_gain(data[:, 0], data[:, 1], data[:, 3], TONE_START)
+    print(f"gain_db = {gain:.3f}")
+    print(f"out_amplitude_mv = {out * 1e3:.4f}")
+
+
+def tone_gain(time, vout, vemf, tone_start, settle=SETTLE, periods=PERIODS):
+    """Gain in dB and output amplitude of the tone over periods whole periods, settle after it starts."""
+    start = tone_start + settle
+    count = periods * SAMPLES_PER_PERIOD
     grid = start + np.arange(count) / (FREQUENCY * SAMPLES_PER_PERIOD)
     if time[-1] < grid[-1]:
-        raise rf.MeasurementError(f"the run ends at {time[-1]:g} s, before the {PERIODS} periods are in")
+        raise rf.MeasurementError(f"the run ends at {time[-1]:g} s, before the {periods} periods are in")
     out = rf.tone_amplitude(grid, np.interp(grid, time, vout), FREQUENCY)
     emf = rf.tone_amplitude(grid, np.interp(grid, time, vemf), FREQUENCY)
-    print(f"gain_db = {rf.gain_db(out, emf):.3f}")
-    print(f"out_amplitude_mv = {out * 1e3:.4f}")
+    return rf.gain_db(out, emf), out
 
 
 if __name__ == "__main__":

@@ -102,15 +102,16 @@ def run(env, name, text):
     return log
 
 
-def run_retried(env, name, text, retries=()):
+def run_retried(env, name, text, retries=(), command=("ngspice", "-b")):
     """Run one deck in the bench folder; return its log and CPU seconds, or raise on any ngspice error.
 
     A transient of this core sometimes stops at its first steps with 'timestep too small'; it is run again
-    as each of retries (functions of the deck's text) says in turn, and the CPU time of every run is counted."""
+    as each of retries (functions of the deck's text) says in turn, and the CPU time of every run is counted.
+    command runs the deck, whose file name is added to it."""
     spent = 0.0
     for attempt, change in enumerate((None,) + tuple(retries)):
         try:
-            log, cpu = run_once(env, name if change is None else f"{name}_retry{attempt}", text if change is None else change(text))
+            log, cpu = run_once(env, name if change is None else f"{name}_retry{attempt}", text if change is None else change(text), command)
             return log + f"\nretried = {attempt}\n", cpu + spent
         except BenchError as error:
             spent += getattr(error, "cpu", 0.0)
@@ -118,11 +119,11 @@ def run_retried(env, name, text, retries=()):
                 raise
 
 
-def run_once(env, name, text):
+def run_once(env, name, text, command=("ngspice", "-b")):
     path = env["dir"] / f"{name}.sp"
     path.write_text(text)
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True, text=True)
+    result = subprocess.run([*command, path.name], cwd=env["dir"], capture_output=True, text=True)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     log = result.stdout + result.stderr

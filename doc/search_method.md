@@ -327,6 +327,16 @@ Every run ended with all its figures.
 
 <!-- end of the decisions of the resonance detector -->
 
+## Whole searches
+
+Bench `search` (`benches/search.py`) runs the whole start-up search of `bistune_diff` from power-up, with
+`trim_search` in d_cosim driving the detector, and then measures the gain of a tone at the code it found.
+`make whole-search` runs it over mismatch samples at tt and once at each crossing.
+
+<!-- whole searches: typed out by study/whole_search_record.py -->
+`make whole-search` has not been run yet, so this section holds no figures.
+<!-- end of the whole searches -->
+
 ## Normal operation
 
 Capacitance added at each node, from the admittance of an ac run at 2.44 GHz with the detector off against

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
-DIFF_BENCHES := rf_diff stab_diff trim_diff decide
+DIFF_BENCHES := rf_diff stab_diff trim_diff decide search logic
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
@@ -42,9 +42,10 @@ rules: build/bistune.gds
 	$(PYTHON) layout/rules.py build/bistune.gds
 
 # the two configurations of the drawn core run one after the other, since both extract it, and beside them
-# the differential one: 2 and 7 cores, one more than the machine's 8 while the drawn core's group runs (about
-# 17 minutes in the CI run of commit e3b6988), so that the differential one has 7 of them after that
-SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff:7
+# the differential one: 2 and 8 cores, two more than the machine's 8 while the drawn core's group runs (its
+# spec group of bistune took 950 s in the CI run of commit f225096), so that the differential one, whose four
+# whole searches and nine decide runs are most of CI's CPU, has all 8 after that
+SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff:8
 
 signoff: packages netlists layout
 	cat signoff/pending

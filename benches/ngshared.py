@@ -14,6 +14,7 @@ stdout. The exit status is 1 when ngspice asked to exit with an error or the lib
 import ctypes
 import ctypes.util
 import os
+import pwd
 import sys
 from pathlib import Path
 
@@ -47,7 +48,7 @@ def main():
         for stream in ("stdout ", "stderr "):
             if line.startswith(stream):
                 line = line[len(stream):]
-        print(line, flush=False)
+        print(line, flush=True)
         return 0
 
     def send_stat(text, ident, user):
@@ -66,8 +67,13 @@ def main():
             delta[0] = max(fine_from - time, fine_step)
         return 0
 
+    # the library reads a .spiceinit from the working folder or the user's home at its start, which ngspice -b
+    # under signoff does not (it reads $SPICE_USERINIT_DIR's); ngSpice_nospiceinit crashed here when called
+    # before ngSpice_Init, so a run with such a file is refused rather than given the kit's models twice
+    for stray in (Path.cwd() / ".spiceinit", Path(pwd.getpwuid(os.getuid()).pw_dir) / ".spiceinit"):
+        if stray.is_file():
+            sys.exit(f"ngshared: {stray} would be read by libngspice at its start; move it away")
     callbacks = (SEND_CHAR(send_char), SEND_STAT(send_stat), CONTROLLED_EXIT(controlled_exit), GET_SYNC(sync))
-    ngspice.ngSpice_nospiceinit()
     ngspice.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, None, None)
     ngspice.ngSpice_Init_Sync(None, None, callbacks[3], None, None)
     init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"

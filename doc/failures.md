@@ -382,3 +382,31 @@ does not rest on the timing of two paths. The comparator adds its own offset: sa
 wrong with +18.2 mV at its input, sample 19 decided one of its two codes wrong with +28.8 and +49.7 mV, and
 sample 2 decided p + 2 right with -6.7 mV (`make decide-record`); its 2 um latch pair at 0.13 um is the
 likely source, not separated by a run.
+
+## Start-up search (differential schematic)
+
+**The LO's Q phase lay 2.46 ps late 2.5 us into the run.** The benches wrote the LO's pulse times with six
+significant digits, enough for `decide`, whose LO starts at 100 ps, but at a start of 2.5 us that rounds
+LO Q's quarter-period delay of 102.459 ps to 100 ps, about 1.4 codes of phase at 1.7 ps a code. Fix: the LO's
+times are written to a femtosecond (`decide.picoseconds`); `decide`'s deck reads the same numbers as before.
+
+**The detector's decisions depend on the largest time step, and one step holds for a whole run.** The deck
+of `decide` at tt (codes 5 and 9, schematic, the tree of commit 2be03ce) read +86.68 and -39.93 mV at the
+comparator with a largest step of 5 ps, +87.91 and -36.50 mV with 10 ps (the bench's), +109.69 and -12.40
+mV with 20 ps, +110.41 and -9.79 mV with 50 and 100 ps: beyond 10 ps both decisions move by about 23 mV,
+0.7 of a code, though the number of steps barely changes (22393 accepted steps at 10 ps, 17402 at 100 ps,
+since the LO's edges set breakpoints). Holding 10 ps through the search's 2.5 us of power-up and wait did
+not finish in 60 minutes of CPU at tt. A pulse train of breakpoints every 10 ps was slower still: the decide
+deck had not ended after 992 s of CPU, against 389 s with a 10 ps largest step, and was stopped. Fix: the deck's largest step is 200 ps, and `benches/ngshared.py` runs it in ngspice's
+shared library, whose synchronisation callback holds every step to 10 ps from the LO's start.
+
+**ngspice tightened the truncation tolerance of the whole deck for the logic.** A deck with XSPICE devices
+(d_cosim and its bridges) runs with trtol 1 instead of 7 ("Reducing trtol to 1 for xspice 'A' devices"):
+the whole search took 2064 s of CPU for 104380 accepted and 21096 rejected steps. With `.option xtrtol=7`,
+the truncation control of `decide`, it took 1405 s for 79066 and 910, and the four decisions moved by 1.9 to
+3.5 mV (tt, schematic, the search deck of commit 2be03ce's tree run through libngspice). The search keeps 7.
+
+**The bench took DONE's first rise from the supply's ramp.** With MODE read low DONE is high, and while the
+supply rises from 0 V the input cell of MODE reads low, so the DONE pin follows the supply up to mid-rail at
+50 ns, long before the reset's release, and the first search deck, run by hand, measured DONE there. Fix:
+EN's and DONE's rises are taken after RST_N's release. The radio reads DONE only once it has released RST_N.

@@ -331,10 +331,40 @@ Every run ended with all its figures.
 
 Bench `search` (`benches/search.py`) runs the whole start-up search of `bistune_diff` from power-up, with
 `trim_search` in d_cosim driving the detector, and then measures the gain of a tone at the code it found.
-`make whole-search` runs it over mismatch samples at tt and once at each crossing.
+`make whole-search` runs it over mismatch samples at tt and once at each crossing. Its samples are those of
+`decide` with the same seeds, so a sample whose decisions at p - 2 and p + 2 are not both right (the
+detector's mismatch spread, in `signoff/pending`) is expected to land more than two codes from p.
 
 <!-- whole searches: typed out by study/whole_search_record.py -->
-`make whole-search` has not been run yet, so this section holds no figures.
+
+This section is typed out by `study/whole_search_record.py` from the runs of `make whole-search` (bench
+`search` of `study/decide.toml`) made at commit d9a7360 starting 2026-12-25 09:50 UTC: at tt over 5
+fixed-seed mismatch samples (seeds 1 to 5) and once at x_ss_cold_bcs, x_ff_hot_lv, x_ss_hot_wcs and
+x_ff_cold_bcs. Every figure is from the schematic of `bistune_diff`, not the extracted core, on
+`benches/board_diff.spice`.
+
+The error is the code found less p, the production pick from the run's own Sdd11 sweep of all 16 codes.
+Sdd11 is the worst over 2.40 to 2.48 GHz at the code found, the cycles are CLK rising edges from the release
+of RST_N to DONE, and the gain is that of the tone at 2.44 GHz after DONE. The verdict names each miss: an
+error beyond 2 codes either way, Sdd11 above -13 dB, more than 128 cycles or a gain below 12 dB. CPU is that
+of the run's ngspice processes on one thread, the sweep included.
+
+| run | code found | p | error (codes) | Sdd11 at the code found (dB) | cycles to DONE | gain (dB) | IDD (mA) | CPU (s) | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, sample 1 | 4 | 7 | -3 | -17.5 | 75 | 16.93 | 11.11 | 1334 | code error -3 |
+| tt, sample 2 | 8 | 7 | +1 | -19.9 | 75 | 16.53 | 11.31 | 1323 | met |
+| tt, sample 3 | 7 | 7 | +0 | -22.3 | 75 | 16.46 | 10.32 | 1381 | met |
+| tt, sample 4 | 6 | 7 | -1 | -21.2 | 75 | 16.71 | 10.72 | 1342 | met |
+| tt, sample 5 | 11 | 7 | +4 | -15.8 | 75 | 16.07 | 10.55 | 1387 | code error +4 |
+| x_ss_cold_bcs | 8 | 7 | +1 | -21.0 | 75 | 15.65 | 10.85 | 1314 | met |
+| x_ff_hot_lv | 7 | 6 | +1 | -21.7 | 75 | 16.13 | 10.82 | 1315 | met |
+| x_ss_hot_wcs | 5 | 5 | +0 | -22.3 | 75 | 16.31 | 10.94 | 1279 | met |
+| x_ff_cold_bcs | 7 | 7 | +0 | -20.5 | 75 | 16.44 | 10.74 | 1308 | met |
+
+Of the 9 runs asked for, 9 ended with their figures (0 did not), 7 landed within 2 codes of p and 7 met
+every bar. The largest error is +4 (tt, sample 5), the highest Sdd11 -15.8 dB (tt, sample 5), the most
+cycles 75 (tt, sample 1) and the lowest gain 15.65 dB (x_ss_cold_bcs).
+
 <!-- end of the whole searches -->
 
 ## Normal operation

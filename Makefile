@@ -177,7 +177,7 @@ WHOLE_SEARCH_CROSSINGS ?= $(CROSSINGS)
 
 # outside CI: the whole start-up search from power-up (bench search of study/decide.toml) on the differential
 # schematic, over WHOLE_SEARCH_SAMPLES fixed-seed mismatch samples at tt (seeds 1 up) and once at each of
-# WHOLE_SEARCH_CROSSINGS. A run costs 15 to 25 minutes of CPU. At most WHOLE_SEARCH_JOBS runs at a time, each
+# WHOLE_SEARCH_CROSSINGS. A run took 1279 to 1387 s of CPU at d9a7360. At most WHOLE_SEARCH_JOBS runs at a time, each
 # one ngspice thread: the samples go first with all the jobs, then the crossings. A run that fails keeps its
 # log and exit status for the record, and the others go on. study/whole_search_record.py then rewrites its
 # own section of doc/search_method.md (run alone, it retypes the section from build/whole_search).

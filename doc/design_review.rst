@@ -366,15 +366,19 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
        B from a rising edge to the strobe at the falling edge (14 ns at 45 % duty, about three time
        constants of the second gain stage); the offsets are the same in both halves whatever their length,
        so the duty cycle only trims the signal that has settled by the strobe
-     - ``decide`` with CLK at 45 % duty
-     - the locked corners decide right at 45 % duty
+     - ``decide`` with CLK at 45 % duty; ``search`` at 45 % duty with the logic's own CHOP, EQB and STROBE
+     - the locked corners decide right at 45 % duty; the whole search at 45 % duty
+       lands 0 or +1 code from the pick at the four locked corners (``search``, CI run of 15cd7e2)
    * - R44
      - The first decision after the LO starts carries a start transient, and a code change kicks the gates
      - medium
      - EN and the LO come on one cycle ahead of the first decision and that cycle is discarded; the code
        changes at the start of half A, while the comparator's inputs are held
-     - ``decide``: p - 2 after the start cycle, p + 2 after a code change in the same transient
-     - both decisions right at the four locked corners
+     - ``decide``: p - 2 after the start cycle, p + 2 after a code change in the same transient; ``search``,
+       whose every decision after the first follows a code change
+     - both decisions right at the four locked corners; in the whole search the
+       comparator read -6.7, +122.3, +54.7 and +23.1 mV at codes 8, 4, 6 and 7 at tt, each decision after a
+       code change, and landed on the pick (``search`` on commit d9a7360)
    * - R45
      - CI time does not close once the core is extracted
      - medium
@@ -383,4 +387,74 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
        bench's CPU time in the README
      - CI time on a clean clone
      - 28 min 57 s, the CI run of commit f225096 on a clean clone with an empty HOME; ``decide`` 490 s of
-       CPU a run at tt
+       CPU a run at tt; 49 min 56 s with the whole search added (R51)
+
+Differential variant: the search logic and the whole search
+-----------------------------------------------------------
+
+R23 to R27 came from the review of the variant's first plan, before the search method was studied; R51 from
+the review of the detector's first form. They are closed or carried by the logic (``rtl/trim_search.sv``),
+its bench ``logic`` and the whole-circuit bench ``search``. Figures are
+from the schematic, from the CI run of commit 15cd7e2 on a clean clone (2026-12-25) unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 16 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure now
+   * - R23
+     - A cross-coupled pair through a small coupling MIM cannot start the loop
+     - high
+     - the method was chosen by a study; the oscillation was dropped for the LO detector (R29)
+     - ``doc/search_method.md``, "Oscillation detector" and "Chosen method"
+     - closed: no oscillation is used
+   * - R24
+     - An oscillation across the gates sits where the gate susceptance is zero, not at the loop's series
+       resonance, 2 to 4 codes away at ss_hot and ff_cold
+     - high
+     - only a series measurement: the LO injected in series with each half's loop; Sdd11 at the searched
+       code at most -13 dB, a row of its own
+     - ``search.sdd11_search_db`` at the four locked corners (row ``search_sdd11``); ``make whole-search``
+     - Sdd11 at the code found -19.6 dB (ff_cold) to -22.7 dB (ss_hot); at the crossings -20.5 dB or
+       better, and -15.8 dB in the worst of five mismatch samples (``make whole-search`` at d9a7360)
+   * - R25
+     - The search as planned cannot be simulated inside CI
+     - high
+     - one whole search a corner, carrying the function row of MODE high; mismatch samples take only the
+       decisions at p - 2 and p + 2 (``decide``, R40) and their whole searches are a make target; the LO
+       runs only from 5 ns before EN; ``benches/ngshared.py`` holds 10 ps steps only while the LO runs
+     - ``search`` at the four locked corners (rows ``search_code`` to ``supply_current_search``); its CPU
+       time beside it in the README
+     - 1547 to 1612 s of CPU a search
+       in CI (1391 s alone at tt), against more than 3600 s with one 10 ps step for the whole run
+   * - R26
+     - A frequency target fixed in the logic is right at one CLK only
+     - medium
+     - the chosen method compares the loop's resonance with the radio's LO, so no frequency is fixed in the
+       logic; CLK is exactly 32 MHz for the search's timing (the pin table)
+     - the ``search`` bench at 32 MHz; the README's pin table
+     - closed: ``trim_search`` counts only the 64 cycles of its wait
+   * - R27
+     - A count whose upper bits are clocked by another count's MSB is wrong by 16 for half the windows
+     - medium
+     - the chosen method counts no resonance; the one counter, the wait's, is a single synchronous 6-bit
+       counter on CLK
+     - the ``logic`` bench: EN's rise at the 66th CLK edge in every search; the planted fault
+       ``search_wait_truncated`` (a wait of one cycle) is caught by ``logic_failures``
+     - ``logic_failures`` 0 over 144 searches,
+       EN at the 66th edge and DONE at the 75th; with the planted fault 40213 failed checks
+   * - R51
+     - CI is at its 30 minute aim before the search and the extracted variant are added
+     - medium
+     - the search's CPU cut where it buys nothing: 200 ps steps before the LO starts and 10 ps after,
+       the truncation tolerance of ``decide`` (``xtrtol``), the LO from 5 ns before EN, the tone read over 50
+       periods; every row stays in CI, and the README states CI's time when over the aim
+     - CI time on a clean clone, measured
+     - open: 49 min 56 s, the CI run of commit
+       15cd7e2 (``signoff/pending``, ``ci_time``); 28 min 57 s before the search (f225096)

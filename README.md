@@ -7,7 +7,8 @@ the stage in antiphase from a 100 ohm balanced source, so the differential signa
 die's supply and ground bond wires. Bistune-D is simulated on the schematic only. It carries a resonance
 detector for a start-up trim search: the radio's LO, injected in series with each half's input loop and
 demodulated from the loop's gate-source voltage, tells whether the loop resonates above or below 2.44 GHz
-at the code under test (`doc/differential.md`). The logic that will run the search is not built yet.
+at the code under test (`doc/differential.md`). With MODE high its logic, `trim_search`, runs that
+search after each reset and sets the code itself; with MODE low the pins set it, as in Bistune.
 
 The input match rests on the gate-source capacitance, which drifts with process, temperature and layout,
 so a 4-bit binary MIM bank from gate to source re-centres it. The trim code is set by four static pins (T3
@@ -45,16 +46,18 @@ Bistune-D:
        radio's LO I --[chop by CHOP]--||80 fF-- SP (inverted: SN), inverted LO Q --[chop]--||7.2 fF-- SP (SN)
        GP-SP, GN-SN -- sense finger each -- quad driven by LO I -- 4 kohm, 0.5 pF -- two gain stages
        --||0.3 pF (held by EQB)-- StrongARM comparator on STROBE -- latch -- DEC
+     trim_search (rtl/trim_search.sv): CLK, RST_N, MODE, TPIN3..0, DEC -> T3..T0, EN, CHOP, EQB, STROBE, DONE
 ```
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit f225096 with an empty HOME on
-2026-12-25. The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted
+All figures are from one run of `.ci/run` on a clean clone of commit 15cd7e2 with an empty HOME on
+2026-12-25 (every figure that the CI run of commit f225096 also printed came out the same). The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted
 netlist of `build/bistune.gds`, and signoff marks these runs "configured"); that run ended `SIGNOFF PASS` for
 `bistune` and `bistune_core`. The Bistune-D figures are from the schematic with the resonance detector in
-place and off; `bistune_diff` ended `SIGNOFF OPEN`, its one open row being the detector's decisions under
-mismatch, which stands in `signoff/pending`. Each figure is given at its worst corner, and the bench named
+place and off, but for the search's rows, taken with MODE high from power-up with the logic in d_cosim;
+`bistune_diff` ended `SIGNOFF OPEN`, its one open row being the detector's decisions under mismatch, which
+stands in `signoff/pending`. Each figure is given at its worst corner, and the bench named
 beside it printed it. RF rows are taken at the code the production picker chose at that corner and sample: 7
 at tt, 8 at ss_hot, 6 at ff_cold and 5 at ss_cold for Bistune (`rf.code`), and 7 at tt, 8 at ss_hot, 4 at
 ff_cold and 4 at ss_cold for Bistune-D (`rf_diff.code`). At ss_hot, ff_cold and ss_cold these are one code below the picks of the core without
@@ -80,6 +83,12 @@ with 285 fF.
 | core alone, supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | not built |
 | start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | 2 right | | 2 right at all four; the least margin at the comparator 24.7 mV, ss_hot (`decide.decisions_right`, `decide.margin_high_mv`) |
 | the same in five fixed-seed samples at tt (the project's row) | 2 right | | unmet, in `signoff/pending`: samples 1 and 5 each decide one code wrong (margins -17.1 and -15.9 mV) (`decide`); over 30 samples 21 decide both right, and the comparator's zero spreads 1.40 codes (sigma) (`make decide-record` at ccad9a4, outside CI) |
+| whole search from power-up, MODE high: code found less the production pick, four locked corners (the project's row) | -2 to 2 | | +1 at ff_cold and ss_cold, 0 at tt and ss_hot (`search.code_error`) |
+| Sdd11 over 2.40 to 2.48 GHz at the code found (the project's row) | at most -13 dB | | -19.6 dB, ff_cold; -22.0 dB at tt (`search.sdd11_search_db`) |
+| CLK cycles from RST_N's release to DONE (the project's row) | at most 128 | | 75 at every corner (`search.cycles`); 75 in the logic bench (`logic.cycles`) |
+| function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 14.95 dB, ss_hot; 16.53 dB at tt (`search.gain_db`) |
+| supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.75 mA, tt (`search.idd_ma`) |
+| search logic: failed checks and unknown outputs, RTL (the project's rows) | 0 and 0 | | 0 and 0 over 144 searches (`logic.failures`, `logic.x_outputs`) |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
 set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) and its figures at every corner in
@@ -87,10 +96,63 @@ set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) a
 
 `signoff/pending` holds no entry for Bistune: every row of its specification has its figure, and the model,
 its row, the planted faults, the project's own rule script and the datasheet are built. For Bistune-D it
-holds the layout, the search logic, the model and the planted faults, not built yet, the decide row in
-mismatch samples, and the detector's aim of a balance within one code of the production pick, missed at
-two locked corners and two crossings (`doc/differential.md`; this last row was added after the CI run of
-f225096, which printed the other five).
+holds the layout, the logic's pass through the kit's OpenROAD flow, the model and the planted circuit and
+layout faults, not built yet, the decide row in mismatch samples, and the detector's aim of a balance within
+one code of the production pick, missed at two locked corners and two crossings (`doc/differential.md`). It
+also holds CI's time, 49 minutes 56 seconds against the plan's 30 (below); that row was added after the CI
+run of 15cd7e2, which printed the other six.
+
+## Start-up search (Bistune-D)
+
+`trim_search` (`rtl/trim_search.sv`, synthesisable SystemVerilog) runs the search; the resonance detector
+takes its decisions. Its pins, beside the amplifier's:
+
+| pin | direction | what |
+|---|---|---|
+| CLK | in | the radio's reference clock, exactly 32 MHz, 45 to 55 % duty |
+| RST_N | in | low: the logic is reset at once (code 1000 with MODE high; EN, CHOP, EQB, STROBE and DONE low); a release counts from the next CLK rising edge |
+| MODE | in, static | high: the search sets the code; low: TPIN3..0 set it and DONE is high |
+| TPIN3..TPIN0 | in, static | the code with MODE low (the production code or a fixed override) |
+| DONE | out | high once the searched code is held, and at once with MODE low. Read it only after RST_N is released: while the supply ramps, MODE still reads low and DONE follows the supply |
+| LOIP, LOIN, LOQP, LOQN | in | the radio's quadrature LO, which must run while EN is high (CLK edges 66 to 75 after the release) |
+
+After RST_N rises with MODE high, counting CLK rising edges from the first one after the release (the code
+is T3..T0, DEC the detector's decision):
+
+| CLK edges | step | EN | CHOP, EQB | STROBE | code |
+|---|---|---|---|---|---|
+| 0 to 2 | RST_N and MODE pass two synchronising flip-flops | low | low | low | 1000 |
+| 2 to 66 | the wait, 64 cycles | low | low | low | 1000 |
+| 66 to 67 | the start cycle, discarded | high | low | low | 1000 |
+| 67 to 68 | T3, half A | high | low | low | 1000 |
+| 68 to 69 | T3, half B | high | high | CLK's low phase | 1000 |
+| 69 | DEC high keeps T3, low clears it; T2 set | high | low | low | x100 |
+| 69 to 75 | T2, T1 and T0 the same way, two cycles each | high | as for T3 | as for T3 | |
+| 75 | T0 decided: DONE high, EN low | low | low | low | held until the next reset |
+
+DONE rises at the 75th CLK edge after the release, 2.34 us at 32 MHz; the rows allow 128. While the part is
+out of reset:
+
+- MODE falling: the code follows TPIN and DONE is high at once, and EN, CHOP, EQB and STROBE fall at once;
+  by the third CLK edge the logic is back at the start of its wait.
+- MODE rising: DONE falls and the code goes to 1000 at once, and a new search runs as after a release of
+  RST_N, DONE rising at the 75th CLK edge after MODE's rise.
+- TPIN changing: with MODE low the code follows at once, with no CLK needed; with MODE high TPIN is ignored.
+- RST_N low at any time stops a search; its release starts a new one from the wait.
+
+The logic bench (`logic`, Icarus Verilog, 144 searches against a model of the detector) checks the outputs
+four times a CLK cycle in each of these cases but one: it changes TPIN only with MODE low. `search` runs the
+whole circuit from power-up (`doc/benches.md`).
+
+In the CI run of commit 15cd7e2 (schematic, `search` at the four locked corners, CLK at 45 % duty, TPIN
+strapped to the far end of the bank) the search found the production pick at tt (7) and ss_hot (8) and one
+code above it at ff_cold and ss_cold (5 against 4), with Sdd11 in band at -19.6 dB or better at the code
+found; DONE rose 75 CLK edges after the release at every corner, and the gain after DONE was 14.95 dB
+(ss_hot) to 17.76 dB (ff_cold). Outside CI, `make whole-search` at commit d9a7360 ran the same bench at the
+four crossings, where it landed 0 or +1 code from the pick, and in five fixed-seed mismatch samples at tt:
+three landed within one code, and samples 1 and 5 landed at -3 and +4 codes (Sdd11 -17.5 and -15.8 dB),
+the two samples whose decisions at p - 2 and p + 2 `decide` also gets wrong (`doc/search_method.md`, "Whole
+searches").
 
 ## Use
 
@@ -116,13 +178,15 @@ CI (`.ci/run`) checks the tools and the kit, installs the packages, checks that 
 `benches/stab.sp` and `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`),
 and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`,
 `signoff/bistune_core.toml` and `signoff/bistune_diff.toml`, the first two one after the other on 2 cores
-and beside them the third on 7 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit f225096 on a clean
-clone with an empty HOME took 28 minutes 57 seconds of wall time on this machine's 8 cores on 2026-12-25,
-including the three planted faults. It ended `SIGNOFF PASS` for `bistune` and `bistune_core`, and `SIGNOFF
-OPEN` for `bistune_diff`, whose one open row, the detector's decisions in five mismatch samples, stands in
-`signoff/pending`. It printed the five rows of `signoff/pending`: the differential variant's layout, search
-logic, model and faults, not built yet, and that decide row, unmet after three recorded attempts. The
-`spec` groups took 950 s (`bistune`) and 1713 s (`bistune_diff`) of wall time.
+and beside them the third on 8 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit 15cd7e2 on a clean
+clone with an empty HOME took 49 minutes 56 seconds of wall time on this machine's 8 cores on 2026-12-25,
+including the four planted faults: over the plan's aim of 30 minutes, which the previous CI run, of commit
+f225096 without the search, met at 28 minutes 57 seconds. The four whole searches took 1547 to 1612 s of CPU
+each in it, and no row leaves CI for time (design review R51); the miss stands in `signoff/pending`. It
+ended `SIGNOFF PASS` for `bistune` and `bistune_core`, and `SIGNOFF OPEN` for `bistune_diff`, whose one
+open row, the detector's decisions in five mismatch samples, stands in `signoff/pending`. It printed the
+six rows that `signoff/pending` then held. The `spec` groups took 1628 s (`bistune`) and 2974 s
+(`bistune_diff`) of wall time.
 
 Each bench's CPU time, user and system, for one run at tt without mismatch, from `/usr/bin/time` around
 `signoff sim CONFIG BENCH --corner tt --samples 0` on the clean clone of commit f225096 (four at a time on
@@ -145,10 +209,18 @@ and the runs that CI makes of it:
 | | `func_diff` | 329 s | 4 corners |
 | | `iip3_diff` | 486 s | tt |
 | | `decide` | 490 s | 4 corners and 5 samples at tt |
+| | `search` | 1391 s (see below) | 4 corners |
+| | `logic` | 2 s (see below) | once (no corners) |
 
 In the CI run the decide runs printed 479 to 592 s of CPU (`decide.cpu_s`), and one `trim_diff` sample (7)
 took 520 s of wall time against 200 to 415 s for the others, since one of its operating points fell back
 to source stepping.
+
+`search` and `logic` came after that clone: `search` printed 1391 s of CPU at tt (`search.cpu_s`, the
+bench's own ngspice processes, sweep included; `signoff sim signoff/bistune_diff.toml search --corner tt` on
+commit d9a7360, beside five other search runs), and `logic` took 1.9 s under `/usr/bin/time` on the same
+tree. In the CI run of commit 15cd7e2, ten processes on the 8 cores, the searches printed 1547 to 1612 s and
+the decide runs 649 to 804 s.
 
 ## Documents
 

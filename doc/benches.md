@@ -45,6 +45,8 @@ by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixe
 | `func_diff` | deck `benches/func_diff.sp`, then `benches/func_post.py`: power-up from 0 V, 3 us of settling, a -40 dBm differential tone at code 8 | gain_db, idd_ma |
 | `iip3_diff` | command (`benches/iip3_diff.py`): the pick on Sdd11, power-up from 0 V, two differential tones at -30 and -25 dBm after 2 us | iip3_dbm, with the IM3 and fundamental slopes |
 | `decide` | command (`benches/decide.py`): the pick on Sdd11, then one transient with the resonance detector on: the discarded start cycle, a decision at p - 2, one at p + 2 | code_sweep, decisions_right (0, 1 or 2), margin_low_mv and margin_high_mv (the comparator's input at each strobe, positive when right), idd_search_ma (the detector's own current), cpu_s, wall_s |
+| `search` | command (`benches/search.py`): the pick on Sdd11, then one transient from power-up with MODE high, `trim_search` in d_cosim finding the code, then a -40 dBm differential tone | code_search, code_sweep, code_error, cycles (CLK rising edges from RST_N's release to DONE), sdd11_search_db (from the same sweep), gain_db and idd_ma with the tone on, input_bitN_mv and dec_bitN (the comparator's input and DEC at each bit's strobe), tpin, cpu_s, wall_s |
+| `logic` | command (`benches/logic.py`, no corners): `trim_search` and its self-checking testbench `benches/logic/trim_search_tb.sv` in Icarus Verilog | failures, x_outputs, cycles |
 
 The balanced source is one EMF split by two noiseless controlled sources into antiphase halves, each behind
 50 ohm, so that .noise refers the noise to the one differential EMF. Gain is |v(OUTP) - v(OUTN)| over half
@@ -53,7 +55,7 @@ from the corner's temperature) and the circuit at the corner's temperature, and 
 unless each half's own output noise shows 290 K. The power of a tone is that of both halves together, so
 each half sees half of it.
 
-Every bench but `decide` holds the detector off with the static pins of `benches/pins_diff.spice` (the trim
+Every bench but `decide` and `search` holds the detector off with the static pins of `benches/pins_diff.spice` (the trim
 code from `.param code`, the radio's LO and the search logic's outputs low). In `decide` the radio's four LO
 phases are 2.44 GHz square waves at CMOS levels with 30 ps edges behind 50 ohm, LO Q a quarter period after
 LO I (`--quadrature DEG` adds DEG degrees), and CLK is 32 MHz at 45 % duty with 100 ps edges behind 50 ohm.
@@ -63,20 +65,53 @@ flip-flop output, so it rises at CLK's falling edge. The trim pins follow the sa
 1 kohm. The transient uses klu, which makes it about twice as fast; a transient that stalls at its first
 step is run again without klu and then with 4 ps steps.
 
+`search` replaces the stand-ins by the logic itself. `benches/trim_search_cosim.sv` wraps `trim_search` in
+one input vector (CLK, RST_N, MODE, TPIN3..0, DEC) and one output vector (T3..T0, DONE, EN, CHOP, EQB,
+STROBE); iverilog compiles it in the run's folder and d_cosim runs it with a delay of 150 ps. Every input
+reaches its adc_bridge (threshold VDD/2, 10 ps) through a kit `sg13g2_buf_1`, and every output leaves its
+dac_bridge (50 ps edges) through a kit `sg13g2_buf_2`, the trim pins then through the die's 1 kohm. The
+supply and the reference current ramp from 0 V over 100 ns; RST_N, from a 50 ohm source, is released in the
+low phase before the 16th CLK edge, MODE is strapped high and TPIN to 0000 or 1111 (through 1 kohm), the
+opposite end from the corner's production pick, so that a code passed through from the pins would fail the
+row. The radio's LO starts 5 ns before EN rises, the -40 dBm tone 2 ns after the CLK edge that sets DONE,
+and the gain is read 10 ns later over 50 periods (at tt the gain moved by less than 0.001 dB between 5 and
+30 ns of settling and 25 to 100 periods). The bench refuses a run whose EN rose before the LO started,
+whose DONE rose after the tone started, or whose EN is still high at the end.
+
+ngspice holds one largest time step for a whole run, and the detector's decisions need 10 ps while the LO
+runs (`doc/failures.md`, "Start-up search"), which through the 2.5 us of power-up and wait did not end in
+60 minutes of CPU. `benches/ngshared.py` runs the deck in ngspice's shared library with a largest step of
+200 ps and, through its synchronisation callback, holds every step to 10 ps from the LO's start. The deck
+also sets `.option xtrtol=7`: ngspice lowers the truncation tolerance to 1 once XSPICE devices are in,
+which cost 1.5 times the CPU and moved the decisions by at most 3.5 mV.
+
+`logic` runs `trim_search` against the testbench's model of the detector, whose DEC follows a balance k
+(0 to 16) and a static offset, and compares the outputs with the expected sequence around every CLK edge,
+over 144 searches: every balance without offset and with each of four offsets, every balance at 45 and at
+55 % duty, searches cut by a reset at cycles 1, 2, 30, 66, 68, 73 and 78 and by MODE falling at cycles 1, 40,
+70 and 74, searches started by MODE rising, and MODE low with TPIN changing. From RST_N held low before
+the first CLK edge, any X or Z on an output counts in `x_outputs`.
+
 ### Run times
 
-The CI run of commit f225096 (`.ci/run` on a clean clone, 2026-12-25) took 28 minutes 57 seconds; its
-`bistune_diff` spec group took 1713 s of wall time on 7 cores, beside the drawn core's two configurations
-on 2. The README lists each bench's CPU time for one run at tt (`signoff sim CONFIG BENCH --corner tt
---samples 0` under `/usr/bin/time`, same clone) and the runs that CI makes of it. The nine `decide` runs
-(490 s of CPU at tt, 479 to 592 s in the CI run) are the largest share, so the detector's rows come first
-in `signoff/bistune_diff.toml`: in the CI run of commit e3b6988 signoff started the runs in the order of
-the rows. In `make decide-record` at ccad9a4 (42 runs, up to six at once) a `decide` run took 384 to 698 s
-of CPU, sweep included.
+The CI run of commit 15cd7e2 (`.ci/run` on a clean clone, 2026-12-25) took 49 minutes 56 seconds, over the
+plan's 30 (`signoff/pending`, `ci_time`); its `bistune_diff` spec group took 2974 s of wall time on 8 cores,
+beside the drawn core's two configurations on 2, and its four `search` runs 1547 to 1612 s of CPU each. The
+CI run of commit f225096, before the search, took 28 minutes 57 seconds. The README lists each bench's CPU
+time for one run at tt (`signoff sim CONFIG BENCH --corner tt --samples 0` under `/usr/bin/time`, on the clean
+clone of f225096, and for `search` and `logic` on commit d9a7360) and the runs that CI makes of it. The four
+`search` runs and the nine `decide` runs (649 to 804 s of CPU each in the CI run of 15cd7e2, 479 to 592 s in
+that of f225096) are the largest share, so their rows come first in `signoff/bistune_diff.toml`, the
+search's first: in the CI run of commit e3b6988 signoff started the runs in the order of the rows. In `make
+decide-record` at ccad9a4 (42 runs, up to six at once) a `decide` run took 384 to 698 s of CPU, sweep
+included; in `make whole-search` at d9a7360 (nine runs, six at once) a `search` run took 1279 to 1387 s.
 
-`make characterise` runs `rf_diff`, `stab_diff`, `trim_diff` and `decide` at tt.
+`make characterise` runs `rf_diff`, `stab_diff`, `trim_diff`, `decide`, `search` and `logic` at tt.
 
-Outside CI, `make decide-record` runs `decide` over 30 samples at tt, at the crossings and with the LO's
+Outside CI, `make whole-search` runs `search` (the bench of `study/decide.toml`) in 5 fixed-seed samples at
+tt and once at each of the four crossings, and `study/whole_search_record.py` types the runs, failed ones
+included, into `doc/search_method.md`, "Whole searches"; a run costs about 22 minutes of CPU.
+`make decide-record` runs `decide` over 30 samples at tt, at the crossings and with the LO's
 quadrature error (`doc/search_method.md`, "Decisions of the resonance detector"), and `make lo-timing` runs
 `lo_timing` (`study/lo_timing.py`: the detector alone, the timing error between its injection's and its
 demodulation's drive, about 22 s of CPU a sample at commit f7500e2) nominal and over 30 samples at tt, with

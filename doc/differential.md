@@ -43,8 +43,8 @@ ff_cold (`doc/failures.md`, "Differential variant"). The differential mode's mu 
 lower edge (0.1 GHz, code 15) at every corner, as the single-ended schematic's was before the package
 (review finding R12). The common mode's minimum lies inside the sweep.
 
-The model, the layout, the crossings, the planted faults and the start-up search's logic are not built for
-this variant (`signoff/pending`).
+The model, the layout, the crossings, the planted circuit and layout faults and the logic's pass through the
+kit's OpenROAD flow are not built for this variant (`signoff/pending`).
 
 ## Start-up search: the resonance detector
 
@@ -139,3 +139,37 @@ early) at the four locked corners. It runs at most `DECIDE_JOBS` runs at a time 
 `DECIDE_SAMPLES` and `DECIDE_RUNS` (a list of BENCH:CORNER) narrow it. `study/decide_record.py` types the
 runs into the section "Decisions of the resonance detector" of `doc/search_method.md`, failed runs included.
 That section stays empty until the target has been run.
+
+## Start-up search: the logic and the whole search
+
+`trim_search` (`rtl/trim_search.sv`) is one synthesisable SystemVerilog module: Yosys 0.69's `synth` after
+`read_slang` maps it to 92 generic cells, 23 of them flip-flops with asynchronous reset (run by hand on commit
+d9a7360; the kit's OpenROAD flow is not run yet). RST_N resets every flip-flop at once; its release and MODE each pass two
+flip-flops on CLK, and the search runs only while both have. The wait of 64 cycles is one 6-bit counter; then
+EN rises, the start cycle is discarded, and each bit from T3 down takes two cycles: half A with CHOP and
+EQB low, half B with both high, and STROBE is CLK's low phase in half B (an AND of the flip-flop and CLK
+inverted, whose flip-flop changes only while CLK is high). At the edge that ends half B the bit is kept if DEC
+is high and cleared if low, and the next bit is set. After T0, DONE rises and EN falls, 75 CLK edges after
+the release. With MODE low the outputs pass TPIN and hold DONE high and the detector's controls low, without
+a clock. The README gives the pins and the sequence.
+
+The `search` bench runs it in d_cosim with every crossing through the kit's standard cells
+(`doc/benches.md`), with the detector of the first form. Its figures, from the CI run of commit 15cd7e2 (schematic):
+
+| corner | code found | production pick | Sdd11 at the code found | cycles to DONE | gain after DONE | supply current |
+|---|---|---|---|---|---|---|
+| tt | 7 | 7 | -22.0 dB | 75 | 16.53 dB | 10.75 mA |
+| ss_hot | 8 | 8 | -22.7 dB | 75 | 14.95 dB | |
+| ff_cold | 5 | 4 | -19.6 dB | 75 | 17.76 dB | |
+| ss_cold | 5 | 4 | -21.0 dB | 75 | 16.95 dB | |
+
+At tt the comparator read -6.7 mV at code 8 (T3 cleared), then +122.3, +54.7 and +23.1 mV at codes 4, 6 and
+7 (each bit kept): the balance lies about three quarters of a code above 7, as `decide` puts it (+0.8 codes,
+`signoff sim signoff/bistune_diff.toml search --corner tt` on commit d9a7360). `make whole-search` (outside
+CI, commit d9a7360) landed 0 or +1 code from the pick at the four crossings and within one code in three
+of five mismatch samples at tt; samples 1 and 5 landed at -3 and +4, as their `decide` runs predict
+(`doc/search_method.md`, "Whole searches"). The supply current after DONE, with the radio's LO running,
+is 0.21 mA above `func_diff`'s 10.54 mA at tt, where the LO pins are held low; the first form's LO input
+inverters, which switch with EN low (design review R48, about 0.3 mA by C V f), are the likely share, not
+separated by a run.
+

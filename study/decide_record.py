@@ -5,17 +5,15 @@ Only the lines between record.DECIDE_BEGIN and record.DECIDE_END are rewritten; 
 
 import math
 import os
-import re
 import shlex
 import statistics
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import record  # noqa: E402
-from record import OUT, ROOT, table  # noqa: E402
+from record import OUT, ROOT, bench_figures, listed, paragraph, table  # noqa: E402
 
 RUNS = ROOT / "build" / "decide"
 CONFIG = ROOT / "study" / "decide.toml"
@@ -29,22 +27,9 @@ class RecordError(Exception):
 
 def figures(path):
     """The bench's printed figures from its log; a missing file, figure or number is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no {path.name}")
-    printed = dict(re.findall(r"^(\w+) = (\S+)\s*$", path.read_text(), re.MULTILINE))
-    values = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise RecordError(f"{name} not printed")
-        try:
-            values[name] = float(printed[name])
-        except ValueError:
-            raise RecordError(f"{name} = {printed[name]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise RecordError(f"{name} = {printed[name]} is not finite")
+    values = bench_figures(path, FIGURES, RecordError)
     if values["decisions_right"] not in (0, 1, 2):
-        raise RecordError(f"decisions_right = {printed['decisions_right']} is not 0, 1 or 2")
+        raise RecordError(f"decisions_right = {values['decisions_right']:g} is not 0, 1 or 2")
     return values
 
 
@@ -127,17 +112,8 @@ def signed(value, digits=3):
     return "n/a" if value != value else f"{value:+.{digits}f}"
 
 
-def paragraph(text):
-    return textwrap.fill(text, width=108, break_on_hyphens=False)
-
-
 def number(value, digits=3):
     return "n/a" if value != value else f"{value:.{digits}f}"
-
-
-def listed(names):
-    names = list(names)
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def what_ran(samples):

@@ -1,8 +1,10 @@
 """Types out doc/search_method.md from the study's runs in build/search (make search-study)."""
 
 import json
+import math
 import re
 import statistics
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -27,6 +29,38 @@ DECIDE_END = "<!-- end of the decisions of the resonance detector -->"
 WHOLE_BEGIN = "<!-- whole searches: typed out by study/whole_search_record.py -->"
 WHOLE_END = "<!-- end of the whole searches -->"
 CARRIED = ((LOOP_BEGIN, LOOP_END), (DECIDE_BEGIN, DECIDE_END), (WHOLE_BEGIN, WHOLE_END))
+
+
+def bench_figures(path, names, error):
+    """The named figures that a bench printed in its log at path, as floats; a missing file, figure or
+    number, or one that is not finite, raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no {path.name}")
+    text = path.read_text()
+    if not text.strip():
+        raise error("the bench printed nothing")
+    printed = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE))
+    values = {}
+    for name in names:
+        if name not in printed:
+            raise error(f"{name} not printed")
+        try:
+            values[name] = float(printed[name])
+        except ValueError:
+            raise error(f"{name} = {printed[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise error(f"{name} = {printed[name]} is not finite")
+    return values
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=108, break_on_hyphens=False)
+
+
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def folder(bench, corner, name=None):

@@ -3,16 +3,13 @@
 Only the lines between record.WHOLE_BEGIN and record.WHOLE_END are rewritten; the rest of the page stays as it is."""
 
 import argparse
-import math
 import os
-import re
 import sys
-import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import record  # noqa: E402
-from record import OUT, ROOT, table  # noqa: E402
+from record import OUT, ROOT, bench_figures, listed, paragraph, table  # noqa: E402
 
 RUNS = ROOT / "build" / "whole_search"
 BENCH = "search"
@@ -33,27 +30,11 @@ class RecordError(Exception):
 
 def figures(path):
     """The search bench's printed figures from its log; a missing file, figure or number is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no {path.name}")
-    text = path.read_text()
-    if not text.strip():
-        raise RecordError("the bench printed nothing")
-    printed = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE))
-    values = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise RecordError(f"{name} not printed")
-        try:
-            values[name] = float(printed[name])
-        except ValueError:
-            raise RecordError(f"{name} = {printed[name]} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise RecordError(f"{name} = {printed[name]} is not finite")
-        if name in WHOLE_NUMBERS:
-            if not values[name].is_integer():
-                raise RecordError(f"{name} = {printed[name]} is not a whole number")
-            values[name] = int(values[name])
+    values = bench_figures(path, FIGURES, RecordError)
+    for name in WHOLE_NUMBERS:
+        if not values[name].is_integer():
+            raise RecordError(f"{name} = {values[name]:g} is not a whole number")
+        values[name] = int(values[name])
     for name in ("code_search", "code_sweep"):
         if values[name] not in CODES:
             raise RecordError(f"{name} = {values[name]} is not a code from 0 to 15")
@@ -142,15 +123,6 @@ def netlist(runs):
 
 def cell(text):
     return text.replace("|", "\\|")
-
-
-def paragraph(text):
-    return textwrap.fill(text, width=108, break_on_hyphens=False)
-
-
-def listed(names):
-    names = list(names)
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def what_ran(samples, crossings):

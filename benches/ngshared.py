@@ -6,8 +6,8 @@ ngspice's .tran holds one largest step for a whole run. The whole search idles f
 only and then needs steps of at most 10 ps while the radio's LO runs: in the detector's deck a largest step
 of 20 ps moved both decisions by about 23 mV, 0.7 of a code, where 5 ps and 10 ps agreed within 3.4 mV. So
 the deck's own .tran sets the coarse largest step, and here libngspice's synchronisation callback
-(ngSpice_Init_Sync) holds every step from FINE_FROM seconds on to at most FINE_STEP seconds, and no step
-before it crosses FINE_FROM. The deck, its .control section included, runs as `ngspice -b` would run it,
+(ngSpice_Init_Sync) holds every step from FINE_FROM seconds on to at most FINE_STEP seconds; a step before it
+ends at FINE_FROM, or at most FINE_STEP past it where FINE_FROM is nearer than that. The deck, its .control section included, runs as `ngspice -b` would run it,
 after the commands of $SPICE_USERINIT_DIR/.spiceinit (the kit's compiled models); its output goes to
 stdout. The exit status is 1 when ngspice asked to exit with an error or the library is missing."""
 
@@ -59,7 +59,7 @@ def main():
         return 0
 
     def sync(time, delta, old_delta, redo, ident, location, user):
-        # the fine step from fine_from on; before it, no step may cross fine_from
+        # the fine step from fine_from on; before it, a step ends at fine_from or at most fine_step past it
         state["steps"] += 1
         if time >= fine_from:
             delta[0] = min(delta[0], fine_step)

@@ -432,7 +432,8 @@ named.
      - ``search`` at the four locked corners (rows ``search_code`` to ``supply_current_search``); its CPU
        time beside it in the README
      - 1547 to 1612 s of CPU a search
-       in CI (1391 s alone at tt), against more than 3600 s with one 10 ps step for the whole run
+       in CI (1391 s alone at tt, commit d9a7360), against more than 3600 s with one 10 ps step for the whole run
+       (tt, the tree of commit 2be03ce, stopped by signoff's time-out)
    * - R26
      - A frequency target fixed in the logic is right at one CLK only
      - medium

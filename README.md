@@ -99,8 +99,9 @@ its row, the planted faults, the project's own rule script and the datasheet are
 holds the layout, the logic's pass through the kit's OpenROAD flow, the model and the planted circuit and
 layout faults, not built yet, the decide row in mismatch samples, and the detector's aim of a balance within
 one code of the production pick, missed at two locked corners and two crossings (`doc/differential.md`). It
-also holds CI's time, 49 minutes 56 seconds against the plan's 30 (below); that row was added after the CI
-run of 15cd7e2, which printed the other six.
+also holds CI's time, 49 minutes 56 seconds against the plan's 30 (below), and the whole searches of mismatch
+samples 1 and 5, which land more than two codes from the pick (outside CI); those two rows were added after
+the CI run of 15cd7e2, which printed the other six.
 
 ## Start-up search (Bistune-D)
 
@@ -148,8 +149,8 @@ In the CI run of commit 15cd7e2 (schematic, `search` at the four locked corners,
 strapped to the far end of the bank) the search found the production pick at tt (7) and ss_hot (8) and one
 code above it at ff_cold and ss_cold (5 against 4), with Sdd11 in band at -19.6 dB or better at the code
 found; DONE rose 75 CLK edges after the release at every corner, and the gain after DONE was 14.95 dB
-(ss_hot) to 17.76 dB (ff_cold). Outside CI, `make whole-search` at commit d9a7360 ran the same bench at the
-four crossings, where it landed 0 or +1 code from the pick, and in five fixed-seed mismatch samples at tt:
+(ss_hot) to 17.76 dB (ff_cold). Outside CI, `make whole-search` at commit d9a7360 ran the same bench on the
+schematic at the four crossings, where it landed 0 or +1 code from the pick, and in five fixed-seed mismatch samples at tt:
 three landed within one code, and samples 1 and 5 landed at -3 and +4 codes (Sdd11 -17.5 and -15.8 dB),
 the two samples whose decisions at p - 2 and p + 2 `decide` also gets wrong (`doc/search_method.md`, "Whole
 searches").

@@ -75,7 +75,8 @@ low phase before the 16th CLK edge, MODE is strapped high and TPIN to 0000 or 11
 opposite end from the corner's production pick, so that a code passed through from the pins would fail the
 row. The radio's LO starts 5 ns before EN rises, the -40 dBm tone 2 ns after the CLK edge that sets DONE,
 and the gain is read 10 ns later over 50 periods (at tt the gain moved by less than 0.001 dB between 5 and
-30 ns of settling and 25 to 100 periods). The bench refuses a run whose EN rose before the LO started,
+30 ns of settling and 25 to 100 periods, in the waveform of the search deck of commit 2be03ce's tree,
+schematic, run by hand). The bench refuses a run whose EN rose before the LO started,
 whose DONE rose after the tone started, or whose EN is still high at the end.
 
 ngspice holds one largest time step for a whole run, and the detector's decisions need 10 ps while the LO
@@ -83,7 +84,7 @@ runs (`doc/failures.md`, "Start-up search"), which through the 2.5 us of power-u
 60 minutes of CPU. `benches/ngshared.py` runs the deck in ngspice's shared library with a largest step of
 200 ps and, through its synchronisation callback, holds every step to 10 ps from the LO's start. The deck
 also sets `.option xtrtol=7`: ngspice lowers the truncation tolerance to 1 once XSPICE devices are in,
-which cost 1.5 times the CPU and moved the decisions by at most 3.5 mV.
+which cost 1.5 times the CPU and moved the decisions by at most 3.5 mV (tt, schematic, `doc/failures.md`).
 
 `logic` runs `trim_search` against the testbench's model of the detector, whose DEC follows a balance k
 (0 to 16) and a static offset, and compares the outputs with the expected sequence around every CLK edge,

@@ -396,7 +396,8 @@ comparator with a largest step of 5 ps, +87.91 and -36.50 mV with 10 ps (the ben
 mV with 20 ps, +110.41 and -9.79 mV with 50 and 100 ps: beyond 10 ps both decisions move by about 23 mV,
 0.7 of a code, though the number of steps barely changes (22393 accepted steps at 10 ps, 17402 at 100 ps,
 since the LO's edges set breakpoints). Holding 10 ps through the search's 2.5 us of power-up and wait did
-not finish in 60 minutes of CPU at tt. A pulse train of breakpoints every 10 ps was slower still: the decide
+not finish in 60 minutes of CPU at tt (`signoff sim signoff/bistune_diff.toml search --corner tt`, schematic,
+the same tree, stopped by signoff's time-out). A pulse train of breakpoints every 10 ps was slower still: the decide
 deck had not ended after 992 s of CPU, against 389 s with a 10 ps largest step, and was stopped. Fix: the deck's largest step is 200 ps, and `benches/ngshared.py` runs it in ngspice's
 shared library, whose synchronisation callback holds every step to 10 ps from the LO's start.
 
@@ -410,3 +411,10 @@ the truncation control of `decide`, it took 1405 s for 79066 and 910, and the fo
 supply rises from 0 V the input cell of MODE reads low, so the DONE pin follows the supply up to mid-rail at
 50 ns, long before the reset's release, and the first search deck, run by hand, measured DONE there. Fix:
 EN's and DONE's rises are taken after RST_N's release. The radio reads DONE only once it has released RST_N.
+
+**The shared-library runner crashed before its first deck.** `benches/ngshared.py` first called
+`ngSpice_nospiceinit` before `ngSpice_Init`, so that the library would not read a `.spiceinit`; with
+ngspice 45 that call ended the process with a segmentation fault: the first `search` run at tt (commit
+f1adfff) failed after its sweep, and the five samples started beside it were stopped. Fix: the call is gone,
+and the runner refuses to start where a `.spiceinit` in the working folder or the user's home would be read
+(commit d9a7360).

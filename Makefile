@@ -6,7 +6,7 @@ DIFF_BENCHES := rf_diff stab_diff trim_diff decide search logic
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
-.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record whole-search lo-timing clean
+.PHONY: all packages netlists layout layout-png unit rules signoff test characterise crossings datasheet touchstone noise-table search-study search-record search-loop decide-record spread-record whole-search lo-timing clean
 
 all: netlists
 
@@ -170,6 +170,26 @@ decide-record: packages
 	 xargs -r -P $(DECIDE_JOBS) -L 1 sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml $$0 --corner $$1 -j 1 \
 	  --out build/decide/$$0_$$1 > build/decide/$$0_$$1.log 2>&1; echo $$? > build/decide/$$0_$$1.status'
 	$(PYTHON) study/decide_record.py
+
+SPREAD_JOBS ?= 3
+SPREAD_SAMPLES ?= 30
+SPREAD_PART_SAMPLES ?= 10
+SPREAD_PARTS ?= decide_p steady_lo_inputs steady_injection steady_demodulation steady_quad steady_sense steady_gain
+
+# outside CI: the detector's spread by part (study/decide.toml, benches decide_p and steady_*): one decision at
+# p = 7 nominal, then SPREAD_SAMPLES fixed-seed samples at tt with the lo paths steady, then SPREAD_PART_SAMPLES
+# samples of each of SPREAD_PARTS, SPREAD_JOBS runs at a time; study/spread_record.py types the record
+spread-record: packages
+	rm -rf build/spread && mkdir -p build/spread
+	date -u +"%Y-%m-%d %H:%M UTC" > build/spread/date
+	git describe --always --dirty > build/spread/commit
+	OMP_NUM_THREADS=1 signoff sim study/decide.toml decide_p --corner tt -j 1 --out build/spread/nominal > build/spread/nominal.log 2>&1; \
+	 echo $$? > build/spread/nominal.status
+	OMP_NUM_THREADS=1 signoff sim study/decide.toml steady_lo --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) \
+	 --out build/spread/lo > build/spread/lo.log 2>&1; echo $$? > build/spread/lo.status
+	OMP_NUM_THREADS=1 signoff sim study/decide.toml $(SPREAD_PARTS) --corner tt --samples $(SPREAD_PART_SAMPLES) -j $(SPREAD_JOBS) \
+	 --out build/spread/parts > build/spread/parts.log 2>&1; echo $$? > build/spread/parts.status
+	$(PYTHON) study/spread_record.py
 
 WHOLE_SEARCH_JOBS ?= 6
 WHOLE_SEARCH_SAMPLES ?= 5

@@ -1,10 +1,15 @@
 """decide bench: the sample's own production pick p, then one transient with a decision at p - 2 and one at p + 2.
 
 Options: --quadrature DEG delays the radio's lo q by DEG beyond its quarter period; --codes LOW,HIGH takes the
-two decisions at those codes instead and skips the production sweep."""
+two decisions at those codes instead and skips the production sweep; --code C takes one decision at code C and
+prints the comparator's input there (input_mv, positive where the zero lies above C), which is the zero's
+offset from C in mV. --steady GROUPS (commas) runs a copy of the netlist in which the kit's mismatch is off
+(mm_ok=0) for the detector's devices of those groups (STEADY_GROUPS), to find which part carries the spread."""
 
 import argparse
 import os
+import re
+import shutil
 import time
 from pathlib import Path
 
@@ -29,6 +34,19 @@ RETRIES = (
     lambda text: text.replace(" klu ", " "),
     lambda text: text.replace(" klu ", " ").replace("tran 5p ", "tran 4p ").replace(" 0 10p\n", " 0 8p\n"),
 )
+
+# the detector's devices by group, for --steady: instance names in resonance_detector (first form); lo_path's own
+# devices take their mm_ok from the instance of lo_path
+STEADY_GROUPS = {
+    "lo_inputs": ("xlip1", "xlin1", "xlip2", "xlin2", "xlqp1", "xlqn1", "xlqp2", "xlqn2"),
+    "injection_paths": ("xinjectip", "xinjectqp", "xinjectin", "xinjectqn"),
+    "demodulation_paths": ("xdemodp", "xdemodn", "xloadqp", "xloadqn"),
+    "quad": ("xquad1", "xquad2", "xquad3", "xquad4"),
+    "sense": ("xsensep", "xsensen"),
+    "gain": ("xfirsta", "xfirstb", "xfirston", "xseconda", "xsecondb", "xsecondon"),
+    "comparator": ("xtail", "xinputa", "xinputb", "xlatchna", "xlatchnb", "xlatchpa", "xlatchpb", "xreseta", "xresetb",
+                   "xresetsa", "xresetsb", "xholda", "xholdb", "xequal"),
+}
 
 # DEC is high while the loop's resonance lies above 2.44 GHz, so the code is below the balance
 ABOVE = 1
@@ -95,7 +113,73 @@ def clock_source():
     ]
 
 
-def body(env, low, high, quadrature_deg):
+def drawn_in_place_models(env):
+    """A copy of the kit's model folder in the run's folder in which an lv device with mm_ok=0 still takes its
+    draws, scaled by 1e-9, and the header that names it; the header's path.
+
+    ngspice's agauss takes no random number when its sigma or its variation is 0, so with the kit's own
+    models mm_ok=0 on one device moves the draws of every device after it, and a sample with some devices
+    steady is a new sample of the others (checked on a two-resistor deck: the second resistor's value changed
+    with the first one's mm_ok). Here every device keeps the draws of the sample as drawn."""
+    header = Path(env["header"]).read_text()
+    libs = re.findall(r"^\.lib\s+(\S*cornerMOSlv\.lib)\s", header, re.MULTILINE)
+    if len(libs) != 1:
+        raise BenchError("the header names no single cornerMOSlv.lib")
+    source = Path(libs[0]).parent
+    copy = env["dir"] / "models_drawn_in_place"
+    if copy.exists():
+        shutil.rmtree(copy)
+    shutil.copytree(source, copy)
+    models = copy / "sg13g2_moslv_mod_mismatch.lib"
+    text, count = re.subn(
+        r"agauss\(([^,()]+),\s*([^,]+?),\s*\(mm_ok != 1 \? 0 : 1\)\)",
+        r"agauss(\1, (\2)*(mm_ok != 1 ? 1e-9 : 1), 1)",
+        models.read_text(),
+    )
+    if count != 48:
+        raise BenchError(f"{models.name}: {count} mismatch draws found, not 48")
+    models.write_text(text)
+    path = env["dir"] / "header_drawn_in_place.spice"
+    path.write_text(header.replace(str(source), str(copy)))
+    return str(path)
+
+
+def steady_netlist(env, groups):
+    """A copy of the run's netlist with mm_ok=0 on the detector's devices of groups; its path."""
+    names = set()
+    for group in groups:
+        if group not in STEADY_GROUPS:
+            raise BenchError(f"--steady: no group {group!r}; the groups are {', '.join(STEADY_GROUPS)}")
+        names.update(STEADY_GROUPS[group])
+    found = set()
+    lines = []
+    subckt = None
+    for line in Path(env["netlist"]).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1].lower()
+            if subckt == "lo_path":
+                line += " mm=1"
+        elif words and words[0].lower() == ".ends":
+            subckt = None
+        elif words and words[0].startswith("x") and subckt in ("lo_path", "resonance_detector"):
+            code = line.split(";")[0].split()
+            mos = any(word in ("sg13_lv_nmos", "sg13_lv_pmos") for word in code)
+            if subckt == "lo_path" and mos:
+                line = " ".join(code) + " mm_ok={mm}"
+            elif words[0] in names:
+                found.add(words[0])
+                line = " ".join(code) + (" mm_ok=0" if mos else " mm=0")
+        lines.append(line)
+    missing = names - found
+    if missing:
+        raise BenchError(f"--steady: {', '.join(sorted(missing))} not in resonance_detector")
+    path = env["dir"] / "netlist_steady.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def body(env, low, high, quadrature_deg, cycles=6):
 
     # cycle 0 is the discarded start cycle; each decision is one cycle with EQB low and one with it high,
     # the injection's polarity swapped between them, and the strobe at the second cycle's falling edge
@@ -104,6 +188,8 @@ def body(env, low, high, quadrature_deg):
     chop = [0, 0, 1, 0, 1, 1]
     release = [0, 0, 1, 0, 1, 1]
     strobe_blocked = [1, 1, 0, 1, 0, 1]
+    # a single decision (--code) stops after the first: its three cycles
+    codes, enable, chop, release, strobe_blocked = (levels[:cycles] for levels in (codes, enable, chop, release, strobe_blocked))
     return "\n".join(
         [
             f".include {STANDARD_CELLS}",
@@ -127,10 +213,11 @@ def body(env, low, high, quadrature_deg):
     )
 
 
-def control(low, high):
-    stop = falling(4) + READ_AFTER
+def control(low, high, single=False):
+    decisions = (("low", 2),) if single else (("low", 2), ("high", 4))
+    stop = falling(decisions[-1][1]) + READ_AFTER
     lines = [f"tran 5p {stop:.6g} 0 10p", f"let difference = {COMPARATOR[0]} - {COMPARATOR[1]}"]
-    for name, cycle in (("low", 2), ("high", 4)):
+    for name, cycle in decisions:
         lines += [
             f"meas tran input_{name} find difference at={falling(cycle):.6g}",
             f"meas tran dec_{name} find v(dec) at={falling(cycle) + READ_AFTER:.6g}",
@@ -139,9 +226,9 @@ def control(low, high):
         f"meas tran idd_off find i(vsup) at={LO_START / 2:g}",
         f"meas tran idd_avg avg i(vsup) from={rising(1):.6g} to={rising(2):.6g}",
         "let input_low_mv = input_low * 1e3",
-        "let input_high_mv = input_high * 1e3",
+        *([] if single else ["let input_high_mv = input_high * 1e3"]),
         "let idd_ma = (idd_off - idd_avg) * 1e3",
-        "print input_low_mv input_high_mv dec_low dec_high idd_ma",
+        "print input_low_mv dec_low idd_ma" if single else "print input_low_mv input_high_mv dec_low dec_high idd_ma",
         "let mixer = v(xdut.xdetector.ma) - v(xdut.xdetector.mb)",
         "let gain = v(xdut.xdetector.ga) - v(xdut.xdetector.gb)",
         "linearize difference mixer gain",
@@ -150,22 +237,25 @@ def control(low, high):
     return "\n".join(lines)
 
 
-def decide(env, low, high, quadrature_deg=0.0):
-    """DEC and the comparator's input at each strobe; the margins are signed so that positive is right."""
+def decide(env, low, high, quadrature_deg=0.0, single=False):
+    """DEC and the comparator's input at each strobe; the margins are signed so that positive is right. With
+    single, one decision at low: its input in mV, positive where the comparator's zero lies above low."""
     text = deck(
-        "resonance detector: decisions at two codes",
+        "resonance detector: " + ("one decision" if single else "decisions at two codes"),
         env,
         low,
-        body(env, low, high, quadrature_deg),
-        control(low, high),
+        body(env, low, high, quadrature_deg, cycles=3 if single else 6),
+        control(low, high, single),
         board="board_diff.spice",
         static_pins=False,
     )
     log, _ = run_retried(env, f"decide_{low:02d}_{high:02d}", text, RETRIES)
+    sign = 1 if ABOVE else -1
+    if single:
+        return {"input_mv": sign * value(log, "input_low_mv"), "idd_ma": value(log, "idd_ma")}
     threshold = env["vdd"] / 2
     above = {name: (value(log, f"dec_{name}") > threshold) == bool(ABOVE) for name in ("low", "high")}
     # the comparator reads ina above inb as DEC high
-    sign = 1 if ABOVE else -1
     return {
         "right": int(above["low"]) + int(not above["high"]),
         "margin_low_mv": sign * value(log, "input_low_mv"),
@@ -178,12 +268,28 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--quadrature", type=float, default=0.0)
     parser.add_argument("--codes")
+    parser.add_argument("--code", type=int)
+    parser.add_argument("--steady")
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set: the kit's standard cells are needed")
     env = environment()
+    if arguments.steady:
+        env["netlist"] = steady_netlist(env, arguments.steady.split(","))
+        env["header"] = drawn_in_place_models(env)
     before = os.times()
     started = time.time()
+    if arguments.code is not None:
+        if not 0 <= arguments.code <= 15:
+            raise BenchError(f"code {arguments.code} lies outside the bank")
+        result = decide(env, arguments.code, arguments.code, arguments.quadrature, single=True)
+        after = os.times()
+        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        print(f"input_mv = {result['input_mv']:.4f}")
+        print(f"idd_search_ma = {result['idd_ma']:.3f}")
+        print(f"cpu_s = {cpu:.0f}")
+        print(f"wall_s = {time.time() - started:.0f}")
+        return
     if arguments.codes:
         low, high = (int(code) for code in arguments.codes.split(","))
         code = -1

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf stab trim func iip3 zin
-DIFF_BENCHES := rf_diff stab_diff trim_diff decide search logic
+DIFF_BENCHES := rf_diff stab_diff trim_diff decide search lo_idle logic
 
 PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
@@ -148,25 +148,32 @@ search-loop: packages
 
 DECIDE_JOBS ?= 6
 DECIDE_SAMPLES ?= 30
-DECIDE_RUNS ?= decide:tt $(CROSSINGS:%=decide:%) $(foreach c,$(DATASHEET_CORNERS),decide_plus2:$(c) decide_minus2:$(c))
+DECIDE_HOT_SAMPLES ?= 10
+DECIDE_SAMPLE_SETS := tt:$(DECIDE_SAMPLES) ss_hot:$(DECIDE_HOT_SAMPLES)
+DECIDE_RUNS ?= $(DATASHEET_CORNERS:%=decide:%) $(CROSSINGS:%=decide:%) \
+ $(foreach c,$(DATASHEET_CORNERS),decide_plus2:$(c) decide_minus2:$(c) decide_duty55:$(c))
 
-# outside CI: the resonance detector's decisions on the differential schematic, as BENCH:CORNER runs of
-# study/decide.toml; decide:tt runs DECIDE_SAMPLES fixed-seed mismatch samples (seeds 1 up). At most
-# DECIDE_JOBS runs at a time, each one ngspice thread: the samples go first with all the jobs, then the
-# other runs. A run that fails keeps its log and exit status for the record, and the others go on.
-# study/decide_record.py then rewrites its own section of doc/search_method.md (run alone, it retypes the
-# section from build/decide). A short check, for example:
-# make decide-record DECIDE_JOBS=2 DECIDE_SAMPLES=2 DECIDE_RUNS="decide:tt decide:x_ff_hot_lv"
+# outside CI: the resonance detector's decisions on the differential schematic. Bench decide runs first over
+# DECIDE_SAMPLES fixed-seed mismatch samples at tt, then over DECIDE_HOT_SAMPLES at ss_hot (seeds 1 up; a
+# count of 0 skips its set), each set with all DECIDE_JOBS; then the nominal BENCH:CORNER runs of
+# DECIDE_RUNS (study/decide.toml), DECIDE_JOBS at a time, each one ngspice thread. A run that fails keeps its
+# log and exit status for the record, and the others go on. study/decide_record.py then rewrites its own
+# section of doc/search_method.md (run alone, it retypes the section from build/decide). A short check, for
+# example:
+# make decide-record DECIDE_JOBS=2 DECIDE_SAMPLES=2 DECIDE_HOT_SAMPLES=1 DECIDE_RUNS="decide:tt decide_duty55:tt"
 decide-record: packages
 	rm -rf build/decide && mkdir -p build/decide
 	date -u +"%Y-%m-%d %H:%M UTC" > build/decide/date
 	git describe --always --dirty > build/decide/commit
-	echo $(DECIDE_SAMPLES) > build/decide/samples
+	for set in $(DECIDE_SAMPLE_SETS); do echo $$set; done > build/decide/samples
 	for run in $(DECIDE_RUNS); do echo $$run; done > build/decide/runs
-	if grep -qx 'decide:tt' build/decide/runs; then \
-	 OMP_NUM_THREADS=1 signoff sim study/decide.toml decide --corner tt --samples $(DECIDE_SAMPLES) -j $(DECIDE_JOBS) \
-	  --out build/decide/decide_tt > build/decide/decide_tt.log 2>&1; echo $$? > build/decide/decide_tt.status; fi
-	grep -vx 'decide:tt' build/decide/runs | tr ':' ' ' | \
+	for set in $(DECIDE_SAMPLE_SETS); do \
+	 corner=$${set%%:*}; count=$${set##*:}; [ "$$count" -gt 0 ] || continue; \
+	 OMP_NUM_THREADS=1 signoff sim study/decide.toml decide --corner $$corner --samples $$count -j $(DECIDE_JOBS) \
+	  --out build/decide/decide_$${corner}_samples > build/decide/decide_$${corner}_samples.log 2>&1; \
+	 echo $$? > build/decide/decide_$${corner}_samples.status; \
+	done
+	tr ':' ' ' < build/decide/runs | \
 	 xargs -r -P $(DECIDE_JOBS) -L 1 sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml $$0 --corner $$1 -j 1 \
 	  --out build/decide/$$0_$$1 > build/decide/$$0_$$1.log 2>&1; echo $$? > build/decide/$$0_$$1.status'
 	$(PYTHON) study/decide_record.py
@@ -183,6 +190,9 @@ spread-record: packages
 	rm -rf build/spread && mkdir -p build/spread
 	date -u +"%Y-%m-%d %H:%M UTC" > build/spread/date
 	git describe --always --dirty > build/spread/commit
+	echo $(SPREAD_SAMPLES) > build/spread/samples
+	echo $(SPREAD_PART_SAMPLES) > build/spread/part_samples
+	echo $(SPREAD_PARTS) > build/spread/part_benches
 	OMP_NUM_THREADS=1 signoff sim study/decide.toml decide_p --corner tt -j 1 --out build/spread/nominal > build/spread/nominal.log 2>&1; \
 	 echo $$? > build/spread/nominal.status
 	OMP_NUM_THREADS=1 signoff sim study/decide.toml steady_lo --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) \
@@ -217,18 +227,24 @@ whole-search: packages
 
 LO_TIMING_SAMPLES ?= 30
 LO_TIMING_JOBS ?= 2
+LO_TIMING_DIR ?= build/lo_timing
 
-# outside CI: the timing error between the resonance detector's injection and its demodulation (the detector
-# alone, study/lo_timing.py), nominal and over LO_TIMING_SAMPLES fixed-seed samples at tt, with the kit's
-# mismatch in full and with its size-independent width and length draws at zero; the summaries in
-# build/lo_timing/*.log
+# outside CI: the timing error between the resonance detector's injection current and its quad's commutation
+# (the detector alone, study/lo_timing.py) at the study's eight corners, its known answer at tt, and
+# LO_TIMING_SAMPLES fixed-seed samples at tt with the kit's mismatch in full and with its size-independent
+# width and length draws at zero; LO_TIMING_JOBS runs at a time, each one ngspice thread. A run that fails
+# keeps its log and the others go on. study/lo_timing_budget.py then checks the spread over the corners, the
+# known answer and the samples' sigma.
 lo-timing: packages
-	rm -rf build/lo_timing && mkdir -p build/lo_timing
-	git describe --always --dirty > build/lo_timing/commit
-	OMP_NUM_THREADS=1 signoff sim study/decide.toml lo_timing --corner tt --out build/lo_timing/nominal > build/lo_timing/nominal.log 2>&1
+	rm -rf $(LO_TIMING_DIR) && mkdir -p $(LO_TIMING_DIR)
+	git describe --always --dirty > $(LO_TIMING_DIR)/commit
+	(for c in $(SEARCH_CORNERS); do echo "lo_timing $$c"; done; echo "lo_timing_known tt") | \
+	 xargs -P $(LO_TIMING_JOBS) -L 1 sh -c 'OMP_NUM_THREADS=1 signoff sim study/decide.toml $$0 --corner $$1 -j 1 \
+	  --out $(LO_TIMING_DIR)/$$0_$$1 > $(LO_TIMING_DIR)/$$0_$$1.log 2>&1; true'
 	OMP_NUM_THREADS=1 signoff sim study/decide.toml lo_timing lo_timing_no_geometry --corner tt --samples $(LO_TIMING_SAMPLES) \
-	 -j $(LO_TIMING_JOBS) --out build/lo_timing/samples > build/lo_timing/samples.log 2>&1
-	cat build/lo_timing/nominal.log build/lo_timing/samples.log
+	 -j $(LO_TIMING_JOBS) --out $(LO_TIMING_DIR)/samples > $(LO_TIMING_DIR)/samples.log 2>&1; true
+	cat $(LO_TIMING_DIR)/*.log
+	$(PYTHON) study/lo_timing_budget.py $(LO_TIMING_DIR)
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 """decide bench: the sample's own production pick p, then one transient with a decision at p - 2 and one at p + 2.
 
 Options: --quadrature DEG delays the radio's lo q by DEG beyond its quarter period; --codes LOW,HIGH takes the
-two decisions at those codes instead and skips the production sweep; --code C takes one decision at code C and
+two decisions at those codes instead and skips the production sweep; --duty D runs CLK at duty D (0.45 unless
+given), which moves the strobe, as CLK's falling edge fires it; --code C takes one decision at code C and
 prints the comparator's input there (input_mv, positive where the zero lies above C), which is the zero's
 offset from C in mV. --steady GROUPS (commas) runs a copy of the netlist in which the kit's mismatch is off
 (mm_ok=0) for the detector's devices of those groups (STEADY_GROUPS), to find which part carries the spread."""
@@ -27,7 +28,9 @@ CLOCK_TO_OUTPUT = 150e-12
 LOGIC_EDGE = 50e-12
 READ_AFTER = 3e-9
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-COMPARATOR = ("v(xdut.xdetector.ina)", "v(xdut.xdetector.inb)")
+# the comparator's input pins; its cds capacitors store their level at the end of the hold, so a margin is
+# the change between the hold's end and the strobe
+COMPARATOR = ("v(xdut.xdetector.ga)", "v(xdut.xdetector.gb)")
 
 # transients of this core that stop at their first steps run again without klu, then with shorter steps
 RETRIES = (
@@ -216,10 +219,14 @@ def body(env, low, high, quadrature_deg, cycles=6):
 def control(low, high, single=False):
     decisions = (("low", 2),) if single else (("low", 2), ("high", 4))
     stop = falling(decisions[-1][1]) + READ_AFTER
-    lines = [f"tran 5p {stop:.6g} 0 10p", f"let difference = {COMPARATOR[0]} - {COMPARATOR[1]}"]
+    # only the vectors read below are kept, which saves memory and some CPU over the run's 20 000 steps
+    saved = [*COMPARATOR, "v(xdut.xdetector.ma)", "v(xdut.xdetector.mb)", "v(dec)", "i(vsup)"]
+    lines = ["save " + " ".join(saved), f"tran 5p {stop:.6g} 0 10p", f"let difference = {COMPARATOR[0]} - {COMPARATOR[1]}"]
     for name, cycle in decisions:
         lines += [
-            f"meas tran input_{name} find difference at={falling(cycle):.6g}",
+            f"meas tran held_{name} find difference at={rising(cycle):.6g}",
+            f"meas tran strobed_{name} find difference at={falling(cycle):.6g}",
+            f"let input_{name} = strobed_{name} - held_{name}",
             f"meas tran dec_{name} find v(dec) at={falling(cycle) + READ_AFTER:.6g}",
         ]
     lines += [
@@ -255,7 +262,7 @@ def decide(env, low, high, quadrature_deg=0.0, single=False):
         return {"input_mv": sign * value(log, "input_low_mv"), "idd_ma": value(log, "idd_ma")}
     threshold = env["vdd"] / 2
     above = {name: (value(log, f"dec_{name}") > threshold) == bool(ABOVE) for name in ("low", "high")}
-    # the comparator reads ina above inb as DEC high
+    # the comparator reads ga rising above gb as DEC high
     return {
         "right": int(above["low"]) + int(not above["high"]),
         "margin_low_mv": sign * value(log, "input_low_mv"),
@@ -265,12 +272,17 @@ def decide(env, low, high, quadrature_deg=0.0, single=False):
 
 
 def main():
+    global DUTY
     parser = argparse.ArgumentParser()
     parser.add_argument("--quadrature", type=float, default=0.0)
     parser.add_argument("--codes")
     parser.add_argument("--code", type=int)
     parser.add_argument("--steady")
+    parser.add_argument("--duty", type=float, default=0.45)
     arguments = parser.parse_args()
+    if not 0.4 <= arguments.duty <= 0.6:
+        raise BenchError(f"--duty {arguments.duty} lies outside 0.4 to 0.6")
+    DUTY = arguments.duty
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set: the kit's standard cells are needed")
     env = environment()

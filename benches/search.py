@@ -6,7 +6,7 @@ import sys
 import time
 
 import numpy as np
-from decide import CLK, CLK_EDGE, FIRST_EDGE, READ_AFTER, STANDARD_CELLS, clock_source, falling, lo_sources, rising
+from decide import CLK, CLK_EDGE, DUTY, FIRST_EDGE, READ_AFTER, STANDARD_CELLS, clock_source, falling, lo_sources, rising
 from func_post import tone_gain
 from rfbench import ROOT, BenchError, balanced_source, deck, environment, guarded, pick_differential, run_retried, value
 
@@ -36,7 +36,8 @@ BRIDGE_IN_DELAY = 10e-12
 # the logic's clock-to-output, and the edges it drives the kit's buffers with
 LOGIC_DELAY = 150e-12
 LOGIC_EDGE = 50e-12
-COMPARATOR = ("v(xdut.xdetector.ina)", "v(xdut.xdetector.inb)")
+# the comparator's input pins, read as the change from the hold's end to the strobe
+COMPARATOR = ("v(xdut.xdetector.ga)", "v(xdut.xdetector.gb)")
 SAVED = ("v(outp)", "v(outn)", "v(emf)", "v(rst_n)", "v(en)", "v(done)", "v(dec)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "i(vsup)") + COMPARATOR
 LOGIC = "trim_search_cosim"
 END_READ = 1e-9
@@ -146,7 +147,9 @@ def control(env, schedule):
         lines.append(f"meas tran {name}_end find v({name}) at={stop - END_READ:.6g}")
     for bit, strobe in zip((3, 2, 1, 0), schedule["strobes"]):
         lines += [
-            f"meas tran input_bit{bit} find difference at={strobe:.6g}",
+            f"meas tran held_bit{bit} find difference at={strobe - DUTY / CLK:.6g}",
+            f"meas tran strobed_bit{bit} find difference at={strobe:.6g}",
+            f"let input_bit{bit} = strobed_bit{bit} - held_bit{bit}",
             f"meas tran dec_bit{bit} find v(dec) at={strobe + READ_AFTER:.6g}",
             f"let input_bit{bit}_mv = input_bit{bit} * 1e3",
         ]

@@ -18,46 +18,67 @@ xstn1 strobeb STROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xstp2 fire strobeb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xstn2 fire strobeb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* lo inputs, one inverter each with three equal loads
-xlip1 ibar LOIP VDD VDD sg13_lv_pmos w=2u l=0.13u
-xlin1 ibar LOIP VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlip2 ipos LOIN VDD VDD sg13_lv_pmos w=2u l=0.13u
-xlin2 ipos LOIN VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlqp1 qbar LOQP VDD VDD sg13_lv_pmos w=2u l=0.13u
-xlqn1 qbar LOQP VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlqp2 qpos LOQN VDD VDD sg13_lv_pmos w=2u l=0.13u
-xlqn2 qpos LOQN VSS VSS sg13_lv_nmos w=1u l=0.13u
+* one drive node for each lo polarity feeds both its injection mim and its quad gate, so no gate lies
+* between the point where the two paths part and their capacitors
+xdriveip LOIP on dip VDD VSS lo_drive
+xdrivein LOIN on din VDD VSS lo_drive
+xdriveqp LOQP on dqp VDD VSS lo_drive
+xdriveqn LOQN on dqn VDD VSS lo_drive
 
-* injection: lo i and lo q summed by the ratio of their mims sets the test signal's phase, and chop swaps
-* the polarity of both
-xinjectip ipos ibar chop chopb on injectip VDD VSS lo_path
-xinjectqp qbar qpos chop chopb on injectqp VDD VSS lo_path
-xinjectin ibar ipos chop chopb on injectin VDD VSS lo_path
-xinjectqn qpos qbar chop chopb on injectqn VDD VSS lo_path
-xcinjectip injectip SP cap_cmim w=7.3u l=7.3u ; 80 fF into the source, in series with the loop
-xcinjectqp injectqp SP cap_cmim w=2.19u l=2.19u ; 7.2 fF, about 1.5 fF a code of balance
-xcinjectin injectin SN cap_cmim w=7.3u l=7.3u
-xcinjectqn injectqn SN cap_cmim w=2.19u l=2.19u
+* injection: lo i and a share of inverted lo q summed on each plate; the ratio sets the test signal's phase
+xcinjectip dip platep cap_cmim w=8.95u l=8.95u ; 120 fF into the source, in series with the loop
+xcinjectqn dqn platep cap_cmim w=3.055u l=3.055u ; 14 fF, about 0.8 fF a code of balance
+xcinjectin din platen cap_cmim w=8.95u l=8.95u
+xcinjectqp dqp platen cap_cmim w=3.055u l=3.055u
 
-* demodulation by lo i alone, never chopped; the quad switches hard, so its phase cannot be turned by a
-* ratio, and the test signal is turned instead by the small share of inverted lo q
-xdemodp ipos VSS VSS VDD on demodp VDD VSS lo_path
-xdemodn ibar VSS VSS VDD on demodn VDD VSS lo_path
-xcdemodp demodp MP cap_cmim w=5.2u l=5.2u ; 40 fF
-xcdemodn demodn MN cap_cmim w=5.2u l=5.2u
+* lo q's drives get lo i's load, so that the four edges move alike over the corners
+xloadqp dqp VSS cap_cmim w=8.4u l=8.4u ; 106 fF, with the 14 fF beside it
+xloadqn dqn VSS cap_cmim w=8.4u l=8.4u
+xgateqp1 VSS dqp VSS VSS sg13_lv_nmos w=2u l=0.13u
+xgateqp2 VSS dqp VSS VSS sg13_lv_nmos w=2u l=0.13u
+xgateqn1 VSS dqn VSS VSS sg13_lv_nmos w=2u l=0.13u
+xgateqn2 VSS dqn VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* chop by routing: each plate lands on sp in half a and on sn in half b, so the drive and the quad's load
+* are the same in both halves. 40 um lags 1.8 to 3.0 ps over the corners (ac, injection path alone); wider
+* switches lag less but their junctions tune the source node towards the third harmonic. All four are off
+* while en is low, with the plates held at vss.
+xswitchpa platep swa SP VSS sg13_lv_nmos w=40u l=0.13u ng=4
+xswitchpb platep swb SN VSS sg13_lv_nmos w=40u l=0.13u ng=4
+xswitchna platen swa SN VSS sg13_lv_nmos w=40u l=0.13u ng=4
+xswitchnb platen swb SP VSS sg13_lv_nmos w=40u l=0.13u ng=4
+xclampp platep enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xclampn platen enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* switch gates: a while chop is low, b while it is high, both low while off
+xnorap1 nora1 chop VDD VDD sg13_lv_pmos w=2u l=0.13u
+xnorap2 nora enb nora1 VDD sg13_lv_pmos w=2u l=0.13u
+xnoran1 nora chop VSS VSS sg13_lv_nmos w=1u l=0.13u
+xnoran2 nora enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xnorbp1 norb1 chopb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xnorbp2 norb enb norb1 VDD sg13_lv_pmos w=2u l=0.13u
+xnorbn1 norb chopb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xnorbn2 norb enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xswap1 swab nora VDD VDD sg13_lv_pmos w=2u l=0.13u
+xswan1 swab nora VSS VSS sg13_lv_nmos w=1u l=0.13u
+xswap2 swa swab VDD VDD sg13_lv_pmos w=8u l=0.13u
+xswan2 swa swab VSS VSS sg13_lv_nmos w=4u l=0.13u
+xswbp1 swbb norb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xswbn1 swbb norb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xswbp2 swb swbb VDD VDD sg13_lv_pmos w=8u l=0.13u
+xswbn2 swb swbb VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* demodulation by the same drive nodes through 40 fF, never chopped
+xcdemodp dip MP cap_cmim w=5.2u l=5.2u ; 40 fF
+xcdemodn din MN cap_cmim w=5.2u l=5.2u
 xshuntp MP VSS cap_cmim w=5.2u l=5.2u ; 40 fF, half the swing
 xshuntn MN VSS cap_cmim w=5.2u l=5.2u
-* The demodulation drives see about the injection's load, so both paths are equally fast at every corner.
-xdummyp demodp VSS cap_cmim w=6.32u l=6.32u ; 60 fF
-xdummyn demodn VSS cap_cmim w=6.32u l=6.32u
-* lo q's inverters get the third load that lo i's have
-xloadqp qpos VSS VSS VDD VSS unusedqp VDD VSS lo_path
-xloadqn qbar VSS VSS VDD VSS unusedqn VDD VSS lo_path
-* quad gates at 0.9 V while on, at vss while off
+* quad gates at 0.86 vdd while on, where the quad commutates faster at the cold slow corners than at 0.75 vdd,
+* and at vss while off
 xbiasp on MP VSS rhigh w=0.5u l=37u b=0 ; 100 kohm
 xbiasn on MN VSS rhigh w=0.5u l=37u b=0
-xbiaslowp MP VSS VSS rhigh w=0.5u l=111u b=0 ; 300 kohm
-xbiaslown MN VSS VSS rhigh w=0.5u l=111u b=0
+xbiaslowp MP VSS VSS rhigh w=0.5u l=222u b=0 ; 600 kohm
+xbiaslown MN VSS VSS rhigh w=0.5u l=222u b=0
 
 * sense devices, one m1 finger on each half's own gate and source
 xsensep YP GP SP VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
@@ -89,48 +110,7 @@ xsecondres gres VSS VSS rppd w=1u l=26u b=0 ; about 6.7 kohm, 60 uA
 xgloada VDD GA VSS rppd w=0.5u l=25u b=0 ; about 13 kohm
 xgloadb VDD GB VSS rppd w=0.5u l=25u b=0
 
-* correlated double sampling: the comparator's inputs are held at vdd while eqb is low
-xcdsa GA INA cap_cmim w=14.1u l=14.1u ; 0.3 pF
-xcdsb GB INB cap_cmim w=14.1u l=14.1u
-xholda INA eqb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xholdb INB eqb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xequal INA eqb INB VDD sg13_lv_pmos w=1u l=0.13u
-
-* strongarm comparator, fired by strobe
-xtail ctail fire VSS VSS sg13_lv_nmos w=4u l=0.13u
-xinputa sidea INA ctail VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; large for offset
-xinputb sideb INB ctail VSS sg13_lv_nmos w=16u l=0.5u ng=4
-xlatchna lata latb sidea VSS sg13_lv_nmos w=2u l=0.13u
-xlatchnb latb lata sideb VSS sg13_lv_nmos w=2u l=0.13u
-xlatchpa lata latb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xlatchpb latb lata VDD VDD sg13_lv_pmos w=2u l=0.13u
-xreseta lata fire VDD VDD sg13_lv_pmos w=1u l=0.13u
-xresetb latb fire VDD VDD sg13_lv_pmos w=1u l=0.13u
-xresetsa sidea fire VDD VDD sg13_lv_pmos w=1u l=0.13u
-xresetsb sideb fire VDD VDD sg13_lv_pmos w=1u l=0.13u
-
-* equal inverters on both outputs, so that neither output's load depends on the latch's state; a nand latch
-* on lata and latb loaded them by its state and gave the comparator a hysteresis of several millivolts
-xwona wona lata VDD VDD sg13_lv_pmos w=1u l=0.13u
-xwonan wona lata VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xwonb wonb latb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xwonbn wonb latb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* nor latch holds the decision while the comparator resets
-xsrp1 srs1 wonb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xsrp2 held heldb srs1 VDD sg13_lv_pmos w=2u l=0.13u
-xsrn1 held wonb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xsrn2 held heldb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xsrp3 srs2 wona VDD VDD sg13_lv_pmos w=2u l=0.13u
-xsrp4 heldb held srs2 VDD sg13_lv_pmos w=2u l=0.13u
-xsrn3 heldb wona VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xsrn4 heldb held VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* held low while off: a latch left to itself at the operating point sits half way and stalls the solver
-xsrclear held enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* dec high when ina was above inb
-xdecp1 decb held VDD VDD sg13_lv_pmos w=1u l=0.13u
-xdecn1 decb held VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xdecp2 DEC decb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xdecn2 DEC decb VSS VSS sg13_lv_nmos w=1u l=0.13u
+* comparator with its cds capacitors and hold
+xcomparator GA GB eqb fire enb DEC VDD VSS detector_comparator
 .ends
+

@@ -17,7 +17,12 @@ from record import OUT, ROOT, bench_figures, listed, paragraph, table  # noqa: E
 
 RUNS = ROOT / "build" / "decide"
 CONFIG = ROOT / "study" / "decide.toml"
-MISMATCH = ("decide", "tt")
+SPICE = ROOT / "spice"
+SAMPLED = "decide"
+DUTY = 0.45
+DUTY_AIM_CODES = 0.1
+BUDGET_CODES = 1.0
+QUADRATURE_BUDGET_CODES = 1.5
 FIGURES = ("code_sweep", "decisions_right", "margin_low_mv", "margin_high_mv", "idd_search_ma", "cpu_s", "wall_s")
 
 
@@ -57,27 +62,51 @@ def mean(values):
     return statistics.mean(values) if values else math.nan
 
 
+def option(words, flag, default):
+    return float(words[words.index(flag) + 1]) if flag in words else default
+
+
+def commands():
+    """Each bench's command in study/decide.toml, split into words."""
+    return {bench["name"]: shlex.split(bench["command"]) for bench in tomllib.loads(CONFIG.read_text())["bench"]}
+
+
 def quadrature_deg():
     """Each bench's quadrature error in degrees, from its command in study/decide.toml."""
-    degrees = {}
-    for bench in tomllib.loads(CONFIG.read_text())["bench"]:
-        words = shlex.split(bench["command"])
-        degrees[bench["name"]] = float(words[words.index("--quadrature") + 1]) if "--quadrature" in words else 0.0
-    return degrees
+    return {name: option(words, "--quadrature", 0.0) for name, words in commands().items()}
+
+
+def clk_duty():
+    """Each bench's CLK duty, from its command in study/decide.toml."""
+    return {name: option(words, "--duty", DUTY) for name, words in commands().items()}
+
+
+def sample_sets():
+    """(corner, count) of every set of mismatch samples that make decide-record ran, in its order."""
+    path = RUNS / "samples"
+    if not path.is_file():
+        return []
+    sets = []
+    for token in path.read_text().split():
+        corner, count = token.split(":")
+        if int(count) > 0:
+            sets.append((corner, int(count)))
+    return sets
+
+
+def nominal_runs():
+    return [tuple(token.split(":")) for token in (RUNS / "runs").read_text().split()]
 
 
 def planned():
-    """(label, bench, corner, folder of the bench's log, signoff log) for every run that make decide-record asked for."""
+    """(label, bench, corner, folder of the bench's log, signoff log, sampled) for every run asked for."""
     runs = []
-    samples = int((RUNS / "samples").read_text()) if (RUNS / "samples").is_file() else 0
-    for token in (RUNS / "runs").read_text().split():
-        bench, corner = token.split(":")
-        log = RUNS / f"{bench}_{corner}.log"
-        spec = RUNS / f"{bench}_{corner}" / "spec" / bench
-        if (bench, corner) == MISMATCH:
-            runs += [(f"tt, sample {n}", bench, corner, spec / f"{corner}_sample_{n}", log) for n in range(1, samples + 1)]
-        else:
-            runs.append((corner, bench, corner, spec / corner, log))
+    for corner, count in sample_sets():
+        log = RUNS / f"{SAMPLED}_{corner}_samples.log"
+        spec = RUNS / f"{SAMPLED}_{corner}_samples" / "spec" / SAMPLED
+        runs += [(f"{corner}, sample {n}", SAMPLED, corner, spec / f"{corner}_sample_{n}", log, True) for n in range(1, count + 1)]
+    for bench, corner in nominal_runs():
+        runs.append((corner, bench, corner, RUNS / f"{bench}_{corner}" / "spec" / bench / corner, RUNS / f"{bench}_{corner}.log", False))
     return runs
 
 
@@ -116,47 +145,184 @@ def number(value, digits=3):
     return "n/a" if value != value else f"{value:.{digits}f}"
 
 
-def what_ran(samples):
+def detector_files():
+    files = ["spice/resonance_detector.spice", "spice/lo_drive.spice"]
+    if (SPICE / "detector_comparator.spice").is_file():
+        files.append("spice/detector_comparator.spice")
+    return listed(f"`{name}`" for name in files)
+
+
+def seeds(count):
+    return "seed 1" if count == 1 else f"seeds 1 to {count}"
+
+
+def what_ran():
     """The runs asked for, bench by bench, in words."""
+    places = {SAMPLED: [f"at {corner} over {count} fixed-seed mismatch samples ({seeds(count)})" for corner, count in sample_sets()]}
     corners = {}
-    for token in (RUNS / "runs").read_text().split():
-        bench, corner = token.split(":")
+    for bench, corner in nominal_runs():
         corners.setdefault(bench, []).append(corner)
-    words = []
     for bench, names in corners.items():
-        places = [f"at tt over {samples} fixed-seed mismatch samples (seeds 1 to {samples})"] if (bench, "tt") == MISMATCH and "tt" in names else []
-        others = [name for name in names if (bench, name) != MISMATCH]
-        places += [f"at {listed(others)}"] if others else []
-        words.append(f"`{bench}` " + " and ".join(places))
-    return listed(words)
+        places.setdefault(bench, []).append(("nominal at " if bench == SAMPLED and places[bench] else "at ") + listed(names))
+    return listed(f"`{bench}` " + listed(words) for bench, words in places.items() if words)
+
+
+def in_codes(change, per_code):
+    return change / per_code if per_code > 0 else math.nan
+
+
+def duty_table(done, quadrature, duty):
+    """Margins of every run at another CLK duty against those of decide at the same corner, and the verdicts."""
+    rows, met, missed, unjudged = [], [], [], []
+    for bench, corner in nominal_runs():
+        if duty[bench] == DUTY or quadrature[bench] != 0:
+            continue
+        base, other = done.get((SAMPLED, corner)), done.get((bench, corner))
+        if base is None or other is None:
+            missing = "`decide`" if base is None else f"`{bench}`"
+            rows.append([corner, f"{duty[bench] * 100:g}", "", "", "", "", "", f"no figures from {missing}"])
+            unjudged.append(f"{corner} (no figures from {missing})")
+            continue
+        per_code = signal_per_code(base["margin_low_mv"], base["margin_high_mv"])
+        low = other["margin_low_mv"] - base["margin_low_mv"]
+        high = other["margin_high_mv"] - base["margin_high_mv"]
+        codes = [in_codes(low, per_code), in_codes(high, per_code)]
+        if other["code_sweep"] != base["code_sweep"]:
+            result = f"p is {other['code_sweep']:.0f}, not {base['code_sweep']:.0f}"
+            unjudged.append(f"{corner} (p differs)")
+        elif per_code <= 0:
+            result = "signal not positive"
+            unjudged.append(f"{corner} (one code's signal not positive)")
+        elif max(abs(value) for value in codes) <= DUTY_AIM_CODES:
+            result = "met"
+            met.append(corner)
+        else:
+            result = "missed"
+            missed.append(f"{corner} ({signed(max(codes, key=abs), 2)} codes)")
+        rows.append([corner, f"{duty[bench] * 100:g}", signed(per_code), signed(low), signed(codes[0], 2), signed(high), signed(codes[1], 2), result])
+    if not rows:
+        return []
+    header = [
+        "corner",
+        "CLK duty (%)",
+        f"one code's signal at {DUTY * 100:g} % (mV)",
+        "change at p - 2 (mV)",
+        "change at p - 2 (codes)",
+        "change at p + 2 (mV)",
+        "change at p + 2 (codes)",
+        "verdict",
+    ]
+    words = (
+        f"The aim is a change within {DUTY_AIM_CODES:g} code at both decisions (design review R49)."
+        + (f" It is met at {listed(met)}." if met else "")
+        + (f" It is missed at {listed(missed)}." if missed else "")
+        + (f" Not judged: {listed(unjudged)}." if unjudged else "")
+    )
+    intro = (
+        f"Each margin of a run at another CLK duty is compared with that of `decide` ({DUTY * 100:g} %) at the same"
+        f" corner. A change is the margin at the other duty less that at {DUTY * 100:g} %, and in codes it is divided"
+        f" by that corner's one code's signal from the {DUTY * 100:g} % run."
+    )
+    return ["### CLK duty", "", paragraph(intro), "", table(header, rows), "", paragraph(words), ""]
+
+
+def budget_table(runs, quadrature, duty):
+    """The residual of every nominal run at the usual CLK duty against its budget, and the verdicts."""
+    rows, met, missed, unjudged = [], [], [], []
+    for label, bench, corner, run, sampled in runs:
+        if sampled or duty[bench] != DUTY:
+            continue
+        limit = QUADRATURE_BUDGET_CODES if quadrature[bench] else BUDGET_CODES
+        if run is None:
+            rows.append([label, f"`{bench}`", f"{quadrature[bench]:+g}", "failed", f"{limit:g}", "no figures"])
+            unjudged.append(f"{label} (`{bench}`)")
+            continue
+        residual = residual_codes(run["margin_low_mv"], run["margin_high_mv"])
+        if residual != residual:
+            result = "missed, residual undefined"
+            missed.append(f"{label} (`{bench}`, residual undefined)")
+        elif abs(residual) <= limit:
+            result = "met"
+            met.append(f"{label} (`{bench}`)")
+        else:
+            result = "missed"
+            missed.append(f"{label} (`{bench}`, {signed(residual, 2)} codes)")
+        rows.append([label, f"`{bench}`", f"{quadrature[bench]:+g}", signed(residual, 2), f"{limit:g}", result])
+    if not rows:
+        return []
+    intro = (
+        f"The budget holds the comparator's zero within {BUDGET_CODES:g} code of p at the locked corners and the"
+        f" crossings, and within {QUADRATURE_BUDGET_CODES:g} codes with 2 degrees of quadrature error either way."
+        f" It is checked on every nominal run at {DUTY * 100:g} % duty with the residual of the run table. A run at"
+        f" another CLK duty is judged only by its change against {DUTY * 100:g} %."
+    )
+    judged = len(met) + len(missed)
+    words = (
+        (f"Of the {judged} runs with figures, {len(met)} meet the budget" + (f": {listed(met)}." if met else "."))
+        + (f" The budget is missed by {listed(missed)}." if missed else " None misses it.")
+        + (f" No figures, so not judged: {listed(unjudged)}." if unjudged else "")
+    )
+    header = ["run", "bench", "quadrature error (deg)", "residual (codes)", "budget (codes, either way)", "verdict"]
+    return ["### Budget", "", paragraph(intro), "", table(header, rows), "", paragraph(words), ""]
+
+
+def sample_summary(done):
+    """A paragraph and a table of every set of mismatch samples."""
+    text = []
+    for corner, count in sample_sets():
+        mismatch = [run for _, bench, place, run, sampled in done if sampled and place == corner]
+        low = [run["margin_low_mv"] for run in mismatch]
+        high = [run["margin_high_mv"] for run in mismatch]
+        per_code = [signal_per_code(a, b) for a, b in zip(low, high)]
+        residual = [value for value in (residual_codes(a, b) for a, b in zip(low, high)) if value == value]
+        both = sum(1 for run in mismatch if run["decisions_right"] == 2)
+        negative = sum(1 for value in per_code if value < 0)
+        words = (
+            f"Of the {count} mismatch samples at {corner}, {len(mismatch)} ended with their figures and {both} decided rightly at both codes."
+            + (f" One code's signal is negative in {negative} of them." if negative else "")
+            + (f" The residual is undefined in {len(mismatch) - len(residual)} of them and left out of its mean and sigma." if len(residual) < len(mismatch) else "")
+        )
+        summary = table(
+            [f"figure over the samples at {corner}", "mean", "sigma"],
+            [
+                ["margin at p - 2 (mV)", signed(mean(low)), number(sigma(low))],
+                ["margin at p + 2 (mV)", signed(mean(high)), number(sigma(high))],
+                ["one code's signal (mV)", signed(mean(per_code)), number(sigma(per_code))],
+                ["residual (codes)", signed(mean(residual), 2), number(sigma(residual), 2)],
+            ],
+        )
+        text += [paragraph(words), "", summary, ""]
+    if text:
+        text = ["### Mismatch samples", "", *text, "The detector's budget allows a residual sigma of a third of a code in every set.", ""]
+    return text
 
 
 def section():
-    degrees = quadrature_deg()
+    quadrature, duty = quadrature_deg(), clk_duty()
     runs, failed = [], []
-    for label, bench, corner, folder, log in planned():
+    for label, bench, corner, folder, log, sampled in planned():
         try:
-            runs.append((label, bench, corner, figures(folder / "command.log")))
+            runs.append((label, bench, corner, figures(folder / "command.log"), sampled))
         except RecordError as error:
-            runs.append((label, bench, corner, None))
+            runs.append((label, bench, corner, None, sampled))
             failed.append(f"- {label} (`{bench}`): " + (reason(folder, log) + f" ({error})" if log.is_file() else "not run"))
-    done = [(label, bench, corner, run) for label, bench, corner, run in runs if run]
+    done = [run for run in runs if run[3]]
+    nominal = {(bench, corner): run for _, bench, corner, run, sampled in done if not sampled}
 
     commit = (RUNS / "commit").read_text().strip() if (RUNS / "commit").is_file() else "unknown"
     date = (RUNS / "date").read_text().strip() if (RUNS / "date").is_file() else "unknown"
-    samples = int((RUNS / "samples").read_text()) if (RUNS / "samples").is_file() else 0
     kind = netlist()
     netlist_words = {"schematic": "the schematic of `bistune_diff`", "extracted": "the extracted core of `bistune_diff`"}.get(kind, "a netlist that the logs do not name")
 
     rows = []
-    for label, bench, corner, run in runs:
+    for label, bench, corner, run, _ in runs:
+        settings = [label, f"{quadrature[bench]:+g}", f"{duty[bench] * 100:g}"]
         if run is None:
-            rows.append([label, f"{degrees[bench]:+g}", "failed", "", "", "", "", ""])
+            rows.append(settings + ["failed", "", "", "", "", ""])
             continue
         rows.append(
-            [
-                label,
-                f"{degrees[bench]:+g}",
+            settings
+            + [
                 f"{run['code_sweep']:.0f}",
                 f"{run['decisions_right']:.0f}",
                 signed(run["margin_low_mv"]),
@@ -172,14 +338,15 @@ def section():
         "## Decisions of the resonance detector",
         "",
         paragraph(
-            "The search lands within two codes of the production pick p when the detector of `bistune_diff`"
-            " (`spice/resonance_detector.spice`, `spice/lo_path.spice`) decides rightly at p - 2 (resonance above"
-            " 2.44 GHz) and at p + 2 (below). Bench `decide` (`benches/decide.py`) takes p from the run's own Sdd11"
-            " sweep of all 16 codes, then both decisions in one transient with the detector on, after a discarded"
-            " start cycle. Benches `decide_plus2` and `decide_minus2` are the same with the radio's LO Q delayed by"
-            " 2 degrees more and 2 degrees less than its quarter period. This section is typed out by"
+            "The search lands within two codes of the production pick p when the detector of `bistune_diff` in its"
+            f" second form ({detector_files()}) decides rightly at p - 2 (resonance above 2.44 GHz) and at p + 2"
+            " (below). Bench `decide` (`benches/decide.py`) takes p from the run's own Sdd11 sweep of all 16 codes,"
+            " then both decisions in one transient with the detector on, after a discarded start cycle. Benches"
+            " `decide_plus2` and `decide_minus2` are the same with the radio's LO Q delayed by 2 degrees more and 2"
+            f" degrees less than its quarter period, and `decide_duty55` is the same with CLK at 55 % duty instead of"
+            f" {DUTY * 100:g} %, which moves the strobe, since CLK's falling edge fires it. This section is typed out by"
             " `study/decide_record.py` from the runs of `make decide-record` (configuration `study/decide.toml`)"
-            f" made at commit {commit} starting {date}: {what_ran(samples)}. Every figure is from {netlist_words}"
+            f" made at commit {commit} starting {date}: {what_ran()}. Every figure is from {netlist_words}"
             " on `benches/board_diff.spice`."
         ),
         "",
@@ -194,52 +361,37 @@ def section():
         ),
         "",
         table(
-            ["run", "quadrature error (deg)", "p", "decisions right", "margin at p - 2 (mV)", "margin at p + 2 (mV)", "residual (codes)", "CPU (s)"],
+            ["run", "quadrature error (deg)", "CLK duty (%)", "p", "decisions right", "margin at p - 2 (mV)", "margin at p + 2 (mV)", "residual (codes)", "CPU (s)"],
             rows,
         ),
         "",
     ]
 
     misses = [
-        f"- {label}, quadrature error {degrees[bench]:+g} degrees: {run['decisions_right']:.0f} of 2 decisions right at p = {run['code_sweep']:.0f},"
-        f" margins {signed(run['margin_low_mv'])} and {signed(run['margin_high_mv'])} mV"
-        for label, bench, _, run in done
+        f"- {label}, quadrature error {quadrature[bench]:+g} degrees, CLK duty {duty[bench] * 100:g} %: {run['decisions_right']:.0f} of 2 decisions"
+        f" right at p = {run['code_sweep']:.0f}, margins {signed(run['margin_low_mv'])} and {signed(run['margin_high_mv'])} mV"
+        for label, bench, _, run, _ in done
         if run["decisions_right"] < 2
     ]
     if misses:
         text += ["Runs with a wrong decision:", "", *misses, ""]
     elif done:
         text += ["Every run that ended decided rightly at both codes.", ""]
+    if failed:
+        text += ["Runs that failed or were not run, with the reason their logs give:", "", *failed, ""]
+    else:
+        text += ["Every run ended with all its figures.", ""]
 
-    if samples:
-        mismatch = [run for _, bench, corner, run in done if (bench, corner) == MISMATCH]
-        low = [run["margin_low_mv"] for run in mismatch]
-        high = [run["margin_high_mv"] for run in mismatch]
-        per_code = [signal_per_code(a, b) for a, b in zip(low, high)]
-        residual = [value for value in (residual_codes(a, b) for a, b in zip(low, high)) if value == value]
-        both = sum(1 for run in mismatch if run["decisions_right"] == 2)
-        negative = sum(1 for value in per_code if value < 0)
-        words = (
-            f"Of the {samples} mismatch samples at tt, {len(mismatch)} ended with their figures and {both} decided rightly at both codes."
-            + (f" One code's signal is negative in {negative} of them." if negative else "")
-            + (f" The residual is undefined in {len(mismatch) - len(residual)} of them and left out of its mean and sigma." if len(residual) < len(mismatch) else "")
-            + " The detector's budget allows a residual sigma of a third of a code."
-        )
-        summary = table(
-            ["figure over the samples", "mean", "sigma"],
-            [
-                ["margin at p - 2 (mV)", signed(mean(low)), number(sigma(low))],
-                ["margin at p + 2 (mV)", signed(mean(high)), number(sigma(high))],
-                ["one code's signal (mV)", signed(mean(per_code)), number(sigma(per_code))],
-                ["residual (codes)", signed(mean(residual), 2), number(sigma(residual), 2)],
-            ],
-        )
-        text += [paragraph(words), "", summary, ""]
+    text += sample_summary(done)
+    text += duty_table(nominal, quadrature, duty)
+    text += budget_table(runs, quadrature, duty)
 
     if done:
-        idd = [run["idd_search_ma"] for _, _, _, run in done]
-        cpu = [run["cpu_s"] for _, _, _, run in done]
+        idd = [run["idd_search_ma"] for _, _, _, run, _ in done]
+        cpu = [run["cpu_s"] for _, _, _, run, _ in done]
         text += [
+            "### Current and CPU",
+            "",
             paragraph(
                 f"The detector drew {min(idd):.2f} to {max(idd):.2f} mA while deciding (idd_search_ma). CPU is that of a"
                 f" run's ngspice processes on one thread, the sweep included: {min(cpu):.0f} to {max(cpu):.0f} s a run,"
@@ -247,11 +399,7 @@ def section():
             ),
             "",
         ]
-    if failed:
-        text += ["Runs that failed or were not run, with the reason their logs give:", "", *failed]
-    else:
-        text += ["Every run ended with all its figures."]
-    text += ["", record.DECIDE_END]
+    text += [record.DECIDE_END]
     return "\n".join(text)
 
 

@@ -20,15 +20,17 @@ PLOT = ROOT / "doc" / "search_lo_tt.png"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "x_ss_cold_bcs", "x_ff_hot_lv", "x_ss_hot_wcs", "x_ff_cold_bcs")
 DECISIONS_PER_SEARCH = 4
 
-# study/loop_record.py, study/decide_record.py and study/whole_search_record.py own the lines between these
-# markers, so this script carries them over unchanged
+# study/loop_record.py, study/decide_record.py, study/spread_record.py and study/whole_search_record.py own the
+# lines between these markers, so this script carries them over unchanged
 LOOP_BEGIN = "<!-- the present loop: typed out by study/loop_record.py -->"
 LOOP_END = "<!-- end of the present loop -->"
 DECIDE_BEGIN = "<!-- decisions of the resonance detector: typed out by study/decide_record.py -->"
 DECIDE_END = "<!-- end of the decisions of the resonance detector -->"
+SPREAD_BEGIN = "<!-- the first form's spread by part: typed out by study/spread_record.py -->"
+SPREAD_END = "<!-- end of the first form's spread by part -->"
 WHOLE_BEGIN = "<!-- whole searches: typed out by study/whole_search_record.py -->"
 WHOLE_END = "<!-- end of the whole searches -->"
-CARRIED = ((LOOP_BEGIN, LOOP_END), (DECIDE_BEGIN, DECIDE_END), (WHOLE_BEGIN, WHOLE_END))
+CARRIED = ((LOOP_BEGIN, LOOP_END), (DECIDE_BEGIN, DECIDE_END), (SPREAD_BEGIN, SPREAD_END), (WHOLE_BEGIN, WHOLE_END))
 
 
 def bench_figures(path, names, error):

@@ -88,6 +88,7 @@ with 285 fF.
 | CLK cycles from RST_N's release to DONE (the project's row) | at most 128 | | 75 at every corner (`search.cycles`); 75 in the logic bench (`logic.cycles`) |
 | function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 14.95 dB, ss_hot; 16.53 dB at tt (`search.gain_db`) |
 | supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.75 mA, tt (`search.idd_ma`) |
+| rise of the supply plus reference current when the LO starts with EN low (the project's row) | at most 10 uA | | unmet, in `signoff/pending`: 162.4 uA, ff_cold; 151.6 uA at tt (`lo_idle.idd_rise_ua`) |
 | search logic: failed checks and unknown outputs, RTL (the project's rows) | 0 and 0 | | 0 and 0 over 144 searches (`logic.failures`, `logic.x_outputs`) |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
@@ -97,11 +98,12 @@ set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) a
 `signoff/pending` holds no entry for Bistune: every row of its specification has its figure, and the model,
 its row, the planted faults, the project's own rule script and the datasheet are built. For Bistune-D it
 holds the layout, the logic's pass through the kit's OpenROAD flow, the model and the planted circuit and
-layout faults, not built yet, the decide row in mismatch samples, and the detector's aim of a balance within
+layout faults, not built yet, the decide row in mismatch samples, the row `lo_idle_current`, which the
+first form's ungated LO inputs miss, and the detector's aim of a balance within
 one code of the production pick, missed at two locked corners and two crossings (`doc/differential.md`). It
 also holds CI's time, 49 minutes 56 seconds against the plan's 30 (below), and the whole searches of mismatch
-samples 1 and 5, which land more than two codes from the pick (outside CI); those two rows were added after
-the CI run of 15cd7e2, which printed the other six.
+samples 1 and 5, which land more than two codes from the pick (outside CI); those two rows and
+`lo_idle_current` were added after the CI run of 15cd7e2, which printed the other six.
 
 ## Start-up search (Bistune-D)
 
@@ -211,6 +213,7 @@ and the runs that CI makes of it:
 | | `iip3_diff` | 486 s | tt |
 | | `decide` | 490 s | 4 corners and 5 samples at tt |
 | | `search` | 1391 s (see below) | 4 corners |
+| | `lo_idle` | 21 s (see below) | 4 corners |
 | | `logic` | 2 s (see below) | once (no corners) |
 
 In the CI run the decide runs printed 479 to 592 s of CPU (`decide.cpu_s`), and one `trim_diff` sample (7)
@@ -222,6 +225,9 @@ bench's own ngspice processes, sweep included; `signoff sim signoff/bistune_diff
 commit d9a7360, beside five other search runs), and `logic` took 1.9 s under `/usr/bin/time` on the same
 tree. In the CI run of commit 15cd7e2, ten processes on the 8 cores, the searches printed 1547 to 1612 s and
 the decide runs 649 to 804 s.
+
+`lo_idle` came later still: 21 s under `/usr/bin/time` at tt on a work tree of commit 5acbc28, of which
+its ngspice run printed 16 s (`lo_idle.cpu_s`), and 15 to 19 s at the four locked corners.
 
 ## Documents
 

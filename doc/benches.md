@@ -46,6 +46,8 @@ by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixe
 | `iip3_diff` | command (`benches/iip3_diff.py`): the pick on Sdd11, power-up from 0 V, two differential tones at -30 and -25 dBm after 2 us | iip3_dbm, with the IM3 and fundamental slopes |
 | `decide` | command (`benches/decide.py`): the pick on Sdd11, then one transient with the resonance detector on: the discarded start cycle, a decision at p - 2, one at p + 2 | code_sweep, decisions_right (0, 1 or 2), margin_low_mv and margin_high_mv (the comparator's input at each strobe, positive when right), idd_search_ma (the detector's own current), cpu_s, wall_s |
 | `search` | command (`benches/search.py`): the pick on Sdd11, then one transient from power-up with MODE high, `trim_search` in d_cosim finding the code, then a -40 dBm differential tone | code_search, code_sweep, code_error, cycles (CLK rising edges from RST_N's release to DONE), sdd11_search_db (from the same sweep), gain_db and idd_ma with the tone on, input_bitN_mv and dec_bitN (the comparator's input and DEC at each bit's strobe), tpin, cpu_s, wall_s |
+| `lo_idle` | command (`benches/lo_idle.py`): from the operating point at code 7 with EN low, the radio's four LO phases start at 1 ns and run for 12 periods | idd_rise_ua (supply plus reference current, averaged over LO periods 5 to 12, less its average before the LO starts), lo_rfinp_dbm, lo_rfinn_dbm, lo_outp_dbm, lo_outn_dbm (the 2.44 GHz component at each node over the same periods, as power into 50 ohm), cpu_s |
+| `comparator` | deck `benches/comparator.sp`: `detector_comparator` alone, GA and GB behind 13 kohm from 0.8 V, twelve single decisions bisecting the GA-GB step between hold and strobe over +-32 mV, then two decisions back to back at the threshold less 2 mV and more 1 mV | offset_mv, idd_on_ua (over a decision), idd_off_na, dec_delay_ns (FIRE to DEC at 1 mV of overdrive), decisions_right (0, 1 or 2), cpu_s |
 | `logic` | command (`benches/logic.py`, no corners): `trim_search` and its self-checking testbench `benches/logic/trim_search_tb.sv` in Icarus Verilog | failures, x_outputs, cycles |
 
 The balanced source is one EMF split by two noiseless controlled sources into antiphase halves, each behind
@@ -55,8 +57,18 @@ from the corner's temperature) and the circuit at the corner's temperature, and 
 unless each half's own output noise shows 290 K. The power of a tone is that of both halves together, so
 each half sees half of it.
 
+In `comparator` each decision is a hold cycle with EQB low and a compare cycle with EQB high, from CLK at 32 MHz and 45 % duty
+with 100 ps edges, and FIRE rises at CLK's falling edge in the compare cycle. The first hold lasts three cycles after ENB
+falls, as after the search's wait, and the step comes 1 ns after the hold ends. DEC is read 3 ns after FIRE rises, so
+a slow decision counts as a wrong one. The offset is the GA-GB change between the end of the hold and the strobe at
+the threshold, which is about the source's step (GA settles within 2 ns).
+
 Every bench but `decide` and `search` holds the detector off with the static pins of `benches/pins_diff.spice` (the trim
-code from `.param code`, the radio's LO and the search logic's outputs low). In `decide` the radio's four LO
+code from `.param code`, the radio's LO and the search logic's outputs low). `lo_idle` takes those pins
+without their LO resistors and drives the LO pins as `decide` does, so that the detector is off while the
+radio's LO runs, as it is after DONE. Its supply current rings with the bond wire for about a nanosecond
+after the LO starts, so the first four LO periods are left out of its average (over 30 periods at tt the
+periods 11 to 30 average 151.9 uA against the bench's 151.6 uA). In `decide` the radio's four LO
 phases are 2.44 GHz square waves at CMOS levels with 30 ps edges behind 50 ohm, LO Q a quarter period after
 LO I (`--quadrature DEG` adds DEG degrees), and CLK is 32 MHz at 45 % duty with 100 ps edges behind 50 ohm.
 The logic that will drive the detector is stood in for by flip-flop outputs that switch 150 ps after CLK
@@ -107,16 +119,21 @@ search's first: in the CI run of commit e3b6988 signoff started the runs in the 
 decide-record` at ccad9a4 (42 runs, up to six at once) a `decide` run took 384 to 698 s of CPU, sweep
 included; in `make whole-search` at d9a7360 (nine runs, six at once) a `search` run took 1279 to 1387 s.
 
-`make characterise` runs `rf_diff`, `stab_diff`, `trim_diff`, `decide`, `search` and `logic` at tt.
+`make characterise` runs `rf_diff`, `stab_diff`, `trim_diff`, `decide`, `search`, `lo_idle` and `logic` at tt.
 
 Outside CI, `make whole-search` runs `search` (the bench of `study/decide.toml`) in 5 fixed-seed samples at
 tt and once at each of the four crossings, and `study/whole_search_record.py` types the runs, failed ones
 included, into `doc/search_method.md`, "Whole searches"; a run costs about 22 minutes of CPU.
-`make decide-record` runs `decide` over 30 samples at tt, at the crossings and with the LO's
-quadrature error (`doc/search_method.md`, "Decisions of the resonance detector"), and `make lo-timing` runs
+`make decide-record` runs `decide` over 30 samples at tt and 10 at ss_hot, at the locked corners and the
+crossings, and with the LO's quadrature error or CLK at 55 % duty (`doc/search_method.md`, "Decisions of the
+resonance detector"), and `make lo-timing` runs
 `lo_timing` (`study/lo_timing.py`: the detector alone, the timing error between its injection's and its
 demodulation's drive, about 22 s of CPU a sample at commit f7500e2) nominal and over 30 samples at tt, with
 the kit's mismatch in full and with its size-independent length and width draws at zero (`doc/failures.md`).
+`make spread-record` runs one decision at p = 7 (`decide_p`, `benches/decide.py --code 7`) nominal, with the
+lo paths steady over 30 samples at tt (`steady_lo`), and as drawn and with each part of the detector steady
+over 10 samples (the `steady_*` benches, `--steady`), and `study/spread_record.py` types them into
+`doc/search_method.md`, "The first form's spread by part".
 
 ## Crossings
 

@@ -133,12 +133,14 @@ resonance detector in place and off), with its own configuration
 `doc/search_method.md`.
 
 `make decide-record` (outside CI, several hours of CPU) takes the resonance detector's two decisions at p - 2
-and p + 2 with the configuration `study/decide.toml`: `decide` at tt over 30 fixed-seed mismatch samples and at
-the four crossings, and `decide_plus2` and `decide_minus2` (the radio's LO Q 2 degrees late and 2 degrees
-early) at the four locked corners. It runs at most `DECIDE_JOBS` runs at a time (6 by default), and
-`DECIDE_SAMPLES` and `DECIDE_RUNS` (a list of BENCH:CORNER) narrow it. `study/decide_record.py` types the
-runs into the section "Decisions of the resonance detector" of `doc/search_method.md`, failed runs included.
-That section stays empty until the target has been run.
+and p + 2 with the configuration `study/decide.toml`. Bench `decide` runs over 30 fixed-seed mismatch samples
+at tt and 10 at ss_hot, then nominal at the four locked corners and the four crossings. `decide_plus2` and
+`decide_minus2` (the radio's LO Q 2 degrees late and 2 degrees early) and `decide_duty55` (CLK at 55 % duty)
+run at the four locked corners. At most `DECIDE_JOBS` runs go at a time (6 by default), and
+`DECIDE_SAMPLES`, `DECIDE_HOT_SAMPLES` and `DECIDE_RUNS` (a list of BENCH:CORNER) narrow it.
+`study/decide_record.py` types the runs into the section "Decisions of the resonance detector" of
+`doc/search_method.md`, failed runs included, with the change of the margins from 45 % to 55 % duty and each
+nominal run's residual against its budget. That section stays empty until the target has been run.
 
 ## Start-up search: the logic and the whole search
 
@@ -169,7 +171,8 @@ At tt the comparator read -6.7 mV at code 8 (T3 cleared), then +122.3, +54.7 and
 CI, commit d9a7360) landed 0 or +1 code from the pick at the four crossings and within one code in three
 of five mismatch samples at tt; samples 1 and 5 landed at -3 and +4, as their `decide` runs predict
 (`doc/search_method.md`, "Whole searches"). The supply current after DONE, with the radio's LO running,
-is 0.21 mA above `func_diff`'s 10.54 mA at tt, where the LO pins are held low; the first form's LO input
-inverters, which switch with EN low (design review R48, about 0.3 mA by C V f), are the likely share, not
-separated by a run.
+is 0.21 mA above `func_diff`'s 10.54 mA at tt, where the LO pins are held low. The first form's LO input
+inverters, which switch with EN low (design review R48, about 0.3 mA by C V f), take 0.15 mA of it: bench
+`lo_idle` reads a rise of 151.6 uA at tt when the LO starts with EN low, and 141.8 to 162.4 uA at the four
+locked corners, against its row's 10 uA (`signoff/pending`).
 

@@ -383,6 +383,67 @@ wrong with +18.2 mV at its input, sample 19 decided one of its two codes wrong w
 sample 2 decided p + 2 right with -6.7 mV (`make decide-record`); its 2 um latch pair at 0.13 um is the
 likely source, not separated by a run.
 
+**The LO input inverters draw current while the detector is off.** In the first form each LO pin drives an
+inverter with three lo_path loads that no control gates, so the four inverters switch whenever the radio's
+LO runs, EN low included (design review R48 put it at about 0.3 mA by C V f). Bench `lo_idle` (code 7, EN
+low, the LO started after the operating point) reads a rise of 151.6 uA at tt, 141.8 uA at ss_hot, 162.4 uA
+at ff_cold and 142.6 uA at ss_cold, against the row `lo_idle_current` of 10 uA; the LO's own component at
+RFINP, RFINN, OUTP and OUTN stays below -103 dBm into 50 ohm. Fix: the second form gates its input stage
+by EN; until it is built the row stands in `signoff/pending`.
+
+## Resonance detector, second form (differential schematic)
+
+These figures come from `decide` at the four locked corners and from `lo_timing` at the eight corners of
+`study/decide.toml`, run with `signoff sim` on work trees after commit 5acbc28 while the second form was
+designed; the residual is the comparator's zero against p in codes, 2 (margin_low - margin_high) /
+(margin_low + margin_high). Every figure is from the schematic.
+
+**The timing bench held the sense gates at a fixed 0.55 V.** Its first cut read a corner spread of 14.2 ps
+in the timing error, with the sense current between 3.9 uA (ss_cold) and 51 uA (x_ff_hot_lv), so the quad
+commutated slowly where the current was small. On the die the sense finger sits at the amplifier's own bias,
+100 uA at every corner. Fix: the gates follow a replica finger at 100 uA; the same netlist then read -6.16
+to -3.59 ps, a spread of 2.6 ps.
+
+**The quad's gates on the drive nodes themselves decided on the third harmonic.** With the quad's gates wired
+to the drive nodes, so that it commutated at their crossing with no coupling MIM or bias resistor, the zero
+lay 6.3 codes below p at tt and the decisions at p - 2 and p + 2 read -789 and +841 mV at ff_cold, almost
+independent of the code. The injection's current pulses have a third harmonic about as large as their
+fundamental, the source node's impedance is 104 ohm at 7.32 GHz against 14.5 ohm at 2.44 GHz (ac of the
+core with 120 um switches at tt, code 7), and a hard-switched quad demodulates that harmonic with a third of its weight. Fix: the
+quad's gates back on 40 fF with a 40 fF shunt and a bias, as in the first form, so that it switches softly.
+
+**Wide switches tuned the source node towards the third harmonic.** With 120 um switches the balance lay 14.5
+codes below p at ff_cold (-534 and +706 mV), against -4.4 codes with 40 um switches in the same tree. Their
+junctions add to the source node's capacitance and move its resonance with the source inductance down
+towards 7.3 GHz. Fix: 40 um switches, whose simulated lag (ac, the injection path alone) is 1.83 to 2.99 ps
+over the eight corners, and a weak driver (6/3 um into about 180 fF) whose slow edges carry little third
+harmonic; the strong driver of 12/6 um left -2.4, -1.0 and -4.4 codes at tt, ss_hot and ff_cold, the 4/2 um
+driver -2.1, -0.1 and -2.3 codes with 5.3 mV a code at ss_hot, and 6/3 um with 120 fF of injection kept
+the spread with 7.9 mV a code.
+
+**Half A's routing kept while off made the operating point fail at ss_cold.** To give the sources the same
+capacitance in the production sweep as in a decision, the A switches stayed on while EN was low. The sweep
+at ss_cold then failed at codes 6 and 8 ('AC operating point failed', every node NaN in the bias resistors'
+model), and starting guesses for the cascode, bias and detector nodes made the sweeps two to three times
+slower without curing it. Fix: all four switches off while EN is low and each plate held at VSS by a small
+NMOS; the same sweep then ran its 16 codes at ss_cold in 123 s. The stacks of the gated LO inputs also get a
+pull-down while off, since their middle nodes float with the LO pins low.
+
+## Detector comparator (schematic)
+
+These figures come from the `comparator` bench run with `signoff sim` in a work tree of the project, 30
+fixed-seed samples at a corner.
+
+**A preamplifier with narrow rhigh loads left part of its offset in.** The first auto-zeroed design had
+8/0.5 um input devices, 0.5/9 um rhigh loads and a StrongARM with a 4/0.3 um pair and 2/0.26 um latch
+devices. It gave 1.32 mV sigma at tt and 1.93 mV at ss_hot, with a worst sample of -4.34 mV against the
+3.4 mV limit. A 16/0.26 um preamplifier pair and a StrongARM of 8/0.4 um and 2/0.4 um brought ss_hot to
+1.19 mV, and a StrongARM of 16/0.5 um and 4/0.5 um only to 1.11 mV. In the worst of those samples ideal
+30 kohm loads halved the offset (-2.87 to -1.43 mV). The kit draws a resistor's width with 10 nm sigma, 2 %
+of a 0.5 um wide rhigh, and auto-zeroing divides the preamplifier's offset only by its gain plus one (about
+8). Fix: 2/44 um rhigh loads, with 0.71 mV sigma at ss_hot.
+
+
 ## Start-up search (differential schematic)
 
 **The LO's Q phase lay 2.46 ps late 2.5 us into the run.** The benches wrote the LO's pulse times with six

@@ -327,6 +327,101 @@ Every run ended with all its figures.
 
 <!-- end of the decisions of the resonance detector -->
 
+<!-- the first form's spread by part: typed out by study/spread_record.py -->
+
+## The first form's spread by part
+
+Bench `decide_p` (`benches/decide.py --code 7`) takes one decision at p = 7, the production pick of every
+sample at tt in the record above, and prints the comparator's input at its strobe (input_mv), positive where
+the comparator's zero lies above p. The `steady_*` benches run the same decision on a copy of the netlist in
+which the kit's mismatch is off for one group of the detector's devices (`--steady`). Their model copy still
+takes every device's draws, scaled to nothing where mm_ok is 0, so the other devices keep the draws of the
+same sample as drawn. The difference of a sample as drawn less the same sample with a part steady is then
+that part's own share of its input.
+
+This section is typed out by `study/spread_record.py` from the runs of `make spread-record` (configuration
+`study/decide.toml`) made at commit 5acbc28 starting 2026-12-25 12:49 UTC: `decide_p` once without mismatch,
+`steady_lo` (the lo inputs, injection paths and demodulation paths steady) over 30 fixed-seed mismatch
+samples (seeds 1 to 30), and `decide_p`, `steady_lo_inputs` (lo inputs), `steady_injection` (injection
+paths), `steady_demodulation` (demodulation paths), `steady_quad` (quad), `steady_sense` (sense) and
+`steady_gain` (gain) over 10 samples (seeds 1 to 10). Every figure is from the schematic of `bistune_diff`
+on `benches/board_diff.spice` at tt. Codes are the input divided by one code's signal, 28.934 mV, which is
+the mean over the 30 samples at tt of `make decide-record` at ccad9a4 (schematic), a constant of the script.
+Sigma is the sample standard deviation (n - 1).
+
+Without mismatch the input at p = 7 is +23.002 (+0.79) mV (codes), with the detector drawing 2.55 mA.
+
+The input at p = 7 in mV (codes) for each sample, as drawn and with each part steady:
+
+| sample | as drawn | lo inputs steady | injection paths steady | demodulation paths steady | quad steady | sense steady | gain steady |
+|---|---|---|---|---|---|---|---|
+| 1 | -79.672 (-2.75) | -79.577 (-2.75) | +2.610 (+0.09) | -53.538 (-1.85) | -78.494 (-2.71) | -86.254 (-2.98) | -79.772 (-2.76) |
+| 2 | +62.935 (+2.18) | +63.639 (+2.20) | +42.911 (+1.48) | +15.185 (+0.52) | +66.665 (+2.30) | +84.615 (+2.92) | +65.030 (+2.25) |
+| 3 | -5.025 (-0.17) | -4.406 (-0.15) | +22.847 (+0.79) | +3.771 (+0.13) | -6.116 (-0.21) | -12.731 (-0.44) | -5.066 (-0.18) |
+| 4 | +0.371 (+0.01) | +0.435 (+0.02) | +57.040 (+1.97) | -29.177 (-1.01) | +0.640 (+0.02) | -3.997 (-0.14) | +0.402 (+0.01) |
+| 5 | +66.966 (+2.31) | +68.113 (+2.35) | +82.251 (+2.84) | +2.083 (+0.07) | +82.875 (+2.86) | +68.963 (+2.38) | +62.396 (+2.16) |
+| 6 | +28.859 (+1.00) | +28.811 (+1.00) | +38.556 (+1.33) | +24.170 (+0.84) | +27.842 (+0.96) | +22.064 (+0.76) | +28.769 (+0.99) |
+| 7 | +24.272 (+0.84) | +24.751 (+0.86) | +34.921 (+1.21) | +5.885 (+0.20) | +24.578 (+0.85) | +30.372 (+1.05) | +24.640 (+0.85) |
+| 8 | -23.743 (-0.82) | -23.567 (-0.81) | -32.830 (-1.13) | +21.408 (+0.74) | -32.853 (-1.14) | -22.634 (-0.78) | -28.305 (-0.98) |
+| 9 | +29.341 (+1.01) | +29.373 (+1.02) | +21.464 (+0.74) | +34.174 (+1.18) | +32.520 (+1.12) | +25.155 (+0.87) | +29.563 (+1.02) |
+| 10 | +18.268 (+0.63) | +17.794 (+0.61) | +37.617 (+1.30) | +2.140 (+0.07) | +21.072 (+0.73) | +18.266 (+0.63) | +17.896 (+0.62) |
+
+Over the samples that finished both as drawn and with the part steady, the sigma of the input in mV (codes)
+each way, and of the difference as drawn less steady, the part's own share:
+
+| part steady | samples | as drawn | part steady | as drawn less steady |
+|---|---|---|---|---|
+| lo inputs | 10 | 42.813 (1.48) | 43.008 (1.49) | 0.462 (0.02) |
+| injection paths | 10 | 42.813 (1.48) | 30.912 (1.07) | 31.098 (1.07) |
+| demodulation paths | 10 | 42.813 (1.48) | 26.137 (0.90) | 33.124 (1.14) |
+| quad | 10 | 42.813 (1.48) | 46.604 (1.61) | 6.197 (0.21) |
+| sense | 10 | 42.813 (1.48) | 48.176 (1.67) | 8.805 (0.30) |
+| gain | 10 | 42.813 (1.48) | 42.955 (1.48) | 2.148 (0.07) |
+
+With the lo paths steady (steady_lo), 30 of the 30 samples ended with their figures. Their input has a mean
+of +22.659 (+0.78) and a sigma of 11.389 (0.39) mV (codes), against the residual sigma of 1.40 codes from
+two decisions at p - 2 and p + 2 with every device drawn (30 samples, `make decide-record` at ccad9a4).
+
+| sample | steady_lo: input in mV (codes) |
+|---|---|
+| 1 | +28.370 (+0.98) |
+| 2 | -4.951 (-0.17) |
+| 3 | +32.076 (+1.11) |
+| 4 | +27.853 (+0.96) |
+| 5 | +19.351 (+0.67) |
+| 6 | +33.688 (+1.16) |
+| 7 | +17.119 (+0.59) |
+| 8 | +11.405 (+0.39) |
+| 9 | +26.359 (+0.91) |
+| 10 | +22.043 (+0.76) |
+| 11 | +20.748 (+0.72) |
+| 12 | +25.071 (+0.87) |
+| 13 | +21.073 (+0.73) |
+| 14 | +53.685 (+1.86) |
+| 15 | +33.113 (+1.14) |
+| 16 | +23.988 (+0.83) |
+| 17 | +11.256 (+0.39) |
+| 18 | +14.684 (+0.51) |
+| 19 | +25.446 (+0.88) |
+| 20 | +9.664 (+0.33) |
+| 21 | +35.972 (+1.24) |
+| 22 | +33.788 (+1.17) |
+| 23 | +6.697 (+0.23) |
+| 24 | +28.279 (+0.98) |
+| 25 | +24.474 (+0.85) |
+| 26 | +32.659 (+1.13) |
+| 27 | +9.162 (+0.32) |
+| 28 | +21.284 (+0.74) |
+| 29 | +8.558 (+0.30) |
+| 30 | +26.847 (+0.93) |
+
+The detector drew 2.54 to 2.57 mA while deciding (idd_search_ma). CPU is that of a run's ngspice processes
+on one thread: 193 to 389 s a run, 392 min in all over 101 runs.
+
+Every run ended with all its figures.
+
+<!-- end of the first form's spread by part -->
+
 ## Whole searches
 
 Bench `search` (`benches/search.py`) runs the whole start-up search of `bistune_diff` from power-up, with

@@ -265,8 +265,8 @@ detector is built.
 Differential variant: the resonance detector
 --------------------------------------------
 
-R34 to R45 came from the review of the redesigned core and the search study. The detector that answers them
-(``spice/resonance_detector.spice``) chops the injection and compares the settled outputs of the two halves
+R34 to R45 came from the review of the redesigned core and the search study. The detector that answered them
+first, the first form (``spice/resonance_detector.spice`` at commit dc762fc), chops the injection and compares the settled outputs of the two halves
 of a decision by correlated double sampling. Its figures are from the schematic, from ``decide`` runs with
 ``signoff sim signoff/bistune_diff.toml decide`` on a work tree whose netlists and bench equal those of
 commit dc762fc (the locked corners), from earlier trees where named, from ``make decide-record`` at commit
@@ -457,5 +457,124 @@ named.
        the truncation tolerance of ``decide`` (``xtrtol``), the LO from 5 ns before EN, the tone read over 50
        periods; every row stays in CI, and the README states CI's time when over the aim
      - CI time on a clean clone, measured
-     - open: 49 min 56 s, the CI run of commit
-       15cd7e2 (``signoff/pending``, ``ci_time``); 28 min 57 s before the search (f225096)
+     - open: 43 min 2 s in the CI run of commit 2544289 (decide runs 402 to 595 s of CPU, searches 1054 to
+       1187 s), 49 min 56 s at 15cd7e2 (``signoff/pending``, ``ci_time``); 28 min 57 s before the search (f225096)
+
+Differential variant: the resonance detector's second form
+----------------------------------------------------------
+
+R46 to R50 came from the review of the detector's first form, R52 to R56 from the review of the plan for its
+second form. The second form (``spice/resonance_detector.spice``, ``spice/lo_drive.spice``,
+``spice/detector_comparator.spice``) is built as the plan sets out, with four changes that its runs forced
+(``doc/failures.md``, "Resonance detector, second form"): the quad's gates stay on coupling MIMs with a bias,
+the switches are 40 um and the LO drivers weak against the third harmonic, all four switches are off while EN
+is low, and the quad's bias is 0.86 VDD. Figures are from the schematic, from the CI run of commit 7f372cc on
+a clean clone unless another run is named. The tables above keep the first form's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 16 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure now
+   * - R46
+     - The decision rests on the timing of two separate gate chains, which the chop cannot remove
+     - high
+     - one drive node for each LO phase feeds both its injection MIM and the quad's coupling MIM; the chop
+       routes the plates to SP or SN behind the MIMs and never touches the drive
+     - ``decide`` in five samples at tt (row ``search_decisions_mismatch``); ``make decide-record``;
+       ``make lo-timing``
+     - both decisions right in all five samples at tt, the zero -1.13 to -0.78 codes against -0.92 nominal,
+       and at the four locked corners (-0.92 to +0.37 codes); in ``make decide-record`` at 7f372cc, stopped
+       before most runs ended, samples 1 to 4 at tt read a residual sigma of 0.14 code against the first
+       form's 1.40 (``doc/search_method.md``); the timing error's sigma over 30 samples is 0.233 ps (R53)
+   * - R47
+     - The comparator's own offset lies behind the cancellation and is far above a code's share
+     - high
+     - an auto-zeroed preamplifier ahead of a StrongARM with 0.5 um latch devices: the CDS capacitors store
+       the preamplifier's offset, its input sits where it has gain, and it keeps the latch's kick off the
+       capacitors; 2/44 um rhigh loads against the kit's width draw of resistors
+     - ``comparator`` over 30 samples at tt and at ss_hot (row ``comparator_offset``, sigma at most a
+       quarter of a code at ss_hot, 2.0 mV)
+     - the comparator's offset, sigma over 30 samples, is 0.63 mV at tt and 0.83 mV at ss_hot (worst sample
+       -2.01 mV), against 2.0 mV; the five samples at tt decide with 26.3 mV or more at its input
+   * - R48
+     - With EN low the detector's four LO input inverters switch whenever the radio's LO runs
+     - medium
+     - each LO input is a NAND with EN (``lo_drive``); its stack's middle node is held by a weak, long
+       pull-down while off
+     - ``lo_idle`` at the four locked corners (row ``lo_idle_current``)
+     - with EN low the supply current rises by 1.95 to 5.52 uA when the LO starts (``lo_idle``), against
+       141.8 to 162.4 uA for the first form (work tree of 5acbc28)
+   * - R49
+     - The comparator is strobed before the chain has settled, so the decision still depends a little on
+       CLK's duty cycle
+     - low
+     - 0.15 pF CDS capacitors in place of 0.3 pF, so that the second gain stage settles in about 2 ns
+     - ``decide_duty55`` against ``decide`` (``make decide-record``)
+     - not judged: the record's runs at 55 % duty were stopped before they ran. On a ``decide`` waveform of a
+       work tree before commit 40a6050 with the same chain and 0.15 pF, GA - GB moved 0.2 to 2.3 mV between
+       the 45 % and the 55 % strobe times, 0.02 to 0.04 code at tt, ss_hot and ff_cold
+   * - R50
+     - One ``trim_diff`` sample's operating point falls back to source stepping
+     - medium
+     - every node of the off detector has a dc path: the plates are held at VSS by small NMOS while EN is
+       low, and the middle nodes of the gated LO inputs by weak pull-downs. Keeping the switches of half A
+       on while off made the sweep fail at ss_cold (``doc/failures.md``)
+     - ``trim_diff``'s 10 samples: no sample's time above twice the median
+     - the ten ``trim_diff`` samples took 157 to 303 s of wall time each, median 232 s, sample 7 270 s
+       (CI run, ten runs beside other benches on 8 cores)
+   * - R52
+     - A switch rc of 1 ps understates the injection switches' lag about twofold, and its drift over the
+       corners
+     - medium
+     - the switches were sized from an ac deck of the injection path at the eight corners (40 um: 1.83 to
+       2.99 ps; 120 um: 1.18 to 1.83 ps; 160 um: 1.10 to 1.69 ps); wider switches than 40 um tuned the source
+       node towards the third harmonic and moved the balance by up to 10 codes at ff_cold, so 40 um stands,
+       and their spread is taken in the timing error's budget
+     - the ac deck (a design deck, not kept); ``make lo-timing`` at the eight corners
+     - the timing error over the eight corners reads -8.84 (ss_cold) to -5.98 ps (x_ff_cold_bcs), a spread of
+       2.87 ps against the plan's 0.6 ps (``make lo-timing`` at 7f372cc); the switches' lag alone spreads by
+       1.16 ps (ac), and the rest, latest at the cold slow corners, is not separated. The balance
+       at the four locked corners lies within 1.3 codes of itself (R46), and the miss stands in
+       ``signoff/pending``
+   * - R53
+     - The timing bench cannot see the second form's error
+     - medium
+     - ``study/lo_timing.py`` compares the fundamental of i(SP) - i(SN) with that of the quad's commutation
+       of a dc current forced into its sources, in both chop states, with the sense gates at the amplifier's
+       bias; a known-answer case delays the injection by 1.000 ps
+     - ``make lo-timing`` (bench ``lo_timing_known``)
+     - the known answer reads 1.003 ps (``lo_timing_known``); over 30 samples at tt the timing error spreads
+       by 0.233 ps (sigma; 0.127 ps with the kit's length and width draws at zero), against 1.71 ps in the
+       first form's bench (``make lo-timing`` at 7f372cc); the first cut of the rewritten bench held the
+       sense gates at 0.55 V and read a spread of 14.2 ps from the sense current alone (``doc/failures.md``)
+   * - R54
+     - The record leaves half its spread unexplained by the timing bench
+     - high
+     - the record's samples rerun with parts of the detector steady (``make spread-record``, a model copy
+       that keeps every device's draws, since the kit's agauss takes no draw where mm_ok is 0 and so moves
+       every later device's draw)
+     - ``doc/search_method.md``, "The first form's spread by part"
+     - over samples 1 to 10 at tt (first form, 5acbc28): the injection paths carry 1.07 codes and the
+       demodulation paths 1.14 codes of their own share (sigma), the LO input inverters 0.02, the quad 0.21,
+       the sense devices 0.30 and the gain stages 0.07; with the lo paths steady, 30 samples spread by 0.39
+       code against 1.40. The second form removes both lo paths
+   * - R55
+     - The offset budgets overspend the aim at ss_hot, and ten comparator samples cannot resolve the limit
+     - medium
+     - the comparator at a quarter of the smallest code's signal, held by its sigma over 30 samples at tt
+       and at ss_hot; five decide samples at ss_hot in the record
+     - rows ``comparator_offset``; ``make decide-record``
+     - the comparator's sigma is 0.63 mV at tt and 0.83 mV at ss_hot over 30 samples each against 2.0 mV (a quarter of 8.2 mV a code at ss_hot in
+       ``decide``); of the record's five samples at ss_hot one ended, deciding both codes right
+   * - R56
+     - No bench runs the LO with EN low, so the gating of R48 is never checked
+     - medium
+     - bench ``lo_idle``: from the operating point with EN low, the LO started through 50 ohm
+     - row ``lo_idle_current`` at the four locked corners
+     - the first form read a rise of 141.8 to 162.4 uA (work tree of 5acbc28); the second form 1.95 to 5.52 uA, with the LO at RFINP below -139 dBm

@@ -193,7 +193,7 @@ def section(runs, decide_runs=DECIDE_RUNS):
         "",
         paragraph(
             "Bench `decide_p` (`benches/decide.py --code 7`) takes one decision at p = 7, the production pick of every"
-            " sample at tt in the record above, and prints the comparator's input at its strobe (input_mv), positive"
+            " sample at tt in the first form's record (make decide-record at ccad9a4), and prints the comparator's input at its strobe (input_mv), positive"
             " where the comparator's zero lies above p. The `steady_*` benches run the same decision on a copy of the"
             " netlist in which the kit's mismatch is off for one group of the detector's devices (`--steady`). Their"
             " model copy still takes every device's draws, scaled to nothing where mm_ok is 0, so the other devices"

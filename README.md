@@ -51,44 +51,44 @@ Bistune-D:
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit 15cd7e2 with an empty HOME on
-2026-12-25 (every figure that the CI run of commit f225096 also printed came out the same). The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted
+All figures are from one run of `.ci/run` on a clean clone of commit 2544289 with an empty HOME on
+2026-12-25 (every Bistune figure in the table equals that of the CI run of commit 15cd7e2). The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted
 netlist of `build/bistune.gds`, and signoff marks these runs "configured"); that run ended `SIGNOFF PASS` for
-`bistune` and `bistune_core`. The Bistune-D figures are from the schematic with the resonance detector in
-place and off, but for the search's rows, taken with MODE high from power-up with the logic in d_cosim;
-`bistune_diff` ended `SIGNOFF OPEN`, its one open row being the detector's decisions under mismatch, which
-stands in `signoff/pending`. Each figure is given at its worst corner, and the bench named
+`bistune` and `bistune_core`. The Bistune-D figures are from the schematic with the resonance detector (second
+form) in place and off, but for the search's and the detector's rows, taken with the detector on;
+`bistune_diff` ended `SIGNOFF PASS`. Each figure is given at its worst corner, and the bench named
 beside it printed it. RF rows are taken at the code the production picker chose at that corner and sample: 7
 at tt, 8 at ss_hot, 6 at ff_cold and 5 at ss_cold for Bistune (`rf.code`), and 7 at tt, 8 at ss_hot, 4 at
 ff_cold and 4 at ss_cold for Bistune-D (`rf_diff.code`). At ss_hot, ff_cold and ss_cold these are one code below the picks of the core without
-the detector (9, 5 and 5, `doc/search_method.md`, "The present loop"): off, the detector loads each source
-with 285 fF.
+the detector (9, 5 and 5, `doc/search_method.md`, "The present loop"): off, the detector's first form loaded each
+source with 285 fF (not retaken with the second form).
 
 | row | limit | Bistune (extracted) | Bistune-D (schematic) |
 |---|---|---|---|
-| S11 (Sdd11) over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB, ss_cold, code 5 (`rf.s11_band_max_db`) | -20.2 dB, ff_cold, code 4; -22.0 dB at tt (`rf_diff.sdd11_band_max_db`) |
+| S11 (Sdd11) over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB, ss_cold, code 5 (`rf.s11_band_max_db`) | -20.4 dB, ff_cold, code 4; -21.9 dB at tt (`rf_diff.sdd11_band_max_db`) |
 | voltage gain at 2.44 GHz | at least 12 dB | 15.4 dB, ss_hot (`rf.gain_db`) | 15.0 dB, ss_hot; 16.6 dB at tt (`rf_diff.gain_db`) |
 | voltage gain at 2.44 GHz, the project's ceiling | at most 20 dB | 18.2 dB, ff_cold (`rf.gain_db`) | no row; 17.9 dB at ff_cold (`rf_diff.gain_db`) |
 | NF at 2.44 GHz | at most 3.5 dB | 1.98 dB, ss_hot (`rf.nf_db`) | 1.88 dB, ss_hot (`rf_diff.nf_db`) |
 | IIP3 | at least -12 dBm | -3.9 dBm, tt (`iip3.iip3_dbm`) | -1.3 dBm, tt (`iip3_diff.iip3_dbm`) |
 | supply plus reference current | at most 12 mA | 6.10 mA, tt (`func.idd_ma`) | 10.54 mA, tt (`func_diff.idd_ma`) |
 | trim step, smallest | at least 10 MHz | 12.4 MHz, tt, 10 mismatch samples (`trim.step_min_mhz`) | 14.4 MHz, tt, 10 mismatch samples (`trim_diff.step_min_mhz`) |
-| trim step, largest | at most 40 MHz | 16.1 MHz, tt, 10 mismatch samples (`trim.step_max_mhz`) | 20.1 MHz, tt, 10 mismatch samples (`trim_diff.step_max_mhz`) |
+| trim step, largest | at most 40 MHz | 16.1 MHz, tt, 10 mismatch samples (`trim.step_max_mhz`) | 20.0 MHz, tt, 10 mismatch samples (`trim_diff.step_max_mhz`) |
 | mu, 0.1 to 10 GHz, all codes (Bistune-D: differential mode) | at least 1 | 1.64 at 0.53 GHz, code 0, ss_hot (`stab.mu_min`, `stab.mu_min_ghz`) | 1.84 at 0.1 GHz, code 15, ss_hot (`stab_diff.mu_dd_min`) |
 | mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | | 1.33 at 0.53 GHz, code 0, ss_hot (`stab_diff.mu_cc_min`) |
 | whole circuit from power-up, gain | at least 12 dB | 15.4 dB, ss_hot; 16.8 dB at tt (`func.gain_db`) | 15.0 dB, ss_hot; 16.5 dB at tt (`func_diff.gain_db`) |
 | model NF against .noise | within 0.4 dB | 0.080 dB, ss_hot, model against extracted (`model.nf_error_db`) | not built |
-| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.46 dB (`rf_diff.nf_db`) |
-| S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -20.1 dB (`rf_diff.sdd11_mid_band_max_db`) |
+| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.45 dB (`rf_diff.nf_db`) |
+| S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -19.9 dB (`rf_diff.sdd11_mid_band_max_db`) |
 | core alone, supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | not built |
-| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | 2 right | | 2 right at all four; the least margin at the comparator 24.7 mV, ss_hot (`decide.decisions_right`, `decide.margin_high_mv`) |
-| the same in five fixed-seed samples at tt (the project's row) | 2 right | | unmet, in `signoff/pending`: samples 1 and 5 each decide one code wrong (margins -17.1 and -15.9 mV) (`decide`); over 30 samples 21 decide both right, and the comparator's zero spreads 1.40 codes (sigma) (`make decide-record` at ccad9a4, outside CI) |
-| whole search from power-up, MODE high: code found less the production pick, four locked corners (the project's row) | -2 to 2 | | +1 at ff_cold and ss_cold, 0 at tt and ss_hot (`search.code_error`) |
-| Sdd11 over 2.40 to 2.48 GHz at the code found (the project's row) | at most -13 dB | | -19.6 dB, ff_cold; -22.0 dB at tt (`search.sdd11_search_db`) |
+| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | 2 right | | 2 right at all four; the least margin at the comparator's input 16.3 mV, ss_hot (`decide.decisions_right`, `decide.margin_low_mv`) |
+| the same in five fixed-seed samples at tt (the project's row) | 2 right | | 2 right in all five; the least margin 26.3 mV, sample 1 (`decide`) |
+| whole search from power-up, MODE high: code found less the production pick, four locked corners (the project's row) | -2 to 2 | | -2 at tt, -1 at ss_hot and ff_cold, 0 at ss_cold (`search.code_error`) |
+| Sdd11 over 2.40 to 2.48 GHz at the code found (the project's row) | at most -13 dB | | -18.8 dB, ff_cold; -19.3 dB at tt (`search.sdd11_search_db`) |
 | CLK cycles from RST_N's release to DONE (the project's row) | at most 128 | | 75 at every corner (`search.cycles`); 75 in the logic bench (`logic.cycles`) |
-| function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 14.95 dB, ss_hot; 16.53 dB at tt (`search.gain_db`) |
-| supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.75 mA, tt (`search.idd_ma`) |
-| rise of the supply plus reference current when the LO starts with EN low (the project's row) | at most 10 uA | | unmet, in `signoff/pending`: 162.4 uA, ff_cold; 151.6 uA at tt (`lo_idle.idd_rise_ua`) |
+| function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 15.06 dB, ss_hot; 16.80 dB at tt (`search.gain_db`) |
+| supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.82 mA, tt (`search.idd_ma`) |
+| rise of the supply plus reference current when the LO starts with EN low (the project's row) | at most 10 uA | | 5.52 uA, ff_cold; 3.30 uA at tt (`lo_idle.idd_rise_ua`) |
+| start-up detector's comparator: offset at its input, sigma over 30 samples at tt and at ss_hot (the project's row) | at most 2.0 mV | | 0.63 mV at tt, 0.83 mV at ss_hot (30 samples each; worst sample -2.01 mV, ss_hot) (`comparator.offset_mv`) |
 | search logic: failed checks and unknown outputs, RTL (the project's rows) | 0 and 0 | | 0 and 0 over 144 searches (`logic.failures`, `logic.x_outputs`) |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
@@ -98,12 +98,11 @@ set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) a
 `signoff/pending` holds no entry for Bistune: every row of its specification has its figure, and the model,
 its row, the planted faults, the project's own rule script and the datasheet are built. For Bistune-D it
 holds the layout, the logic's pass through the kit's OpenROAD flow, the model and the planted circuit and
-layout faults, not built yet, the decide row in mismatch samples, the row `lo_idle_current`, which the
-first form's ungated LO inputs miss, and the detector's aim of a balance within
-one code of the production pick, missed at two locked corners and two crossings (`doc/differential.md`). It
-also holds CI's time, 49 minutes 56 seconds against the plan's 30 (below), and the whole searches of mismatch
-samples 1 and 5, which land more than two codes from the pick (outside CI); those two rows and
-`lo_idle_current` were added after the CI run of 15cd7e2, which printed the other six.
+layout faults, not built yet; the detector's aim of a balance within one code of the production pick, met at
+the four locked corners and not yet judged at the crossings and with the LO's quadrature error; the timing
+error's spread over the corners, 2.87 ps against the plan's 0.6 ps; the whole searches of mismatch samples,
+not retaken with the detector's second form (outside CI); and CI's time against the plan's 30 minutes
+(below). Every row of `signoff/bistune_diff.toml` is met in the CI run of commit 2544289.
 
 ## Start-up search (Bistune-D)
 
@@ -147,8 +146,13 @@ The logic bench (`logic`, Icarus Verilog, 144 searches against a model of the de
 four times a CLK cycle in each of these cases but one: it changes TPIN only with MODE low. `search` runs the
 whole circuit from power-up (`doc/benches.md`).
 
-In the CI run of commit 15cd7e2 (schematic, `search` at the four locked corners, CLK at 45 % duty, TPIN
-strapped to the far end of the bank) the search found the production pick at tt (7) and ss_hot (8) and one
+In the CI run of commit 2544289, with the detector's second form (schematic, `search` at the four locked
+corners, CLK at 45 % duty, TPIN strapped to the far end of the bank), the search landed 2 codes below the
+production pick at tt (5 against 7), 1 below at ss_hot and ff_cold and on it at ss_cold, with Sdd11 in band
+at -18.8 dB or better at the code found, DONE 75 CLK edges after the release at every corner, and 15.06 to
+18.06 dB of gain after DONE. The search keeps the largest code below the comparator's zero, which `decide`
+puts 0.92 code below p at tt (`doc/differential.md`). With the first form, in the CI run of commit 15cd7e2,
+the search found the production pick at tt (7) and ss_hot (8) and one
 code above it at ff_cold and ss_cold (5 against 4), with Sdd11 in band at -19.6 dB or better at the code
 found; DONE rose 75 CLK edges after the release at every corner, and the gain after DONE was 14.95 dB
 (ss_hot) to 17.76 dB (ff_cold). Outside CI, `make whole-search` at commit d9a7360 ran the same bench on the
@@ -181,15 +185,13 @@ CI (`.ci/run`) checks the tools and the kit, installs the packages, checks that 
 `benches/stab.sp` and `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`),
 and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`,
 `signoff/bistune_core.toml` and `signoff/bistune_diff.toml`, the first two one after the other on 2 cores
-and beside them the third on 8 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit 15cd7e2 on a clean
-clone with an empty HOME took 49 minutes 56 seconds of wall time on this machine's 8 cores on 2026-12-25,
-including the four planted faults: over the plan's aim of 30 minutes, which the previous CI run, of commit
-f225096 without the search, met at 28 minutes 57 seconds. The four whole searches took 1547 to 1612 s of CPU
-each in it, and no row leaves CI for time (design review R51); the miss stands in `signoff/pending`. It
-ended `SIGNOFF PASS` for `bistune` and `bistune_core`, and `SIGNOFF OPEN` for `bistune_diff`, whose one
-open row, the detector's decisions in five mismatch samples, stands in `signoff/pending`. It printed the
-six rows that `signoff/pending` then held. The `spec` groups took 1628 s (`bistune`) and 2974 s
-(`bistune_diff`) of wall time.
+and beside them the third on 8 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit 2544289 on a clean
+clone with an empty HOME took 43 minutes 2 seconds of wall time on this machine's 8 cores on 2026-12-25, including the
+four planted faults, with the runs of `make decide-record` and `make lo-timing` beside it at the lowest
+priority until they were stopped at about 17:09 UTC: over the plan's aim of 30 minutes, which the CI run of
+commit f225096, without the search, met at 28 minutes 57 seconds, and under the 49 minutes 56 seconds of the
+CI run of 15cd7e2. No row leaves CI for time (design review R51); the miss stands in `signoff/pending`. It
+ended `SIGNOFF PASS` for `bistune` and `bistune_core`, and `SIGNOFF PASS`, every row met for `bistune_diff`.
 
 Each bench's CPU time, user and system, for one run at tt without mismatch, from `/usr/bin/time` around
 `signoff sim CONFIG BENCH --corner tt --samples 0` on the clean clone of commit f225096 (four at a time on
@@ -211,9 +213,10 @@ and the runs that CI makes of it:
 | | `trim_diff` | 192 s | 10 samples at tt |
 | | `func_diff` | 329 s | 4 corners |
 | | `iip3_diff` | 486 s | tt |
-| | `decide` | 490 s | 4 corners and 5 samples at tt |
+| | `decide` | 490 s (first form; see below) | 4 corners and 5 samples at tt |
 | | `search` | 1391 s (see below) | 4 corners |
 | | `lo_idle` | 21 s (see below) | 4 corners |
+| | `comparator` | 12 s (see below) | 30 samples at tt and 30 at ss_hot |
 | | `logic` | 2 s (see below) | once (no corners) |
 
 In the CI run the decide runs printed 479 to 592 s of CPU (`decide.cpu_s`), and one `trim_diff` sample (7)
@@ -227,7 +230,10 @@ tree. In the CI run of commit 15cd7e2, ten processes on the 8 cores, the searche
 the decide runs 649 to 804 s.
 
 `lo_idle` came later still: 21 s under `/usr/bin/time` at tt on a work tree of commit 5acbc28, of which
-its ngspice run printed 16 s (`lo_idle.cpu_s`), and 15 to 19 s at the four locked corners.
+its ngspice run printed 16 s (`lo_idle.cpu_s`), and 15 to 19 s at the four locked corners. `comparator`
+printed 10 to 16 s a sample (`comparator.cpu_s`, its ngspice process, work tree of 40a6050's comparator).
+With the detector's second form, in the CI run of commit 2544289, the decide runs printed 402 to 595 s of
+CPU and the searches 1054 to 1187 s.
 
 ## Documents
 

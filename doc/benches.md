@@ -127,9 +127,13 @@ included, into `doc/search_method.md`, "Whole searches"; a run costs about 22 mi
 `make decide-record` runs `decide` over 30 samples at tt and 10 at ss_hot, at the locked corners and the
 crossings, and with the LO's quadrature error or CLK at 55 % duty (`doc/search_method.md`, "Decisions of the
 resonance detector"), and `make lo-timing` runs
-`lo_timing` (`study/lo_timing.py`: the detector alone, the timing error between its injection's and its
-demodulation's drive, about 22 s of CPU a sample at commit f7500e2) nominal and over 30 samples at tt, with
-the kit's mismatch in full and with its size-independent length and width draws at zero (`doc/failures.md`).
+`lo_timing` (`study/lo_timing.py`) at the eight corners, its known answer `lo_timing_known` at tt, and 30
+samples at tt with the kit's mismatch in full and with its size-independent length and width draws at zero;
+`study/lo_timing_budget.py` then checks the spread over the corners (0.6 ps), the known answer (1.00 ps within
+0.05) and the samples' sigma (0.3 ps). The bench takes the detector alone, its sources held at 0 V and its
+sense gates at the bias of a replica finger at 100 uA, and compares the fundamental of the injection's
+current i(SP) - i(SN) with that of the quad's commutation of a dc current forced into its sources, in both
+chop states; about 15 s of CPU a run.
 `make spread-record` runs one decision at p = 7 (`decide_p`, `benches/decide.py --code 7`) nominal, with the
 lo paths steady over 30 samples at tt (`steady_lo`), and as drawn and with each part of the detector steady
 over 10 samples (the `steady_*` benches, `--steady`), and `study/spread_record.py` types them into

@@ -17,7 +17,8 @@ specification's limits on the differential figures. Its block diagram and its re
 | trim_unit_diff | `spice/trim_unit_diff.spice` | G S T VDD VSS |
 | trim_bank_diff | `spice/trim_bank_diff.spice` | G S T0 T1 T2 T3 VDD VSS |
 | lna_bias_diff | `spice/lna_bias_diff.spice` | IREF GP GN VCAS VDD VSS |
-| lo_path | `spice/lo_path.spice` | A B SEL SELB EN D VDD VSS |
+| lo_drive | `spice/lo_drive.spice` | LO EN D VDD VSS |
+| detector_comparator | `spice/detector_comparator.spice` | GA GB EQB FIRE ENB DEC VDD VSS |
 | resonance_detector | `spice/resonance_detector.spice` | GP GN SP SN LOIP LOIN LOQP LOQN EN CHOP EQB STROBE DEC VDD VSS |
 | bistune_diff (core) | `spice/bistune_diff.spice` | RFINP RFINN SRCP SRCN OUTP OUTN VDD VSS IREF T0 T1 T2 T3 LOIP LOIN LOQP LOQN EN CHOP EQB STROBE DEC |
 | board (not the IP) | `benches/board_diff.spice`, static pins in `benches/pins_diff.spice` | package, coils, pads, mixer loads; trim drivers and the idle search pins |
@@ -50,26 +51,35 @@ kit's OpenROAD flow are not built for this variant (`signoff/pending`).
 
 The start-up search takes one sign decision at each step of a successive approximation: does the input
 loop resonate above or below 2.44 GHz at the code under test? `resonance_detector` answers it. It is part of
-`bistune_diff`, so every row judges the amplifier with the detector in place, and it draws no current while
-EN is low.
+`bistune_diff`, so every row judges the amplifier with the detector in place, and nothing in it switches or
+draws current while EN is low. This is its second form. The first form drove the injection and the quad
+from two chains of four gates each, whose mismatch moved the decision by codes; its record is kept in
+`doc/search_method.md`.
 
-The radio's LO I is injected through 80 fF into each source, across the source bond wire, so that it acts in
-series with the loop; the N half gets the inverted LO. 7.2 fF from the inverted LO Q, summed into the same
-source, turns the test signal, because the loop takes it linearly. One M1 finger on each half's own gate and
-source senses the loop's gate-source voltage, and a double-balanced quad driven by LO I alone demodulates it.
-The quad switches hard, so a ratio could not turn its phase, and its drive sees about the injection's load,
-so both LO paths are equally fast at every corner. No rc product sets a phase. The quad's 4 kohm loads and
-0.5 pF filter, two resistor-loaded gain stages and 0.3 pF coupling capacitors lead to a StrongARM
-comparator, whose result a latch holds on DEC.
+Each of the radio's four LO phases drives one node through a gate that EN enables (`lo_drive`, a NAND and a
+weak inverter). The LO I drive nodes (dip, din) feed both the injection and the quad, so no gate lies between
+the point where the two paths part and their capacitors. 120 fF from dip and 14 fF from the inverted LO Q
+(dqn) are summed on a plate, and din with dqp on a second plate. The ratio of the two MIMs sets the test
+signal's phase, because the loop takes it linearly. Four 40 um NMOS switches route the plates: in half A the
+first plate lands on SP and the second on SN, in half B the other way round. The chop therefore moves where
+the injection lands and never the drive, so the quad's drive and load are the same in both halves and the
+LO's self-mixing in the quad is a static offset. The LO Q drives carry the same load as the LO I drives, so
+that the four edges move alike over the corners. While EN is low all four switches are off and the plates
+are held at VSS.
 
-A decision takes two CLK cycles. In the first (half A) CHOP is low and EQB is low, which holds the
-comparator's inputs at VDD while the coupling capacitors take up the outputs of the gain stages. At the next
-rising edge EQB is released and CHOP inverts the injection (half B). The comparator is strobed at that
-cycle's falling edge and so sees the change of the outputs between the halves: the signal twice, and none of
-the offsets of the quad, the loads, the gain stages or their tails, which are the same in both halves. Only
-the coupling capacitors, the hold switches and the comparator lie behind the sampling point. A new code is
-set at the start of half A, so its kick on the gates settles while the inputs are held. After EN and the LO
-come on, one cycle is discarded.
+dip and din drive the double-balanced quad's gates through 40 fF with a 40 fF shunt, biased at 0.86 VDD,
+so that it switches softly. One M1 finger on each half's own gate and source senses the loop's gate-source
+voltage. The quad's 4 kohm loads and 0.5 pF filter and two resistor-loaded gain stages lead to the
+comparator (`detector_comparator`): 0.15 pF CDS capacitors, a preamplifier that is auto-zeroed while EQB is
+low (each input device tied drain to gate, so the capacitors store its offset and it holds the latch's kick
+off them), a StrongARM with 0.5 um long latch devices, and a latch that holds DEC.
+
+A decision takes two CLK cycles. In the first (half A) CHOP is low and EQB is low, which auto-zeroes the
+preamplifier while the CDS capacitors take up the outputs of the gain stages. At the next rising edge EQB is
+released and CHOP swaps the plates (half B). The comparator is strobed at that cycle's falling edge and so
+sees the change of the outputs between the halves: the signal twice, and none of the offsets ahead of the
+CDS capacitors, which are the same in both halves. A new code is set at the start of half A, so its kick on
+the gates settles while the inputs are held. After EN and the LO come on, one cycle is discarded.
 
 | CLK cycle from EN | EN | CHOP | EQB | STROBE | trim code |
 |---|---|---|---|---|---|
@@ -80,34 +90,36 @@ come on, one cycle is discarded.
 | 4 (half B) | high | high | high | high from the falling edge | next code |
 
 DEC is high when the loop resonates above 2.44 GHz, so the code lies below the balance and the search keeps
-the bit. It is valid 1 ns after STROBE rises and held until the next strobe.
+the bit. It is valid about 1.6 ns after STROBE rises (`comparator`, ss_hot) and held until the next strobe.
 
 | figure | aim | result (schematic) |
 |---|---|---|
-| both decisions right at p - 2 and p + 2, four locked corners | right | right at tt, ss_hot, ff_cold and ss_cold (`decide`) |
-| both decisions right in five fixed-seed samples at tt | right | missed: samples 1 and 5 each decide one code wrong; 21 of 30 samples decide both right (`make decide-record`) |
-| residual offset over the samples, sigma | a third of a code | missed: 1.40 codes over 30 samples at tt (`make decide-record`); the lo paths' timing alone spreads it by about 1.0 code (`make lo-timing`) |
-| balance against p, locked corners | within one code | +0.2 (ss_hot), +0.8 (tt); missed at ff_cold (+1.3, from saturated margins) and ss_cold (+1.3 codes) |
-| balance against p, crossings | within one code | +0.30 (x_ff_cold_bcs), +0.58 (x_ss_hot_wcs); missed at x_ss_cold_bcs (+1.07) and x_ff_hot_lv (+1.56 codes); all decide both right (`make decide-record`) |
-| balance with the LO's quadrature error at +2 and -2 degrees, locked corners | within one and a half codes | +0.11 to +1.37 codes, each within 0.09 code of the same corner without the error; all decide both right (`make decide-record`) |
-| one code's signal at the comparator | three times its offset (about 2 mV) | 13 mV (ss_hot) to 31 mV (tt) and more |
-| current while deciding | at most 3 mA | 2.18 (ss_hot) to 2.84 mA (ff_cold) |
+| both decisions right at p - 2 and p + 2, four locked corners | right | right at all four; the least margin +16.3 mV at ss_hot (`decide`) |
+| both decisions right in five fixed-seed samples at tt | right | right in all five; margins +26.3 mV and more (`decide`) |
+| balance against p, locked corners | within one code | -0.92 (tt), 0.00 (ss_hot), +0.10 (ff_cold), +0.37 codes (ss_cold) (`decide`) |
+| balance in the five samples at tt | a third of a code from nominal (sigma) | -1.13 to -0.78 codes, against -0.92 nominal (`decide`) |
+| one code's signal at the comparator's input (GA - GB, from hold to strobe) | four times the comparator's offset | 8.2 mV (ss_hot) to 92.8 mV (ff_cold) |
+| comparator's own offset, sigma over 30 samples | a quarter of the smallest code's signal (2.0 mV) | 0.63 mV at tt, 0.83 mV at ss_hot (30 samples each; worst sample -2.01 mV, ss_hot) (`comparator`) |
+| supply current's rise when the radio's LO starts with EN low | at most 10 uA | 5.52 uA, ff_cold; 3.30 uA at tt (`lo_idle`) |
+| current while deciding | at most 3 mA | 1.55 (ss_hot) to 2.59 mA (ff_cold) (`decide`) |
+| whole search from power-up: code found less p | within 2 codes | -2 (tt), -1 (ss_hot, ff_cold), 0 (ss_cold) (`search`) |
 | decision time | two CLK cycles | two CLK cycles, after one discarded start cycle |
 
-The locked corners' figures are from `decide` runs with `signoff sim signoff/bistune_diff.toml decide` on a
-work tree whose netlists and bench equal those of commit dc762fc. The CI run of commit f225096 (clean
-clone, 2026-12-25) decided the same: both right at the four locked corners, with margins of 24.7 mV
-(ss_hot, p + 2) and more, one code wrong in samples 1 and 5 (-17.1 and -15.9 mV), and both right in
-samples 2 to 4. The crossings, 30 samples and the LO's quadrature error are from `make decide-record` at commit ccad9a4, whose netlists and bench equal dc762fc's,
-recorded in `doc/search_method.md`, "Decisions of the resonance detector". `make lo-timing` (outside CI,
-`study/lo_timing.py`, commit f7500e2) takes the timing error between the injection's and the
-demodulation's drive with the detector alone: 2.70 ps nominal and 1.71 ps sigma over 30 samples at tt, or
-0.85 ps with the kit's size-independent length and width draws at zero (`doc/failures.md`).
+The figures are from the CI run of commit 2544289 on a clean clone (2026-12-25), whose netlists equal those of
+7f372cc. The balance is where the comparator's input crosses zero, interpolated between p - 2 and p + 2, in
+codes against the production pick p; the five samples now sit within 0.35 code of each other, where the first
+form's spread over 1.40 codes (sigma). At tt the whole search still lands two codes below p, at the row's
+limit: the search rounds the comparator's zero down, and the zero lies 0.92 code below p (see below). The record of 15 samples at tt, 5 at ss_hot, the crossings and CLK at 55 % duty is
+in `doc/search_method.md`, "Decisions of the resonance detector"; `make lo-timing` (the detector alone) is
+in the design review, R52 and R53.
 
-Off, the detector adds 1.05 fF at each gate, 285 fF at each source (the injection MIMs and the sense finger,
-read as the change of the source node's whole susceptance) and 0.016 dB of NF (1.455 dB with it), and draws
-no current, at tt and code 7 (`signoff sim study/search.toml detector_load --corner tt`, the core with and
-without the detector, commit dc762fc). The aims are 10 fF and 0.1 dB.
+Off, the detector draws no current, and while the radio's LO runs with EN low nothing behind its LO pins
+switches.
+
+One point is open from reading the netlist: the gates of the B switches are driven from CHOP's first inverter
+and those of the A switches from its second, so at CHOP's rising edge the B switches close about one gate
+delay before the A switches open, and the two plates briefly join SP and SN. It is not simulated on its own;
+it falls 14 ns before the strobe, in every decision alike.
 
 ### The search study
 
@@ -156,23 +168,24 @@ the release. With MODE low the outputs pass TPIN and hold DONE high and the dete
 a clock. The README gives the pins and the sequence.
 
 The `search` bench runs it in d_cosim with every crossing through the kit's standard cells
-(`doc/benches.md`), with the detector of the first form. Its figures, from the CI run of commit 15cd7e2 (schematic):
+(`doc/benches.md`). Its figures with the detector's second form, from the CI run of commit 2544289 (schematic):
 
 | corner | code found | production pick | Sdd11 at the code found | cycles to DONE | gain after DONE | supply current |
 |---|---|---|---|---|---|---|
-| tt | 7 | 7 | -22.0 dB | 75 | 16.53 dB | 10.75 mA |
-| ss_hot | 8 | 8 | -22.7 dB | 75 | 14.95 dB | |
-| ff_cold | 5 | 4 | -19.6 dB | 75 | 17.76 dB | |
-| ss_cold | 5 | 4 | -21.0 dB | 75 | 16.95 dB | |
+| tt | 5 | 7 | -19.3 dB | 75 | 16.80 dB | 10.82 mA |
+| ss_hot | 7 | 8 | -20.4 dB | 75 | 15.06 dB | |
+| ff_cold | 3 | 4 | -18.8 dB | 75 | 18.06 dB | |
+| ss_cold | 4 | 4 | -23.9 dB | 75 | 17.11 dB | |
 
-At tt the comparator read -6.7 mV at code 8 (T3 cleared), then +122.3, +54.7 and +23.1 mV at codes 4, 6 and
-7 (each bit kept): the balance lies about three quarters of a code above 7, as `decide` puts it (+0.8 codes,
-`signoff sim signoff/bistune_diff.toml search --corner tt` on commit d9a7360). `make whole-search` (outside
-CI, commit d9a7360) landed 0 or +1 code from the pick at the four crossings and within one code in three
-of five mismatch samples at tt; samples 1 and 5 landed at -3 and +4, as their `decide` runs predict
-(`doc/search_method.md`, "Whole searches"). The supply current after DONE, with the radio's LO running,
-is 0.21 mA above `func_diff`'s 10.54 mA at tt, where the LO pins are held low. The first form's LO input
-inverters, which switch with EN low (design review R48, about 0.3 mA by C V f), take 0.15 mA of it: bench
-`lo_idle` reads a rise of 151.6 uA at tt when the LO starts with EN low, and 141.8 to 162.4 uA at the four
-locked corners, against its row's 10 uA (`signoff/pending`).
+At tt the comparator read -62.8 mV at code 8 (T3 cleared), +63.3 mV at code 4 (T2 kept), -1.4 mV at code 6 (T1
+cleared) and +31.2 mV at code 5 (T0 kept). The search keeps the largest code below the comparator's zero, so
+it lands on that zero rounded down: with the zero 0.92 code below p in `decide` and just under code 6 in the
+search, it lands two codes below p. A balance about half a code above p would centre the search's error, as
+the first form's +0.8 did.
 
+With the first form (CI run of commit 15cd7e2) the search had landed 0 (tt, ss_hot) and +1 code (ff_cold,
+ss_cold) from the pick, and `make whole-search` (outside CI, commit d9a7360) within one code in three of five
+mismatch samples at tt and at -3 and +4 in samples 1 and 5 (`doc/search_method.md`, "Whole searches"); the
+whole searches are not yet retaken with the second form. The first form's LO input inverters, which switched
+with EN low, raised the supply current by 141.8 to 162.4 uA when the LO started (`lo_idle`, work tree of
+5acbc28); the second form gates them by EN (design review R48).

@@ -429,6 +429,21 @@ slower without curing it. Fix: all four switches off while EN is low and each pl
 NMOS; the same sweep then ran its 16 codes at ss_cold in 123 s. The stacks of the gated LO inputs also get a
 pull-down while off, since their middle nodes float with the LO pins low.
 
+**Two sense fingers and a 1 um quad put a code-independent term in the decision.** The timing bench read a
+spread of 1.35 ps over the eight corners with two sense fingers a half, a 1 um quad and 2 kohm loads, against
+3.44 ps before, but `decide` then read +125 and -71 mV at tt and +49 and -43 mV at ss_hot: both decisions
+called the resonance above 2.44 GHz, with about 1.4 mV a code at ss_hot. The cause was not separated. Fix: back
+to one finger, the 2 um quad and 4 kohm loads; the quad's bias at 0.86 VDD in place of 0.75 VDD narrowed the
+bench's spread from 3.44 to 2.78 ps, and `decide` then put the zero 1.35 to 3.3 codes below p at the four
+locked corners, within 1.95 codes of each other (before, at 0.75 VDD and 15.4 fF of Q, ss_hot and ss_cold had
+read +1.89 and +3.1 codes; tt and ff_cold were not run); the Q share was set from that run.
+
+**The gated LO input's stack pull-down fought its pull-up.** The first pull-down on the middle of each LO
+input's NMOS stack (0.5/0.13 um, on while EN is low) conducted against the gate's PMOS whenever the LO pin was
+high, so the supply current fell by up to 10.85 uA when the LO started (`lo_idle`, ff_cold) instead of
+staying put. Fix: a weak, long pull-down (0.15/10 um); `lo_idle` then read a rise of 1.95 to 5.52 uA at the
+four locked corners.
+
 ## Detector comparator (schematic)
 
 These figures come from the `comparator` bench run with `signoff sim` in a work tree of the project, 30

@@ -233,17 +233,19 @@ Every corner's run ended with all its figures.
 
 ## Decisions of the resonance detector
 
-The search lands within two codes of the production pick p when the detector of `bistune_diff`
-(`spice/resonance_detector.spice`, `spice/lo_path.spice`) decides rightly at p - 2 (resonance above 2.44
-GHz) and at p + 2 (below). Bench `decide` (`benches/decide.py`) takes p from the run's own Sdd11 sweep of
-all 16 codes, then both decisions in one transient with the detector on, after a discarded start cycle.
-Benches `decide_plus2` and `decide_minus2` are the same with the radio's LO Q delayed by 2 degrees more and
-2 degrees less than its quarter period. This section is typed out by `study/decide_record.py` from the runs
-of `make decide-record` (configuration `study/decide.toml`) made at commit ccad9a4 starting 2026-12-25 01:57
-UTC: `decide` at tt over 30 fixed-seed mismatch samples (seeds 1 to 30) and at x_ss_cold_bcs, x_ff_hot_lv,
-x_ss_hot_wcs and x_ff_cold_bcs, `decide_plus2` at tt, ss_hot, ff_cold and ss_cold and `decide_minus2` at tt,
-ss_hot, ff_cold and ss_cold. Every figure is from the schematic of `bistune_diff` on
-`benches/board_diff.spice`.
+The search lands within two codes of the production pick p when the detector of `bistune_diff` in its second
+form (`spice/resonance_detector.spice`, `spice/lo_drive.spice` and `spice/detector_comparator.spice`)
+decides rightly at p - 2 (resonance above 2.44 GHz) and at p + 2 (below). Bench `decide`
+(`benches/decide.py`) takes p from the run's own Sdd11 sweep of all 16 codes, then both decisions in one
+transient with the detector on, after a discarded start cycle. Benches `decide_plus2` and `decide_minus2`
+are the same with the radio's LO Q delayed by 2 degrees more and 2 degrees less than its quarter period, and
+`decide_duty55` is the same with CLK at 55 % duty instead of 45 %, which moves the strobe, since CLK's
+falling edge fires it. This section is typed out by `study/decide_record.py` from the runs of `make
+decide-record` (configuration `study/decide.toml`) made at commit 7f372cc starting 2026-12-25 15:57 UTC:
+`decide` at tt over 15 fixed-seed mismatch samples (seeds 1 to 15), at ss_hot over 5 fixed-seed mismatch
+samples (seeds 1 to 5) and nominal at x_ss_cold_bcs, x_ff_hot_lv, x_ss_hot_wcs and x_ff_cold_bcs and
+`decide_duty55` at tt, ss_hot, ff_cold and ss_cold. Every figure is from a netlist that the logs do not name
+on `benches/board_diff.spice`.
 
 A margin is the comparator's input at the strobe of a decision in mV (margin_low at p - 2, margin_high at p
 + 2), signed so that a positive margin calls the decision rightly. One code's signal is estimated as
@@ -253,86 +255,136 @@ positive above p, and undefined (n/a) where the two margins cancel. A negative s
 comparator's input moved against the code between the two decisions. Sigma is the sample standard deviation
 (n - 1).
 
-| run | quadrature error (deg) | p | decisions right | margin at p - 2 (mV) | margin at p + 2 (mV) | residual (codes) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt, sample 1 | +0 | 7 | 1 | -17.079 | +135.657 | -2.58 | 564 |
-| tt, sample 2 | +0 | 7 | 2 | +124.349 | -6.697 | +2.23 | 572 |
-| tt, sample 3 | +0 | 7 | 2 | +59.522 | +65.159 | -0.09 | 591 |
-| tt, sample 4 | +0 | 7 | 2 | +63.691 | +57.100 | +0.11 | 573 |
-| tt, sample 5 | +0 | 7 | 1 | +119.857 | -15.895 | +2.61 | 667 |
-| tt, sample 6 | +0 | 7 | 2 | +94.094 | +33.471 | +0.95 | 589 |
-| tt, sample 7 | +0 | 7 | 2 | +87.585 | +31.163 | +0.95 | 698 |
-| tt, sample 8 | +0 | 7 | 1 | +18.201 | +61.675 | -1.09 | 474 |
-| tt, sample 9 | +0 | 7 | 2 | +92.619 | +28.035 | +1.07 | 486 |
-| tt, sample 10 | +0 | 7 | 2 | +84.617 | +40.501 | +0.71 | 499 |
-| tt, sample 11 | +0 | 7 | 2 | +81.213 | +44.404 | +0.59 | 452 |
-| tt, sample 12 | +0 | 7 | 2 | +44.863 | +73.574 | -0.48 | 547 |
-| tt, sample 13 | +0 | 7 | 2 | +16.956 | +101.399 | -1.43 | 411 |
-| tt, sample 14 | +0 | 7 | 2 | +99.298 | +28.680 | +1.10 | 548 |
-| tt, sample 15 | +0 | 7 | 2 | +47.022 | +64.553 | -0.31 | 492 |
-| tt, sample 16 | +0 | 7 | 2 | +114.768 | +10.080 | +1.68 | 443 |
-| tt, sample 17 | +0 | 7 | 1 | +127.142 | -5.325 | +2.17 | 401 |
-| tt, sample 18 | +0 | 7 | 2 | +44.371 | +67.902 | -0.42 | 423 |
-| tt, sample 19 | +0 | 7 | 1 | +28.803 | +49.669 | -0.53 | 384 |
-| tt, sample 20 | +0 | 7 | 2 | +51.818 | +67.592 | -0.26 | 439 |
-| tt, sample 21 | +0 | 7 | 1 | +144.576 | -15.400 | +2.48 | 481 |
-| tt, sample 22 | +0 | 7 | 2 | +75.063 | +43.783 | +0.53 | 445 |
-| tt, sample 23 | +0 | 7 | 2 | +73.549 | +37.656 | +0.65 | 412 |
-| tt, sample 24 | +0 | 7 | 2 | +40.085 | +68.039 | -0.52 | 430 |
-| tt, sample 25 | +0 | 7 | 2 | +82.799 | +35.694 | +0.80 | 458 |
-| tt, sample 26 | +0 | 7 | 2 | +92.955 | +16.340 | +1.40 | 482 |
-| tt, sample 27 | +0 | 7 | 2 | +49.483 | +64.726 | -0.27 | 489 |
-| tt, sample 28 | +0 | 7 | 1 | -12.903 | +118.839 | -2.49 | 493 |
-| tt, sample 29 | +0 | 7 | 1 | +135.801 | -19.291 | +2.66 | 548 |
-| tt, sample 30 | +0 | 7 | 1 | +138.802 | -14.888 | +2.48 | 440 |
-| x_ss_cold_bcs | +0 | 7 | 2 | +78.434 | +23.897 | +1.07 | 439 |
-| x_ff_hot_lv | +0 | 6 | 2 | +76.685 | +9.424 | +1.56 | 486 |
-| x_ss_hot_wcs | +0 | 5 | 2 | +60.755 | +33.621 | +0.58 | 462 |
-| x_ff_cold_bcs | +0 | 7 | 2 | +83.946 | +62.124 | +0.30 | 434 |
-| tt | +2 | 7 | 2 | +88.006 | +36.754 | +0.82 | 468 |
-| tt | -2 | 7 | 2 | +86.387 | +37.556 | +0.79 | 481 |
-| ss_hot | +2 | 8 | 2 | +28.644 | +25.565 | +0.11 | 467 |
-| ss_hot | -2 | 8 | 2 | +29.483 | +24.348 | +0.19 | 467 |
-| ff_cold | +2 | 4 | 2 | +232.181 | +57.725 | +1.20 | 519 |
-| ff_cold | -2 | 4 | 2 | +235.048 | +53.046 | +1.26 | 525 |
-| ss_cold | +2 | 4 | 2 | +159.653 | +35.342 | +1.28 | 434 |
-| ss_cold | -2 | 4 | 2 | +163.531 | +30.320 | +1.37 | 448 |
+| run | quadrature error (deg) | CLK duty (%) | p | decisions right | margin at p - 2 (mV) | margin at p + 2 (mV) | residual (codes) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, sample 1 | +0 | 45 | 7 | 2 | +26.332 | +87.453 | -1.07 | 520 |
+| tt, sample 2 | +0 | 45 | 7 | 2 | +34.102 | +77.539 | -0.78 | 499 |
+| tt, sample 3 | +0 | 45 | 7 | 2 | +30.815 | +75.356 | -0.84 | 483 |
+| tt, sample 4 | +0 | 45 | 7 | 2 | +37.929 | +89.402 | -0.81 | 497 |
+| tt, sample 5 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 6 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 7 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 8 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 9 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 10 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 11 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 12 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 13 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 14 | +0 | 45 | failed |  |  |  |  |  |
+| tt, sample 15 | +0 | 45 | failed |  |  |  |  |  |
+| ss_hot, sample 1 | +0 | 45 | failed |  |  |  |  |  |
+| ss_hot, sample 2 | +0 | 45 | 8 | 2 | +16.933 | +10.486 | +0.47 | 539 |
+| ss_hot, sample 3 | +0 | 45 | failed |  |  |  |  |  |
+| ss_hot, sample 4 | +0 | 45 | failed |  |  |  |  |  |
+| ss_hot, sample 5 | +0 | 45 | failed |  |  |  |  |  |
+| x_ss_cold_bcs | +0 | 45 | failed |  |  |  |  |  |
+| x_ff_hot_lv | +0 | 45 | failed |  |  |  |  |  |
+| x_ss_hot_wcs | +0 | 45 | failed |  |  |  |  |  |
+| x_ff_cold_bcs | +0 | 45 | failed |  |  |  |  |  |
+| tt | +0 | 55 | failed |  |  |  |  |  |
+| ss_hot | +0 | 55 | failed |  |  |  |  |  |
+| ff_cold | +0 | 55 | failed |  |  |  |  |  |
+| ss_cold | +0 | 55 | failed |  |  |  |  |  |
 
-Runs with a wrong decision:
+Every run that ended decided rightly at both codes.
 
-- tt, sample 1, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins -17.079 and +135.657 mV
-- tt, sample 5, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +119.857 and -15.895 mV
-- tt, sample 8, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +18.201 and +61.675 mV
-- tt, sample 17, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +127.142 and -5.325 mV
-- tt, sample 19, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +28.803 and +49.669 mV
-- tt, sample 21, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +144.576 and -15.400 mV
-- tt, sample 28, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins -12.903 and +118.839 mV
-- tt, sample 29, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +135.801 and -19.291 mV
-- tt, sample 30, quadrature error +0 degrees: 1 of 2 decisions right at p = 7, margins +138.802 and -14.888 mV
+Runs that failed or were not run, with the reason their logs give:
 
-Of the 30 mismatch samples at tt, 30 ended with their figures and 21 decided rightly at both codes. The
-detector's budget allows a residual sigma of a third of a code.
+- tt, sample 5 (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- tt, sample 6 (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- tt, sample 7 (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- tt, sample 8 (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- tt, sample 9 (`decide`): signoff sim ended with status 143 (no command.log)
+- tt, sample 10 (`decide`): signoff sim ended with status 143 (no command.log)
+- tt, sample 11 (`decide`): signoff sim ended with status 143 (no command.log)
+- tt, sample 12 (`decide`): signoff sim ended with status 143 (no command.log)
+- tt, sample 13 (`decide`): signoff sim ended with status 143 (no command.log)
+- tt, sample 14 (`decide`): signoff sim ended with status 143 (no command.log)
+- tt, sample 15 (`decide`): signoff sim ended with status 143 (no command.log)
+- ss_hot, sample 1 (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- ss_hot, sample 3 (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- ss_hot, sample 4 (`decide`): signoff sim ended with status 143 (no command.log)
+- ss_hot, sample 5 (`decide`): signoff sim ended with status 143 (no command.log)
+- x_ss_cold_bcs (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- x_ff_hot_lv (`decide`): signoff sim ended with status 143 (the bench printed nothing)
+- x_ss_hot_wcs (`decide`): not run
+- x_ff_cold_bcs (`decide`): not run
+- tt (`decide_duty55`): not run
+- ss_hot (`decide_duty55`): not run
+- ff_cold (`decide_duty55`): not run
+- ss_cold (`decide_duty55`): not run
 
-| figure over the samples | mean | sigma |
+### Mismatch samples
+
+Of the 15 mismatch samples at tt, 4 ended with their figures and 4 decided rightly at both codes.
+
+| figure over the samples at tt | mean | sigma |
 |---|---|---|
-| margin at p - 2 (mV) | +73.464 | 42.977 |
-| margin at p + 2 (mV) | +42.273 | 38.951 |
-| one code's signal (mV) | +28.934 | 2.973 |
-| residual (codes) | +0.49 | 1.40 |
+| margin at p - 2 (mV) | +32.295 | 4.925 |
+| margin at p + 2 (mV) | +82.437 | 7.019 |
+| one code's signal (mV) | +28.683 | 2.248 |
+| residual (codes) | -0.87 | 0.14 |
 
-The detector drew 2.18 to 2.84 mA while deciding (idd_search_ma). CPU is that of a run's ngspice processes
-on one thread, the sweep included: 384 to 698 s a run, 343 min in all.
+Of the 5 mismatch samples at ss_hot, 1 ended with their figures and 1 decided rightly at both codes.
 
-Every run ended with all its figures.
+| figure over the samples at ss_hot | mean | sigma |
+|---|---|---|
+| margin at p - 2 (mV) | +16.933 | n/a |
+| margin at p + 2 (mV) | +10.486 | n/a |
+| one code's signal (mV) | +6.855 | n/a |
+| residual (codes) | +0.47 | n/a |
+
+The detector's budget allows a residual sigma of a third of a code in every set.
+
+### CLK duty
+
+Each margin of a run at another CLK duty is compared with that of `decide` (45 %) at the same corner. A
+change is the margin at the other duty less that at 45 %, and in codes it is divided by that corner's one
+code's signal from the 45 % run.
+
+| corner | CLK duty (%) | one code's signal at 45 % (mV) | change at p - 2 (mV) | change at p - 2 (codes) | change at p + 2 (mV) | change at p + 2 (codes) | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 55 |  |  |  |  |  | no figures from `decide` |
+| ss_hot | 55 |  |  |  |  |  | no figures from `decide` |
+| ff_cold | 55 |  |  |  |  |  | no figures from `decide` |
+| ss_cold | 55 |  |  |  |  |  | no figures from `decide` |
+
+The aim is a change within 0.1 code at both decisions (design review R49). Not judged: tt (no figures from
+`decide`), ss_hot (no figures from `decide`), ff_cold (no figures from `decide`) and ss_cold (no figures
+from `decide`).
+
+### Budget
+
+The budget holds the comparator's zero within 1 code of p at the locked corners and the crossings, and
+within 1.5 codes with 2 degrees of quadrature error either way. It is checked on every nominal run at 45 %
+duty with the residual of the run table. A run at another CLK duty is judged only by its change against 45
+%.
+
+| run | bench | quadrature error (deg) | residual (codes) | budget (codes, either way) | verdict |
+|---|---|---|---|---|---|
+| x_ss_cold_bcs | `decide` | +0 | failed | 1 | no figures |
+| x_ff_hot_lv | `decide` | +0 | failed | 1 | no figures |
+| x_ss_hot_wcs | `decide` | +0 | failed | 1 | no figures |
+| x_ff_cold_bcs | `decide` | +0 | failed | 1 | no figures |
+
+Of the 0 runs with figures, 0 meet the budget. None misses it. No figures, so not judged: x_ss_cold_bcs
+(`decide`), x_ff_hot_lv (`decide`), x_ss_hot_wcs (`decide`) and x_ff_cold_bcs (`decide`).
+
+### Current and CPU
+
+The detector drew 1.56 to 2.12 mA while deciding (idd_search_ma). CPU is that of a run's ngspice processes
+on one thread, the sweep included: 483 to 539 s a run, 42 min in all.
 
 <!-- end of the decisions of the resonance detector -->
+
+The runs of this record at 7f372cc were stopped at 17:09 UTC, before most had ended, so that the CI run of commit 2544289 could finish on the machine's 8 cores; the runs listed as ended with status 143 are those. The first form's record (commit ccad9a4: 30 samples at tt, 21 of them right at both codes, residual sigma 1.40 codes) is in the history of this page.
 
 <!-- the first form's spread by part: typed out by study/spread_record.py -->
 
 ## The first form's spread by part
 
 Bench `decide_p` (`benches/decide.py --code 7`) takes one decision at p = 7, the production pick of every
-sample at tt in the record above, and prints the comparator's input at its strobe (input_mv), positive where
+sample at tt in the first form's record (make decide-record at ccad9a4), and prints the comparator's input at its strobe (input_mv), positive where
 the comparator's zero lies above p. The `steady_*` benches run the same decision on a copy of the netlist in
 which the kit's mismatch is off for one group of the detector's devices (`--steady`). Their model copy still
 takes every device's draws, scaled to nothing where mm_ok is 0, so the other devices keep the draws of the

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import record  # noqa: E402
-from record import OUT, ROOT, bench_figures, listed, paragraph, table  # noqa: E402
+from record import OUT, ROOT, bench_figures, listed, number, paragraph, signed, table  # noqa: E402
 
 RUNS = ROOT / "build" / "decide"
 CONFIG = ROOT / "study" / "decide.toml"
@@ -125,24 +125,8 @@ def reason(folder, log):
     return "no reason in its logs"
 
 
-def netlist():
-    """schematic or extracted, from the verdict line of every signoff log."""
-    kinds = set()
-    for log in RUNS.glob("*.log"):
-        for line in log.read_text().splitlines():
-            if line.startswith("Not a sign-off."):
-                kinds.add("schematic" if "Schematic of" in line else "extracted")
-    if len(kinds) > 1:
-        sys.exit("decide record: the runs mix the schematic and the extracted core")
-    return kinds.pop() if kinds else "unknown"
 
 
-def signed(value, digits=3):
-    return "n/a" if value != value else f"{value:+.{digits}f}"
-
-
-def number(value, digits=3):
-    return "n/a" if value != value else f"{value:.{digits}f}"
 
 
 def detector_files():
@@ -311,7 +295,7 @@ def section():
 
     commit = (RUNS / "commit").read_text().strip() if (RUNS / "commit").is_file() else "unknown"
     date = (RUNS / "date").read_text().strip() if (RUNS / "date").is_file() else "unknown"
-    kind = netlist()
+    kind = record.netlist_kind(RUNS, "decide record")
     netlist_words = {"schematic": "the schematic of `bistune_diff`", "extracted": "the extracted core of `bistune_diff`"}.get(kind, "a netlist that the logs do not name")
 
     rows = []

@@ -56,6 +56,26 @@ def bench_figures(path, names, error):
     return values
 
 
+def netlist_kind(runs, name):
+    """schematic or extracted, from the verdict line of every signoff log in runs; name is the record's, for the error."""
+    kinds = set()
+    for log in Path(runs).glob("*.log"):
+        for line in log.read_text().splitlines():
+            if line.startswith("Not a sign-off."):
+                kinds.add("schematic" if "Schematic of" in line else "extracted")
+    if len(kinds) > 1:
+        raise SystemExit(f"{name}: the runs mix the schematic and the extracted core")
+    return kinds.pop() if kinds else "unknown"
+
+
+def signed(value, digits=3):
+    return "n/a" if value is None or value != value else f"{value:+.{digits}f}"
+
+
+def number(value, digits=3):
+    return "n/a" if value is None or value != value else f"{value:.{digits}f}"
+
+
 def paragraph(text):
     return textwrap.fill(text, width=108, break_on_hyphens=False)
 

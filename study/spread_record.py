@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decide_record  # noqa: E402
 import record  # noqa: E402
-from record import OUT, ROOT, bench_figures, listed, paragraph, table  # noqa: E402
+from record import OUT, ROOT, bench_figures, listed, number, paragraph, signed, table  # noqa: E402
 
 RUNS = ROOT / "build" / "spread"
 DECIDE_RUNS = ROOT / "build" / "decide"
@@ -135,24 +135,8 @@ def signal(decide_runs):
     return RECORD_SIGNAL_MV, f"the mean over the 30 samples at tt of `make decide-record` at {RECORD_COMMIT} (schematic), a constant of the script"
 
 
-def netlist(runs):
-    """schematic or extracted, from the verdict line of every signoff log."""
-    kinds = set()
-    for log in runs.glob("*.log"):
-        for line in log.read_text().splitlines():
-            if line.startswith("Not a sign-off."):
-                kinds.add("schematic" if "Schematic of" in line else "extracted")
-    if len(kinds) > 1:
-        sys.exit("spread record: the runs mix the schematic and the extracted core")
-    return kinds.pop() if kinds else "unknown"
 
 
-def signed(value, digits=3):
-    return "n/a" if value is None or value != value else f"{value:+.{digits}f}"
-
-
-def number(value, digits=3):
-    return "n/a" if value is None or value != value else f"{value:.{digits}f}"
 
 
 def both(value_mv, per_code, digits=3, sign=True):
@@ -182,7 +166,7 @@ def section(runs, decide_runs=DECIDE_RUNS):
     commit = (runs / "commit").read_text().strip() if (runs / "commit").is_file() else "unknown"
     date = (runs / "date").read_text().strip() if (runs / "date").is_file() else "unknown"
     netlist_words = {"schematic": "the schematic of `bistune_diff`", "extracted": "the extracted core of `bistune_diff`"}.get(
-        netlist(runs), "a netlist that the logs do not name"
+        record.netlist_kind(runs, "spread record"), "a netlist that the logs do not name"
     )
     names = listed(f"`{bench}` ({PARTS.get(bench, bench)})" for bench in parts)
 

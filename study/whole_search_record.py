@@ -109,16 +109,6 @@ def reason(folder, log, shared, error):
     return f"{error}, and signoff sim left no exit status"
 
 
-def netlist(runs):
-    """schematic or extracted, from the verdict line of every signoff log."""
-    kinds = set()
-    for log in runs.glob("*.log"):
-        for line in log.read_text().splitlines():
-            if line.startswith("Not a sign-off."):
-                kinds.add("schematic" if "Schematic of" in line else "extracted")
-    if len(kinds) > 1:
-        sys.exit("whole search record: the runs mix the schematic and the extracted core")
-    return kinds.pop() if kinds else "unknown"
 
 
 def cell(text):
@@ -163,7 +153,7 @@ def section(runs):
     netlist_words = {
         "schematic": "the schematic of `bistune_diff`, not the extracted core,",
         "extracted": "the extracted core of `bistune_diff`",
-    }.get(netlist(runs), "a netlist that the logs do not name")
+    }.get(record.netlist_kind(runs, "whole search record"), "a netlist that the logs do not name")
 
     text = [
         record.WHOLE_BEGIN,

@@ -60,8 +60,9 @@ form) in place and off, but for the search's and the detector's rows, taken with
 beside it printed it. RF rows are taken at the code the production picker chose at that corner and sample: 7
 at tt, 8 at ss_hot, 6 at ff_cold and 5 at ss_cold for Bistune (`rf.code`), and 7 at tt, 8 at ss_hot, 4 at
 ff_cold and 4 at ss_cold for Bistune-D (`rf_diff.code`). At ss_hot, ff_cold and ss_cold these are one code below the picks of the core without
-the detector (9, 5 and 5, `doc/search_method.md`, "The present loop"): off, the detector's first form loaded each
-source with 285 fF (not retaken with the second form).
+the detector (9, 5 and 5, `doc/search_method.md`, "The present loop"): off, the detector loads each source
+with 266 fF (schematic, `signoff sim study/search.toml detector_load --corner tt` on commit 078ca18, whose netlists
+equal 2544289's).
 
 | row | limit | Bistune (extracted) | Bistune-D (schematic) |
 |---|---|---|---|

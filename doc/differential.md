@@ -113,8 +113,10 @@ limit: the search rounds the comparator's zero down, and the zero lies 0.92 code
 in `doc/search_method.md`, "Decisions of the resonance detector"; `make lo-timing` (the detector alone) is
 in the design review, R52 and R53.
 
-Off, the detector draws no current, and while the radio's LO runs with EN low nothing behind its LO pins
-switches.
+Off, the detector adds 1.70 fF at each gate, 266 fF at each source and 0.013 dB of NF (1.452 dB with it), and
+draws no current, at tt and code 7, against aims of 10 fF and 0.1 dB (schematic, `signoff sim study/search.toml
+detector_load --corner tt` on commit 078ca18, whose netlists equal 2544289's; the first form added 1.05 fF and
+0.016 dB). While the radio's LO runs with EN low nothing behind its LO pins switches.
 
 One point is open from reading the netlist: the gates of the B switches are driven from CHOP's first inverter
 and those of the A switches from its second, so at CHOP's rising edge the B switches close about one gate

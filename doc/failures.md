@@ -438,6 +438,13 @@ bench's spread from 3.44 to 2.78 ps, and `decide` then put the zero 1.35 to 3.3 
 locked corners, within 1.95 codes of each other (before, at 0.75 VDD and 15.4 fF of Q, ss_hot and ss_cold had
 read +1.89 and +3.1 codes; tt and ff_cold were not run); the Q share was set from that run.
 
+**The Q share was set from a sensitivity that the bias change had inflated.** Between a run at 15.4 fF of Q with
+the quad at 0.75 VDD and one at 11.9 fF with 0.86 VDD the balance at ss_hot moved 4.3 codes, read as 1.2 codes
+a femtofarad; 14 fF, chosen from that, left the zero 2.4 codes below p at tt and decided p - 2 wrong there
+(`decide` in the CI run of 40a6050, stopped). That run and the one before gave 0.43 code a femtofarad from
+the Q share alone. Fix: 17.7 fF, with the balance at -0.92 to +0.37 codes at the four locked corners (CI run
+of 2544289).
+
 **The gated LO input's stack pull-down fought its pull-up.** The first pull-down on the middle of each LO
 input's NMOS stack (0.5/0.13 um, on while EN is low) conducted against the gate's PMOS whenever the LO pin was
 high, so the supply current fell by up to 10.85 uA when the LO started (`lo_idle`, ff_cold) instead of

@@ -19,7 +19,7 @@ netlists:
 	$(PYTHON) benches/decks.py
 
 # the drawn core; GDS stays under build/
-layout: build/bistune.gds
+layout: build/bistune.gds build/bistune_diff.gds
 
 # The kit's PCell library writes each preprocessed device module to a fixed name in the temporary folder and
 # deletes it after loading, so two KLayout runs that start together (signoff builds faults side by side) can
@@ -29,6 +29,10 @@ KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2
 build/bistune.gds: layout/bistune.py
 	mkdir -p build
 	$(KLAYOUT) -r layout/bistune.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+build/bistune_diff.gds: layout/bistune_diff.py layout/bistune.py
+	mkdir -p build
+	$(KLAYOUT) -r layout/bistune_diff.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # the committed picture of the drawn core
 layout-png: build/bistune.gds

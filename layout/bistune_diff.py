@@ -239,9 +239,10 @@ def draw_branch(c):
         a, b = at(x1, y1), at(x2, y2)
         c.rect(layer, a[0], a[1], b[0], b[1])
 
-    # VSS rail with its ties
-    rect("Metal1", 166.0, 0, 196.0, 2.4)
-    rect("Metal2", 166.0, 0, 196.0, 2.4)
+    # VSS rail with its ties, repeated over the P half so that both drain buses see it alike
+    for layer in ("Metal1", "Metal2"):
+        rect(layer, 166.0, 0, 196.0, 2.4)
+        c.rect(layer, -at(196.0, 0)[0], oy, -at(166.0, 0)[0], oy + 2.4)
     for x in (176.0, 190.0):
         c.via("Metal1", "Metal2", *at(x, 1.2), columns=4, rows=3)
     for x in (167.5, 186.5):

@@ -89,33 +89,38 @@ VDD_Y, S_Y, VSS_Y = (0.59, 0.89), (2.00, 2.64), (7.84, 8.14)  # M2 tracks across
 T_Y = [(3.12 + 0.52 * k, 3.40 + 0.52 * k) for k in range(4)]  # T0..T3, one via to its own bit; 0.48 um
 # from S, whose sidewall coupling to T0 is its largest load
 UNIT = 2.85  # the MIM's side, about 12.6 fF
-MIM = (6.15 - UNIT, 7.4 - UNIT)  # its lower left: the upper right corner stays by the plate stack
 SWITCH_W = 4.8  # two fingers
+
+
+def mim_corner(unit):
+    """The MIM's lower left in its unit: the upper right corner stays by the plate stack."""
+    return 6.15 - unit, 7.4 - unit
 G_Y = (PY + 0.2, PY + 1.84)  # TopMetal1 collector between the top core row and the dummy row above
 LEFT = [("VSS", -0.9), ("VDD", -1.9), ("T3", -2.9), ("T2", -3.9), ("T1", -4.9), ("T0", -5.9)]  # M3 spines
 X_S = (6 * PX + 0.3, 6 * PX + 1.3)  # S spine on Metal3, on the right edge
 BOTTOM = -1.0
 
 
-def draw_unit(c, x, y, bit):
+def draw_unit(c, x, y, bit, unit=UNIT, switch_w=SWITCH_W):
     """One unit at (x, y); bit None draws a dummy with every terminal on VSS, "G" one whose plates are
     both on G (LVS drops both)."""
     # cap_cmim, top plate (TopMetal1 side, G) over a Metal5 bottom plate
-    c.device("cmim", x + MIM[0], y + MIM[1], w=f"{UNIT}u", l=f"{UNIT}u")
+    mim = mim_corner(unit)
+    c.device("cmim", x + mim[0], y + mim[1], w=f"{unit}u", l=f"{unit}u")
     c.rect("Metal5", x + 6.35, y + 6.895, x + 7.41, y + 7.505)  # bottom plate tab out to the stack
     if bit != "G":
         c.via("Metal1", "Metal5", x + 7.06, y + 7.2)  # bottom plate down to the switch drain
     # switch: two fingers around one shared drain (x + 6.98), sources outside
-    c.device("nmos", x + 6.4, y + 1.9, w=f"{SWITCH_W}u", l="0.13u", ng="2")
+    c.device("nmos", x + 6.4, y + 1.9, w=f"{switch_w}u", l="0.13u", ng="2")
     c.rect("GatPoly", x + 5.95, y + 1.42, x + 7.38, y + 1.72)  # gate bar under both fingers
     c.rect("Cont", x + 6.02, y + 1.49, x + 6.18, y + 1.65)
     c.rect("Metal1", x + 5.97, y + 1.44, x + 6.23, y + 1.70)
-    c.rect("Metal1", x + 6.98, y + 1.9 + SWITCH_W / 2, x + 7.14, y + 7.2)  # drain strip up to the plate stack
+    c.rect("Metal1", x + 6.98, y + 1.9 + switch_w / 2, x + 7.14, y + 7.2)  # drain strip up to the plate stack
     c.device("ptap1", x + 6.8, y + 7.6, w="0.78u", l="0.78u")  # substrate tie on VSS
     c.via("Metal1", "Metal2", x + 7.19, y + sum(VSS_Y) / 2, 1, 1)
     if bit is None or bit == "G":
         c.rect("Metal1", x + 5.97, y + 1.44, x + 7.70, y + 8.29)  # switch and tie on VSS
-        c.rect("TopMetal1", x + MIM[0] + 0.11, y + 4.18, x + 7.6, y + 5.82)  # top plate to the bottom plate
+        c.rect("TopMetal1", x + mim[0] + 0.11, y + 4.18, x + 7.6, y + 5.82)  # top plate to the bottom plate
         c.rect("Metal5", x + 6.35, y + 4.5, x + 7.41, y + 5.5)
         c.via("Metal5", "TopMetal1", x + 6.96, y + 5.0, 1, 1)
         return
@@ -137,14 +142,14 @@ def draw_unit(c, x, y, bit):
     c.via("Metal1", "Metal2", x + 0.55, y + sum(T_Y[bit]) / 2, 1, 1)
 
 
-def draw_trim_bank(layout):
-    cell = layout.create_cell("trim_bank")
+def draw_trim_bank(layout, name="trim_bank", unit=UNIT, switch_w=SWITCH_W):
+    cell = layout.create_cell(name)
     c = Canvas(layout, cell)
     for row in range(6):
         for col in range(6):
             core = 1 <= row <= 4 and 1 <= col <= 4
             mark = PATTERN[row - 1][col - 1] if core else None  # None: the ring of VSS dummies
-            draw_unit(c, col * PX, row * PY, "G" if mark == "D" else mark and int(mark))
+            draw_unit(c, col * PX, row * PY, "G" if mark == "D" else mark and int(mark), unit, switch_w)
         y = row * PY
         c.rect("Metal2", LEFT[0][1] - 0.3, y + VSS_Y[0], 6 * PX, y + VSS_Y[1])
         c.via("Metal2", "Metal3", LEFT[0][1], y + sum(VSS_Y) / 2, 1, 1)
@@ -166,9 +171,10 @@ def draw_trim_bank(layout):
     # G: one TopMetal1 strip up each core column over its top plates (the fewest edges, whose fringe
     # to the substrate is most of G's wiring), joined above the core and out to the right edge; it
     # starts at the first bottom plate's edge so that the bottom row's plates see it as the others do
-    g_x = (MIM[0] + 0.11, MIM[0] + UNIT - 0.11)  # the top plate's TopMetal1
+    mim = mim_corner(unit)
+    g_x = (mim[0] + 0.11, mim[0] + unit - 0.11)  # the top plate's TopMetal1
     for col in range(1, 5):
-        c.rect("TopMetal1", col * PX + g_x[0], PY + MIM[1] - 0.6, col * PX + g_x[1], 4 * PY + G_Y[1])
+        c.rect("TopMetal1", col * PX + g_x[0], PY + mim[1] - 0.6, col * PX + g_x[1], 4 * PY + G_Y[1])
     c.rect("TopMetal1", PX + g_x[0], 4 * PY + G_Y[0], X_S[1], 4 * PY + G_Y[1])
     c.label("G", "TopMetal1", X_S[1] - 0.8, 4 * PY + sum(G_Y) / 2)
     return cell

@@ -9,7 +9,6 @@ the axis and placed a second time mirrored for N, so that G, S and D of the two 
 
 import os
 import sys
-from contextlib import contextmanager
 
 import pya
 
@@ -33,19 +32,6 @@ T_LINE = [SLOT + 0.5 + k * 1.0 for k in range(4)]  # Metal4 code lines under the
 CLUSTER = (31.35, SLOT + 24.0)  # origin of the VCAS branch and clamp (bistune's x 170 is its M4)
 DETECTOR_PINS = [("LOIP", 55), ("LOQN", 65), ("EN", 80), ("CHOP", 85), ("DEC", 90), ("EQB", 95),
                  ("STROBE", 100), ("LOQP", 115), ("LOIN", 125)]
-
-
-@contextmanager
-def small_unit():
-    """bistune's bank drawn at this core's unit: 2.2 um MIM and a 2.9 um switch in the same 8.7 x 8.8 um cell."""
-    saved = bistune.UNIT, bistune.MIM, bistune.SWITCH_W
-    bistune.UNIT = 2.2
-    bistune.MIM = (6.15 - bistune.UNIT, 7.4 - bistune.UNIT)
-    bistune.SWITCH_W = 2.9
-    try:
-        yield
-    finally:
-        bistune.UNIT, bistune.MIM, bistune.SWITCH_W = saved
 
 
 def place(parent, cell, x, y, mirror=False):
@@ -334,10 +320,9 @@ def draw_supply_decap(c):
 def draw_bistune_diff(layout, detector=None):
     top = layout.create_cell("bistune_diff")
     c = Canvas(layout, top)
-    with small_unit():
-        bank = bistune.draw_trim_bank(layout)
-        mim, unit = bistune.MIM, bistune.UNIT
-    bank.name = "trim_bank_diff"
+    unit = 2.2  # 7.6 fF, with a 2.9 um switch in the same 8.7 x 8.8 um cell
+    bank = bistune.draw_trim_bank(layout, "trim_bank_diff", unit, 2.9)
+    mim = bistune.mim_corner(unit)
     # The kit's 2.2 um MIM has a 1.26 um TopMetal1 plate, under TM1.a; the dummies' plates, which no G strip
     # covers, are widened here.
     patch = Canvas(layout, bank)

@@ -1,18 +1,18 @@
 .subckt resonance_detector GP GN SP SN LOIP LOIN LOQP LOQN EN CHOP EQB STROBE DEC VDD VSS
 
-* control inputs, two inverters each
+* control inputs, two inverters each; the buffered nets are chopd and eqbd, since spice reads chop as CHOP
 xenp1 enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xenn1 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xenp2 on enb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xenn2 on enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xchp1 chopb CHOP VDD VDD sg13_lv_pmos w=1u l=0.13u
 xchn1 chopb CHOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xchp2 chop chopb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xchn2 chop chopb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xchp2 chopd chopb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xchn2 chopd chopb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xeqp1 eq EQB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xeqn1 eq EQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xeqp2 eqb eq VDD VDD sg13_lv_pmos w=1u l=0.13u
-xeqn2 eqb eq VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xeqp2 eqbd eq VDD VDD sg13_lv_pmos w=1u l=0.13u
+xeqn2 eqbd eq VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xstp1 strobeb STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u
 xstn1 strobeb STROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xstp2 fire strobeb VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -51,9 +51,9 @@ xclampp platep enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xclampn platen enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * switch gates: a while chop is low, b while it is high, both low while off
-xnorap1 nora1 chop VDD VDD sg13_lv_pmos w=2u l=0.13u
+xnorap1 nora1 chopd VDD VDD sg13_lv_pmos w=2u l=0.13u
 xnorap2 nora enb nora1 VDD sg13_lv_pmos w=2u l=0.13u
-xnoran1 nora chop VSS VSS sg13_lv_nmos w=1u l=0.13u
+xnoran1 nora chopd VSS VSS sg13_lv_nmos w=1u l=0.13u
 xnoran2 nora enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xnorbp1 norb1 chopb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xnorbp2 norb enb norb1 VDD sg13_lv_pmos w=2u l=0.13u
@@ -111,6 +111,6 @@ xgloada VDD GA VSS rppd w=0.5u l=25u b=0 ; about 13 kohm
 xgloadb VDD GB VSS rppd w=0.5u l=25u b=0
 
 * comparator with its cds capacitors and hold
-xcomparator GA GB eqb fire enb DEC VDD VSS detector_comparator
+xcomparator GA GB eqbd fire enb DEC VDD VSS detector_comparator
 .ends
 

@@ -37,8 +37,8 @@ xzerobp INB release PB VDD sg13_lv_pmos w=1u l=0.13u
 * preamplifier
 xpreampa PA INA ptail VSS sg13_lv_nmos w=16u l=0.26u ng=4 ; short for gm, its offset is stored
 xpreampb PB INB ptail VSS sg13_lv_nmos w=16u l=0.26u ng=4
-xloada VDD PA VSS rhigh w=2u l=44u b=0 ; about 30 kohm, wide against the width draw
-xloadb VDD PB VSS rhigh w=2u l=44u b=0
+xloada VDD PA VSS rhigh w=2u l=20.85u b=1 ; about 30 kohm in two legs, wide against the width draw
+xloadb VDD PB VSS rhigh w=2u l=20.85u b=1
 xpreon ptail on pres VSS sg13_lv_nmos w=2u l=0.13u
 xpreres pres VSS VSS rppd w=1u l=20u b=0 ; about 5 kohm, 40 uA at tt
 

@@ -4,7 +4,8 @@ Run as KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout
 -rd out=build/detector_comparator.gds. Units are um; the cell is 80 x 60 with its pair and latch mirrored
 about x = 40. Devices sit in five rows, each with a source/drain channel below it and a gate channel above
 it; nets run on Metal2 tracks in the channels and on Metal3 columns between channels. The CDS capacitors and
-the rhigh loads sit in a band above the rows.
+the rhigh loads sit in a band above the rows. In the mirrored rows a pair whose tracks meet swaps tracks at the
+axis, and a shared net has a column on either side, so that a and b see the same capacitance.
 """
 
 import os
@@ -24,6 +25,9 @@ PAD = 0.145        # half the Metal1 landing pad of a via1
 PORTS_BOTTOM = {"EQB": 20.0, "FIRE": 30.0, "ENB": 40.0, "DEC": 60.0}
 GATE_Y = 39.5, 40.5
 PAIRS = [("INA", "INB"), ("PA", "PB"), ("sidea", "sideb"), ("lata", "latb"), ("wona", "wonb")]
+MIRROR = dict(PAIRS + [(b, a) for a, b in PAIRS])
+SYMMETRIC = range(5, 12)   # channels of the mirrored rows and of the band below the loads
+BRIDGE = 0.6       # Metal3 bridge of a twisted pair, either side of the axis
 CAP_SIDE = 10.0
 CAP_X = 3.0
 LOAD_X, LOAD_Y = 27.0, 52.6
@@ -69,7 +73,7 @@ class Drawing:
         pitch = {0.13: 0.51, 0.26: 0.64, 0.5: 0.88}[length]
         extent = pitch * fingers - pitch + 0.81 - 0.13 + length
         if flip is None:
-            flip = x + extent / 2 > AXIS
+            flip = fingers % 2 == 1 and x + extent / 2 > AXIS
         strips = []
         for k in range(fingers + 1):
             net = source if k % 2 == 0 else drain
@@ -157,8 +161,8 @@ class Drawing:
             channels = [channel for channel, _ in nets[net]]
             columns[net] = [x]
             taken.append((x, 0, max(channels), 0.8))
-        def free(x, low, high):
-            if any(abs(x - tx) < PITCH + width - HALF - 1e-6 and not (high < tl or low > th)
+        def free(x, low, high, margin=0.0):
+            if any(abs(x - tx) < PITCH + width - HALF + margin - 1e-6 and not (high < tl or low > th)
                    for tx, tl, th, width in taken):
                 return False
             return not any(ox1 - 0.4 < x < ox2 + 0.4 and not (high < ol or low > oh)
@@ -189,11 +193,19 @@ class Drawing:
                     columns[mirror[net]] = [2 * AXIS - x]
                     taken.append((2 * AXIS - x, low, high, HALF))
                     break
+                # a shared net that reaches the mirrored rows gets a column on either side, kept a track
+                # clear of the pairs, so that it couples the same into a and b
+                if high >= SYMMETRIC.start:
+                    if x > AXIS or not free(x, low, high, PITCH) or not free(2 * AXIS - x, low, high, PITCH):
+                        continue
+                    taken.append((2 * AXIS - x, low, high, HALF))
+                    columns[net] = [2 * AXIS - x]
+                    break
                 if free(x, low, high):
                     break
             else:
                 raise RuntimeError(f"no column for {net}")
-            columns[net] = [x]
+            columns[net] = [x] + columns.get(net, [])
             taken.append((x, low, high, HALF))
         self.columns = columns
 
@@ -211,6 +223,9 @@ class Drawing:
         for channel, by_net in spans.items():
             if channel in self.rails:
                 continue
+            if channel in SYMMETRIC:
+                counts[channel] = self.assign_symmetric(channel, by_net)
+                continue
             rows = []
             for net, (x1, x2) in sorted(by_net.items(), key=lambda item: item[1][0]):
                 if net in self.rails.get(channel, ()):
@@ -225,6 +240,66 @@ class Drawing:
                 self.tracks[(channel, net)] = (k, x1 - 0.3, x2 + 0.3)
             counts[channel] = len(rows)
         return counts
+
+    def assign_symmetric(self, channel, by_net):
+        """Assigns a mirrored channel's tracks so that every a net sees what its b net sees, mirrored.
+
+        A shared net's track is widened to its own mirror image. A pair whose spans stay apart shares one
+        track. A pair whose spans meet takes two adjacent tracks and swaps them at the axis, a on the lower
+        track left of it and b on the lower track right of it, so that each sees the same neighbours and
+        stubs; no other twisted pair sits next to it, to keep the Metal3 bridges apart.
+        """
+        units = []   # (order, segments over which tracks are taken, twisted pair or None, {net: span})
+        done = set()
+        for net, (x1, x2) in sorted(by_net.items()):
+            if net in done or net in self.rails.get(channel, ()):
+                continue
+            done.add(net)
+            if net in MIRROR and MIRROR[net] in by_net:
+                a, b = (net, MIRROR[net]) if net in dict(PAIRS) else (MIRROR[net], net)
+                done.add(MIRROR[net])
+                (a1, a2), (b1, b2) = by_net[a], by_net[b]
+                low, high = min(a1, 2 * AXIS - b2), max(a2, 2 * AXIS - b1)
+                if high + 0.3 + 0.45 < 2 * AXIS - high - 0.3:
+                    spans = {a: (low - 0.3, high + 0.3), b: (2 * AXIS - high - 0.3, 2 * AXIS - low + 0.3)}
+                    units.append((2, list(spans.values()), None, spans))
+                    continue
+                low, high = min(low, AXIS - 0.8), max(high, AXIS + 0.8)
+                spans = {a: (low - 0.3, high + 0.3), b: (2 * AXIS - high - 0.3, 2 * AXIS - low + 0.3)}
+                outer = (min(low, 2 * AXIS - high) - 0.3, max(high, 2 * AXIS - low) + 0.3)
+                units.append((1, [outer], (a, b), spans))
+                continue
+            if net not in MIRROR:
+                x1, x2 = min(x1, 2 * AXIS - x2), max(x2, 2 * AXIS - x1)
+            order = 0 if (channel, net) == (SYMMETRIC.start, "VSS") else 2
+            units.append((order, [(x1 - 0.3, x2 + 0.3)], None, {net: (x1 - 0.3, x2 + 0.3)}))
+
+        taken, twisted = [], set()
+
+        def fits(k, segments):
+            while len(taken) <= k:
+                taken.append([])
+            return all(s1 > o2 + 0.45 or s2 < o1 - 0.45 for s1, s2 in segments for o1, o2 in taken[k])
+
+        units.sort(key=lambda unit: (unit[0], -(unit[1][0][1] - unit[1][0][0]) if unit[2] else unit[1][0][0]))
+        for _, segments, pair, spans in units:
+            k = 0
+            if pair:
+                while not (fits(k, segments) and fits(k + 1, segments) and not {k - 1, k + 2} & twisted):
+                    k += 1
+                taken[k] += segments
+                taken[k + 1] += segments
+                twisted |= {k, k + 1}
+                a, b = pair
+                self.tracks[(channel, a)] = ((k, k + 1),) + spans[a]
+                self.tracks[(channel, b)] = ((k + 1, k),) + spans[b]
+                continue
+            while not fits(k, segments):
+                k += 1
+            taken[k] += segments
+            for net, span in spans.items():
+                self.tracks[(channel, net)] = (k,) + span
+        return max((k + 1 for k, track in enumerate(taken) if track), default=0)
 
 
 def draw_detector_comparator(layout):
@@ -269,9 +344,10 @@ def draw_detector_comparator(layout):
     d.row(lower, False)
     d.row(upper, True)
 
-    # row 3: the latch's input pair interdigitated round its tail, so that the mirror swaps a and b
-    inputs = [mos("xinputa" if k % 2 == 0 else "xinputb", 2, parts=4) for k in range(4)]
-    d.row(pack([tap("ptap1"), mos("xwonan"), mos("xzeroan"), mos("xlatchna", 2)] + inputs + [tap("ptap1"), mos("xtail", 2), tap("ptap1")] + inputs
+    # row 3: the latch's input pair in a common centroid round its tail, so that the mirror swaps a and b
+    west = [mos(name, 2, parts=4) for name in ("xinputa", "xinputb", "xinputb", "xinputa")]
+    east = [mos(name, 2, parts=4) for name in ("xinputb", "xinputa", "xinputa", "xinputb")]
+    d.row(pack([tap("ptap1"), mos("xwonan"), mos("xzeroan"), mos("xlatchna", 2)] + west + [tap("ptap1"), mos("xtail", 2), tap("ptap1")] + east
                + [mos("xlatchnb", 2), mos("xzerobn"), mos("xwonbn"), tap("ptap1")], centre=AXIS, gap=1.2), False)
 
     # row 4: the latch's pmos pair and resets, mirrored
@@ -279,9 +355,10 @@ def draw_detector_comparator(layout):
                 tap("ntap1"), mos("xlatchpb", 2), mos("xresetb"), mos("xresetsb"), mos("xzerobp"), mos("xwonb"),
                 tap("ntap1")], centre=AXIS, gap=1.2), True)
 
-    # row 5: the preamplifier pair interdigitated round its tail switch
-    pre = [mos("xpreampa" if k % 2 == 0 else "xpreampb", 2, parts=4) for k in range(4)]
-    d.row(pack([tap("ptap1"), tap("ptap1")] + pre + [mos("xpreon")] + pre + [tap("ptap1"), tap("ptap1")],
+    # row 5: the preamplifier pair in a common centroid round its tail switch
+    west = [mos(name, 2, parts=4) for name in ("xpreampa", "xpreampb", "xpreampb", "xpreampa")]
+    east = [mos(name, 2, parts=4) for name in ("xpreampb", "xpreampa", "xpreampa", "xpreampb")]
+    d.row(pack([tap("ptap1"), tap("ptap1")] + west + [mos("xpreon")] + east + [tap("ptap1"), tap("ptap1")],
                centre=AXIS, gap=1.2), False)
 
     d.collect()
@@ -300,7 +377,8 @@ def draw_detector_comparator(layout):
             ("pres", PRERES_X - 0.28, PRERES_Y - 0.98), ("VSS", PRERES_X + 20.28, PRERES_Y - 0.98)]
     for net, x, _ in band:
         d.terminals.append((net, top, x, ("band", 0)))
-    d.blocked = [(0.0, CAP_X + CAP_SIDE + 1.2, 5, 12), (WIDTH - CAP_X - CAP_SIDE - 1.2, WIDTH, 5, 12)]
+    d.blocked = [(0.0, CAP_X + CAP_SIDE + 1.2, 5, 12), (WIDTH - CAP_X - CAP_SIDE - 1.2, WIDTH, 5, 12),
+                 (AXIS - 0.5, AXIS + 0.5, SYMMETRIC.start, top)]
     d.prefer = {"VSS": 40.0, "VDD": 23.0}
     counts = d.route({net: x for net, x in PORTS_BOTTOM.items()}, 13)
     positions, y_top = d.place_rows(2.4, counts)
@@ -308,12 +386,14 @@ def draw_detector_comparator(layout):
     if channel_top[1] > LOAD_Y - 0.5:
         raise RuntimeError(f"rows reach {channel_top[1]:.2f}, into the load band")
 
-    def track_y(channel, net):
+    def track_y(channel, net, x=0.0):
         if channel == 0:
             return 1.0
         if channel == 12:
             return 59.0
         k = d.tracks[(channel, net)][0]
+        if isinstance(k, tuple):
+            k = k[0] if x < AXIS else k[1]
         if channel == top:
             return channel_top[0] + 0.24 + k * PITCH
         row = (channel - 1) // 2
@@ -323,17 +403,37 @@ def draw_detector_comparator(layout):
     d.draw_rows(positions)
 
     # tracks
-    for (channel, net), (k, x1, x2) in d.tracks.items():
-        y = track_y(channel, net)
-        c.rect("Metal2", snap(x1), y - HALF, snap(x2), y + HALF)
-
     def via1(x, y):
         c.rect("Metal1", x - PAD, y - PAD, x + PAD, y + PAD)
         c.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    def via2(x, y):
+        c.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    for (channel, net), (k, x1, x2) in d.tracks.items():
+        y = track_y(channel, net)
+        if not isinstance(k, tuple):
+            c.rect("Metal2", snap(x1), y - HALF, snap(x2), y + HALF)
+            continue
+        low, high = y, track_y(channel, net, WIDTH)
+        if low < high:
+            # the a net steps up on Metal2 at the axis
+            c.rect("Metal2", snap(x1), low - HALF, AXIS + HALF, low + HALF)
+            c.rect("Metal2", AXIS - HALF, low - HALF, AXIS + HALF, high + HALF)
+            c.rect("Metal2", AXIS - HALF, high - HALF, snap(x2), high + HALF)
+        else:
+            # the b net steps down over it on Metal3
+            left, right = AXIS - BRIDGE, AXIS + BRIDGE
+            c.rect("Metal2", snap(x1), low - HALF, left + PAD, low + HALF)
+            c.rect("Metal2", right - PAD, high - HALF, snap(x2), high + HALF)
+            c.rect("Metal3", left - HALF, high - HALF, left + HALF, low + PAD)
+            c.rect("Metal3", left - HALF, high - HALF, right + PAD, high + HALF)
+            via2(left, low)
+            via2(right, high)
+
     # stubs
     for net, channel, x, (kind, index) in d.terminals:
-        y = track_y(channel, net)
+        y = track_y(channel, net, x)
         if kind == "strip":
             base = positions[index][1]
             c.rect("Metal1", x - 0.08, y, x + 0.08, base + 0.2)
@@ -350,7 +450,7 @@ def draw_detector_comparator(layout):
         for x in xs:
             channels = sorted({ch for n, ch, _, _ in d.terminals if n == net} |
                               {ch for n, ch, _, _ in d.fixed if n == net})
-            ys = [track_y(ch, net) for ch in channels]
+            ys = [track_y(ch, net, x) for ch in channels]
             width = 0.5 if net in PORTS_BOTTOM else HALF
             low = 0.0 if net in PORTS_BOTTOM else min(ys) - 0.2
             c.rect("Metal3", x - width, low, x + width, max(ys) + 0.2)
@@ -365,13 +465,13 @@ def draw_detector_comparator(layout):
 
     # band stubs down to the top channel
     for net, x, y_from in band:
-        y = track_y(top, net)
+        y = track_y(top, net, x)
         c.rect("Metal1", x - 0.13, y, x + 0.13, y_from + 0.3)
         via1(x, y)
 
     # cds capacitors: bottom plates reached from their Metal2 track, top plates from the edge stubs
     for net, x in stacks:
-        y = track_y(10, net)
+        y = track_y(10, net, x)
         c.device("via_stack", x, y, b_layer="Metal2", t_layer="Metal5")
         left = x - CAP_SIDE + 0.7 if x < AXIS else x - 0.7
         c.device("cmim", left, y - CAP_SIDE / 2, w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")

@@ -247,7 +247,8 @@ class Drawing:
         A shared net's track is widened to its own mirror image. A pair whose spans stay apart shares one
         track. A pair whose spans meet takes two adjacent tracks and swaps them at the axis, a on the lower
         track left of it and b on the lower track right of it, so that each sees the same neighbours and
-        stubs; no other twisted pair sits next to it, to keep the Metal3 bridges apart.
+        stubs; no other twisted pair sits next to it, to keep the Metal3 bridges apart. A gate channel's shared
+        net with a gate on the axis takes the track nearest its row, so that its stub passes under no step.
         """
         units = []   # (order, segments over which tracks are taken, twisted pair or None, {net: span})
         done = set()
@@ -272,6 +273,9 @@ class Drawing:
             if net not in MIRROR:
                 x1, x2 = min(x1, 2 * AXIS - x2), max(x2, 2 * AXIS - x1)
             order = 0 if (channel, net) == (SYMMETRIC.start, "VSS") else 2
+            if channel % 2 == 0 and any(n == net and ch == channel and abs(x - AXIS) < 1.0
+                                        for n, ch, x, _ in self.terminals):
+                order = -1
             units.append((order, [(x1 - 0.3, x2 + 0.3)], None, {net: (x1 - 0.3, x2 + 0.3)}))
 
         taken, twisted = [], set()

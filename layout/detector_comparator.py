@@ -27,7 +27,7 @@ GATE_Y = 39.5, 40.5
 PAIRS = [("INA", "INB"), ("PA", "PB"), ("sidea", "sideb"), ("lata", "latb"), ("wona", "wonb")]
 MIRROR = dict(PAIRS + [(b, a) for a, b in PAIRS])
 SYMMETRIC = range(5, 12)   # channels of the mirrored rows and of the band below the loads
-BRIDGE = 0.6       # Metal3 bridge of a twisted pair, either side of the axis
+STEP = 0.7         # where a twisted pair leaves its tracks, either side of the axis
 CAP_SIDE = 10.0
 CAP_X = 3.0
 LOAD_X, LOAD_Y = 27.0, 52.6
@@ -60,6 +60,9 @@ class Drawing:
         self.terminals = []   # (net, channel, x, y_from, kind)
         self.rows = []
         self.fixed = []       # (net, channel, x1, x2)
+        self.twists = []
+        self.echoes = {}      # net -> its mirrored column, which joins only the mirrored rows
+        self.over = {}        # (channel, net) of a twisted pair's net that crosses on Metal4
 
     # placement
 
@@ -194,12 +197,15 @@ class Drawing:
                     taken.append((2 * AXIS - x, low, high, HALF))
                     break
                 # a shared net that reaches the mirrored rows gets a column on either side, kept a track
-                # clear of the pairs, so that it couples the same into a and b
+                # clear of the pairs, so that it couples the same into a and b; the mirrored one joins the
+                # net in the mirrored rows only, to keep the control rows' tracks short
                 if high >= SYMMETRIC.start:
                     if x > AXIS or not free(x, low, high, PITCH) or not free(2 * AXIS - x, low, high, PITCH):
                         continue
                     taken.append((2 * AXIS - x, low, high, HALF))
                     columns[net] = [2 * AXIS - x]
+                    if net not in ("VSS", "VDD"):
+                        self.echoes[net] = [2 * AXIS - x]
                     break
                 if free(x, low, high):
                     break
@@ -216,6 +222,8 @@ class Drawing:
                 span[0], span[1] = min(span[0], x), max(span[1], x)
             for x in columns[net]:
                 for channel in {ch for ch, _ in points}:
+                    if channel < SYMMETRIC.start and x in self.echoes.get(net, ()):
+                        continue
                     span = spans[channel][net]
                     span[0], span[1] = min(span[0], x), max(span[1], x)
         self.tracks = {}
@@ -297,6 +305,10 @@ class Drawing:
                 a, b = pair
                 self.tracks[(channel, a)] = ((k, k + 1),) + spans[a]
                 self.tracks[(channel, b)] = ((k + 1, k),) + spans[b]
+                # a pair that twists in two channels crosses on Metal4 once on each side
+                over = [b, a][self.twists.count(a) % 2]
+                self.twists.append(a)
+                self.over[(channel, over)] = True
                 continue
             while not fits(k, segments):
                 k += 1
@@ -382,7 +394,7 @@ def draw_detector_comparator(layout):
     for net, x, _ in band:
         d.terminals.append((net, top, x, ("band", 0)))
     d.blocked = [(0.0, CAP_X + CAP_SIDE + 1.2, 5, 12), (WIDTH - CAP_X - CAP_SIDE - 1.2, WIDTH, 5, 12),
-                 (AXIS - 0.5, AXIS + 0.5, SYMMETRIC.start, top)]
+                 (AXIS - 1.0, AXIS + 1.0, SYMMETRIC.start, top)]
     d.prefer = {"VSS": 40.0, "VDD": 23.0}
     counts = d.route({net: x for net, x in PORTS_BOTTOM.items()}, 13)
     positions, y_top = d.place_rows(2.4, counts)
@@ -420,20 +432,23 @@ def draw_detector_comparator(layout):
             c.rect("Metal2", snap(x1), y - HALF, snap(x2), y + HALF)
             continue
         low, high = y, track_y(channel, net, WIDTH)
-        if low < high:
-            # the a net steps up on Metal2 at the axis
-            c.rect("Metal2", snap(x1), low - HALF, AXIS + HALF, low + HALF)
-            c.rect("Metal2", AXIS - HALF, low - HALF, AXIS + HALF, high + HALF)
-            c.rect("Metal2", AXIS - HALF, high - HALF, snap(x2), high + HALF)
+        west, east = AXIS - STEP, AXIS + STEP
+        c.rect("Metal2", snap(x1), low - HALF, west + PAD, low + HALF)
+        c.rect("Metal2", east - PAD, high - HALF, snap(x2), high + HALF)
+        via2(west, low)
+        via2(east, high)
+        if not d.over.get((channel, net)):
+            metal = "Metal3"
         else:
-            # the b net steps down over it on Metal3
-            left, right = AXIS - BRIDGE, AXIS + BRIDGE
-            c.rect("Metal2", snap(x1), low - HALF, left + PAD, low + HALF)
-            c.rect("Metal2", right - PAD, high - HALF, snap(x2), high + HALF)
-            c.rect("Metal3", left - HALF, high - HALF, left + HALF, low + PAD)
-            c.rect("Metal3", left - HALF, high - HALF, right + PAD, high + HALF)
-            via2(left, low)
-            via2(right, high)
+            # the other net crosses over on Metal4, its landings on Metal3 long enough for the area rule
+            metal = "Metal4"
+            for x, y in ((west, low), (east, high)):
+                c.rect("Metal3", x - 0.4 if x < AXIS else x - 0.15, y - PAD, x + 0.15 if x < AXIS else x + 0.4, y + PAD)
+                c.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        # the same staircase on either layer, so that a and b cross mirrored
+        c.rect(metal, west - PAD, low - HALF, AXIS + HALF, low + HALF)
+        c.rect(metal, AXIS - HALF, min(low, high) - HALF, AXIS + HALF, max(low, high) + HALF)
+        c.rect(metal, AXIS - HALF, high - HALF, east + PAD, high + HALF)
 
     # stubs
     for net, channel, x, (kind, index) in d.terminals:
@@ -457,6 +472,10 @@ def draw_detector_comparator(layout):
             ys = [track_y(ch, net, x) for ch in channels]
             width = 0.5 if net in PORTS_BOTTOM else HALF
             low = 0.0 if net in PORTS_BOTTOM else min(ys) - 0.2
+            if x in d.echoes.get(net, ()):
+                # the mirrored column reaches as far down into the mirrored rows as its twin
+                low = max(low, positions[2][0][0] - 0.2)
+                channels, ys = zip(*[(ch, y) for ch, y in zip(channels, ys) if ch >= SYMMETRIC.start])
             c.rect("Metal3", x - width, low, x + width, max(ys) + 0.2)
             for ch, y in zip(channels, ys):
                 if ch == 0 and net not in rails[0]:

@@ -255,8 +255,8 @@ class Drawing:
         A shared net's track is widened to its own mirror image. A pair whose spans stay apart shares one
         track. A pair whose spans meet takes two adjacent tracks and swaps them at the axis, a on the lower
         track left of it and b on the lower track right of it, so that each sees the same neighbours and
-        stubs; no other twisted pair sits next to it, to keep the Metal3 bridges apart. A gate channel's shared
-        net with a gate on the axis takes the track nearest its row, so that its stub passes under no step.
+        stubs; no other twisted pair sits next to it, to keep the crossings apart. A gate channel's shared net
+        with a gate on the axis takes the track nearest its row, so that its stub passes under no crossing.
         """
         units = []   # (order, segments over which tracks are taken, twisted pair or None, {net: span})
         done = set()
@@ -305,7 +305,7 @@ class Drawing:
                 a, b = pair
                 self.tracks[(channel, a)] = ((k, k + 1),) + spans[a]
                 self.tracks[(channel, b)] = ((k + 1, k),) + spans[b]
-                # a pair that twists in two channels crosses on Metal4 once on each side
+                # a pair that twists in two channels takes Metal4 once for each of its nets
                 over = [b, a][self.twists.count(a) % 2]
                 self.twists.append(a)
                 self.over[(channel, over)] = True
@@ -480,7 +480,7 @@ def draw_detector_comparator(layout):
             for ch, y in zip(channels, ys):
                 if ch == 0 and net not in rails[0]:
                     continue
-                c.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                via2(x, y)
 
     # rails
     c.rect("Metal2", 0, 0, WIDTH, 2.0)

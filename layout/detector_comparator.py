@@ -1,21 +1,25 @@
 """Draws the resonance detector's comparator (detector_comparator) from the kit's PCells.
 
 Run as KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/detector_comparator.py
--rd out=build/detector_comparator.gds. Units are um; the cell is 80 x 60 with its pair and latch mirrored
+-rd out=build/detector_comparator.gds. Units are um. The cell is 80 x 60 with its pairs and latch mirrored
 about x = 40. Devices sit in five rows, each with a source/drain channel below it and a gate channel above
-it; nets run on Metal2 tracks in the channels and on Metal3 columns between channels. The CDS capacitors and
-the rhigh loads sit in a band above the rows. In the mirrored rows a pair whose tracks meet swaps tracks at the
-axis, and a shared net has a column on either side, so that a and b see the same capacitance.
+it. Channels are numbered from the bottom: 0 is the VSS rail, 2i + 1 and 2i + 2 belong to row i, 11 lies
+under the band of CDS capacitors and loads, and 12 is the VDD rail. Nets run on the Metal2 tracks listed in
+TRACKS and the Metal3 columns listed in COLUMNS. Every device terminal drops a Metal1 stub onto its net's
+track in the channel beside it.
+
+In the mirrored channels 5 to 11 the a and b nets see the same neighbours. A pair whose tracks meet takes two
+adjacent tracks and swaps them at the axis on a Metal3 staircase, one net of each crossing on Metal4. A shared
+net that reaches the mirrored rows has a second column mirrored about the axis, joined only in those rows.
 """
 
 import os
-import re
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bistune import Canvas, snap  # noqa: E402
+from bistune import Canvas  # noqa: E402
 
 WIDTH, HEIGHT = 80.0, 60.0
 AXIS = WIDTH / 2
@@ -24,401 +28,236 @@ HALF = 0.12        # half a track or column
 PAD = 0.145        # half the Metal1 landing pad of a via1
 PORTS_BOTTOM = {"EQB": 20.0, "FIRE": 30.0, "ENB": 40.0, "DEC": 60.0}
 GATE_Y = 39.5, 40.5
-PAIRS = [("INA", "INB"), ("PA", "PB"), ("sidea", "sideb"), ("lata", "latb"), ("wona", "wonb")]
-MIRROR = dict(PAIRS + [(b, a) for a, b in PAIRS])
-SYMMETRIC = range(5, 12)   # channels of the mirrored rows and of the band below the loads
 STEP = 0.7         # where a twisted pair leaves its tracks, either side of the axis
 CAP_SIDE = 10.0
 CAP_X = 3.0
 LOAD_X, LOAD_Y = 27.0, 52.6
 LOAD_L = 20.85     # two legs and one bend, as long as the straight 44 um (the model's leff)
 PRERES_X, PRERES_Y = 30.0, 53.6
+FINGER_PITCH = {0.13: 0.51, 0.26: 0.64, 0.5: 0.88}
 
+# rows from the bottom: device y, gate pad y, NWell, tap x, and the devices as
+# (instance, x, w, l, fingers, nets of the source/drain strips from the left, gate net)
+ROWS = [
+    # control gates' nmos
+    (5.49, 7.04, False, (3.0, 23.0, 40.0, 66.0, 76.0), [
+        ("xenn", 6.6, 0.5, 0.13, 1, "VSS on", "ENB"),
+        ("xreln1", 9.1, 0.5, 0.13, 1, "VSS release", "eq"),
+        ("xreln2", 11.6, 0.5, 0.13, 1, "VSS release", "ENB"),
+        ("xholdn", 14.1, 0.5, 0.13, 1, "VSS hold", "release"),
+        ("xeqn", 17.6, 0.5, 0.13, 1, "VSS eq", "EQB"),
+        ("xfiren", 26.6, 0.5, 0.13, 1, "VSS fireb", "FIRE"),
+        ("xstrn1", 31.6, 1.0, 0.13, 1, "VSS strobe", "fireb"),
+        ("xstrn2", 35.1, 1.0, 0.13, 1, "VSS strobe", "ENB"),
+        ("xsrclear", 43.6, 0.5, 0.13, 1, "VSS held", "ENB"),
+        ("xsrn1", 46.1, 0.5, 0.13, 1, "VSS held", "wonb"),
+        ("xsrn2", 48.6, 0.5, 0.13, 1, "VSS held", "heldb"),
+        ("xsrn3", 51.1, 0.5, 0.13, 1, "VSS heldb", "wona"),
+        ("xsrn4", 53.6, 0.5, 0.13, 1, "VSS heldb", "held"),
+        ("xdecn1", 58.1, 0.5, 0.13, 1, "VSS decb", "held"),
+        ("xdecn2", 61.1, 1.0, 0.13, 1, "VSS DEC", "decb"),
+    ]),
+    # control gates' pmos, each over its nmos
+    (12.51, 15.06, True, (3.0, 23.0, 40.0, 66.0, 76.0), [
+        ("xenp", 6.595, 1.0, 0.13, 1, "VDD on", "ENB"),
+        ("xrelp1", 9.095, 2.0, 0.13, 1, "VDD rels1", "eq"),
+        ("xrelp2", 11.595, 2.0, 0.13, 1, "rels1 release", "ENB"),
+        ("xholdp", 14.095, 1.0, 0.13, 1, "VDD hold", "release"),
+        ("xeqp", 17.595, 1.0, 0.13, 1, "VDD eq", "EQB"),
+        ("xfirep", 26.595, 1.0, 0.13, 1, "VDD fireb", "FIRE"),
+        ("xstrp1", 31.34, 4.0, 0.13, 2, "VDD strs1 VDD", "fireb"),
+        ("xstrp2", 34.84, 4.0, 0.13, 2, "strs1 strobe strs1", "ENB"),
+        ("xsrp1", 46.095, 2.0, 0.13, 1, "VDD srs1", "wonb"),
+        ("xsrp2", 48.595, 2.0, 0.13, 1, "srs1 held", "heldb"),
+        ("xsrp3", 51.095, 2.0, 0.13, 1, "VDD srs2", "wona"),
+        ("xsrp4", 53.595, 2.0, 0.13, 1, "srs2 heldb", "held"),
+        ("xdecp1", 58.095, 1.0, 0.13, 1, "VDD decb", "held"),
+        ("xdecp2", 61.095, 2.0, 0.13, 1, "VDD DEC", "decb"),
+    ]),
+    # latch input pair as ABBA | BAAB round the tail, each a quarter of its device
+    (21.97, 26.52, False, (14.62, 37.14, 41.86, 64.38), [
+        ("xwonan", 16.82, 0.5, 0.13, 1, "VSS wona", "lata"),
+        ("xzeroan", 18.83, 0.5, 0.13, 1, "PA INA", "hold"),
+        ("xlatchna", 20.84, 4.0, 0.5, 2, "sidea lata sidea", "latb"),
+        ("xinputa", 24.1, 4.0, 0.5, 2, "ctail sidea ctail", "PB"),
+        ("xinputb", 27.36, 4.0, 0.5, 2, "ctail sideb ctail", "PA"),
+        ("xinputb", 30.62, 4.0, 0.5, 2, "ctail sideb ctail", "PA"),
+        ("xinputa", 33.88, 4.0, 0.5, 2, "ctail sidea ctail", "PB"),
+        ("xtail", 39.34, 8.0, 0.13, 2, "VSS ctail VSS", "strobe"),
+        ("xinputb", 44.06, 4.0, 0.5, 2, "ctail sideb ctail", "PA"),
+        ("xinputa", 47.32, 4.0, 0.5, 2, "ctail sidea ctail", "PB"),
+        ("xinputa", 50.58, 4.0, 0.5, 2, "ctail sidea ctail", "PB"),
+        ("xinputb", 53.84, 4.0, 0.5, 2, "ctail sideb ctail", "PA"),
+        ("xlatchnb", 57.1, 4.0, 0.5, 2, "sideb latb sideb", "lata"),
+        ("xzerobn", 60.36, 0.5, 0.13, 1, "INB PB", "hold"),
+        ("xwonbn", 62.37, 0.5, 0.13, 1, "wonb VSS", "latb"),
+    ]),
+    # latch pmos and resets
+    (33.43, 35.98, True, (26.0, 39.5, 53.0), [
+        ("xwona", 28.2, 1.0, 0.13, 1, "VDD wona", "lata"),
+        ("xzeroap", 30.21, 1.0, 0.13, 1, "PA INA", "release"),
+        ("xresetsa", 32.22, 1.0, 0.13, 1, "VDD sidea", "strobe"),
+        ("xreseta", 34.23, 1.0, 0.13, 1, "VDD lata", "strobe"),
+        ("xlatchpa", 36.24, 4.0, 0.5, 2, "VDD lata VDD", "latb"),
+        ("xlatchpb", 41.7, 4.0, 0.5, 2, "VDD latb VDD", "lata"),
+        ("xresetb", 44.96, 1.0, 0.13, 1, "latb VDD", "strobe"),
+        ("xresetsb", 46.97, 1.0, 0.13, 1, "sideb VDD", "strobe"),
+        ("xzerobp", 48.98, 1.0, 0.13, 1, "INB PB", "release"),
+        ("xwonb", 50.99, 1.0, 0.13, 1, "wonb VDD", "latb"),
+    ]),
+    # preamplifier pair as ABBA | BAAB round its tail switch
+    (41.93, 44.48, False, (24.075, 26.275, 52.725, 54.925), [
+        ("xpreampa", 28.475, 4.0, 0.26, 2, "ptail PA ptail", "INA"),
+        ("xpreampb", 31.255, 4.0, 0.26, 2, "ptail PB ptail", "INB"),
+        ("xpreampb", 34.035, 4.0, 0.26, 2, "ptail PB ptail", "INB"),
+        ("xpreampa", 36.815, 4.0, 0.26, 2, "ptail PA ptail", "INA"),
+        ("xpreon", 39.595, 2.0, 0.13, 1, "pres ptail", "on"),
+        ("xpreampb", 41.605, 4.0, 0.26, 2, "ptail PB ptail", "INB"),
+        ("xpreampa", 44.385, 4.0, 0.26, 2, "ptail PA ptail", "INA"),
+        ("xpreampa", 47.165, 4.0, 0.26, 2, "ptail PA ptail", "INA"),
+        ("xpreampb", 49.945, 4.0, 0.26, 2, "ptail PB ptail", "INB"),
+    ]),
+]
 
-def read_schematic(path):
-    devices = {}
-    for line in open(path):
-        line = line.split(";")[0].strip()
-        if not line.startswith("x"):
-            continue
-        words = line.split()
-        params = dict(re.findall(r"(\w+)=(\S+)", line))
-        nodes = [word for word in words[1:] if "=" not in word]
-        devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], "params": params}
-    return devices
+# y of each channel's track 0
+CHANNEL_Y = {0: 1.0, 1: 2.64, 2: 7.68, 3: 9.66, 4: 15.7, 5: 17.68, 6: 27.16, 7: 30.58, 8: 36.62, 9: 39.08,
+             10: 45.12, 11: 47.1, 12: 59.0}
 
+# Metal2 tracks of each channel as (track, net, x from, x to); a twisted pair's nets have tracks (left, right)
+# and swap them at the axis. VSS on track 0 of channel 5 shields the pairs from the control rows. The gate
+# nets strobe and on take the track next to their row, so that their stubs on the axis pass under no crossing.
+TRACKS = {
+    0: [(0, "VSS", 0.0, WIDTH)],
+    1: [
+        (0, "VSS", 3.2, 76.8),
+        (1, "on", 6.96, 18.46), (1, "fireb", 26.96, 29.02), (1, "strobe", 31.96, 36.06), (1, "held", 43.96, 52.06),
+        (1, "decb", 58.46, 61.66),
+        (2, "release", 9.46, 22.3), (2, "heldb", 50.98, 54.56), (2, "DEC", 59.7, 62.06),
+        (3, "eq", 13.54, 18.56),
+        (4, "hold", 14.46, 27.58),
+    ],
+    2: [
+        (0, "ENB", 6.705, 44.305), (0, "heldb", 48.705, 51.58), (0, "decb", 61.06, 61.805),
+        (1, "eq", 9.205, 14.14), (1, "EQB", 17.705, 20.3), (1, "FIRE", 26.705, 30.3), (1, "wona", 37.06, 51.805),
+        (2, "release", 14.205, 22.3), (2, "fireb", 28.42, 32.305), (2, "wonb", 42.34, 46.805),
+        (2, "held", 51.46, 58.805),
+    ],
+    3: [
+        (0, "VDD", 3.2, 76.8),
+        (1, "on", 6.955, 18.46), (1, "fireb", 26.955, 29.02), (1, "strs1", 31.7, 36.31), (1, "srs1", 46.455, 49.045),
+        (1, "heldb", 50.98, 54.555), (1, "decb", 58.455, 61.66),
+        (2, "rels1", 9.455, 12.045), (2, "eq", 13.54, 18.555), (2, "strobe", 32.74, 35.8), (2, "held", 48.955, 52.06),
+        (2, "DEC", 59.7, 62.055),
+        (3, "release", 11.955, 22.3), (3, "srs2", 51.455, 54.045),
+        (4, "hold", 14.455, 27.58),
+    ],
+    4: [
+        (0, "ENB", 6.7, 40.3), (0, "wonb", 42.34, 46.8), (0, "heldb", 48.7, 51.58), (0, "decb", 61.06, 61.8),
+        (1, "eq", 9.2, 14.14), (1, "EQB", 17.7, 20.3), (1, "FIRE", 26.7, 30.3), (1, "wona", 37.06, 51.8),
+        (2, "release", 14.2, 22.3), (2, "fireb", 28.42, 32.3), (2, "held", 51.46, 58.8),
+    ],
+    5: [
+        (0, "VSS", 14.82, 65.18),
+        ((1, 2), "sidea", 20.69, 51.91), ((2, 1), "sideb", 28.09, 59.31),
+        (3, "wona", 17.18, 37.66), (3, "wonb", 42.34, 62.82),
+        (4, "PA", 18.68, 36.22), (4, "PB", 43.78, 61.32),
+        (5, "INA", 19.19, 31.9), (5, "INB", 48.1, 60.81),
+        (6, "lata", 21.57, 34.78), (6, "latb", 45.22, 58.43),
+        (7, "ctail", 23.95, 56.05),
+    ],
+    6: [
+        (0, "strobe", 32.74, 47.26),
+        ((1, 2), "lata", 16.925, 58.43), ((2, 1), "latb", 21.57, 63.075),
+        (3, "hold", 18.935, 61.065),
+        ((4, 5), "PA", 28.09, 55.17), ((5, 4), "PB", 24.83, 51.91),
+    ],
+    7: [
+        (0, "VDD", 22.66, 57.34),
+        (1, "wona", 28.56, 37.66), (1, "wonb", 42.34, 51.44),
+        (2, "PA", 30.06, 36.22), (2, "PB", 43.78, 49.94),
+        (3, "INA", 30.57, 31.9), (3, "sidea", 32.58, 34.3), (3, "sideb", 45.7, 47.42), (3, "INB", 48.1, 49.43),
+        (4, "lata", 34.18, 37.57), (4, "latb", 42.43, 45.82),
+    ],
+    8: [
+        ((0, 1), "lata", 28.305, 43.03), ((1, 0), "latb", 36.97, 51.695),
+        (2, "release", 21.7, 58.3),
+        (3, "strobe", 32.325, 47.675),
+    ],
+    9: [
+        ((0, 1), "PA", 28.965, 48.255), ((1, 0), "PB", 31.745, 51.035),
+        (2, "VSS", 24.275, 55.725),
+        (3, "ptail", 28.325, 51.675),
+        (4, "pres", 34.66, 45.34),
+    ],
+    10: [
+        (0, "on", 17.86, 62.14),
+        ((1, 2), "INA", 12.0, 48.255), ((2, 1), "INB", 31.745, 68.0),
+    ],
+    11: [
+        (0, "PA", 26.98, 36.22), (0, "PB", 43.78, 53.02),
+        (1, "VSS", 29.42, 50.58),
+        (2, "pres", 29.42, 50.58),
+    ],
+    12: [(0, "VDD", 0.0, WIDTH)],
+}
 
-def um(value):
-    return float(value.rstrip("u"))
+# nets of a crossing that take Metal4, one of each pair alternating between its channels
+OVER = {(5, "sideb"), (6, "lata"), (6, "PA"), (8, "latb"), (9, "PB"), (10, "INB")}
 
+# Metal3 columns as (x, net, from channel, to channel), with a via2 on every track of the net between
+COLUMNS = [
+    (13.84, "eq", 1, 4),
+    (18.16, "on", 1, 10),
+    (20.0, "EQB", 0, 4),
+    (22.0, "release", 1, 8),
+    (22.96, "VDD", 3, 12),
+    (27.28, "hold", 1, 6),
+    (28.72, "fireb", 1, 4),
+    (30.0, "FIRE", 0, 4),
+    (31.6, "INA", 5, 10),
+    (33.04, "strobe", 1, 8),
+    (34.0, "sidea", 5, 7),
+    (34.48, "lata", 5, 8),
+    (34.96, "pres", 9, 11),
+    (35.92, "PA", 5, 11),
+    (37.36, "wona", 2, 7),
+    (38.32, "VSS", 0, 11),
+    (40.0, "ENB", 0, 4),
+    (41.68, "VSS", 0, 11),
+    (42.64, "wonb", 2, 7),
+    (44.08, "PB", 5, 11),
+    (45.04, "pres", 9, 11),
+    (45.52, "latb", 5, 8),
+    (46.0, "sideb", 5, 7),
+    (46.96, "strobe", 5, 8),
+    (48.4, "INB", 5, 10),
+    (51.28, "heldb", 1, 4),
+    (51.76, "held", 1, 4),
+    (52.72, "hold", 5, 6),
+    (57.04, "VDD", 3, 12),
+    (58.0, "release", 5, 8),
+    (60.0, "DEC", 0, 3),
+    (61.36, "decb", 1, 4),
+    (61.84, "on", 5, 10),
+]
 
-class Drawing:
-    def __init__(self, layout, cell, schematic):
-        self.c = Canvas(layout, cell)
-        self.layout = layout
-        self.schematic = schematic
-        self.terminals = []   # (net, channel, x, y_from, kind)
-        self.rows = []
-        self.fixed = []       # (net, channel, x1, x2)
-        self.twists = []
-        self.echoes = {}      # net -> its mirrored column, which joins only the mirrored rows
-        self.over = {}        # (channel, net) of a twisted pair's net that crosses on Metal4
-
-    # placement
-
-    def mos(self, name, x, fingers=1, parts=None, flip=None):
-        """Plans one schematic device, or one of parts pieces of it, with its left Activ edge at x."""
-        entry = self.schematic[name]
-        drain, gate, source, _ = entry["nodes"]
-        width = um(entry["params"]["w"]) / (parts or 1)
-        length = um(entry["params"]["l"])
-        pcell = "pmos" if "pmos" in entry["model"] else "nmos"
-        pitch = {0.13: 0.51, 0.26: 0.64, 0.5: 0.88}[length]
-        extent = pitch * fingers - pitch + 0.81 - 0.13 + length
-        if flip is None:
-            flip = fingers % 2 == 1 and x + extent / 2 > AXIS
-        strips = []
-        for k in range(fingers + 1):
-            net = source if k % 2 == 0 else drain
-            if flip:
-                net = drain if net == source else source
-            strips.append((x + 0.15 + k * pitch, net))
-        gates = [x + 0.34 + k * pitch + length / 2 for k in range(fingers)]
-        return {"pcell": pcell, "x": x, "w": width, "l": length, "ng": fingers, "extent": extent,
-                "strips": strips, "gates": gates, "gate": gate, "name": name}
-
-    def tap(self, kind, x):
-        return {"pcell": kind, "x": x, "w": 1.0, "extent": 1.0, "net": "VSS" if kind == "ptap1" else "VDD"}
-
-    def row(self, items, well):
-        self.rows.append({"items": items, "well": well})
-
-    # drawing
-
-    def place_rows(self, y_start, tracks):
-        """Draws the rows from y_start up, with each channel as tall as its tracks need."""
-        y = y_start
-        positions = []
-        for index, row in enumerate(self.rows):
-            sd, gate = 2 * index + 1, 2 * index + 2
-            channel_sd = (y, y + tracks[sd] * PITCH + 0.24)
-            base = channel_sd[1] + 0.45
-            height = max(item["w"] / item.get("ng", 1) if item["pcell"] in ("nmos", "pmos") else 1.0
-                         for item in row["items"])
-            pad_y = base + height + 0.55
-            channel_gate = (pad_y + 0.4, pad_y + 0.4 + tracks[gate] * PITCH + 0.24)
-            positions.append((channel_sd, base, pad_y, channel_gate))
-            y = channel_gate[1] + 0.3
-        return positions, y
-
-    def collect(self):
-        for index, row in enumerate(self.rows):
-            sd, gate = 2 * index + 1, 2 * index + 2
-            for item in row["items"]:
-                if item["pcell"] in ("ptap1", "ntap1"):
-                    self.terminals.append((item["net"], sd, item["x"] + 0.5, ("tap", index)))
-                    continue
-                for x, net in item["strips"]:
-                    self.terminals.append((net, sd, x, ("strip", index)))
-                self.terminals.append((item["gate"], gate, sum(item["gates"]) / len(item["gates"]),
-                                       ("gate", index)))
-
-    def draw_rows(self, positions):
-        c = self.c
-        for index, row in enumerate(self.rows):
-            channel_sd, base, pad_y, _ = positions[index]
-            xs = []
-            for item in row["items"]:
-                x = item["x"]
-                if item["pcell"] in ("ptap1", "ntap1"):
-                    c.device(item["pcell"], x, base, w="1u", l="1u")
-                    xs += [x - 0.3, x + 1.3]
-                    continue
-                finger = item["w"] / item["ng"]
-                c.device(item["pcell"], x, base, w=f"{item['w']:.2f}u", l=f"{item['l']:.2f}u", ng=str(item["ng"]))
-                xs += [x - 0.31, x + item["extent"] + 0.31]
-                top = base + finger + 0.18
-                for gx in item["gates"]:
-                    c.rect("GatPoly", gx - item["l"] / 2, top - 0.05, gx + item["l"] / 2, pad_y)
-                left, right = item["gates"][0] - item["l"] / 2, item["gates"][-1] + item["l"] / 2
-                centre = sum(item["gates"]) / len(item["gates"])
-                c.rect("GatPoly", min(left, centre - 0.18), pad_y - 0.18, max(right, centre + 0.18), pad_y + 0.18)
-                c.rect("Cont", centre - 0.08, pad_y - 0.08, centre + 0.08, pad_y + 0.08)
-                c.rect("Metal1", centre - 0.13, pad_y - 0.13, centre + 0.13, pad_y + 0.13)
-            if row["well"]:
-                c.rect("NWell", min(xs), base - 0.31, max(xs), base + max(
-                    i["w"] / i.get("ng", 1) for i in row["items"]) + 0.31)
-
-    # routing
-
-    def route(self, columns_fixed, channel_count):
-        """Chooses a Metal3 column for every net that spans channels, then Metal2 tracks in each channel."""
-        nets = {}
-        for net, channel, x, _ in self.terminals:
-            nets.setdefault(net, []).append((channel, x))
-        for net, channel, x1, x2 in self.fixed:
-            nets.setdefault(net, []).append((channel, (x1 + x2) / 2))
-        columns = {}
-        taken = []  # (x, low, high)
-        for net, x in columns_fixed.items():
-            channels = [channel for channel, _ in nets[net]]
-            columns[net] = [x]
-            taken.append((x, 0, max(channels), 0.8))
-        def free(x, low, high, margin=0.0):
-            if any(abs(x - tx) < PITCH + width - HALF + margin - 1e-6 and not (high < tl or low > th)
-                   for tx, tl, th, width in taken):
-                return False
-            return not any(ox1 - 0.4 < x < ox2 + 0.4 and not (high < ol or low > oh)
-                           for ox1, ox2, ol, oh in self.blocked)
-
-        # the grid is symmetric about the axis, so that a pair's columns are mirror images
-        grid = [AXIS + side * (PITCH / 2 + PITCH * k) for k in range(int((AXIS - 3.0) / PITCH)) for side in (-1, 1)]
-        mirror = dict(PAIRS)
-        order = [a for a, _ in PAIRS]
-        order += sorted((n for n in nets if n not in order and n not in mirror.values()),
-                        key=lambda n: -(max(c for c, _ in nets[n]) - min(c for c, _ in nets[n])))
-        for net in order:
-            if net in columns:
-                continue
-            channels = {channel for channel, _ in nets[net]}
-            if net in mirror:
-                channels |= {channel for channel, _ in nets[mirror[net]]}
-            if len(channels) < 2:
-                columns[net] = []
-                continue
-            low, high = min(channels), max(channels)
-            want = sum(x for _, x in nets[net]) / len(nets[net])
-            want = self.prefer.get(net, want)
-            for x in sorted(grid, key=lambda x: abs(x - want)):
-                if net in mirror:
-                    if x > AXIS or not free(x, low, high) or not free(2 * AXIS - x, low, high):
-                        continue
-                    columns[mirror[net]] = [2 * AXIS - x]
-                    taken.append((2 * AXIS - x, low, high, HALF))
-                    break
-                # a shared net that reaches the mirrored rows gets a column on either side, kept a track
-                # clear of the pairs, so that it couples the same into a and b; the mirrored one joins the
-                # net in the mirrored rows only, to keep the control rows' tracks short
-                if high >= SYMMETRIC.start:
-                    if x > AXIS or not free(x, low, high, PITCH) or not free(2 * AXIS - x, low, high, PITCH):
-                        continue
-                    taken.append((2 * AXIS - x, low, high, HALF))
-                    columns[net] = [2 * AXIS - x]
-                    if net not in ("VSS", "VDD"):
-                        self.echoes[net] = [2 * AXIS - x]
-                    break
-                if free(x, low, high):
-                    break
-            else:
-                raise RuntimeError(f"no column for {net}")
-            columns[net] = [x] + columns.get(net, [])
-            taken.append((x, low, high, HALF))
-        self.columns = columns
-
-        spans = {}  # channel -> net -> [x1, x2]
-        for net, points in nets.items():
-            for channel, x in points:
-                span = spans.setdefault(channel, {}).setdefault(net, [x, x])
-                span[0], span[1] = min(span[0], x), max(span[1], x)
-            for x in columns[net]:
-                for channel in {ch for ch, _ in points}:
-                    if channel < SYMMETRIC.start and x in self.echoes.get(net, ()):
-                        continue
-                    span = spans[channel][net]
-                    span[0], span[1] = min(span[0], x), max(span[1], x)
-        self.tracks = {}
-        counts = [0] * channel_count
-        for channel, by_net in spans.items():
-            if channel in self.rails:
-                continue
-            if channel in SYMMETRIC:
-                counts[channel] = self.assign_symmetric(channel, by_net)
-                continue
-            rows = []
-            for net, (x1, x2) in sorted(by_net.items(), key=lambda item: item[1][0]):
-                if net in self.rails.get(channel, ()):
-                    continue
-                for k, end in enumerate(rows):
-                    if x1 - 0.3 > end + 0.45:
-                        rows[k] = x2 + 0.3
-                        break
-                else:
-                    k = len(rows)
-                    rows.append(x2 + 0.3)
-                self.tracks[(channel, net)] = (k, x1 - 0.3, x2 + 0.3)
-            counts[channel] = len(rows)
-        return counts
-
-    def assign_symmetric(self, channel, by_net):
-        """Assigns a mirrored channel's tracks so that every a net sees what its b net sees, mirrored.
-
-        A shared net's track is widened to its own mirror image. A pair whose spans stay apart shares one
-        track. A pair whose spans meet takes two adjacent tracks and swaps them at the axis, a on the lower
-        track left of it and b on the lower track right of it, so that each sees the same neighbours and
-        stubs; no other twisted pair sits next to it, to keep the crossings apart. A gate channel's shared net
-        with a gate on the axis takes the track nearest its row, so that its stub passes under no crossing.
-        """
-        units = []   # (order, segments over which tracks are taken, twisted pair or None, {net: span})
-        done = set()
-        for net, (x1, x2) in sorted(by_net.items()):
-            if net in done or net in self.rails.get(channel, ()):
-                continue
-            done.add(net)
-            if net in MIRROR and MIRROR[net] in by_net:
-                a, b = (net, MIRROR[net]) if net in dict(PAIRS) else (MIRROR[net], net)
-                done.add(MIRROR[net])
-                (a1, a2), (b1, b2) = by_net[a], by_net[b]
-                low, high = min(a1, 2 * AXIS - b2), max(a2, 2 * AXIS - b1)
-                if high + 0.3 + 0.45 < 2 * AXIS - high - 0.3:
-                    spans = {a: (low - 0.3, high + 0.3), b: (2 * AXIS - high - 0.3, 2 * AXIS - low + 0.3)}
-                    units.append((2, list(spans.values()), None, spans))
-                    continue
-                low, high = min(low, AXIS - 0.8), max(high, AXIS + 0.8)
-                spans = {a: (low - 0.3, high + 0.3), b: (2 * AXIS - high - 0.3, 2 * AXIS - low + 0.3)}
-                outer = (min(low, 2 * AXIS - high) - 0.3, max(high, 2 * AXIS - low) + 0.3)
-                units.append((1, [outer], (a, b), spans))
-                continue
-            if net not in MIRROR:
-                x1, x2 = min(x1, 2 * AXIS - x2), max(x2, 2 * AXIS - x1)
-            order = 0 if (channel, net) == (SYMMETRIC.start, "VSS") else 2
-            if channel % 2 == 0 and any(n == net and ch == channel and abs(x - AXIS) < 1.0
-                                        for n, ch, x, _ in self.terminals):
-                order = -1
-            units.append((order, [(x1 - 0.3, x2 + 0.3)], None, {net: (x1 - 0.3, x2 + 0.3)}))
-
-        taken, twisted = [], set()
-
-        def fits(k, segments):
-            while len(taken) <= k:
-                taken.append([])
-            return all(s1 > o2 + 0.45 or s2 < o1 - 0.45 for s1, s2 in segments for o1, o2 in taken[k])
-
-        units.sort(key=lambda unit: (unit[0], -(unit[1][0][1] - unit[1][0][0]) if unit[2] else unit[1][0][0]))
-        for _, segments, pair, spans in units:
-            k = 0
-            if pair:
-                while not (fits(k, segments) and fits(k + 1, segments) and not {k - 1, k + 2} & twisted):
-                    k += 1
-                taken[k] += segments
-                taken[k + 1] += segments
-                twisted |= {k, k + 1}
-                a, b = pair
-                self.tracks[(channel, a)] = ((k, k + 1),) + spans[a]
-                self.tracks[(channel, b)] = ((k + 1, k),) + spans[b]
-                # a pair that twists in two channels takes Metal4 once for each of its nets
-                over = [b, a][self.twists.count(a) % 2]
-                self.twists.append(a)
-                self.over[(channel, over)] = True
-                continue
-            while not fits(k, segments):
-                k += 1
-            taken[k] += segments
-            for net, span in spans.items():
-                self.tracks[(channel, net)] = (k,) + span
-        return max((k + 1 for k, track in enumerate(taken) if track), default=0)
+# band stubs down to channel 11: the loads' P ends, the tail resistor's ends
+BAND = [("PA", 27.28), ("PB", 52.72), ("pres", 29.72), ("VSS", 50.28)]
+BAND_Y = 52.92
+STACKS = [("INA", CAP_X + CAP_SIDE - 0.7), ("INB", WIDTH - CAP_X - CAP_SIDE + 0.7)]
 
 
 def draw_detector_comparator(layout):
     cell = layout.create_cell("detector_comparator")
-    here = os.path.dirname(os.path.abspath(__file__))
-    schematic = read_schematic(os.path.join(here, "..", "spice", "detector_comparator.spice"))
-    d = Drawing(layout, cell, schematic)
-    c = d.c
+    c = Canvas(layout, cell)
+    tracks = {(channel, net): k for channel, entries in TRACKS.items() for k, net, _, _ in entries}
 
-    def pack(plans, centre, gap):
-        """Places a row's items side by side, centred on centre."""
-        total = sum(p[1] for p in plans) + gap * (len(plans) - 1)
-        x = centre - total / 2
-        items = []
-        for make, extent in plans:
-            items.append(make(snap(x)))
-            x += extent + gap
-        return items
-
-    def mos(name, fingers=1, parts=None, flip=None):
-        probe = d.mos(name, 0.0, fingers, parts)
-        return (lambda x: d.mos(name, x, fingers, parts, flip)), probe["extent"]
-
-    def tap(kind):
-        return (lambda x: d.tap(kind, x)), 1.0
-
-    # row 1 and 2: the control gates, nmos below their pmos
-    pairs = [("xenn", "xenp", 7), ("xreln1", "xrelp1", 9.5), ("xreln2", "xrelp2", 12), ("xholdn", "xholdp", 14.5),
-             ("xeqn", "xeqp", 18), ("xfiren", "xfirep", 27), ("xstrn1", "xstrp1", 32), ("xstrn2", "xstrp2", 35.5),
-             ("xsrclear", None, 44), ("xsrn1", "xsrp1", 46.5), ("xsrn2", "xsrp2", 49), ("xsrn3", "xsrp3", 51.5),
-             ("xsrn4", "xsrp4", 54), ("xdecn1", "xdecp1", 58.5), ("xdecn2", "xdecp2", 61.5)]
-    lower, upper = [], []
-    for nmos, pmos, x in pairs:
-        lower.append(d.mos(nmos, x - 0.4, flip=False))
-        if pmos:
-            fingers = 2 if um(schematic[pmos]["params"]["w"]) > 2 else 1
-            plan = d.mos(pmos, 0.0, fingers)
-            upper.append(d.mos(pmos, snap(x - plan["extent"] / 2), fingers, flip=False))
-    for x in (3.0, 23.0, 40.0, 66.0, 76.0):
-        lower.append(d.tap("ptap1", x))
-        upper.append(d.tap("ntap1", x))
-    d.row(lower, False)
-    d.row(upper, True)
-
-    # row 3: the latch's input pair in a common centroid round its tail, so that the mirror swaps a and b
-    west = [mos(name, 2, parts=4) for name in ("xinputa", "xinputb", "xinputb", "xinputa")]
-    east = [mos(name, 2, parts=4) for name in ("xinputb", "xinputa", "xinputa", "xinputb")]
-    d.row(pack([tap("ptap1"), mos("xwonan"), mos("xzeroan"), mos("xlatchna", 2)] + west + [tap("ptap1"), mos("xtail", 2), tap("ptap1")] + east
-               + [mos("xlatchnb", 2), mos("xzerobn"), mos("xwonbn"), tap("ptap1")], centre=AXIS, gap=1.2), False)
-
-    # row 4: the latch's pmos pair and resets, mirrored
-    d.row(pack([tap("ntap1"), mos("xwona"), mos("xzeroap"), mos("xresetsa"), mos("xreseta"), mos("xlatchpa", 2),
-                tap("ntap1"), mos("xlatchpb", 2), mos("xresetb"), mos("xresetsb"), mos("xzerobp"), mos("xwonb"),
-                tap("ntap1")], centre=AXIS, gap=1.2), True)
-
-    # row 5: the preamplifier pair in a common centroid round its tail switch
-    west = [mos(name, 2, parts=4) for name in ("xpreampa", "xpreampb", "xpreampb", "xpreampa")]
-    east = [mos(name, 2, parts=4) for name in ("xpreampb", "xpreampa", "xpreampa", "xpreampb")]
-    d.row(pack([tap("ptap1"), tap("ptap1")] + west + [mos("xpreon")] + east + [tap("ptap1"), tap("ptap1")],
-               centre=AXIS, gap=1.2), False)
-
-    d.collect()
-
-    # top band: the loads and the tail resistor; the cds capacitors sit at the sides of rows 3 to 5
-    top = 11
-    rails = {0: ("VSS",), 12: ("VDD",)}
-    d.rails = rails
-    d.fixed = [("VSS", 0, 0.0, WIDTH), ("VDD", 12, 0.0, WIDTH)]
-    for net, x in PORTS_BOTTOM.items():
-        d.fixed.append((net, 0, x, x))
-    stacks = [("INA", CAP_X + CAP_SIDE - 0.7), ("INB", WIDTH - CAP_X - CAP_SIDE + 0.7)]
-    for net, x in stacks:
-        d.fixed.append((net, 10, x, x))
-    band = [("PA", LOAD_X + 0.28, LOAD_Y + 0.02), ("PB", WIDTH - LOAD_X - 0.28, LOAD_Y + 0.02),
-            ("pres", PRERES_X - 0.28, PRERES_Y - 0.98), ("VSS", PRERES_X + 20.28, PRERES_Y - 0.98)]
-    for net, x, _ in band:
-        d.terminals.append((net, top, x, ("band", 0)))
-    d.blocked = [(0.0, CAP_X + CAP_SIDE + 1.2, 5, 12), (WIDTH - CAP_X - CAP_SIDE - 1.2, WIDTH, 5, 12),
-                 (AXIS - 1.0, AXIS + 1.0, SYMMETRIC.start, top)]
-    d.prefer = {"VSS": 40.0, "VDD": 23.0}
-    counts = d.route({net: x for net, x in PORTS_BOTTOM.items()}, 13)
-    positions, y_top = d.place_rows(2.4, counts)
-    channel_top = (y_top, y_top + counts[top] * PITCH + 0.24)
-    if channel_top[1] > LOAD_Y - 0.5:
-        raise RuntimeError(f"rows reach {channel_top[1]:.2f}, into the load band")
-
-    def track_y(channel, net, x=0.0):
-        if channel == 0:
-            return 1.0
-        if channel == 12:
-            return 59.0
-        k = d.tracks[(channel, net)][0]
+    def track_y(channel, net, x):
+        k = tracks[(channel, net)]
         if isinstance(k, tuple):
             k = k[0] if x < AXIS else k[1]
-        if channel == top:
-            return channel_top[0] + 0.24 + k * PITCH
-        row = (channel - 1) // 2
-        band_range = positions[row][0] if channel % 2 == 1 else positions[row][3]
-        return band_range[0] + 0.24 + k * PITCH
+        return CHANNEL_Y[channel] + k * PITCH
 
-    d.draw_rows(positions)
-
-    # tracks
     def via1(x, y):
         c.rect("Metal1", x - PAD, y - PAD, x + PAD, y + PAD)
         c.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -426,74 +265,93 @@ def draw_detector_comparator(layout):
     def via2(x, y):
         c.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    for (channel, net), (k, x1, x2) in d.tracks.items():
-        y = track_y(channel, net)
-        if not isinstance(k, tuple):
-            c.rect("Metal2", snap(x1), y - HALF, snap(x2), y + HALF)
-            continue
-        low, high = y, track_y(channel, net, WIDTH)
-        west, east = AXIS - STEP, AXIS + STEP
-        c.rect("Metal2", snap(x1), low - HALF, west + PAD, low + HALF)
-        c.rect("Metal2", east - PAD, high - HALF, snap(x2), high + HALF)
-        via2(west, low)
-        via2(east, high)
-        if not d.over.get((channel, net)):
-            metal = "Metal3"
-        else:
-            # the other net crosses over on Metal4, its landings on Metal3 long enough for the area rule
-            metal = "Metal4"
-            for x, y in ((west, low), (east, high)):
-                c.rect("Metal3", x - 0.4 if x < AXIS else x - 0.15, y - PAD, x + 0.15 if x < AXIS else x + 0.4, y + PAD)
-                c.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        # the same staircase on either layer, so that a and b cross mirrored
-        c.rect(metal, west - PAD, low - HALF, AXIS + HALF, low + HALF)
-        c.rect(metal, AXIS - HALF, min(low, high) - HALF, AXIS + HALF, max(low, high) + HALF)
-        c.rect(metal, AXIS - HALF, high - HALF, east + PAD, high + HALF)
+    # rows
+    for index, (base, pad_y, well, taps, devices) in enumerate(ROWS):
+        below, above = 2 * index + 1, 2 * index + 2
+        edges, height = [], 1.0
+        for x in taps:
+            c.device("ntap1" if well else "ptap1", x, base, w="1u", l="1u")
+            y = track_y(below, "VDD" if well else "VSS", x)
+            c.rect("Metal1", x + 0.35, y, x + 0.65, base + 0.2)
+            via1(x + 0.5, y)
+            edges += [x - 0.3, x + 1.3]
+        for _, x, w, l, fingers, strips, gate in devices:
+            pitch = FINGER_PITCH[l]
+            finger = w / fingers
+            height = max(height, finger)
+            c.device("pmos" if well else "nmos", x, base, w=f"{w:.2f}u", l=f"{l:.2f}u", ng=str(fingers))
+            edges += [x - 0.31, x + pitch * (fingers - 1) + 0.68 + l + 0.31]
 
-    # stubs
-    for net, channel, x, (kind, index) in d.terminals:
-        y = track_y(channel, net, x)
-        if kind == "strip":
-            base = positions[index][1]
-            c.rect("Metal1", x - 0.08, y, x + 0.08, base + 0.2)
-        elif kind == "tap":
-            base = positions[index][1]
-            c.rect("Metal1", x - 0.15, y, x + 0.15, base + 0.2)
-        elif kind == "gate":
-            pad_y = positions[index][2]
-            c.rect("Metal1", x - 0.1, pad_y, x + 0.1, y)
-        via1(x, y)
+            # source and drain stubs
+            for k, net in enumerate(strips.split()):
+                strip = x + 0.15 + k * pitch
+                y = track_y(below, net, strip)
+                c.rect("Metal1", strip - 0.08, y, strip + 0.08, base + 0.2)
+                via1(strip, y)
+
+            # gates joined on one pad above the row
+            gates = [x + 0.34 + k * pitch + l / 2 for k in range(fingers)]
+            for gx in gates:
+                c.rect("GatPoly", gx - l / 2, base + finger + 0.13, gx + l / 2, pad_y)
+            centre = sum(gates) / fingers
+            c.rect("GatPoly", min(gates[0] - l / 2, centre - 0.18), pad_y - 0.18,
+                   max(gates[-1] + l / 2, centre + 0.18), pad_y + 0.18)
+            c.rect("Cont", centre - 0.08, pad_y - 0.08, centre + 0.08, pad_y + 0.08)
+            c.rect("Metal1", centre - 0.13, pad_y - 0.13, centre + 0.13, pad_y + 0.13)
+            y = track_y(above, gate, centre)
+            c.rect("Metal1", centre - 0.1, pad_y, centre + 0.1, y)
+            via1(centre, y)
+        if well:
+            c.rect("NWell", min(edges), base - 0.31, max(edges), base + height + 0.31)
+
+    # tracks; the rails are channel 0 and 12
+    west, east = AXIS - STEP, AXIS + STEP
+    for channel, entries in TRACKS.items():
+        for k, net, x1, x2 in entries:
+            half = 1.0 if channel in (0, 12) else HALF
+            if not isinstance(k, tuple):
+                y = track_y(channel, net, x1)
+                c.rect("Metal2", x1, y - half, x2, y + half)
+                continue
+            low, high = track_y(channel, net, 0.0), track_y(channel, net, WIDTH)
+            c.rect("Metal2", x1, low - HALF, west + PAD, low + HALF)
+            c.rect("Metal2", east - PAD, high - HALF, x2, high + HALF)
+            via2(west, low)
+            via2(east, high)
+            metal = "Metal3"
+            if (channel, net) in OVER:
+                # landings on Metal3 long enough for the area rule
+                metal = "Metal4"
+                for x, y in ((west, low), (east, high)):
+                    c.rect("Metal3", x - 0.4 if x < AXIS else x - 0.15, y - PAD,
+                           x + 0.15 if x < AXIS else x + 0.4, y + PAD)
+                    c.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            # the same staircase on either layer, so that a and b cross mirrored
+            c.rect(metal, west - PAD, low - HALF, AXIS + HALF, low + HALF)
+            c.rect(metal, AXIS - HALF, min(low, high) - HALF, AXIS + HALF, max(low, high) + HALF)
+            c.rect(metal, AXIS - HALF, high - HALF, east + PAD, high + HALF)
 
     # columns
-    for net, xs in d.columns.items():
-        for x in xs:
-            channels = sorted({ch for n, ch, _, _ in d.terminals if n == net} |
-                              {ch for n, ch, _, _ in d.fixed if n == net})
-            ys = [track_y(ch, net, x) for ch in channels]
-            width = 0.5 if net in PORTS_BOTTOM else HALF
-            low = 0.0 if net in PORTS_BOTTOM else min(ys) - 0.2
-            if x in d.echoes.get(net, ()):
-                # the mirrored column reaches as far down into the mirrored rows as its twin
-                low = max(low, positions[2][0][0] - 0.2)
-                channels, ys = zip(*[(ch, y) for ch, y in zip(channels, ys) if ch >= SYMMETRIC.start])
-            c.rect("Metal3", x - width, low, x + width, max(ys) + 0.2)
-            for ch, y in zip(channels, ys):
-                if ch == 0 and net not in rails[0]:
-                    continue
-                via2(x, y)
+    for x, net, low, high in COLUMNS:
+        ys = [track_y(channel, net, x) for channel in range(low, high + 1) if (channel, net) in tracks]
+        if net in PORTS_BOTTOM:
+            c.rect("Metal3", x - 0.5, 0.0, x + 0.5, ys[-1] + 0.2)
+        elif (low, net) in tracks:
+            c.rect("Metal3", x - HALF, ys[0] - 0.2, x + HALF, ys[-1] + 0.2)
+        else:
+            # a mirrored column runs down to the bottom of its lowest channel, as far as its twin passes
+            c.rect("Metal3", x - HALF, CHANNEL_Y[low] - 0.44, x + HALF, ys[-1] + 0.2)
+        for y in ys:
+            via2(x, y)
 
-    # rails
-    c.rect("Metal2", 0, 0, WIDTH, 2.0)
-    c.rect("Metal2", 0, HEIGHT - 2.0, WIDTH, HEIGHT)
-
-    # band stubs down to the top channel
-    for net, x, y_from in band:
-        y = track_y(top, net, x)
-        c.rect("Metal1", x - 0.13, y, x + 0.13, y_from + 0.3)
+    # band stubs
+    for net, x in BAND:
+        y = track_y(11, net, x)
+        c.rect("Metal1", x - 0.13, y, x + 0.13, BAND_Y)
         via1(x, y)
 
-    # cds capacitors: bottom plates reached from their Metal2 track, top plates from the edge stubs
-    for net, x in stacks:
+    # cds capacitors: bottom plates from their Metal2 track, top plates from the edge stubs
+    for net, x in STACKS:
         y = track_y(10, net, x)
         c.device("via_stack", x, y, b_layer="Metal2", t_layer="Metal5")
         left = x - CAP_SIDE + 0.7 if x < AXIS else x - 0.7

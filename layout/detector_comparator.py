@@ -339,7 +339,7 @@ def draw_detector_comparator(layout):
         elif (low, net) in tracks:
             c.rect("Metal3", x - HALF, ys[0] - 0.2, x + HALF, ys[-1] + 0.2)
         else:
-            # a mirrored column runs down to the bottom of its lowest channel, as far as its twin passes
+            # a mirrored column starts just below channel 5, so that it passes the mirrored rows as its twin does
             c.rect("Metal3", x - HALF, CHANNEL_Y[low] - 0.44, x + HALF, ys[-1] + 0.2)
         for y in ys:
             via2(x, y)

@@ -297,6 +297,9 @@ class Side:
         self.c.cell.insert(pya.DCellInstArray(variant.cell_index(), transform))
         return variant
 
+    def label(self, name, metal, x, y):
+        self.c.label(name, metal, self.x(x), y)
+
     def cut(self, layer, x, y, size=0.19):
         h = size / 2
         self.rect(layer, x - h, y - h, x + h, y + h)
@@ -495,7 +498,7 @@ def draw_lo_drive(layout):
 COMPARATOR = (50.0, 16.0)  # lower left of detector_comparator; its axis is the detector's
 BOTTOM_PINS = {"LOIP": 55, "LOQN": 65, "EN": 80, "CHOP": 85, "DEC": 90, "EQB": 95, "STROBE": 100, "LOQP": 115,
                "LOIN": 125}
-COMPARATOR_PINS = {"EQB": ("eqb", 20), "FIRE": ("fire", 30), "ENB": ("enb", 40), "DEC": ("DEC", 60)}
+COMPARATOR_PINS = {"EQB": ("EQB", 20), "FIRE": ("fire", 30), "ENB": ("enb", 40), "DEC": ("DEC", 60)}
 
 
 def twin(name):
@@ -537,8 +540,15 @@ def logic(s, devices, i0, jn, jp):
     return max(i.values())
 
 
-def draw_switch_pair(s, i, j):
-    """platep to SP (a) and platep to SN (b) seen from the P side."""
+def sense(s, i, j, gate, source, drain):
+    """The sense finger: one rfnmos finger of 2 um, its source strip on row j from column i, drain on row j + 1."""
+    x, y = col(i) - 1.335, row(j) - 1.40
+    s.device("rfnmos", x, y, w="2u", l="0.13u", ng="1")
+    s.shape(source, "Metal2", x + 1.19, y + 1.30, x + 3.09, y + 1.50)
+    s.shape(drain, "Metal2", x + 1.19, y + 1.82, x + 3.09, y + 2.02)
+    s.pad(gate, col(i + 1), row(j + 2), rows=1)
+    s.rect("Metal1", col(i - 3) - HALF, row(j) - HALF, x + 0.3, row(j) + HALF)
+    s.pad("VSS", col(i - 3), row(j), rows=-1)
 
 
 def draw_resonance_detector(layout, comparator):
@@ -559,18 +569,18 @@ def draw_resonance_detector(layout, comparator):
 
     # control logic, one block on each side
     left = [("nmos", 0.5, 1, "enb", "EN", "VSS"), ("nmos", 1, 1, "on", "enb", "VSS"),
-            ("nmos", 0.5, 1, "chopb", "CHOP", "VSS"), ("nmos", 0.5, 1, "chop", "chopb", "VSS"),
-            ("nmos", 1, 1, "nora", "chop", "VSS"), ("nmos", 1, 1, "nora", "enb", "VSS"),
+            ("nmos", 0.5, 1, "chopb", "CHOP", "VSS"), ("nmos", 0.5, 1, "CHOP", "chopb", "VSS"),
+            ("nmos", 1, 1, "nora", "CHOP", "VSS"), ("nmos", 1, 1, "nora", "enb", "VSS"),
             ("nmos", 1, 1, "swab", "nora", "VSS"), ("nmos", 4, 2, "swa", "swab", "VSS"),
             ("pmos", 1, 1, "enb", "EN", "VDD"), ("pmos", 2, 1, "on", "enb", "VDD"),
-            ("pmos", 1, 1, "chopb", "CHOP", "VDD"), ("pmos", 1, 1, "chop", "chopb", "VDD"),
-            ("pmos", 2, 1, "nora1", "chop", "VDD"), ("pmos", 2, 1, "nora", "enb", "nora1"),
+            ("pmos", 1, 1, "chopb", "CHOP", "VDD"), ("pmos", 1, 1, "CHOP", "chopb", "VDD"),
+            ("pmos", 2, 1, "nora1", "CHOP", "VDD"), ("pmos", 2, 1, "nora", "enb", "nora1"),
             ("pmos", 2, 1, "swab", "nora", "VDD"), ("pmos", 8, 4, "swa", "swab", "VDD")]
-    right = [("nmos", 0.5, 1, "eq", "EQB", "VSS"), ("nmos", 0.5, 1, "eqb", "eq", "VSS"),
+    right = [("nmos", 0.5, 1, "eq", "EQB", "VSS"), ("nmos", 0.5, 1, "EQB", "eq", "VSS"),
              ("nmos", 0.5, 1, "strobeb", "STROBE", "VSS"), ("nmos", 1, 1, "fire", "strobeb", "VSS"),
              ("nmos", 1, 1, "norb", "chopb", "VSS"), ("nmos", 1, 1, "norb", "enb", "VSS"),
              ("nmos", 1, 1, "swbb", "norb", "VSS"), ("nmos", 4, 2, "swb", "swbb", "VSS"),
-             ("pmos", 1, 1, "eq", "EQB", "VDD"), ("pmos", 1, 1, "eqb", "eq", "VDD"),
+             ("pmos", 1, 1, "eq", "EQB", "VDD"), ("pmos", 1, 1, "EQB", "eq", "VDD"),
              ("pmos", 1, 1, "strobeb", "STROBE", "VDD"), ("pmos", 2, 1, "fire", "strobeb", "VDD"),
              ("pmos", 2, 1, "norb1", "chopb", "VDD"), ("pmos", 2, 1, "norb", "enb", "norb1"),
              ("pmos", 2, 1, "swbb", "norb", "VDD"), ("pmos", 8, 4, "swb", "swbb", "VDD")]
@@ -582,7 +592,7 @@ def draw_resonance_detector(layout, comparator):
 
     # lo drives
     drive, local = draw_lo_drive(layout)
-    spots = [("LOIP", "dip", 30 * PITCH, 290 * PITCH), ("LOQN", "dqn", 30 * PITCH, 250 * PITCH)]
+    spots = [("LOIP", "dip", 78 * PITCH, 294 * PITCH), ("LOQN", "dqn", 78 * PITCH, 250 * PITCH)]
     for lo, d, x, y in spots:
         for mirrored in (False, True):
             name = twin if mirrored else (lambda n: n)
@@ -590,13 +600,96 @@ def draw_resonance_detector(layout, comparator):
             trans = pya.DTrans(pya.DTrans.M90, pya.DVector(gx, y)) if mirrored else pya.DTrans(pya.DVector(gx, y))
             cell.insert(pya.DCellInstArray(drive.cell_index(), trans))
             stamp(r, local, gx, y, mirrored, {"LO": name(lo), "D": name(d), "EN": "on", "VDD": "VDD", "VSS": "VSS"})
+            # the rails are wide lines: keep the rows just outside the cell clear of Metal2
+            x1, x2 = sorted((gx, gx + (-1 if mirrored else 1) * LO_COLUMNS * PITCH))
+            r.block("Metal2", x1, y, x2, y)
+            r.block("Metal2", x1, y + LO_ROWS * PITCH, x2, y + LO_ROWS * PITCH)
 
+    # sense fingers under GP and GN, SP and SN buses along the top edge
+    for s, name in sides(c, r):
+        sense(s, 80, 337, name("GP"), name("SP"), name("YP"))
+        s.shape(name("SP"), "Metal2", 21, 176.6, 87.4, 178.6)
+
+    # chop switches: platep to SP (a) beside platen to SP (b), and their mirrors to SN
+    for s, name in sides(c, r):
+        mos(s, "nmos", col(156) - 0.15, row(316) - 0.15, 40, 0.13, 4, name("platep"), name("swa"), name("SP"))
+        mos(s, "nmos", col(165) - 0.15, row(316) - 0.15, 40, 0.13, 4, name("platen"), name("swb"), name("SP"))
+        mos(s, "nmos", col(122) - 0.15, row(336) - 0.25, 0.5, 0.13, 1, name("platep"), "enb", "VSS")
+        ties(s, "ptap1", col(162) - 0.5, row(310) - 0.5, "VSS")
+
+    # injection: lo i and the inverted lo q share one bottom plate
+    for s, name in sides(c, r):
+        piece = mim(s, 63.5, row(315) + 0.3, 8.95, name("dip"), name("platep"))
+        mim(s, 74.3, row(315) + 0.3, 3.435, name("dqn"), name("platep"), bottom_pin=False)
+        s.rect("Metal5", 72.9, row(315) + 0.3, 73.9, row(315) + 3.0)
+
+    # quad drive: coupling and shunt, bias resistors
+    for s, name in sides(c, r):
+        mim(s, 63.5, row(301) + 0.3, 5.2, name("dip"), name("MP"), top_pin="below")
+        mim(s, 74.5, row(301) + 0.3, 5.2, name("MP"), "VSS", top_pin="below")
+        resistor(s, "rhigh", col(60) - 0.25, row(206) + 0.28, 0.5, 37, 0, "on", name("MP"))
+        resistor(s, "rhigh", col(64) - 0.25, row(206) + 0.29, 0.5, 36.43, 5, name("MP"), "VSS")
+        ties(s, "ptap1", col(58) - 0.5, row(200) - 0.5, "VSS")
+
+    # lo q's loads: the mim and two dummy gates
+    for s, name in sides(c, r):
+        mim(s, 63.5, row(262) + 0.3, 8.25, name("dqn"), "VSS")
+        mos(s, "nmos", col(148) - 0.15, row(262) - 0.15, 2, 0.13, 1, "VSS", name("dqn"), "VSS")
+        mos(s, "nmos", col(152) - 0.15, row(262) - 0.15, 2, 0.13, 1, "VSS", name("dqn"), "VSS")
+        ties(s, "ptap1", col(156) - 0.5, row(262) - 0.5, "VSS")
+
+    # quad: MA on the upper row, MB on the lower; MP's devices on the left, MN's on the right
+    for s, name in sides(c, r):
+        mos(s, "nmos", col(171) - 0.15, row(296) - 0.15, 2, 0.13, 1, "MA", name("MP"), name("YP"))
+        mos(s, "nmos", col(171) - 0.15, row(288) - 0.15, 2, 0.13, 1, "MB", name("MP"), name("YN"))
+        ties(s, "ptap1", col(165) - 0.5, row(290) - 0.5, "VSS")
+
+    # loads, filters and the two gain stages, fingers A B B A | B A A B
+    for s, name in sides(c, r):
+        mim(s, 55.0, row(200) + 0.3, 18.3, name("MA"), "VSS")
+        resistor(s, "rppd", col(153) - 0.5, row(204) + 0.28, 1, 15.4, 0, "VDD", name("MA"))
+        resistor(s, "rppd", col(146) - 0.25, row(154) + 0.28, 0.5, 25, 0, "VDD", name("FA"))
+        resistor(s, "rppd", col(149) - 0.25, row(154) + 0.28, 0.5, 25, 0, "VDD", name("GA"))
+        for k, side in enumerate("ABBA"):
+            n = name if side == "A" else (lambda v, name=name: twin(name(v)))
+            mos(s, "nmos", col(162 + 3 * k) - 0.15, row(178) - 0.15, 5, 0.2, 1, n("FA"), n("MA"), "ftail")
+            mos(s, "nmos", col(162 + 3 * k) - 0.15, row(160) - 0.15, 5, 0.2, 1, n("GA"), n("FA"), "gtail")
+        ties(s, "ptap1", col(157) - 0.5, row(170) - 0.5, "VSS")
+    center = Side(c, r)
+    mos(center, "nmos", col(170) - 0.15, row(192) - 0.15, 4, 0.13, 2, "ftail", "on", "fres")
+    mos(center, "nmos", col(177) - 0.15, row(192) - 0.15, 4, 0.13, 2, "gtail", "on", "gres")
+    resistor(center, "rppd", col(142) - 0.5, row(153) + 0.28, 1, 22, 0, "VSS", "fres")
+    resistor(center, "rppd", col(208) - 0.5, row(153) + 0.28, 1, 26, 0, "VSS", "gres")
+
+    # wiring, the most sensitive nets first
+    for name, paired in ORDER:
+        try:
+            r.route(name, twin(name) if paired else None)
+        except RuntimeError:
+            if not paired:
+                raise
+            r.route(name)
+            r.route(twin(name))
+
+    # ports
+    for name, x in BOTTOM_PINS.items():
+        c.label(name, "Metal3", x, 0.5)
+    c.label("VSS", "Metal2", 1.0, 1.5)
+    c.label("VDD", "Metal2", 1.0, 5.5)
+    for s, name in sides(c, r):
+        s.label(name("SP"), "Metal2", 25, 179.4)
+        s.label(name("GP"), "Metal3", 45, 179.4)
     return cell, r
 
 
-def finish(c, r, order):
-    for name, paired in order:
-        r.route(name, twin(name) if paired else None)
+ORDER = [("platep", False), ("platen", False), ("YP", False), ("YN", False), ("SP", True), ("MP", True),
+         ("dip", True), ("dqn", True), ("GP", True), ("MA", False), ("MB", False), ("FA", False), ("FB", False),
+         ("GA", False), ("GB", False), ("ftail", False), ("gtail", False), ("fres", False), ("gres", False),
+         ("swa", True), ("swb", True), ("on", False), ("enb", False), ("chopb", False),
+         ("nora", False), ("norb", False), ("nora1", False), ("norb1", False), ("swab", False), ("swbb", False),
+         ("eq", False), ("strobeb", False), ("fire", False), ("EN", False), ("CHOP", False),
+         ("EQB", False), ("STROBE", False), ("LOIP", True), ("LOQN", True), ("DEC", False), ("VDD", False),
+         ("VSS", False)]
 
 
 if __name__ == "__main__":

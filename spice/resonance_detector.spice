@@ -77,8 +77,8 @@ xshuntn MN VSS cap_cmim w=5.2u l=5.2u
 * and at vss while off
 xbiasp on MP VSS rhigh w=0.5u l=37u b=0 ; 100 kohm
 xbiasn on MN VSS rhigh w=0.5u l=37u b=0
-xbiaslowp MP VSS VSS rhigh w=0.5u l=222u b=0 ; 600 kohm
-xbiaslown MN VSS VSS rhigh w=0.5u l=222u b=0
+xbiaslowp MP VSS VSS rhigh w=0.5u l=36.43u b=5 ; 600 kohm, six legs
+xbiaslown MN VSS VSS rhigh w=0.5u l=36.43u b=5
 
 * sense devices, one m1 finger on each half's own gate and source
 xsensep YP GP SP VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1

@@ -1,30 +1,24 @@
 """Draws the resonance detector with its four lo drives from the kit's PCells (library SG13_dev).
 
 Run as KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/resonance_detector.py
--rd out=build/resonance_detector.gds [-rd comparator=GDS]. Units are um; the outline is 180 x 180 and every
-P/N pair is drawn mirrored about x = 90. Device terminals are brought to a 0.51 um grid on Metal2; the wiring
-between them is found on that grid (Metal2 and Metal4 across, Metal3 up and down) by a small maze router,
-which routes a P net together with its N twin, so that the twin's wires are the mirror image.
+-rd out=build/resonance_detector.gds [-rd comparator=GDS]. Units are um. Every device terminal is brought
+to Metal2 on a 0.51 um grid and dropped on Metal3 to the track of its net; tracks run on Metal2 inside a
+block and on Metal4 between blocks. The N half is the P half drawn mirrored about x = 90.
 """
 
-import heapq
 import os
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bistune import LAYERS, METALS, TEXT_DATATYPE, Canvas  # noqa: E402
+from bistune import Canvas  # noqa: E402
 
 WIDTH = HEIGHT = 180.0
 AXIS = 90.0
 PITCH = 0.51
-X0, Y0 = 0.75, 0.30  # first grid column and row; the columns are symmetric about the axis
-HALF = 0.145  # half a grid wire
-ROUTE = ["Metal2", "Metal3", "Metal4"]
-ACROSS = [True, False, True]  # Metal2 and Metal4 run along x, Metal3 along y
-CUTS = ["Via2", "Via3"]
-FREE, BLOCKED = -1, -2
+X0, Y0 = 0.75, 0.30
+HALF = 0.145
 
 
 def col(i):
@@ -35,245 +29,11 @@ def row(j):
     return round(Y0 + PITCH * j, 3)
 
 
-def near_col(x):
-    return round((x - X0) / PITCH)
-
-
-def near_row(y):
-    return round((y - Y0) / PITCH)
-
-
-class Router:
-    """Grid of wiring nodes over one cell: who owns each node, and which drawn piece of its net it is part of."""
-
-    def __init__(self, canvas, columns, rows, mirror_about=None):
-        self.c = canvas
-        self.ni, self.nj = columns, rows
-        size = 3 * columns * rows
-        self.owner = [FREE] * size
-        self.piece = [-1] * size
-        self.parent = []
-        self.nets = {}
-        self.names = []
-        self.mirror = mirror_about  # column index of the axis, or None
-        self.lengths = {}
-
-    def net(self, name):
-        if name not in self.nets:
-            self.nets[name] = len(self.names)
-            self.names.append(name)
-        return self.nets[name]
-
-    def index(self, k, i, j):
-        return (k * self.ni + i) * self.nj + j
-
-    def find(self, p):
-        while self.parent[p] != p:
-            self.parent[p] = self.parent[self.parent[p]]
-            p = self.parent[p]
-        return p
-
-    def new_piece(self):
-        self.parent.append(len(self.parent))
-        return len(self.parent) - 1
-
-    def join(self, a, b):
-        a, b = self.find(a), self.find(b)
-        if a != b:
-            self.parent[b] = a
-
-    def shape(self, name, layer, x1, y1, x2, y2, piece=None):
-        """Draws a rectangle of net name and claims the nodes under it; returns its piece."""
-        x1, x2 = min(x1, x2), max(x1, x2)
-        y1, y2 = min(y1, y2), max(y1, y2)
-        self.c.rect(layer, x1, y1, x2, y2)
-        if layer not in ROUTE:
-            return piece
-        n = self.net(name)
-        if piece is None:
-            piece = self.new_piece()
-        k = ROUTE.index(layer)
-        space = 0.24 if min(x2 - x1, y2 - y1) > 0.39 else 0.21
-        for i in range(max(0, near_col(x1) - 2), min(self.ni, near_col(x2) + 3)):
-            for j in range(max(0, near_row(y1) - 2), min(self.nj, near_row(y2) + 3)):
-                cx, cy = col(i), row(j)
-                gx = max(x1 - (cx + HALF), (cx - HALF) - x2, 0)
-                gy = max(y1 - (cy + HALF), (cy - HALF) - y2, 0)
-                p = self.index(k, i, j)
-                if gx == 0 and gy == 0 and (x1 < cx + HALF and x2 > cx - HALF and y1 < cy + HALF and y2 > cy - HALF):
-                    if self.owner[p] >= 0 and self.owner[p] != n:
-                        raise RuntimeError(f"{name} on {layer} at {cx:.2f},{cy:.2f} meets {self.names[self.owner[p]]}")
-                    if self.owner[p] == n:
-                        self.join(self.piece[p], piece)
-                    self.owner[p], self.piece[p] = n, piece
-                elif (gx * gx + gy * gy) ** 0.5 < space - 1e-6 and self.owner[p] == FREE:
-                    self.owner[p] = BLOCKED
-        return piece
-
-    def block(self, layer, x1, y1, x2, y2):
-        k = ROUTE.index(layer)
-        for i in range(max(0, near_col(x1) - 2), min(self.ni, near_col(x2) + 3)):
-            for j in range(max(0, near_row(y1) - 2), min(self.nj, near_row(y2) + 3)):
-                cx, cy = col(i), row(j)
-                gx = max(x1 - (cx + HALF), (cx - HALF) - x2, 0)
-                gy = max(y1 - (cy + HALF), (cy - HALF) - y2, 0)
-                p = self.index(k, i, j)
-                if (gx * gx + gy * gy) ** 0.5 < 0.25 and self.owner[p] == FREE:
-                    self.owner[p] = BLOCKED
-
-    def pieces(self, n):
-        found = {}
-        for p, o in enumerate(self.owner):
-            if o == n:
-                found.setdefault(self.find(self.piece[p]), []).append(p)
-        return found
-
-    def route(self, name, twin=None, layers=(0, 1, 2)):
-        """Joins every piece of net name; with a twin, each step is drawn mirrored for the twin as well."""
-        n = self.net(name)
-        m = None if twin is None else self.net(twin)
-        while True:
-            found = self.pieces(n)
-            if len(found) < 2:
-                return
-            roots = sorted(found, key=lambda r: -len(found[r]))
-            tree = roots[0]
-            path = self.search(n, m, tree, found, layers)
-            if path is None:
-                raise RuntimeError(f"no route for {name}")
-            self.draw(n, path, tree)
-            if m is not None and m != n:
-                self.draw(m, [self.flip(p) for p in path], None)
-            elif m == n:
-                self.draw(n, [self.flip(p) for p in path], tree)
-
-    def flip(self, p):
-        k, rest = divmod(p, self.ni * self.nj)
-        i, j = divmod(rest, self.nj)
-        return self.index(k, 2 * self.mirror - i, j)
-
-    def search(self, n, m, tree, found, layers):
-        ni, nj = self.ni, self.nj
-        plane = ni * nj
-        targets = [p for r, ps in found.items() if r != tree for p in ps]
-        tk = [(p % plane) // nj for p in targets]
-        tj = [p % nj for p in targets]
-        box = (min(tk), max(tk), min(tj), max(tj))
-
-        def guess(i, j):
-            di = box[0] - i if i < box[0] else (i - box[1] if i > box[1] else 0)
-            dj = box[2] - j if j < box[2] else (j - box[3] if j > box[3] else 0)
-            return di + dj
-
-        def open_node(p):
-            o = self.owner[p]
-            if not (o == FREE or o == n):
-                return False
-            if m is None:
-                return True
-            k, rest = divmod(p, plane)
-            i, j = divmod(rest, nj)
-            q = self.index(k, 2 * self.mirror - i, j)
-            if q == p:
-                return m == n
-            oq = self.owner[q]
-            return oq == FREE or oq == m
-
-        start = found[tree]
-        best = {}
-        heap = []
-        for p in start:
-            if not open_node(p):
-                continue
-            state = (p, 0)
-            best[state] = 0
-            k, rest = divmod(p, plane)
-            i, j = divmod(rest, nj)
-            heapq.heappush(heap, (guess(i, j), 0, p, 0, None))
-        came = {}
-        while heap:
-            f, g, p, via, prev = heapq.heappop(heap)
-            if best.get((p, via), 1e18) < g:
-                continue
-            if (p, via) in came:
-                continue
-            came[(p, via)] = prev
-            if self.owner[p] == n and self.find(self.piece[p]) != tree:
-                path = []
-                state = (p, via)
-                while state is not None:
-                    path.append(state[0])
-                    state = came[state]
-                return path[::-1]
-            k, rest = divmod(p, plane)
-            i, j = divmod(rest, nj)
-            steps = []
-            if ACROSS[k]:
-                if i > 0:
-                    steps.append((p - nj, 0, 1.0))
-                if i < ni - 1:
-                    steps.append((p + nj, 0, 1.0))
-            else:
-                if j > 0:
-                    steps.append((p - 1, 0, 1.0))
-                if j < nj - 1:
-                    steps.append((p + 1, 0, 1.0))
-            mine = self.owner[p] == n
-            if not via or mine:
-                for dk in (-1, 1):
-                    if 0 <= k + dk < 3 and (k + dk) in layers:
-                        steps.append((p + dk * plane, 1, 3.0))
-            for q, v, cost in steps:
-                if not open_node(q):
-                    continue
-                if k == 2 and not v:
-                    cost = 1.4
-                g2 = g + cost
-                if g2 < best.get((q, v), 1e18):
-                    best[(q, v)] = g2
-                    k2, rest2 = divmod(q, plane)
-                    i2, j2 = divmod(rest2, nj)
-                    heapq.heappush(heap, (g2 + guess(i2, j2), g2, q, v, (p, via)))
-        return None
-
-    def draw(self, n, path, tree):
-        plane = self.ni * self.nj
-        if tree is None:
-            tree = self.new_piece()
-        target = self.find(self.piece[path[-1]]) if self.owner[path[-1]] == n and self.piece[path[-1]] >= 0 else None
-        length = 0.0
-        for a, b in zip(path, path[1:]):
-            ka, ra = divmod(a, plane)
-            kb, rb = divmod(b, plane)
-            ia, ja = divmod(ra, self.nj)
-            ib, jb = divmod(rb, self.nj)
-            if ka == kb:
-                x1, x2 = sorted((col(ia), col(ib)))
-                y1, y2 = sorted((row(ja), row(jb)))
-                self.c.rect(ROUTE[ka], x1 - HALF, y1 - HALF, x2 + HALF, y2 + HALF)
-                length += PITCH
-            else:
-                cut = CUTS[min(ka, kb)]
-                x, y = col(ia), row(ja)
-                self.c.rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                for k in (ka, kb):
-                    self.c.rect(ROUTE[k], x - HALF, y - HALF, x + HALF, y + HALF)
-        for p in path:
-            if self.owner[p] == n and self.piece[p] >= 0:
-                self.join(tree, self.piece[p])
-            else:
-                self.owner[p], self.piece[p] = n, tree
-        if target is not None:
-            self.join(tree, target)
-        name = self.names[n]
-        self.lengths[name] = self.lengths.get(name, 0.0) + length
-
-
 class Side:
-    """Draws in the left half's coordinates; mirrored, every x becomes 180 - x (or 2 * axis - x)."""
+    """Draws in the left half's coordinates; mirrored, every x becomes 2 * axis - x."""
 
-    def __init__(self, canvas, router, mirrored=False, axis=AXIS):
-        self.c, self.r, self.mirrored, self.axis = canvas, router, mirrored, axis
+    def __init__(self, canvas, mirrored=False, axis=AXIS):
+        self.c, self.mirrored, self.axis = canvas, mirrored, axis
 
     def x(self, x):
         return 2 * self.axis - x if self.mirrored else x
@@ -282,14 +42,8 @@ class Side:
         a, b = sorted((self.x(x1), self.x(x2)))
         self.c.rect(layer, a, min(y1, y2), b, max(y1, y2))
 
-    def shape(self, net, layer, x1, y1, x2, y2, piece=None):
-        a, b = sorted((self.x(x1), self.x(x2)))
-        return self.r.shape(net, layer, a, min(y1, y2), b, max(y1, y2), piece)
-
     def device(self, pcell, x, y, **params):
         variant = self.c.layout.create_cell(pcell, "SG13_dev", params)
-        if variant is None:
-            raise RuntimeError(f"SG13_dev has no PCell {pcell}")
         if self.mirrored:
             transform = pya.DTrans(pya.DTrans.M90, pya.DVector(self.x(x), y))
         else:
@@ -301,409 +55,685 @@ class Side:
         self.c.label(name, metal, self.x(x), y)
 
     def cut(self, layer, x, y, size=0.19):
-        h = size / 2
-        self.rect(layer, x - h, y - h, x + h, y + h)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def pad(self, net, x, y, rows=1, piece=None):
-        """Via1 at grid node (x, y) with its Metal1 landing and a Metal2 pad over it and the node rows higher
-        (rows > 0) or lower (rows < 0)."""
-        self.rect("Metal1", x - HALF, y - HALF, x + HALF, y + HALF)
-        self.cut("Via1", x, y)
-        top = y + PITCH * max(rows, 0)
-        bottom = y + PITCH * min(rows, 0)
-        return self.shape(net, "Metal2", x - HALF, bottom - HALF, x + HALF, top + HALF, piece)
+    def hline(self, layer, y, x1, x2, width=0.29):
+        self.rect(layer, min(x1, x2) - HALF, y - width / 2, max(x1, x2) + HALF, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width=0.29):
+        self.rect(layer, x - width / 2, min(y1, y2) - HALF, x + width / 2, max(y1, y2) + HALF)
+
+    def via(self, lower, x, y):
+        """One cut from metal lower to the metal above, with square landings on both."""
+        names = ["Metal1", "Metal2", "Metal3", "Metal4"]
+        k = names.index(lower)
+        self.cut(["Via1", "Via2", "Via3"][k], x, y)
+        for metal in names[k:k + 2]:
+            self.rect(metal, x - HALF, y - HALF, x + HALF, y + HALF)
+
+    def drop(self, x, y, track_y, track="Metal2"):
+        """Metal3 from a terminal's Metal2 at (x, y) to the track of its net at track_y."""
+        self.via("Metal2", x, y)
+        self.vline("Metal3", x, y, track_y)
+        self.via("Metal2" if track == "Metal2" else "Metal3", x, track_y)
 
 
-def mos(s, kind, x, y, w, l, ng, drain, gate, source, gate_rows=1):
-    """One MOS PCell with its lower left active corner at (x, y), fingers upright, gate strapped above.
-    x + 0.15 must be a grid column. Returns the top of what was drawn."""
-    fw = round(w / ng, 3)
+def mos(s, kind, i, y, w, l, ng, drain, gate, source, flip=False, low=()):
+    """One MOS PCell, its first strip on column i and its active from y. Every strip gets a Metal2 pad at
+    the active's lower end (upper end when flip) and the gate a bar and pad beyond the other end. Returns
+    the strips' pads as (x, y, net) and the gate's."""
+    fw = w / ng
+    x = col(i) - 0.15
     variant = s.device(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
     layout = variant.layout()
     metal1 = pya.Region(variant.begin_shapes_rec(layout.layer(8, 0))).merged()
     poly = pya.Region(variant.begin_shapes_rec(layout.layer(5, 0))).merged()
-    strip_boxes = sorted((b.bbox().to_dtype(layout.dbu) for b in metal1.each()), key=lambda b: b.left)
-    finger_boxes = sorted((b.bbox().to_dtype(layout.dbu) for b in poly.each()), key=lambda b: b.left)
-    strips = [x + b.center().x for b in strip_boxes]
-    m1_top = y + max(b.top for b in strip_boxes)
-    nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
-    if fw < 0.8:
-        top_row = near_row(y + fw / 2)
-    else:
-        top_row = max(j for j in range(near_row(y), near_row(y + fw) + 1) if row(j) + HALF <= y + fw + 1e-6)
-    if ng == 1:
-        for sx, net in zip(strips, nets):
-            cx = col(near_col(sx))
-            s.rect("Metal1", min(sx - 0.08, cx - HALF), row(top_row) - HALF, max(sx + 0.08, cx + HALF), row(top_row) + HALF)
-            s.pad(net, cx, row(top_row), rows=-1)
-    else:
-        j = top_row
-        pieces = {}
-        parity = 0
-        while True:
-            net = source if parity == 0 else drain
-            xs = [col(near_col(sx)) for k, sx in enumerate(strips) if k % 2 == parity]
-            height = 1 if len(xs) > 1 else 2
-            if row(j - height + 1) - HALF < y - 1e-6:
-                break
-            for cx in xs:
-                s.rect("Metal1", cx - HALF, row(j - height + 1) - HALF, cx + HALF, row(j) + HALF)
-                s.cut("Via1", cx, row(j))
-            pieces[net] = s.shape(net, "Metal2", xs[0] - HALF, row(j - height + 1) - HALF, xs[-1] + HALF, row(j) + HALF,
-                                  pieces.get(net))
-            j -= height
-            parity = 1 - parity
-    # gate strap: poly bar above the fingers, contacts along it
-    jg = next(j for j in range(near_row(y + fw), near_row(y + fw) + 8) if row(j) - HALF >= max(y + fw, m1_top) + 0.18 - 1e-6)
-    gy = row(jg)
-    left = col(near_col(strips[0]))
-    fingers = [(x + b.left, x + b.right) for b in finger_boxes]
-    for fx1, fx2 in fingers:
-        s.rect("GatPoly", fx1, y + fw, fx2, gy)
-    contacts = [col(near_col(c)) for c in strips[::2]] if ng > 1 else [left]
-    s.rect("GatPoly", min(contacts) - 0.15, gy - 0.15, max(max(contacts) + 0.15, fingers[-1][1]), gy + 0.15)
+    strips = sorted((b.bbox().to_dtype(layout.dbu) for b in metal1.each()), key=lambda b: b.left)
+    fingers = sorted((b.bbox().to_dtype(layout.dbu) for b in poly.each()), key=lambda b: b.left)
+    top, bottom = y + max(fw, strips[0].top), y + min(0, strips[0].bottom)
+    sign = -1 if flip else 1
+    pads = []
+    for k, b in enumerate(strips):
+        net = source if k % 2 == 0 else drain
+        up = flip and net not in low
+        sx = x + b.center().x
+        if b.height() < 0.29:
+            py = y + b.center().y
+        else:
+            py = (y + b.top - HALF) if up else (y + b.bottom + HALF)
+        s.rect("Metal1", sx - HALF, py - HALF - 0.06 * (not up), sx + HALF, py + HALF + 0.06 * up)
+        s.cut("Via1", sx, py)
+        s.rect("Metal2", sx - HALF, py - HALF if up else py - 0.40, sx + HALF, py + 0.40 if up else py + HALF)
+        pads.append((sx, py, net))
+    gy = bottom - 0.40 if flip else top + 0.40
+    edge = bottom if flip else top
+    for b in fingers:
+        s.rect("GatPoly", x + b.left, edge, x + b.right, gy)
+    contacts = [x + b.center().x for b in strips[::2]] if ng > 1 else [x + strips[0].center().x]
+    s.rect("GatPoly", contacts[0] - 0.15, gy - 0.15, max(contacts[-1] + 0.15, x + fingers[-1].right), gy + 0.15)
     for cx in contacts:
-        s.rect("Cont", cx - 0.08, gy - 0.08, cx + 0.08, gy + 0.08)
-    s.rect("Metal1", min(contacts) - HALF, gy - HALF, max(contacts) + HALF, gy + 0.175)
-    s.pad(gate, contacts[0], gy, rows=gate_rows)
-    return gy + PITCH * gate_rows + HALF
+        s.cut("Cont", cx, gy, 0.16)
+    s.rect("Metal1", contacts[0] - HALF, gy - HALF - 0.06 * flip, contacts[-1] + HALF, gy + HALF + 0.06 * (not flip))
+    s.cut("Via1", contacts[0], gy)
+    s.rect("Metal2", contacts[0] - HALF, gy - (0.40 if flip else HALF), contacts[0] + HALF,
+           gy + (HALF if flip else 0.40))
+    return pads, (contacts[0], gy, gate)
 
 
-def resistor(s, kind, x, y, w, l, b, bottom, top, legs=1):
-    """A poly resistor drawn upright from the PCell origin (x, y); its ends to grid pads below and above
-    (b = 0) or both below (bent, odd b)."""
+def resistor(s, kind, x, y, w, l, b=0):
+    """A poly resistor drawn upright from (x, y); returns its two ends' Metal2 pads, the lower first."""
     s.device(kind, x, y, w=f"{w}u", l=f"{l}u", b=str(b))
-    jb = near_row(y - 0.28)
-    ends = [(x + w / 2, y - 0.28, bottom)]
     if b == 0:
-        ends.append((x + w / 2, y + l + 0.28, top))
+        ends = [(x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)]
     else:
-        ends.append((x + (b + 1) * (w + 0.18) - 0.18 - w / 2 + 0.0, y - 0.29, top))
-    for n, (ex, ey, net) in enumerate(ends):
-        cx = col(near_col(ex))
-        j = near_row(ey) + (1 if (b == 0 and n == 1) else -1)
-        cy = row(j)
-        s.rect("Metal1", min(ex, cx) - HALF, min(ey, cy) - 0.13, max(ex, cx) + HALF, max(ey, cy) + 0.13)
-        s.pad(net, cx, cy, rows=1 if (b == 0 and n == 1) else -1)
+        ends = [(x + w / 2, y - 0.28), (x + (b + 1) * (w + 0.18) - 0.18 - w / 2, y - 0.29)]
+    for n, (ex, ey) in enumerate(ends):
+        s.cut("Via1", ex, ey)
+        out = 0.36 if (n == 1 and b == 0) else -0.36
+        s.rect("Metal2", ex - HALF, min(ey - HALF, ey + out), ex + HALF, max(ey + HALF, ey + out))
+    return ends
 
 
-def mim(s, x, y, side, plus, minus, top_pin="above", bottom_pin=True, plate_piece=None):
-    """cmim of side x side at (x, y); the bottom plate (minus) gets a Metal4 pin under its lower edge, the
-    top plate (plus) a TopMetal1 tab to a via stack with a Metal4 pin. Returns the bottom plate's piece."""
+def mim(s, tx, y, side, tab="below"):
+    """cmim of side x side from y, its top plate's TopMetal1 flush with a tab that leads it out of the edge
+    named by tab at x = tx to a via stack down to Metal4. Returns that Metal4 landing and a spot for the
+    bottom plate's (MINUS) Via4 on the far edge."""
+    variant = s.c.layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    metal = pya.Region(variant.begin_shapes_rec(variant.layout().layer(126, 0)))
+    x = tx - 0.82 - metal.bbox().left * variant.layout().dbu
     s.device("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    piece = plate_piece
-    if bottom_pin:
-        jb = near_row(y - 0.3)
-        cx = col(near_col(x + side / 2))
-        s.cut("Via4", cx, row(jb))
-        piece = s.shape(minus, "Metal4", cx - HALF - PITCH, row(jb) - HALF, cx + HALF, row(jb) + HALF, piece)
-    cx = col(near_col(x + side / 2))
-    if top_pin == "above":
-        jt = near_row(y + side + 0.6 + 1.5)
-        while row(jt) - 0.31 < y + side + 1.2:
-            jt += 1
-        ty = row(jt)
-        s.rect("TopMetal1", cx - 0.82, y + side - 1.7, cx + 0.82, ty + 0.82)
+    if tab == "below":
+        ty = y - 1.3
+        s.rect("TopMetal1", tx - 0.82, ty - 0.82, tx + 0.82, y + 1.0)
     else:
-        jt = near_row(y - 0.6 - 1.5)
-        while row(jt) + 0.31 > y - 1.2:
-            jt -= 1
-        ty = row(jt)
-        cx = col(near_col(x + side / 2 + 1.5))
-        s.rect("TopMetal1", cx - 0.82, ty - 0.82, cx + 0.82, y + 1.7)
-    s.rect("TopVia1", cx - 0.21, ty - 0.21, cx + 0.21, ty + 0.21)
-    s.rect("Metal5", cx - 0.31, ty - 0.31, cx + 0.31, ty + 0.31)
-    s.cut("Via4", cx, ty)
-    s.shape(plus, "Metal4", cx - HALF, ty - HALF, cx + HALF + PITCH, ty + HALF)
-    return piece
+        ty = y + side + 1.3
+        s.rect("TopMetal1", tx - 0.82, y + side - 1.0, tx + 0.82, ty + 0.82)
+    s.cut("TopVia1", tx, ty, 0.42)
+    s.rect("Metal5", tx - 0.31, ty - 0.31, tx + 0.31, ty + 0.31)
+    s.cut("Via4", tx, ty)
+    s.rect("Metal4", tx - HALF, ty - HALF, tx + HALF, ty + HALF)
+    return (tx, ty), (x + side / 2, y - 0.3 if tab == "above" else y + side + 0.3)
 
 
-def stamp(router, local, x, y, mirrored, nets):
-    """Copies a placed cell's own wiring grid into the router of the cell it is placed in: the nets named in
-    nets become pieces of those nets, every other claimed node is blocked."""
-    shift_i = round((x - 2 * X0) / PITCH) if mirrored else round(x / PITCH)
-    shift_j = round(y / PITCH)
-    pieces = {}
-    for k in range(3):
-        for i in range(local.ni):
-            for j in range(local.nj):
-                o = local.owner[local.index(k, i, j)]
-                if o == FREE:
-                    continue
-                gi = shift_i - i if mirrored else shift_i + i
-                p = router.index(k, gi, j + shift_j)
-                name = local.names[o] if o >= 0 else None
-                if name in nets:
-                    n = router.net(nets[name])
-                    if router.owner[p] >= 0 and router.owner[p] != n:
-                        raise RuntimeError(f"{nets[name]} meets {router.names[router.owner[p]]}")
-                    root = local.find(local.piece[local.index(k, i, j)])
-                    if root not in pieces:
-                        pieces[root] = router.new_piece()
-                    router.owner[p], router.piece[p] = n, pieces[root]
-                elif router.owner[p] == FREE:
-                    router.owner[p] = BLOCKED
-                elif router.owner[p] >= 0:
-                    raise RuntimeError(f"{router.names[router.owner[p]]} runs into a placed cell")
+def plate(s, x, y):
+    """Via4 from a bottom plate's Metal5 margin down to a Metal4 landing."""
+    s.cut("Via4", x, y)
+    s.rect("Metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
-def ties(s, kind, x, y, net):
-    """A 1 um substrate or well tie at (x, y) with its Metal1 taken to a grid pad beside it."""
+def tie(s, kind, x, y):
+    """A 1 um substrate or well tie with its lower left at (x, y); returns its Metal2 pad."""
     s.device(kind, x, y, w="1u", l="1u")
-    cx, cy = col(near_col(x + 0.5)), row(near_row(y + 0.5))
-    s.rect("Metal1", min(cx - HALF, x + 0.08), min(cy - HALF, y + 0.03), max(cx + HALF, x + 0.92), max(cy + HALF, y + 0.97))
-    s.pad(net, cx, cy, rows=1)
+    s.cut("Via1", x + 0.5, y + 0.5)
+    s.rect("Metal2", x + 0.355, y + 0.2, x + 0.645, y + 0.8)
+    return x + 0.5, y + 0.5
 
 
-# ---------------------------------------------------------------- lo drive
+def route(s, pads, tracks, layer="Metal2"):
+    """Drops every pad whose net has a track in tracks to it, and draws the tracks over their pads' span."""
+    spans = {}
+    for px, py, net in pads:
+        if net not in tracks:
+            continue
+        ty = tracks[net]
+        s.drop(px, py, ty, layer)
+        lo, hi = spans.get(net, (px, px))
+        spans[net] = (min(lo, px), max(hi, px))
+    for net, (lo, hi) in spans.items():
+        s.hline(layer, tracks[net], lo, hi)
+    return spans
 
-LO_COLUMNS, LO_ROWS = 40, 31  # 20.4 x 15.81
+
+# lo drive
+
+DRIVE_WIDTH, DRIVE_HEIGHT = 22.0, 15.9
+DRIVE_D = col(38)  # the output leaves upwards on Metal3 here
+DRIVE_LO, DRIVE_EN = 8.62, 8.11  # Metal2 inputs at the left edge
 
 
 def draw_lo_drive(layout):
     cell = layout.create_cell("lo_drive")
-    c = Canvas(layout, cell)
-    r = Router(c, LO_COLUMNS, LO_ROWS)
-    s = Side(c, r)
+    s = Side(Canvas(layout, cell))
+    s.rect("Metal2", 0, 0, DRIVE_WIDTH, 0.6)
+    s.rect("Metal2", 0, 15.3, DRIVE_WIDTH, DRIVE_HEIGHT)
 
-    # rails
-    r.shape("VSS", "Metal2", 0, row(0) - HALF, col(LO_COLUMNS - 1) + HALF, row(1) + HALF)
-    r.shape("VDD", "Metal2", 0, row(LO_ROWS - 2) - HALF, col(LO_COLUMNS - 1) + HALF, row(LO_ROWS - 1) + HALF)
+    # n row, gates above; the long keeper has its stack end on the left
+    strips, gates = [], []
+    for args in (("nmos", 0, 3.2, 3, 0.13, 1, "gated", "LO", "stack"), ("nmos", 3, 3.2, 3, 0.13, 1, "stack", "EN", "VSS"),
+                 ("nmos", 6, 3.2, 3, 0.13, 1, "D", "gated", "VSS"), ("nmos", 11, 3.2, 0.5, 0.13, 1, "off", "EN", "VSS"),
+                 ("nmos", 15, 3.2, 0.15, 10, 1, "VSS", "off", "stack")):
+        pads, gate = mos(s, *args)
+        strips += pads
+        gates.append(gate)
+    route(s, strips, {"VSS": 0.3, "stack": 1.2, "D": 1.71, "gated": 2.22, "off": 2.22})
 
-    # nand and the weak inverter, n side
-    base = 4
-    mos(s, "nmos", col(2) - 0.15, row(base) - 0.15, 3, 0.13, 1, "gated", "LO", "stack")
-    mos(s, "nmos", col(5) - 0.15, row(base) - 0.15, 3, 0.13, 1, "stack", "EN", "VSS")
-    mos(s, "nmos", col(8) - 0.15, row(base) - 0.15, 3, 0.13, 1, "D", "gated", "VSS")
-    mos(s, "nmos", col(11) - 0.15, row(base + 2) - 0.25, 0.5, 0.13, 1, "off", "EN", "VSS")
-    mos(s, "nmos", col(14) - 0.15, row(base + 2) - 0.075, 0.15, 10, 1, "stack", "off", "VSS")
-    ties(s, "ptap1", col(25) - 0.5, row(3) - 0.5, "VSS")
+    # p row, gates below, in one well
+    strips = []
+    for args in (("pmos", 0, 10.4, 2, 0.13, 1, "gated", "LO", "VDD"), ("pmos", 3, 10.4, 2, 0.13, 1, "gated", "EN", "VDD"),
+                 ("pmos", 6, 10.4, 6, 0.13, 2, "D", "gated", "VDD"), ("pmos", 11, 10.4, 0.5, 0.13, 1, "off", "EN", "VDD")):
+        pads, gate = mos(s, *args, flip=True)
+        strips += pads
+        gates.append(gate)
+    route(s, strips, {"VDD": 15.6, "gated": 14.2, "D": 14.2, "off": 14.71})
+    s.rect("NWell", 0, 9.75, DRIVE_WIDTH, DRIVE_HEIGHT)
 
-    # p side in one well
-    pbase = 17
-    mos(s, "pmos", col(2) - 0.15, row(pbase) - 0.15, 2, 0.13, 1, "gated", "LO", "VDD")
-    mos(s, "pmos", col(5) - 0.15, row(pbase) - 0.15, 2, 0.13, 1, "gated", "EN", "VDD")
-    mos(s, "pmos", col(8) - 0.15, row(pbase + 1) - 0.25, 0.5, 0.13, 1, "off", "EN", "VDD")
-    mos(s, "pmos", col(11) - 0.15, row(pbase) - 0.15, 6, 0.13, 2, "D", "gated", "VDD")
-    c.rect("NWell", 0.2, row(pbase) - 0.6, col(LO_COLUMNS - 1), row(pbase) + 4.0)
-    ties(s, "ntap1", col(30) - 0.5, row(pbase + 2) - 0.5, "VDD")
+    # gates joined across the middle
+    for x, y, net in gates:
+        s.via("Metal2", x, y)
+        s.vline("Metal3", x, y, 7.6 if net == "off" else 10.0)
+    s.hline("Metal2", 7.6, col(2), col(6))
+    s.hline("Metal2", 7.6, col(13), col(15))
+    for i, y in ((2, 7.6), (6, 7.6), (13, 7.6), (15, 7.6)):
+        s.via("Metal2", col(i), y)
+    s.hline("Metal2", DRIVE_EN, 0.145, col(11))
+    s.hline("Metal2", DRIVE_LO, 0.145, col(0))
+    for i in (3, 11):
+        s.via("Metal2", col(i), DRIVE_EN)
+    s.via("Metal2", col(0), DRIVE_LO)
 
-    for name in ("gated", "stack", "off", "LO", "EN", "D", "VSS", "VDD"):
-        r.route(name)
-    return cell, r
+    # gated, off and D from the n row's tracks to the p row's
+    for i, y1, y2 in ((2, 2.22, 14.2), (13, 2.22, 14.71), (38, 1.71, 14.2)):
+        s.vline("Metal3", col(i), y1, y2)
+        s.via("Metal2", col(i), y1)
+        s.via("Metal2", col(i), y2)
+    s.hline("Metal2", 2.22, col(1), col(2))
+    s.hline("Metal2", 14.2, col(1), col(4))
+    s.hline("Metal2", 2.22, col(12), col(13))
+    s.hline("Metal2", 14.71, col(12), col(13))
+    s.hline("Metal2", 1.71, col(7), col(38))
+    s.hline("Metal2", 14.2, col(7), col(38))
+    s.vline("Metal3", DRIVE_D, 14.2, DRIVE_HEIGHT - HALF)
+
+    # ties
+    x, y = tie(s, "ptap1", 11.5, 5.0)
+    s.drop(x, y, 0.3)
+    x, y = tie(s, "ntap1", 20.6, 11.0)
+    s.drop(x, y, 15.6)
+    return cell
 
 
-# ---------------------------------------------------------------- the detector
+# the detector
 
-COMPARATOR = (50.0, 16.0)  # lower left of detector_comparator; its axis is the detector's
+COMPARATOR = (50.0, 16.0)
 BOTTOM_PINS = {"LOIP": 55, "LOQN": 65, "EN": 80, "CHOP": 85, "DEC": 90, "EQB": 95, "STROBE": 100, "LOQP": 115,
                "LOIN": 125}
-COMPARATOR_PINS = {"EQB": ("EQB", 20), "FIRE": ("fire", 30), "ENB": ("enb", 40), "DEC": ("DEC", 60)}
+PAIRS = {"dip": "din", "dqn": "dqp", "platep": "platen", "MP": "MN", "YP": "YN", "SP": "SN", "GP": "GN",
+         "MA": "MB", "FA": "FB", "GA": "GB", "LOIP": "LOIN", "LOQN": "LOQP"}
+PAIRS.update({b: a for a, b in list(PAIRS.items())})
+
+# top band
+SP_Y, VSS_TOP = 177.5, 176.0
+SWITCH_Y = 165.0
+SWA_Y, SWB_Y, PLATEN_Y, PLATEP_Y, ENB_TOP = 163.6, 163.09, 162.58, 162.07, 161.56
+Y_TRACK = 169.5
+PA, NB, CLAMP = 162, 168, 157  # first strip columns
+FEED = col(172)  # equal wire from here to either switch
+# mim columns: the drive's trunk rises beside the lower mim and tees between the two taps
+GAP_Y = 147.0
+DIP_TAP, DQN_TAP = 79.0, 54.5
+DRIVE_Y = 112.0
+# quad, the upper pair's pads facing the lower pair's
+QUAD = 171
+Q_LOW, Q_HIGH = 130.0, 135.35
+CROSS_Y = (134.74, 133.72, 132.7)  # YP's left and YN's right half, YP's right half, YN's left half
+MA_Y, MB_Y = 134.23, 133.21
 
 
 def twin(name):
-    """The N side's name of a P side net (and the other way round)."""
-    pairs = {"dip": "din", "dqn": "dqp", "platep": "platen", "MP": "MN", "YP": "YN", "SP": "SN", "GP": "GN",
-             "MA": "MB", "FA": "FB", "GA": "GB", "LOIP": "LOIN", "LOQN": "LOQP", "swa": "swa", "swb": "swb"}
-    pairs.update({b: a for a, b in pairs.items()})
-    return pairs.get(name, name)
+    return PAIRS.get(name, name)
 
 
-def sides(c, r):
-    return [(Side(c, r, False), lambda n: n), (Side(c, r, True), twin)]
+def halves(c):
+    return [(Side(c), lambda n: n), (Side(c, True), twin)]
 
 
-def place_comparator(c, r, comparator):
-    x, y = COMPARATOR
-    c.cell.insert(pya.DCellInstArray(comparator.cell_index(), pya.DTrans(pya.DVector(x, y))))
-    for layer in ROUTE:
-        r.block(layer, x - 0.3, y - 0.3, x + 80.3, y + 60.3)
-    r.shape("GA", "Metal3", x - 2.2, y + 39.5, x, y + 40.5)
-    r.shape("GB", "Metal3", x + 80, y + 39.5, x + 82.2, y + 40.5)
-    for pin, (net, px) in COMPARATOR_PINS.items():
-        r.shape(net, "Metal3", x + px - 0.5, y - 2.2, x + px + 0.5, y)
-    r.shape("VSS", "Metal2", x - 1.6, y, x, y + 2)
-    r.shape("VSS", "Metal2", x + 80, y, x + 81.6, y + 2)
-    r.shape("VDD", "Metal2", x - 1.6, y + 58, x, y + 60)
-    r.shape("VDD", "Metal2", x + 80, y + 58, x + 81.6, y + 60)
+def draw_top(c, drive):
+    for s, n in halves(c):
+        # source bus and the switches under it
+        s.rect("Metal2", 21, 177.0, 29, 180)
+        s.hline("Metal2", SP_Y, 21, col(NB + 4), width=1.0)
+        s.hline("Metal2", VSS_TOP, 2.0, AXIS)
+        tracks = {n("SP"): SP_Y, n("SN"): SP_Y, "platep": PLATEP_Y, "platen": PLATEN_Y}
+        for i, drain, gate, source in ((PA, "platep", "swa", "SP"), (NB, "platen", "swb", "SP")):
+            pads, (gx, gy, _) = mos(s, "nmos", i, SWITCH_Y, 40, 0.13, 4, n(drain), n(gate), n(source), flip=True,
+                                    low=(n(drain),))
+            for px, py, net in pads:
+                s.drop(px, py, tracks[net], "Metal2" if net == n(source) else "Metal4")
+            s.drop(gx, gy, SWA_Y if gate == "swa" else SWB_Y)
+        s.hline("Metal2", SWA_Y, col(PA), AXIS)
+        s.hline("Metal2", SWB_Y, col(NB), AXIS)
+        s.hline("Metal4", tracks[n("platep")], col(CLAMP + 1), AXIS)
+        s.hline("Metal4", tracks[n("platen")], col(NB + 1), AXIS)
+
+        # clamp and the tie on the axis
+        pads, (gx, gy, _) = mos(s, "nmos", CLAMP, SWITCH_Y, 0.5, 0.13, 1, n("platep"), "enb", "VSS", flip=True,
+                                low=(n("platep"),))
+        s.drop(*pads[0][:2], VSS_TOP)
+        s.drop(*pads[1][:2], tracks[n("platep")], "Metal4")
+        s.drop(gx, gy, ENB_TOP)
+        s.hline("Metal2", ENB_TOP, col(CLAMP), col(CLAMP) - 3)
+
+        # sense finger under its gate pin
+        x, y = 43.155, 172.0
+        s.device("rfnmos", x, y, w="2u", l="0.13u", ng="1")
+        s.rect("Metal2", x + 1.19, y + 1.30, x + 3.09, y + 1.50)
+        s.rect("Metal2", x + 1.19, y + 1.82, x + 3.09, y + 2.02)
+        s.rect("Metal1", x + 1.7, y + 2.275, x + 1.99, y + 2.565)
+        s.cut("Via1", x + 1.845, y + 2.42)
+        s.rect("Metal2", x + 1.7, y + 2.275, x + 1.99, y + 2.82)
+        s.via("Metal2", x + 1.845, y + 2.7)
+        s.rect("Metal3", 44.75, y + 2.555, 45.25, 180)
+        s.rect("Metal3", 44, 178.4, 46, 180)
+        s.drop(x + 2.9, y + 1.40, SP_Y)
+        s.drop(x + 1.34, y + 1.92, Y_TRACK, "Metal4")
+        s.rect("Metal1", x - 0.34, y + 1.255, x + 0.3, y + 1.545)
+        s.cut("Via1", x - 0.195, y + 1.40)
+        s.rect("Metal2", x - 0.34, y + 1.255, x - 0.05, y + 1.80)
+        s.drop(x - 0.195, y + 1.40, VSS_TOP)
+        s.hline("Metal4", Y_TRACK, x + 1.34, col(174))
+        s.via("Metal3", col(174), Y_TRACK)
+        s.vline("Metal3", col(174), Y_TRACK, CROSS_Y[2 if s.mirrored else 1])
+        s.via("Metal2", col(174), CROSS_Y[2 if s.mirrored else 1])
+
+        # injection mims on one bottom plate, fed from the point halfway between the plate's two switches
+        (itx, ity), _ = mim(s, DIP_TAP, GAP_Y + 3.0, 8.95, "below")
+        (qtx, qty), _ = mim(s, DQN_TAP, GAP_Y + 3.0, 3.435, "below")
+        s.rect("Metal5", DQN_TAP + 2.4, GAP_Y + 3.0, DIP_TAP - 1.0, GAP_Y + 4.0)
+        s.rect("Metal5", DIP_TAP + 7.0, GAP_Y + 11.0, FEED + 0.45, GAP_Y + 13.75)
+        s.via("Metal3", FEED, GAP_Y + 13.4)
+        plate(s, FEED, GAP_Y + 13.4)
+        s.vline("Metal3", FEED, GAP_Y + 13.4, tracks[n("platep")])
+        s.via("Metal3", FEED, tracks[n("platep")])
+
+        # the drive's second loads: quad coupling for lo i, the 102 fF load for lo q
+        (ctx, cty), (cmx, cmy) = mim(s, DIP_TAP, GAP_Y - 3.0 - 5.2, 5.2, "above")
+        (ltx, lty), (lmx, lmy) = mim(s, DQN_TAP, GAP_Y - 3.0 - 8.25, 8.25, "above")
+        for tap, trunk in ((DIP_TAP, DIP_TAP - 2.0), (DQN_TAP, DQN_TAP - 2.0)):
+            s.vline("Metal4", tap, GAP_Y - 1.8, GAP_Y + 1.8)
+            s.hline("Metal4", GAP_Y, trunk, tap)
+            s.via("Metal3", trunk, GAP_Y)
+            s.vline("Metal3", trunk, DRIVE_Y + DRIVE_HEIGHT, GAP_Y)
+        for x0 in (DIP_TAP - 2.0 - DRIVE_D, DQN_TAP - 2.0 - DRIVE_D):
+            if s.mirrored:
+                trans = pya.DTrans(pya.DTrans.M90, pya.DVector(s.x(x0), DRIVE_Y))
+            else:
+                trans = pya.DTrans(pya.DVector(x0, DRIVE_Y))
+            c.cell.insert(pya.DCellInstArray(drive.cell_index(), trans))
+        s.rect("Metal2", DQN_TAP - 2.0 - DRIVE_D, DRIVE_Y, DIP_TAP - 2.0 - DRIVE_D, DRIVE_Y + 0.6)
+        s.rect("Metal2", DQN_TAP - 2.0 - DRIVE_D, DRIVE_Y + 15.3, DIP_TAP - 2.0 - DRIVE_D, DRIVE_Y + DRIVE_HEIGHT)
+        plate(s, lmx, lmy)
+
+        # shunt under the coupling mim
+        (stx, sty), (smx, smy) = mim(s, DIP_TAP, GAP_Y - 16.0 - 5.2, 5.2, "above")
+        plate(s, cmx, cmy)
+        s.hline("Metal4", cmy, stx, cmx)
+        s.vline("Metal4", stx, sty, cmy)
+        plate(s, smx, smy)
+
+        # quad: MA drains above MB drains; YP and YN cross between the rows, on the sources' own columns
+        high = mos(s, "nmos", QUAD, Q_HIGH, 2, 0.13, 1, "MA", n("MP"), n("YP"))
+        low = mos(s, "nmos", QUAD, Q_LOW, 2, 0.13, 1, "MB", n("MP"), n("YN"), flip=True)
+        s.drop(*high[0][0][:2], CROSS_Y[0])
+        s.drop(*high[0][1][:2], MA_Y)
+        s.drop(*low[0][0][:2], CROSS_Y[1] if s.mirrored else CROSS_Y[2])
+        s.drop(*low[0][1][:2], MB_Y)
+        for gx, gy, _ in (high[1], low[1]):
+            s.hline("Metal2", gy, gx, col(QUAD - 2))
+            s.via("Metal2", col(QUAD - 2), gy)
+        s.vline("Metal3", col(QUAD - 2), low[1][1], cmy)
+        s.via("Metal3", col(QUAD - 2), cmy)
+        s.hline("Metal4", cmy, cmx, col(QUAD - 2))
+        s.hline("Metal2", CROSS_Y[0], col(QUAD), col(174))
+        s.via("Metal2", col(174), CROSS_Y[0])
+        s.hline("Metal2", MA_Y, col(QUAD + 1), AXIS)
+        s.hline("Metal2", MB_Y, col(QUAD + 1), AXIS)
+    c.rect("Metal2", col(174) - HALF, CROSS_Y[1] - HALF, col(QUAD + 8) + HALF, CROSS_Y[1] + HALF)
+    c.rect("Metal2", col(QUAD) - HALF, CROSS_Y[2] - HALF, col(176) + HALF, CROSS_Y[2] + HALF)
 
 
-def logic(s, devices, i0, jn, jp):
-    """A row of nmos over a row of pmos; devices are (kind, w, ng, drain, gate, source), placed left to right."""
-    i = {"nmos": i0, "pmos": i0}
-    for kind, w, ng, d, g, src in devices:
-        fw = w / ng
-        base = jn if kind == "nmos" else jp
-        y = row(base) - (fw / 2 if fw < 0.8 else 0.15)
-        mos(s, kind, col(i[kind]) - 0.15, y, w, 0.13, ng, d, g, src)
-        i[kind] += ng + 3
-    return max(i.values())
+# middle band: bias of the quad gates, drive inputs
+BIAS_X = 44.0
+ON_X, LOQN_X, LOIP_X, LOIP_GAP, ON_GAP = 31.2, 30.4, 47.0, 55.1, 55.9
+# gain stages: fingers A B B A on each side, the tails on the axis
+ROW1, ROW2 = 100.0, 92.2
+STAGE = (160, 163, 166, 169)
+GATE_TRACKS = {"MA": 106.6, "MB": 107.11}
+FIRST_TRACKS = {"ftail": 99.39, "FA": 98.88, "FB": 98.37}
+SECOND_TRACKS = {"gtail": 91.59, "GA": 91.08, "GB": 90.57}
+FRES_Y, GRES_Y, ON_TAIL_Y = 107.75, 86.7, 110.8
+MA_DOWN = 165  # column from the quad's MA track down to the first stage's gates
+# resistor bank, tops on VDD
+BANK_VDD = 109.0
+FILTER_TAP = 57.0
+GA_X = 48.0
+# bottom: one Metal4 row per net between the pins and their columns
+ROWS = [8.0 + 0.6 * k for k in range(9)]
+LOGIC = 13  # first column of each logic block
+LOGIC_Y = 14.0
 
 
-def sense(s, i, j, gate, source, drain):
-    """The sense finger: one rfnmos finger of 2 um, its source strip on row j from column i, drain on row j + 1."""
-    x, y = col(i) - 1.335, row(j) - 1.40
-    s.device("rfnmos", x, y, w="2u", l="0.13u", ng="1")
-    s.shape(source, "Metal2", x + 1.19, y + 1.30, x + 3.09, y + 1.50)
-    s.shape(drain, "Metal2", x + 1.19, y + 1.82, x + 3.09, y + 2.02)
-    s.pad(gate, col(i + 1), row(j + 2), rows=1)
-    s.rect("Metal1", col(i - 3) - HALF, row(j) - HALF, x + 0.3, row(j) + HALF)
-    s.pad("VSS", col(i - 3), row(j), rows=-1)
+def draw_middle(c):
+    for s, n in halves(c):
+        # quad gate bias: both resistors' MP ends at the bottom, beside the quad's coupling
+        low, high = resistor(s, "rhigh", BIAS_X, 130.0, 0.5, 37)
+        mp, vss = resistor(s, "rhigh", BIAS_X + 2.5, 130.0, 0.5, 36.43, 5)
+        s.hline("Metal2", low[1], low[0], mp[0])
+        s.via("Metal2", mp[0], mp[1])
+        s.vline("Metal3", mp[0], mp[1], GAP_Y - 14.7)
+        s.via("Metal3", mp[0], GAP_Y - 14.7)
+        s.hline("Metal4", GAP_Y - 14.7, mp[0], DIP_TAP)
+        s.rect("Metal2", vss[0] - HALF, 128.9, vss[0] + HALF, vss[1])
+        s.hline("Metal2", 128.9, 1.5, 57.46)
+        s.via("Metal2", 1.5, 128.9)
+        s.hline("Metal2", high[1], ON_X, high[0])
+        s.via("Metal2", ON_X, high[1])
+
+        # the lo q drive's two dummy gates, beside its trunk
+        for i in (103, 106):
+            pads, (gx, gy, _) = mos(s, "nmos", i, 129.3, 2, 0.13, 1, "VSS", n("dqn"), "VSS")
+            s.hline("Metal2", gy, DQN_TAP - 2.0, gx)
+        s.via("Metal2", DQN_TAP - 2.0, 131.7)
+        s.rect("Metal2", col(103) - HALF, 128.9, col(107) + HALF, 129.3)
+        s.via("Metal3", 57.46, 135.45)
+        s.vline("Metal3", 57.46, 128.9, 135.45)
+        s.via("Metal2", 57.46, 128.9)
+
+        # drive inputs
+        x0q, x0i = DQN_TAP - 2.0 - DRIVE_D, DIP_TAP - 2.0 - DRIVE_D
+        s.vline("Metal3", LOQN_X, ROWS[1], DRIVE_Y + DRIVE_LO)
+        s.via("Metal2", LOQN_X, DRIVE_Y + DRIVE_LO)
+        s.hline("Metal2", DRIVE_Y + DRIVE_LO, LOQN_X, x0q)
+        s.vline("Metal3", ON_X, ROWS[8], 167.28)
+        s.via("Metal2", ON_X, DRIVE_Y + DRIVE_EN)
+        s.hline("Metal2", DRIVE_Y + DRIVE_EN, ON_X, x0q)
+        s.via("Metal3", ON_X, DRIVE_Y + 9.1)
+        s.hline("Metal4", DRIVE_Y + 9.1, ON_X, ON_GAP)
+        s.via("Metal3", ON_GAP, DRIVE_Y + 9.1)
+        s.vline("Metal3", ON_GAP, DRIVE_Y + DRIVE_EN, DRIVE_Y + 9.1)
+        s.via("Metal2", ON_GAP, DRIVE_Y + DRIVE_EN)
+        s.hline("Metal2", DRIVE_Y + DRIVE_EN, ON_GAP, x0i)
+        s.vline("Metal3", LOIP_X, ROWS[0], 110.0)
+        s.via("Metal3", LOIP_X, 110.0)
+        s.hline("Metal4", 110.0, LOIP_X, LOIP_GAP)
+        s.via("Metal3", LOIP_GAP, 110.0)
+        s.vline("Metal3", LOIP_GAP, 110.0, DRIVE_Y + DRIVE_LO)
+        s.via("Metal2", LOIP_GAP, DRIVE_Y + DRIVE_LO)
+        s.hline("Metal2", DRIVE_Y + DRIVE_LO, LOIP_GAP, x0i)
+
+        # supplies: spines at the edges, the drives' rails out to them
+        s.rect("Metal3", 1.0, 0, 2.0, 176.3)
+        s.rect("Metal3", 2.6, 4.0, 3.6, 128.0)
+        s.rect("Metal2", 1.0, DRIVE_Y, x0q, DRIVE_Y + 0.6)
+        s.rect("Metal2", DIP_TAP - 2.0 - DRIVE_D + DRIVE_WIDTH, DRIVE_Y, AXIS, DRIVE_Y + 0.6)
+        s.rect("Metal2", 2.6, DRIVE_Y + 15.3, x0q, DRIVE_Y + DRIVE_HEIGHT)
+        s.hline("Metal2", VSS_TOP, 1.5, 2.0)
+        for y in (1.5, DRIVE_Y + 0.3, VSS_TOP):
+            s.via("Metal2", 1.5, y)
+        for y in (5.5, DRIVE_Y + 15.6):
+            s.via("Metal2", 3.1, y)
+        x, y = tie(s, "ptap1", AXIS - 0.5, 168.0)
+        s.drop(x, y, VSS_TOP)
+        x, y = tie(s, "ptap1", AXIS - 0.5, 124.5)
+        s.drop(x, y, DRIVE_Y + 0.3)
+        s.vline("Metal3", 80.7, DRIVE_Y + 0.3, 125.5)
+        s.via("Metal2", 80.7, DRIVE_Y + 0.3)
+        s.via("Metal3", 80.7, 125.5)
+
+
+def draw_gain(c):
+    for s, n in halves(c):
+        # first stage over the second, each row's drains on tracks shared with the next row's gates
+        for k, i in enumerate(STAGE):
+            a = n if k in (0, 3) else (lambda v, n=n: twin(n(v)))
+            pads, gate = mos(s, "nmos", i, ROW1, 5, 0.2, 1, a("FA"), a("MA"), "ftail")
+            for px, py, net in pads:
+                s.drop(px, py, FIRST_TRACKS[net])
+            s.drop(gate[0], gate[1], GATE_TRACKS[gate[2]])
+            pads, gate = mos(s, "nmos", i, ROW2, 5, 0.2, 1, a("GA"), a("FA"), "gtail")
+            for px, py, net in pads:
+                s.drop(px, py, SECOND_TRACKS[net])
+            s.drop(gate[0], gate[1], FIRST_TRACKS[gate[2]])
+        for tracks in (GATE_TRACKS, FIRST_TRACKS, SECOND_TRACKS):
+            for net, y in tracks.items():
+                s.hline("Metal2", y, col(STAGE[0]), AXIS)
+
+        # the quad's output down to the first stage, and on to its load and filter
+        s.vline("Metal3", col(MA_DOWN), MA_Y if not s.mirrored else MB_Y, GATE_TRACKS[n("MA")])
+        s.via("Metal2", col(MA_DOWN), MA_Y if not s.mirrored else MB_Y)
+        s.via("Metal2", col(MA_DOWN), GATE_TRACKS[n("MA")])
+        s.hline("Metal2", MA_Y if not s.mirrored else MB_Y, col(MA_DOWN), col(QUAD + 1))
+        (ftx, fty), (fmx, fmy) = mim(s, FILTER_TAP, 78.0, 18.3, "above")
+        s.vline("Metal4", ftx, fty, GATE_TRACKS[n("MA")])
+        s.via("Metal3", ftx, GATE_TRACKS[n("MA")])
+        s.via("Metal2", ftx, GATE_TRACKS[n("MA")])
+        s.vline("Metal3", ftx, GATE_TRACKS[n("MA")] - 0.15, GATE_TRACKS[n("MA")] + 0.15)
+        plate(s, fmx, fmy)
+        s.hline("Metal4", fmy, 1.5, 79.5)
+        s.via("Metal3", 1.5, fmy)
+
+        # loads hanging from VDD
+        ma = resistor(s, "rppd", 8.5, BANK_VDD - 15.68, 1, 15.4)
+        fa = resistor(s, "rppd", 10.5, BANK_VDD - 25.28, 0.5, 25)
+        ga = resistor(s, "rppd", 12.5, BANK_VDD - 25.28, 0.5, 25)
+        s.hline("Metal2", BANK_VDD, 3.1, ga[1][0])
+        s.via("Metal2", 3.1, BANK_VDD)
+        for (ex, ey), ty in ((ma[0], GATE_TRACKS[n("MA")]), (fa[0], FIRST_TRACKS[n("FA")]),
+                             (ga[0], SECOND_TRACKS[n("GA")])):
+            s.drop(ex, ey, ty)
+            s.hline("Metal2", ty, ex, col(STAGE[0]))
+
+        # GA to the comparator
+        s.via("Metal2", GA_X, SECOND_TRACKS[n("GA")])
+        s.vline("Metal3", GA_X, COMPARATOR[1] + 40.0, SECOND_TRACKS[n("GA")])
+        s.rect("Metal3", GA_X - HALF, COMPARATOR[1] + 39.5, COMPARATOR[0], COMPARATOR[1] + 40.5)
+
+        # ties beside the rows
+        x, y = tie(s, "ptap1", 79.0, 95.5)
+        s.drop(x, y, fmy, "Metal4")
+
+    # tails on the axis
+    center = Side(c)
+    pads, gate = mos(center, "nmos", 174, 108.4, 4, 0.13, 2, "ftail", "on", "fres")
+    for px, py, net in pads:
+        center.drop(px, py, FIRST_TRACKS["ftail"] if net == "ftail" else FRES_Y)
+    center.hline("Metal2", FRES_Y, 15.0, col(176))
+    center.hline("Metal2", gate[1], ON_X, gate[0])
+    center.via("Metal2", ON_X, gate[1])
+    pads, gate = mos(center, "nmos", 174, 84.0, 4, 0.13, 2, "gtail", "on", "gres", flip=True)
+    for px, py, net in pads:
+        center.drop(px, py, SECOND_TRACKS["gtail"] if net == "gtail" else GRES_Y)
+    center.hline("Metal2", GRES_Y, col(174), 165.0)
+    center.hline("Metal2", gate[1], ON_X, gate[0])
+    center.via("Metal2", ON_X, gate[1])
+    fres = resistor(center, "rppd", 14.5, 83.0, 1, 22)
+    center.drop(fres[1][0], fres[1][1], FRES_Y)
+    gres = resistor(center, "rppd", 164.5, 84.0, 1, 26)
+    center.drop(gres[0][0], gres[0][1], GRES_Y)
+    for (ex, ey), spine in ((fres[0], 1.5), (gres[1], 178.5)):
+        center.via("Metal2", ex, ey)
+        center.via("Metal3", ex, ey)
+        center.vline("Metal3", ex, ey - 0.15, ey + 0.15)
+        center.hline("Metal4", ey, spine, ex)
+        center.via("Metal3", spine, ey)
+
+
+# control logic: EN, CHOP and switch a on the left; EQB, STROBE and switch b on the right. Each stage's n and
+# p device share a gate column; each output rises on the free column after its stage.
+LEFT_LOGIC = [("enb", "EN", 0.5, 1), ("on", "enb", 1, 2), ("chopb", "CHOP", 0.5, 1), ("CHOP", "chopb", 0.5, 1),
+              ("nora", "CHOP", 1, 2), ("nora", "enb", 1, 2), ("swab", "nora", 1, 2), ("swa", "swab", 4, 8)]
+RIGHT_LOGIC = [("eq", "EQB", 0.5, 1), ("EQB", "eq", 0.5, 1), ("strobeb", "STROBE", 0.5, 1),
+               ("fire", "strobeb", 1, 2), ("norb", "chopb", 1, 2), ("norb", "enb", 1, 2), ("swbb", "norb", 1, 2),
+               ("swb", "swbb", 4, 8)]
+MIDDLE = [19.4, 19.91, 20.42, 20.93]
+LEFT_MIDDLE = {"enb": 0, "EN": 1, "chopb": 1, "nora": 1, "swab": 1, "CHOP": 2}
+RIGHT_MIDDLE = {"chopb": 0, "EQB": 1, "eq": 0, "strobeb": 1, "norb": 1, "swbb": 1, "STROBE": 2, "enb": 3}
+N_ROW, P_ROW, LOW_TRACK, HIGH_TRACK = 16.0, 22.1, 15.2, 24.9
+# the jog rows under the comparator: (net, row, from x, to x); the pins rise to their row
+JOGS = [("LOIP", 0, LOIP_X, 55), ("DEC", 0, 90, 110), ("LOIN", 0, 125, WIDTH - LOIP_X),
+        ("LOQN", 1, LOQN_X, 65), ("LOQP", 1, 115, WIDTH - LOQN_X),
+        ("EN", 2, col(LOGIC - 2), 80), ("STROBE", 2, 100, WIDTH - col(LOGIC - 3)),
+        ("CHOP", 3, col(LOGIC - 3), 85), ("EQB", 3, 95, WIDTH - col(LOGIC - 2)),
+        ("eqb", 4, 70, WIDTH - col(LOGIC + 5)), ("fire", 5, 80, WIDTH - col(LOGIC + 11)),
+        ("enb", 6, col(LOGIC + 2), WIDTH - col(LOGIC + 29)), ("chopb", 7, col(LOGIC + 8), WIDTH - col(LOGIC + 28)),
+        ("on", 8, col(LOGIC + 5), WIDTH - ON_X)]
+
+
+def logic(s, stages, middle):
+    strips = []
+    for k, (out, gate, wn, wp) in enumerate(stages):
+        i = LOGIC + 3 * k
+        n_source = "VSS"
+        p_source = "nora1" if (out, gate) == ("nora", "enb") else "norb1" if (out, gate) == ("norb", "enb") else "VDD"
+        p_drain = {("nora", "CHOP"): "nora1", ("norb", "chopb"): "norb1"}.get((out, gate), out)
+        ng = 2 if wn == 4 else 1
+        pads, (gx, gn, _) = mos(s, "nmos", i, N_ROW, wn, 0.13, ng, out, gate, n_source)
+        strips += [(x, y, net, LOW_TRACK) for x, y, net in pads]
+        pads, (_, gp, _) = mos(s, "pmos", i, P_ROW, wp, 0.13, 4 if ng == 2 else 1, p_drain, gate, p_source, flip=True)
+        strips += [(x, y, net, HIGH_TRACK) for x, y, net in pads]
+        s.via("Metal2", gx, gn)
+        s.via("Metal2", gx, gp)
+        s.vline("Metal3", gx, gn, gp)
+        if gate in middle:
+            s.via("Metal2", gx, MIDDLE[middle[gate]])
+    spans = {}
+    for x, y, net, track in strips:
+        if net in ("VSS", "VDD"):
+            s.drop(x, y, LOGIC_Y + 0.3 if net == "VSS" else HIGH_TRACK + 0.75)
+            continue
+        s.drop(x, y, track)
+        spans.setdefault((net, track), []).append(x)
+    for k, (out, gate, wn, wp) in enumerate(stages):
+        link = col(LOGIC + 3 * k + (5 if wn == 4 else 2))
+        if k + 1 < len(stages) and stages[k + 1][0] == out:
+            continue
+        for track in (LOW_TRACK, HIGH_TRACK):
+            spans[(out, track)].append(link)
+        s.vline("Metal3", link, LOW_TRACK, HIGH_TRACK)
+        s.via("Metal2", link, LOW_TRACK)
+        s.via("Metal2", link, HIGH_TRACK)
+        if out in middle:
+            s.via("Metal2", link, MIDDLE[middle[out]])
+    for (net, track), xs in spans.items():
+        s.hline("Metal2", track, min(xs), max(xs))
+    # middle rows: each net from its leftmost to its rightmost tap
+    taps = {}
+    for k, (out, gate, wn, wp) in enumerate(stages):
+        if gate in middle:
+            taps.setdefault(gate, []).append(col(LOGIC + 3 * k))
+        if out in middle and not (k + 1 < len(stages) and stages[k + 1][0] == out):
+            taps.setdefault(out, []).append(col(LOGIC + 3 * k + 2))
+    for net, xs in taps.items():
+        s.hline("Metal2", MIDDLE[middle[net]], min(xs), max(xs))
+    # rails and ties
+    s.rect("Metal2", 1.0, LOGIC_Y, col(LOGIC + 32), LOGIC_Y + 0.6)
+    s.rect("Metal2", 2.6, HIGH_TRACK + 0.6, col(LOGIC + 32), HIGH_TRACK + 0.9 + 0.3)
+    s.via("Metal2", 1.5, LOGIC_Y + 0.3)
+    s.via("Metal2", 3.1, HIGH_TRACK + 0.9)
+    s.rect("NWell", col(LOGIC) - 1.0, P_ROW - 0.9, col(LOGIC + 32), HIGH_TRACK + 1.5)
+    x, y = tie(s, "ptap1", col(LOGIC + 31) - 0.5, N_ROW)
+    s.drop(x, y, LOGIC_Y + 0.3)
+    x, y = tie(s, "ntap1", col(LOGIC + 31) - 0.5, P_ROW + 0.6)
+    s.drop(x, y, HIGH_TRACK + 0.9)
+
+
+def draw_bottom(c):
+    left, right = Side(c), Side(c, True)
+    logic(left, LEFT_LOGIC, LEFT_MIDDLE)
+    logic(right, RIGHT_LOGIC, RIGHT_MIDDLE)
+
+    # pins in from the outer edge, external inputs from the inner side
+    for s, net, k, row_index in ((left, "EN", -2, 1), (left, "CHOP", -3, 2), (right, "EQB", -2, 1),
+                                 (right, "STROBE", -3, 2), (right, "chopb", 28, 0), (right, "enb", 29, 3)):
+        x = col(LOGIC + k)
+        y = MIDDLE[row_index]
+        s.via("Metal2", x, y)
+        gate = col(LOGIC + (0 if k == -2 else 6 if k == -3 else 12 if net == "chopb" else 15))
+        s.hline("Metal2", y, x, gate)
+
+    # jogs under the comparator
+    columns = {"EN": col(LOGIC - 2), "CHOP": col(LOGIC - 3), "EQB": WIDTH - col(LOGIC - 2),
+               "STROBE": WIDTH - col(LOGIC - 3)}
+    for net, k, x1, x2 in JOGS:
+        y = ROWS[k]
+        c.rect("Metal4", min(x1, x2) - 0.15, y - 0.15, max(x1, x2) + 0.15, y + 0.15)
+        for x in (x1, x2):
+            c.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            c.rect("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    for net, x in BOTTOM_PINS.items():
+        k = next(row for name, row, x1, x2 in JOGS if name == net)
+        c.rect("Metal3", x - 0.5, 0, x + 0.5, 2.0)
+        c.rect("Metal3", x - 0.15, 0, x + 0.15, ROWS[k])
+    for net, x in columns.items():
+        k = next(row for name, row, x1, x2 in JOGS if name == net)
+        y = MIDDLE[1 if net in ("EN", "EQB") else 2]
+        c.rect("Metal3", x - 0.145, ROWS[k], x + 0.145, y + 0.145)
+    # outputs down from the logic to their rows, and up to the switches and clamps
+    for s, net, k, top in ((left, "enb", 2, ENB_TOP), (left, "chopb", 8, None), (left, "on", 5, None),
+                           (right, "eqb", 5, None), (right, "fire", 11, None), (left, "swa", 26, SWA_Y),
+                           (right, "swb", 26, SWB_Y)):
+        x = col(LOGIC + k)
+        k_row = next((row for name, row, x1, x2 in JOGS if name == net), None)
+        if k_row is not None:
+            s.vline("Metal3", x, ROWS[k_row], LOW_TRACK)
+        if top is not None:
+            s.vline("Metal3", x, HIGH_TRACK, top)
+            s.via("Metal2", x, top)
+            s.hline("Metal2", top, x, col(PA if net == "swa" else NB))
+    for s in (left, right):
+        x = col(LOGIC + 29)
+        s.vline("Metal3", x, ROWS[6], ENB_TOP)
+        s.via("Metal2", x, ENB_TOP)
+        s.hline("Metal2", ENB_TOP, x, col(CLAMP))
+        if s is right:
+            s.vline("Metal3", col(LOGIC + 28), ROWS[7], MIDDLE[0])
+            s.vline("Metal3", col(LOGIC + 29), ROWS[6], MIDDLE[3])
+    for x, net in ((70, "eqb"), (80, "fire"), (90, "enb"), (110, "DEC")):
+        k = next(row for name, row, x1, x2 in JOGS if name == net)
+        c.rect("Metal3", x - 0.15, ROWS[k] - 0.15, x + 0.15, COMPARATOR[1] + 0.5)
+    for x, k in ((ON_X, 8), (col(LOGIC + 29), 6), (90, 6)):
+        c.rect("Via3", x - 0.095, ROWS[k] - 0.095, x + 0.095, ROWS[k] + 0.095)
+
+    # comparator supplies
+    x0, y0 = COMPARATOR
+    for s in (left, right):
+        s.rect("Metal2", x0 - 1.0, y0, x0, y0 + 2.0)
+        s.vline("Metal3", x0 - 0.7, 1.5, y0 + 1.0)
+        s.via("Metal2", x0 - 0.7, 1.5)
+        s.via("Metal2", x0 - 0.7, y0 + 1.0)
+        s.rect("Metal2", 2.6, y0 + 58.0, x0, y0 + 60.0)
+        s.via("Metal2", 3.1, y0 + 59.0)
 
 
 def draw_resonance_detector(layout, comparator):
     cell = layout.create_cell("resonance_detector")
     c = Canvas(layout, cell)
-    r = Router(c, 351, 352, mirror_about=175)
-
-    # rails and edge pins
-    r.shape("VSS", "Metal2", 0, 0, WIDTH, 3)
-    r.shape("VDD", "Metal2", 0, 4, WIDTH, 7)
-    for name, x in BOTTOM_PINS.items():
-        r.shape(name, "Metal3", x - 0.5, 0, x + 0.5, 8.2)
-    for s, name in sides(c, r):
-        s.shape(name("SP"), "Metal2", 21, 176.6, 29, 180)
-        s.shape(name("GP"), "Metal3", 44, 176.6, 46, 180)
-
-    place_comparator(c, r, comparator)
-
-    # control logic, one block on each side
-    left = [("nmos", 0.5, 1, "enb", "EN", "VSS"), ("nmos", 1, 1, "on", "enb", "VSS"),
-            ("nmos", 0.5, 1, "chopb", "CHOP", "VSS"), ("nmos", 0.5, 1, "CHOP", "chopb", "VSS"),
-            ("nmos", 1, 1, "nora", "CHOP", "VSS"), ("nmos", 1, 1, "nora", "enb", "VSS"),
-            ("nmos", 1, 1, "swab", "nora", "VSS"), ("nmos", 4, 2, "swa", "swab", "VSS"),
-            ("pmos", 1, 1, "enb", "EN", "VDD"), ("pmos", 2, 1, "on", "enb", "VDD"),
-            ("pmos", 1, 1, "chopb", "CHOP", "VDD"), ("pmos", 1, 1, "CHOP", "chopb", "VDD"),
-            ("pmos", 2, 1, "nora1", "CHOP", "VDD"), ("pmos", 2, 1, "nora", "enb", "nora1"),
-            ("pmos", 2, 1, "swab", "nora", "VDD"), ("pmos", 8, 4, "swa", "swab", "VDD")]
-    right = [("nmos", 0.5, 1, "eq", "EQB", "VSS"), ("nmos", 0.5, 1, "EQB", "eq", "VSS"),
-             ("nmos", 0.5, 1, "strobeb", "STROBE", "VSS"), ("nmos", 1, 1, "fire", "strobeb", "VSS"),
-             ("nmos", 1, 1, "norb", "chopb", "VSS"), ("nmos", 1, 1, "norb", "enb", "VSS"),
-             ("nmos", 1, 1, "swbb", "norb", "VSS"), ("nmos", 4, 2, "swb", "swbb", "VSS"),
-             ("pmos", 1, 1, "eq", "EQB", "VDD"), ("pmos", 1, 1, "EQB", "eq", "VDD"),
-             ("pmos", 1, 1, "strobeb", "STROBE", "VDD"), ("pmos", 2, 1, "fire", "strobeb", "VDD"),
-             ("pmos", 2, 1, "norb1", "chopb", "VDD"), ("pmos", 2, 1, "norb", "enb", "norb1"),
-             ("pmos", 2, 1, "swbb", "norb", "VDD"), ("pmos", 8, 4, "swb", "swbb", "VDD")]
-    for (s, _), devices in zip(sides(c, r), (left, right)):
-        end = logic(s, devices, 8, 21, 33)
-        s.rect("NWell", col(4) - 1.6, row(33) - 0.6, col(end), row(33) + 3.0)
-        ties(s, "ptap1", col(4) - 0.5, row(21) - 0.5, "VSS")
-        ties(s, "ntap1", col(4) - 0.5, row(34) - 0.5, "VDD")
-
-    # lo drives
-    drive, local = draw_lo_drive(layout)
-    spots = [("LOIP", "dip", 78 * PITCH, 294 * PITCH), ("LOQN", "dqn", 78 * PITCH, 250 * PITCH)]
-    for lo, d, x, y in spots:
-        for mirrored in (False, True):
-            name = twin if mirrored else (lambda n: n)
-            gx = WIDTH - x if mirrored else x
-            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(gx, y)) if mirrored else pya.DTrans(pya.DVector(gx, y))
-            cell.insert(pya.DCellInstArray(drive.cell_index(), trans))
-            stamp(r, local, gx, y, mirrored, {"LO": name(lo), "D": name(d), "EN": "on", "VDD": "VDD", "VSS": "VSS"})
-            # the rails are wide lines: keep the rows just outside the cell clear of Metal2
-            x1, x2 = sorted((gx, gx + (-1 if mirrored else 1) * LO_COLUMNS * PITCH))
-            r.block("Metal2", x1, y, x2, y)
-            r.block("Metal2", x1, y + LO_ROWS * PITCH, x2, y + LO_ROWS * PITCH)
-
-    # sense fingers under GP and GN, SP and SN buses along the top edge
-    for s, name in sides(c, r):
-        sense(s, 80, 337, name("GP"), name("SP"), name("YP"))
-        s.shape(name("SP"), "Metal2", 21, 176.6, 87.4, 178.6)
-
-    # chop switches: platep to SP (a) beside platen to SP (b), and their mirrors to SN
-    for s, name in sides(c, r):
-        mos(s, "nmos", col(156) - 0.15, row(316) - 0.15, 40, 0.13, 4, name("platep"), name("swa"), name("SP"))
-        mos(s, "nmos", col(165) - 0.15, row(316) - 0.15, 40, 0.13, 4, name("platen"), name("swb"), name("SP"))
-        mos(s, "nmos", col(122) - 0.15, row(336) - 0.25, 0.5, 0.13, 1, name("platep"), "enb", "VSS")
-        ties(s, "ptap1", col(162) - 0.5, row(310) - 0.5, "VSS")
-
-    # injection: lo i and the inverted lo q share one bottom plate
-    for s, name in sides(c, r):
-        piece = mim(s, 63.5, row(315) + 0.3, 8.95, name("dip"), name("platep"))
-        mim(s, 74.3, row(315) + 0.3, 3.435, name("dqn"), name("platep"), bottom_pin=False)
-        s.rect("Metal5", 72.9, row(315) + 0.3, 73.9, row(315) + 3.0)
-
-    # quad drive: coupling and shunt, bias resistors
-    for s, name in sides(c, r):
-        mim(s, 63.5, row(301) + 0.3, 5.2, name("dip"), name("MP"), top_pin="below")
-        mim(s, 74.5, row(301) + 0.3, 5.2, name("MP"), "VSS", top_pin="below")
-        resistor(s, "rhigh", col(60) - 0.25, row(206) + 0.28, 0.5, 37, 0, "on", name("MP"))
-        resistor(s, "rhigh", col(64) - 0.25, row(206) + 0.29, 0.5, 36.43, 5, name("MP"), "VSS")
-        ties(s, "ptap1", col(58) - 0.5, row(200) - 0.5, "VSS")
-
-    # lo q's loads: the mim and two dummy gates
-    for s, name in sides(c, r):
-        mim(s, 63.5, row(262) + 0.3, 8.25, name("dqn"), "VSS")
-        mos(s, "nmos", col(148) - 0.15, row(262) - 0.15, 2, 0.13, 1, "VSS", name("dqn"), "VSS")
-        mos(s, "nmos", col(152) - 0.15, row(262) - 0.15, 2, 0.13, 1, "VSS", name("dqn"), "VSS")
-        ties(s, "ptap1", col(156) - 0.5, row(262) - 0.5, "VSS")
-
-    # quad: MA on the upper row, MB on the lower; MP's devices on the left, MN's on the right
-    for s, name in sides(c, r):
-        mos(s, "nmos", col(171) - 0.15, row(296) - 0.15, 2, 0.13, 1, "MA", name("MP"), name("YP"))
-        mos(s, "nmos", col(171) - 0.15, row(288) - 0.15, 2, 0.13, 1, "MB", name("MP"), name("YN"))
-        ties(s, "ptap1", col(165) - 0.5, row(290) - 0.5, "VSS")
-
-    # loads, filters and the two gain stages, fingers A B B A | B A A B
-    for s, name in sides(c, r):
-        mim(s, 55.0, row(200) + 0.3, 18.3, name("MA"), "VSS")
-        resistor(s, "rppd", col(153) - 0.5, row(204) + 0.28, 1, 15.4, 0, "VDD", name("MA"))
-        resistor(s, "rppd", col(146) - 0.25, row(154) + 0.28, 0.5, 25, 0, "VDD", name("FA"))
-        resistor(s, "rppd", col(149) - 0.25, row(154) + 0.28, 0.5, 25, 0, "VDD", name("GA"))
-        for k, side in enumerate("ABBA"):
-            n = name if side == "A" else (lambda v, name=name: twin(name(v)))
-            mos(s, "nmos", col(162 + 3 * k) - 0.15, row(178) - 0.15, 5, 0.2, 1, n("FA"), n("MA"), "ftail")
-            mos(s, "nmos", col(162 + 3 * k) - 0.15, row(160) - 0.15, 5, 0.2, 1, n("GA"), n("FA"), "gtail")
-        ties(s, "ptap1", col(157) - 0.5, row(170) - 0.5, "VSS")
-    center = Side(c, r)
-    mos(center, "nmos", col(170) - 0.15, row(192) - 0.15, 4, 0.13, 2, "ftail", "on", "fres")
-    mos(center, "nmos", col(177) - 0.15, row(192) - 0.15, 4, 0.13, 2, "gtail", "on", "gres")
-    resistor(center, "rppd", col(142) - 0.5, row(153) + 0.28, 1, 22, 0, "VSS", "fres")
-    resistor(center, "rppd", col(208) - 0.5, row(153) + 0.28, 1, 26, 0, "VSS", "gres")
-
-    # wiring, the most sensitive nets first
-    for name, paired in ORDER:
-        try:
-            r.route(name, twin(name) if paired else None)
-        except RuntimeError:
-            if not paired:
-                raise
-            r.route(name)
-            r.route(twin(name))
+    c.rect("Metal2", 0, 0, WIDTH, 3)
+    c.rect("Metal2", 0, 4, WIDTH, 7)
+    drive = draw_lo_drive(layout)
+    draw_top(c, drive)
+    draw_middle(c)
+    draw_gain(c)
+    draw_bottom(c)
+    x, y = COMPARATOR
+    cell.insert(pya.DCellInstArray(comparator.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
     # ports
     for name, x in BOTTOM_PINS.items():
         c.label(name, "Metal3", x, 0.5)
     c.label("VSS", "Metal2", 1.0, 1.5)
     c.label("VDD", "Metal2", 1.0, 5.5)
-    for s, name in sides(c, r):
-        s.label(name("SP"), "Metal2", 25, 179.4)
-        s.label(name("GP"), "Metal3", 45, 179.4)
-    return cell, r
-
-
-ORDER = [("platep", False), ("platen", False), ("YP", False), ("YN", False), ("SP", True), ("MP", True),
-         ("dip", True), ("dqn", True), ("GP", True), ("MA", False), ("MB", False), ("FA", False), ("FB", False),
-         ("GA", False), ("GB", False), ("ftail", False), ("gtail", False), ("fres", False), ("gres", False),
-         ("swa", True), ("swb", True), ("on", False), ("enb", False), ("chopb", False),
-         ("nora", False), ("norb", False), ("nora1", False), ("norb1", False), ("swab", False), ("swbb", False),
-         ("eq", False), ("strobeb", False), ("fire", False), ("EN", False), ("CHOP", False),
-         ("EQB", False), ("STROBE", False), ("LOIP", True), ("LOQN", True), ("DEC", False), ("VDD", False),
-         ("VSS", False)]
+    for s, n in halves(c):
+        s.label(n("SP"), "Metal2", 25, 179.4)
+        s.label(n("GP"), "Metal3", 45, 179.4)
+    return cell
 
 
 if __name__ == "__main__":
     ly = pya.Layout()
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
-    source = globals().get("comparator", "build/detector_comparator.gds")
-    ly.read(source)
+    ly.read(globals().get("comparator", "build/detector_comparator.gds"))
     held = ly.cell("detector_comparator")
-    for other in [ly.cell(i) for i in ly.each_top_cell()]:
-        if other.name != "detector_comparator":
-            other.delete()
-    top, router = draw_resonance_detector(ly, held)
-    path = globals().get("out", "build/resonance_detector.gds")
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    ly.write(path)
-    print(path, top.dbbox())
+    top = draw_resonance_detector(ly, held)
+    ly.write(globals().get("out", "build/resonance_detector.gds"))
+    print(top.dbbox())

@@ -393,14 +393,16 @@ def draw_top(c, drive):
 
 # middle band: bias of the quad gates, drive inputs
 BIAS_X = 44.0
-ON_X, LOQN_X, LOIP_X, LOIP_GAP, ON_GAP = 31.2, 30.4, 47.0, 55.1, 55.9
+ON_X, LOQN_X, LOIP_X, LOIP_GAP, ON_GAP = 31.2, 30.4, 40.0, 55.1, 55.9
 # gain stages: fingers A B B A on each side, the tails on the axis
-ROW1, ROW2 = 100.0, 92.2
+ROW1, ROW2 = 100.0, 91.69
 STAGE = (160, 163, 166, 169)
 GATE_TRACKS = {"MA": 106.6, "MB": 107.11}
+# each tail is drawn on both sides of its pair's tracks, so that A and B have the same neighbours
 FIRST_TRACKS = {"ftail": 99.39, "FA": 98.88, "FB": 98.37}
-SECOND_TRACKS = {"gtail": 91.59, "GA": 91.08, "GB": 90.57}
-FRES_Y, GRES_Y, ON_TAIL_Y = 107.75, 86.7, 110.8
+SECOND_TRACKS = {"gtail": 91.05, "GA": 90.54, "GB": 90.03}
+SHIELDS = {"ftail": 97.86, "gtail": 89.52}
+FRES_Y, GRES_Y, TAIL_RUN = 107.75, 86.7, 111.4
 MA_DOWN = 165  # column from the quad's MA track down to the first stage's gates
 # resistor bank, tops on VDD
 BANK_VDD = 109.0
@@ -493,7 +495,7 @@ def draw_gain(c):
             for px, py, net in pads:
                 s.drop(px, py, SECOND_TRACKS[net])
             s.drop(gate[0], gate[1], FIRST_TRACKS[gate[2]])
-        for tracks in (GATE_TRACKS, FIRST_TRACKS, SECOND_TRACKS):
+        for tracks in (GATE_TRACKS, FIRST_TRACKS, SECOND_TRACKS, SHIELDS):
             for net, y in tracks.items():
                 s.hline("Metal2", y, col(STAGE[0]), AXIS)
 
@@ -535,20 +537,26 @@ def draw_gain(c):
     center = Side(c)
     pads, gate = mos(center, "nmos", 174, 108.4, 4, 0.13, 2, "ftail", "on", "fres")
     for px, py, net in pads:
-        center.drop(px, py, FIRST_TRACKS["ftail"] if net == "ftail" else FRES_Y)
-    center.hline("Metal2", FRES_Y, 15.0, col(176))
+        center.drop(px, py, SHIELDS["ftail"] if net == "ftail" else FRES_Y)
+    center.via("Metal2", col(175), FIRST_TRACKS["ftail"])
+    center.hline("Metal2", FRES_Y, col(172), col(176))
+    center.drop(col(172), FRES_Y, TAIL_RUN, "Metal4")
+    center.hline("Metal4", TAIL_RUN, 15.0, col(172))
     center.hline("Metal2", gate[1], ON_X, gate[0])
     center.via("Metal2", ON_X, gate[1])
     pads, gate = mos(center, "nmos", 174, 84.0, 4, 0.13, 2, "gtail", "on", "gres", flip=True)
     for px, py, net in pads:
         center.drop(px, py, SECOND_TRACKS["gtail"] if net == "gtail" else GRES_Y)
-    center.hline("Metal2", GRES_Y, col(174), 165.0)
+    center.via("Metal2", col(175), SHIELDS["gtail"])
+    center.hline("Metal2", GRES_Y, col(174), col(176))
+    center.via("Metal3", col(176), GRES_Y)
+    center.hline("Metal4", GRES_Y, col(176), 165.0)
     center.hline("Metal2", gate[1], ON_X, gate[0])
     center.via("Metal2", ON_X, gate[1])
     fres = resistor(center, "rppd", 14.5, 83.0, 1, 22)
-    center.drop(fres[1][0], fres[1][1], FRES_Y)
+    center.drop(fres[1][0], fres[1][1], TAIL_RUN, "Metal4")
     gres = resistor(center, "rppd", 164.5, 84.0, 1, 26)
-    center.drop(gres[0][0], gres[0][1], GRES_Y)
+    center.drop(gres[0][0], gres[0][1], GRES_Y, "Metal4")
     for (ex, ey), spine in ((fres[0], 1.5), (gres[1], 178.5)):
         center.via("Metal2", ex, ey)
         center.via("Metal3", ex, ey)
@@ -668,7 +676,7 @@ def draw_bottom(c):
         y = MIDDLE[1 if net in ("EN", "EQB") else 2]
         c.rect("Metal3", x - 0.145, ROWS[k], x + 0.145, y + 0.145)
     # outputs down from the logic to their rows, and up to the switches and clamps
-    for s, net, k, top in ((left, "enb", 2, ENB_TOP), (left, "chopb", 8, None), (left, "on", 5, None),
+    for s, net, k, top in ((left, "enb", 2, None), (left, "chopb", 8, None), (left, "on", 5, None),
                            (right, "eqb", 5, None), (right, "fire", 11, None), (left, "swa", 26, SWA_Y),
                            (right, "swb", 26, SWB_Y)):
         x = col(LOGIC + k)

@@ -275,8 +275,8 @@ DRIVE_Y = 112.0
 # quad, the upper pair's pads facing the lower pair's
 QUAD = 171
 Q_LOW, Q_HIGH = 130.0, 135.35
-CROSS_Y = (134.74, 133.72, 132.7)  # YP's left and YN's right half, YP's right half, YN's left half
-MA_Y, MB_Y = 134.23, 133.21
+CROSS_Y = (134.74, 133.72, 133.21)  # YP's left and YN's right half, YP's right half, YN's left half
+MA_Y, MB_Y = 134.23, 132.7
 
 
 def twin(name):

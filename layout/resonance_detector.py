@@ -14,19 +14,14 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bistune import Canvas  # noqa: E402
 
-WIDTH = HEIGHT = 180.0
+WIDTH = 180.0
 AXIS = 90.0
-PITCH = 0.51
-X0, Y0 = 0.75, 0.30
-HALF = 0.145
+HALF = 0.145  # half a wire
 
 
 def col(i):
-    return round(X0 + PITCH * i, 3)
-
-
-def row(j):
-    return round(Y0 + PITCH * j, 3)
+    """Grid columns at the strip pitch of a 0.13 um device, symmetric about the axis (column 175)."""
+    return round(0.75 + 0.51 * i, 3)
 
 
 class Side:
@@ -91,7 +86,6 @@ def mos(s, kind, i, y, w, l, ng, drain, gate, source, flip=False, low=()):
     strips = sorted((b.bbox().to_dtype(layout.dbu) for b in metal1.each()), key=lambda b: b.left)
     fingers = sorted((b.bbox().to_dtype(layout.dbu) for b in poly.each()), key=lambda b: b.left)
     top, bottom = y + max(fw, strips[0].top), y + min(0, strips[0].bottom)
-    sign = -1 if flip else 1
     pads = []
     for k, b in enumerate(strips):
         net = source if k % 2 == 0 else drain
@@ -106,9 +100,8 @@ def mos(s, kind, i, y, w, l, ng, drain, gate, source, flip=False, low=()):
         s.rect("Metal2", sx - HALF, py - HALF if up else py - 0.40, sx + HALF, py + 0.40 if up else py + HALF)
         pads.append((sx, py, net))
     gy = bottom - 0.40 if flip else top + 0.40
-    edge = bottom if flip else top
     for b in fingers:
-        s.rect("GatPoly", x + b.left, edge, x + b.right, gy)
+        s.rect("GatPoly", x + b.left, bottom if flip else top, x + b.right, gy)
     contacts = [x + b.center().x for b in strips[::2]] if ng > 1 else [x + strips[0].center().x]
     s.rect("GatPoly", contacts[0] - 0.15, gy - 0.15, max(contacts[-1] + 0.15, x + fingers[-1].right), gy + 0.15)
     for cx in contacts:
@@ -181,7 +174,6 @@ def route(s, pads, tracks, layer="Metal2"):
         spans[net] = (min(lo, px), max(hi, px))
     for net, (lo, hi) in spans.items():
         s.hline(layer, tracks[net], lo, hi)
-    return spans
 
 
 # lo drive
@@ -221,27 +213,20 @@ def draw_lo_drive(layout):
     for x, y, net in gates:
         s.via("Metal2", x, y)
         s.vline("Metal3", x, y, 7.6 if net == "off" else 10.0)
-    s.hline("Metal2", 7.6, col(2), col(6))
-    s.hline("Metal2", 7.6, col(13), col(15))
-    for i, y in ((2, 7.6), (6, 7.6), (13, 7.6), (15, 7.6)):
-        s.via("Metal2", col(i), y)
-    s.hline("Metal2", DRIVE_EN, 0.145, col(11))
+    for y, taps in ((7.6, (2, 6)), (7.6, (13, 15)), (DRIVE_EN, (3, 11)), (DRIVE_LO, (0,))):
+        s.hline("Metal2", y, col(taps[0]), col(taps[-1]))
+        for i in taps:
+            s.via("Metal2", col(i), y)
+    s.hline("Metal2", DRIVE_EN, 0.145, col(3))
     s.hline("Metal2", DRIVE_LO, 0.145, col(0))
-    for i in (3, 11):
-        s.via("Metal2", col(i), DRIVE_EN)
-    s.via("Metal2", col(0), DRIVE_LO)
 
     # gated, off and D from the n row's tracks to the p row's
-    for i, y1, y2 in ((2, 2.22, 14.2), (13, 2.22, 14.71), (38, 1.71, 14.2)):
-        s.vline("Metal3", col(i), y1, y2)
-        s.via("Metal2", col(i), y1)
-        s.via("Metal2", col(i), y2)
-    s.hline("Metal2", 2.22, col(1), col(2))
+    for i, low, high, first in ((2, 2.22, 14.2, 1), (13, 2.22, 14.71, 12), (38, 1.71, 14.2, 7)):
+        s.vline("Metal3", col(i), low, high)
+        for y in (low, high):
+            s.via("Metal2", col(i), y)
+            s.hline("Metal2", y, col(first), col(i))
     s.hline("Metal2", 14.2, col(1), col(4))
-    s.hline("Metal2", 2.22, col(12), col(13))
-    s.hline("Metal2", 14.71, col(12), col(13))
-    s.hline("Metal2", 1.71, col(7), col(38))
-    s.hline("Metal2", 14.2, col(7), col(38))
     s.vline("Metal3", DRIVE_D, 14.2, DRIVE_HEIGHT - HALF)
 
     # ties
@@ -408,8 +393,6 @@ MA_DOWN = 165  # column from the quad's MA track down to the first stage's gates
 BANK_VDD = 109.0
 FILTER_TAP = 57.0
 GA_X = 48.0
-# bottom: one Metal4 row per net between the pins and their columns
-ROWS = [8.0 + 0.6 * k for k in range(9)]
 LOGIC = 13  # first column of each logic block
 LOGIC_Y = 14.0
 
@@ -565,76 +548,75 @@ def draw_gain(c):
         center.via("Metal3", spine, ey)
 
 
-# control logic: EN, CHOP and switch a on the left; EQB, STROBE and switch b on the right. Each stage's n and
-# p device share a gate column; each output rises on the free column after its stage.
+# control logic: EN, CHOP and switch a on the left, EQB, STROBE and switch b on the right, stage k on columns
+# LOGIC + 3k with its n and p device on one gate column. Note that chop and CHOP are one net in the schematic,
+# and so are eqb and EQB, so the second inverters drive their own input pins.
 LEFT_LOGIC = [("enb", "EN", 0.5, 1), ("on", "enb", 1, 2), ("chopb", "CHOP", 0.5, 1), ("CHOP", "chopb", 0.5, 1),
               ("nora", "CHOP", 1, 2), ("nora", "enb", 1, 2), ("swab", "nora", 1, 2), ("swa", "swab", 4, 8)]
 RIGHT_LOGIC = [("eq", "EQB", 0.5, 1), ("EQB", "eq", 0.5, 1), ("strobeb", "STROBE", 0.5, 1),
                ("fire", "strobeb", 1, 2), ("norb", "chopb", 1, 2), ("norb", "enb", 1, 2), ("swbb", "norb", 1, 2),
                ("swb", "swbb", 4, 8)]
+SERIES = {("nora", "CHOP"): ("nora1", "VDD"), ("nora", "enb"): ("nora", "nora1"),
+          ("norb", "chopb"): ("norb1", "VDD"), ("norb", "enb"): ("norb", "norb1")}  # the nor's p drain, source
 MIDDLE = [19.4, 19.91, 20.42, 20.93]
 LEFT_MIDDLE = {"enb": 0, "EN": 1, "chopb": 1, "nora": 1, "swab": 1, "CHOP": 2}
 RIGHT_MIDDLE = {"chopb": 0, "EQB": 1, "eq": 0, "strobeb": 1, "norb": 1, "swbb": 1, "STROBE": 2, "enb": 3}
 N_ROW, P_ROW, LOW_TRACK, HIGH_TRACK = 16.0, 22.1, 15.2, 24.9
-# the jog rows under the comparator: (net, row, from x, to x); the pins rise to their row
-JOGS = [("LOIP", 0, LOIP_X, 55), ("DEC", 0, 90, 110), ("LOIN", 0, 125, WIDTH - LOIP_X),
-        ("LOQN", 1, LOQN_X, 65), ("LOQP", 1, 115, WIDTH - LOQN_X),
-        ("EN", 2, col(LOGIC - 2), 80), ("STROBE", 2, 100, WIDTH - col(LOGIC - 3)),
-        ("CHOP", 3, col(LOGIC - 3), 85), ("EQB", 3, 95, WIDTH - col(LOGIC - 2)),
-        ("eqb", 4, 70, WIDTH - col(LOGIC + 5)), ("fire", 5, 80, WIDTH - col(LOGIC + 11)),
-        ("enb", 6, col(LOGIC + 2), WIDTH - col(LOGIC + 29)), ("chopb", 7, col(LOGIC + 8), WIDTH - col(LOGIC + 28)),
-        ("on", 8, col(LOGIC + 5), WIDTH - ON_X)]
+# one Metal4 row a net under the comparator, with a via wherever a column meets it
+ROWS = [8.0 + 0.6 * k for k in range(9)]
+JOGS = [("LOIP", 0, (LOIP_X, 55)), ("DEC", 0, (90, 110)), ("LOIN", 0, (125, WIDTH - LOIP_X)),
+        ("LOQN", 1, (LOQN_X, 65)), ("LOQP", 1, (115, WIDTH - LOQN_X)),
+        ("EN", 2, (col(LOGIC - 2), 80)), ("STROBE", 2, (100, WIDTH - col(LOGIC - 3))),
+        ("CHOP", 3, (col(LOGIC - 3), 85)), ("EQB", 3, (95, WIDTH - col(LOGIC - 2))),
+        ("EQB", 4, (70, WIDTH - col(LOGIC + 5))), ("fire", 5, (80, WIDTH - col(LOGIC + 11))),
+        ("enb", 6, (col(LOGIC + 2), col(LOGIC + 29), 90, WIDTH - col(LOGIC + 29))),
+        ("chopb", 7, (col(LOGIC + 8), WIDTH - col(LOGIC + 28))), ("on", 8, (col(LOGIC + 5), ON_X, WIDTH - ON_X))]
 
 
 def logic(s, stages, middle):
-    strips = []
+    strips, taps = [], {}
     for k, (out, gate, wn, wp) in enumerate(stages):
-        i = LOGIC + 3 * k
-        n_source = "VSS"
-        p_source = "nora1" if (out, gate) == ("nora", "enb") else "norb1" if (out, gate) == ("norb", "enb") else "VDD"
-        p_drain = {("nora", "CHOP"): "nora1", ("norb", "chopb"): "norb1"}.get((out, gate), out)
-        ng = 2 if wn == 4 else 1
-        pads, (gx, gn, _) = mos(s, "nmos", i, N_ROW, wn, 0.13, ng, out, gate, n_source)
+        i, ng = LOGIC + 3 * k, 2 if wn == 4 else 1
+        p_drain, p_source = SERIES.get((out, gate), (out, "VDD"))
+        pads, (gx, gn, _) = mos(s, "nmos", i, N_ROW, wn, 0.13, ng, out, gate, "VSS")
         strips += [(x, y, net, LOW_TRACK) for x, y, net in pads]
-        pads, (_, gp, _) = mos(s, "pmos", i, P_ROW, wp, 0.13, 4 if ng == 2 else 1, p_drain, gate, p_source, flip=True)
+        pads, (_, gp, _) = mos(s, "pmos", i, P_ROW, wp, 0.13, 2 * ng if ng > 1 else 1, p_drain, gate, p_source,
+                               flip=True)
         strips += [(x, y, net, HIGH_TRACK) for x, y, net in pads]
         s.via("Metal2", gx, gn)
         s.via("Metal2", gx, gp)
         s.vline("Metal3", gx, gn, gp)
-        if gate in middle:
-            s.via("Metal2", gx, MIDDLE[middle[gate]])
+        taps.setdefault(gate, []).append(gx)
+
+        # the output from the n row's track to the p row's, on the free column after the stage
+        if k + 1 < len(stages) and stages[k + 1][0] == out:
+            continue
+        link = col(i + (5 if ng > 1 else 2))
+        strips += [(link, LOW_TRACK, out, LOW_TRACK), (link, HIGH_TRACK, out, HIGH_TRACK)]
+        s.vline("Metal3", link, LOW_TRACK, HIGH_TRACK)
+        taps.setdefault(out, []).append(link)
+
     spans = {}
     for x, y, net, track in strips:
         if net in ("VSS", "VDD"):
             s.drop(x, y, LOGIC_Y + 0.3 if net == "VSS" else HIGH_TRACK + 0.75)
-            continue
-        s.drop(x, y, track)
-        spans.setdefault((net, track), []).append(x)
-    for k, (out, gate, wn, wp) in enumerate(stages):
-        link = col(LOGIC + 3 * k + (5 if wn == 4 else 2))
-        if k + 1 < len(stages) and stages[k + 1][0] == out:
-            continue
-        for track in (LOW_TRACK, HIGH_TRACK):
-            spans[(out, track)].append(link)
-        s.vline("Metal3", link, LOW_TRACK, HIGH_TRACK)
-        s.via("Metal2", link, LOW_TRACK)
-        s.via("Metal2", link, HIGH_TRACK)
-        if out in middle:
-            s.via("Metal2", link, MIDDLE[middle[out]])
+        elif y == track:
+            s.via("Metal2", x, y)
+            spans.setdefault((net, track), []).append(x)
+        else:
+            s.drop(x, y, track)
+            spans.setdefault((net, track), []).append(x)
     for (net, track), xs in spans.items():
         s.hline("Metal2", track, min(xs), max(xs))
-    # middle rows: each net from its leftmost to its rightmost tap
-    taps = {}
-    for k, (out, gate, wn, wp) in enumerate(stages):
-        if gate in middle:
-            taps.setdefault(gate, []).append(col(LOGIC + 3 * k))
-        if out in middle and not (k + 1 < len(stages) and stages[k + 1][0] == out):
-            taps.setdefault(out, []).append(col(LOGIC + 3 * k + 2))
     for net, xs in taps.items():
-        s.hline("Metal2", MIDDLE[middle[net]], min(xs), max(xs))
+        if net in middle:
+            s.hline("Metal2", MIDDLE[middle[net]], min(xs), max(xs))
+            for x in xs:
+                s.via("Metal2", x, MIDDLE[middle[net]])
+
     # rails and ties
     s.rect("Metal2", 1.0, LOGIC_Y, col(LOGIC + 32), LOGIC_Y + 0.6)
-    s.rect("Metal2", 2.6, HIGH_TRACK + 0.6, col(LOGIC + 32), HIGH_TRACK + 0.9 + 0.3)
+    s.rect("Metal2", 2.6, HIGH_TRACK + 0.6, col(LOGIC + 32), HIGH_TRACK + 1.2)
     s.via("Metal2", 1.5, LOGIC_Y + 0.3)
     s.via("Metal2", 3.1, HIGH_TRACK + 0.9)
     s.rect("NWell", col(LOGIC) - 1.0, P_ROW - 0.9, col(LOGIC + 32), HIGH_TRACK + 1.5)
@@ -649,57 +631,40 @@ def draw_bottom(c):
     logic(left, LEFT_LOGIC, LEFT_MIDDLE)
     logic(right, RIGHT_LOGIC, RIGHT_MIDDLE)
 
-    # pins in from the outer edge, external inputs from the inner side
-    for s, net, k, row_index in ((left, "EN", -2, 1), (left, "CHOP", -3, 2), (right, "EQB", -2, 1),
-                                 (right, "STROBE", -3, 2), (right, "chopb", 28, 0), (right, "enb", 29, 3)):
-        x = col(LOGIC + k)
-        y = MIDDLE[row_index]
-        s.via("Metal2", x, y)
-        gate = col(LOGIC + (0 if k == -2 else 6 if k == -3 else 12 if net == "chopb" else 15))
-        s.hline("Metal2", y, x, gate)
-
-    # jogs under the comparator
-    columns = {"EN": col(LOGIC - 2), "CHOP": col(LOGIC - 3), "EQB": WIDTH - col(LOGIC - 2),
-               "STROBE": WIDTH - col(LOGIC - 3)}
-    for net, k, x1, x2 in JOGS:
-        y = ROWS[k]
-        c.rect("Metal4", min(x1, x2) - 0.15, y - 0.15, max(x1, x2) + 0.15, y + 0.15)
-        for x in (x1, x2):
-            c.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            c.rect("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    # rows under the comparator; pins rise to theirs, the comparator's inputs leave theirs
+    for net, k, xs in JOGS:
+        c.rect("Metal4", min(xs) - 0.15, ROWS[k] - 0.15, max(xs) + 0.15, ROWS[k] + 0.15)
+        for x in xs:
+            c.rect("Via3", x - 0.095, ROWS[k] - 0.095, x + 0.095, ROWS[k] + 0.095)
+            c.rect("Metal3", x - HALF, ROWS[k] - HALF, x + HALF, ROWS[k] + HALF)
     for net, x in BOTTOM_PINS.items():
-        k = next(row for name, row, x1, x2 in JOGS if name == net)
+        k = next(row for name, row, xs in JOGS if name == net)
         c.rect("Metal3", x - 0.5, 0, x + 0.5, 2.0)
         c.rect("Metal3", x - 0.15, 0, x + 0.15, ROWS[k])
-    for net, x in columns.items():
-        k = next(row for name, row, x1, x2 in JOGS if name == net)
-        y = MIDDLE[1 if net in ("EN", "EQB") else 2]
-        c.rect("Metal3", x - 0.145, ROWS[k], x + 0.145, y + 0.145)
-    # outputs down from the logic to their rows, and up to the switches and clamps
-    for s, net, k, top in ((left, "enb", 2, None), (left, "chopb", 8, None), (left, "on", 5, None),
-                           (right, "eqb", 5, None), (right, "fire", 11, None), (left, "swa", 26, SWA_Y),
-                           (right, "swb", 26, SWB_Y)):
+    for x, k in ((70, 4), (80, 5), (90, 6), (110, 0)):
+        c.rect("Metal3", x - 0.15, ROWS[k] - 0.15, x + 0.15, COMPARATOR[1] + 0.5)
+
+    # columns from the rows into the logic: inputs to their gates' middle rows, outputs from their links
+    for s, k, jog, middle, gate in ((left, -2, 2, 1, 0), (left, -3, 3, 2, 6), (right, -2, 3, 1, 0),
+                                    (right, -3, 2, 2, 6), (right, 28, 7, 0, 12), (right, 29, 6, 3, 15)):
         x = col(LOGIC + k)
-        k_row = next((row for name, row, x1, x2 in JOGS if name == net), None)
-        if k_row is not None:
-            s.vline("Metal3", x, ROWS[k_row], LOW_TRACK)
-        if top is not None:
-            s.vline("Metal3", x, HIGH_TRACK, top)
-            s.via("Metal2", x, top)
-            s.hline("Metal2", top, x, col(PA if net == "swa" else NB))
+        s.vline("Metal3", x, ROWS[jog], MIDDLE[middle])
+        s.via("Metal2", x, MIDDLE[middle])
+        s.hline("Metal2", MIDDLE[middle], x, col(LOGIC + gate))
+    for s, k, jog in ((left, 2, 6), (left, 5, 8), (left, 8, 7), (right, 5, 4), (right, 11, 5)):
+        s.vline("Metal3", col(LOGIC + k), ROWS[jog], LOW_TRACK)
+
+    # switch gates and the clamps' enb up the outer columns
+    for s, y, first in ((left, SWA_Y, PA), (right, SWB_Y, NB)):
+        x = col(LOGIC + 26)
+        s.vline("Metal3", x, HIGH_TRACK, y)
+        s.via("Metal2", x, y)
+        s.hline("Metal2", y, x, col(first))
     for s in (left, right):
         x = col(LOGIC + 29)
         s.vline("Metal3", x, ROWS[6], ENB_TOP)
         s.via("Metal2", x, ENB_TOP)
         s.hline("Metal2", ENB_TOP, x, col(CLAMP))
-        if s is right:
-            s.vline("Metal3", col(LOGIC + 28), ROWS[7], MIDDLE[0])
-            s.vline("Metal3", col(LOGIC + 29), ROWS[6], MIDDLE[3])
-    for x, net in ((70, "eqb"), (80, "fire"), (90, "enb"), (110, "DEC")):
-        k = next(row for name, row, x1, x2 in JOGS if name == net)
-        c.rect("Metal3", x - 0.15, ROWS[k] - 0.15, x + 0.15, COMPARATOR[1] + 0.5)
-    for x, k in ((ON_X, 8), (col(LOGIC + 29), 6), (90, 6)):
-        c.rect("Via3", x - 0.095, ROWS[k] - 0.095, x + 0.095, ROWS[k] + 0.095)
 
     # comparator supplies
     x0, y0 = COMPARATOR

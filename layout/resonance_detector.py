@@ -246,22 +246,26 @@ PAIRS = {"dip": "din", "dqn": "dqp", "platep": "platen", "MP": "MN", "YP": "YN",
          "MA": "MB", "FA": "FB", "GA": "GB", "LOIP": "LOIN", "LOQN": "LOQP"}
 PAIRS.update({b: a for a, b in list(PAIRS.items())})
 
-# top band
-SP_Y, VSS_TOP = 177.5, 176.0
+# source bus, switches and plates
+SP_Y, VSS_TOP, Y_TRACK = 177.5, 176.0, 169.5
 SWITCH_Y = 165.0
 SWA_Y, SWB_Y, PLATEN_Y, PLATEP_Y, ENB_TOP = 163.6, 163.09, 162.58, 162.07, 161.56
-Y_TRACK = 169.5
 PA, NB, CLAMP = 162, 168, 157  # first strip columns
-FEED = col(172)  # equal wire from here to either switch
-# mim columns: the drive's trunk rises beside the lower mim and tees between the two taps
+FEED = col(172)  # halfway between the plate's two switches, so that its wires to SP and SN are equal
+# mims: each drive's trunk rises beside its lower mim to a tee between the taps of its two loads
 GAP_Y = 147.0
 DIP_TAP, DQN_TAP = 79.0, 54.5
 DRIVE_Y = 112.0
-# quad, the upper pair's pads facing the lower pair's
+DRIVES = (DQN_TAP - 2.0 - DRIVE_D, DIP_TAP - 2.0 - DRIVE_D)
+# quad: the upper pair's pads face the lower pair's across the MA, MB and crossing tracks
 QUAD = 171
 Q_LOW, Q_HIGH = 130.0, 135.35
 CROSS_Y = (134.74, 133.72, 133.21)  # YP's left and YN's right half, YP's right half, YN's left half
 MA_Y, MB_Y = 134.23, 132.7
+# quad gate bias, drive inputs
+BIAS_X, BIAS_Y, MP_RUN = 44.0, 130.0, GAP_Y - 14.7
+ON_X, LOQN_X, LOIP_X, LOIP_GAP, ON_GAP = 31.2, 30.4, 40.0, 55.1, 55.9
+VSS_BIAS = 128.9
 
 
 def twin(name):
@@ -272,15 +276,15 @@ def halves(c):
     return [(Side(c), lambda n: n), (Side(c, True), twin)]
 
 
-def draw_top(c, drive):
+def draw_front(c):
     for s, n in halves(c):
         # source bus and the switches under it
         s.rect("Metal2", 21, 177.0, 29, 180)
         s.hline("Metal2", SP_Y, 21, col(NB + 4), width=1.0)
-        s.hline("Metal2", VSS_TOP, 2.0, AXIS)
+        s.hline("Metal2", VSS_TOP, 1.5, AXIS)
         tracks = {n("SP"): SP_Y, n("SN"): SP_Y, "platep": PLATEP_Y, "platen": PLATEN_Y}
         for i, drain, gate, source in ((PA, "platep", "swa", "SP"), (NB, "platen", "swb", "SP")):
-            pads, (gx, gy, _) = mos(s, "nmos", i, SWITCH_Y, 40, 0.13, 4, n(drain), n(gate), n(source), flip=True,
+            pads, (gx, gy, _) = mos(s, "nmos", i, SWITCH_Y, 40, 0.13, 4, n(drain), gate, n(source), flip=True,
                                     low=(n(drain),))
             for px, py, net in pads:
                 s.drop(px, py, tracks[net], "Metal2" if net == n(source) else "Metal4")
@@ -290,15 +294,14 @@ def draw_top(c, drive):
         s.hline("Metal4", tracks[n("platep")], col(CLAMP + 1), AXIS)
         s.hline("Metal4", tracks[n("platen")], col(NB + 1), AXIS)
 
-        # clamp and the tie on the axis
+        # clamp
         pads, (gx, gy, _) = mos(s, "nmos", CLAMP, SWITCH_Y, 0.5, 0.13, 1, n("platep"), "enb", "VSS", flip=True,
                                 low=(n("platep"),))
         s.drop(*pads[0][:2], VSS_TOP)
         s.drop(*pads[1][:2], tracks[n("platep")], "Metal4")
         s.drop(gx, gy, ENB_TOP)
-        s.hline("Metal2", ENB_TOP, col(CLAMP), col(CLAMP) - 3)
 
-        # sense finger under its gate pin
+        # sense finger under its gate pin; its drain on a Metal4 track to the quad
         x, y = 43.155, 172.0
         s.device("rfnmos", x, y, w="2u", l="0.13u", ng="1")
         s.rect("Metal2", x + 1.19, y + 1.30, x + 3.09, y + 1.50)
@@ -320,42 +323,95 @@ def draw_top(c, drive):
         s.vline("Metal3", col(174), Y_TRACK, CROSS_Y[2 if s.mirrored else 1])
         s.via("Metal2", col(174), CROSS_Y[2 if s.mirrored else 1])
 
-        # injection mims on one bottom plate, fed from the point halfway between the plate's two switches
-        (itx, ity), _ = mim(s, DIP_TAP, GAP_Y + 3.0, 8.95, "below")
-        (qtx, qty), _ = mim(s, DQN_TAP, GAP_Y + 3.0, 3.435, "below")
+        # injection mims on one bottom plate, fed from FEED
+        mim(s, DIP_TAP, GAP_Y + 3.0, 8.95, "below")
+        mim(s, DQN_TAP, GAP_Y + 3.0, 3.435, "below")
         s.rect("Metal5", DQN_TAP + 2.4, GAP_Y + 3.0, DIP_TAP - 1.0, GAP_Y + 4.0)
         s.rect("Metal5", DIP_TAP + 7.0, GAP_Y + 11.0, FEED + 0.45, GAP_Y + 13.75)
-        s.via("Metal3", FEED, GAP_Y + 13.4)
         plate(s, FEED, GAP_Y + 13.4)
+        for y in (GAP_Y + 13.4, tracks[n("platep")]):
+            s.via("Metal3", FEED, y)
         s.vline("Metal3", FEED, GAP_Y + 13.4, tracks[n("platep")])
-        s.via("Metal3", FEED, tracks[n("platep")])
 
-        # the drive's second loads: quad coupling for lo i, the 102 fF load for lo q
+    # ties on the axis
+    center = Side(c)
+    x, y = tie(center, "ptap1", AXIS - 0.5, 168.0)
+    center.drop(x, y, VSS_TOP)
+    x, y = tie(center, "ptap1", AXIS - 0.5, 124.5)
+    center.drop(x, y, DRIVE_Y + 0.3)
+
+
+def draw_drives(c, drive):
+    for s, n in halves(c):
+        # each drive's second load: the quad's coupling for lo i, the 102 fF load for lo q
         (ctx, cty), (cmx, cmy) = mim(s, DIP_TAP, GAP_Y - 3.0 - 5.2, 5.2, "above")
-        (ltx, lty), (lmx, lmy) = mim(s, DQN_TAP, GAP_Y - 3.0 - 8.25, 8.25, "above")
-        for tap, trunk in ((DIP_TAP, DIP_TAP - 2.0), (DQN_TAP, DQN_TAP - 2.0)):
+        _, (lmx, lmy) = mim(s, DQN_TAP, GAP_Y - 3.0 - 8.25, 8.25, "above")
+        for tap in (DIP_TAP, DQN_TAP):
             s.vline("Metal4", tap, GAP_Y - 1.8, GAP_Y + 1.8)
-            s.hline("Metal4", GAP_Y, trunk, tap)
-            s.via("Metal3", trunk, GAP_Y)
-            s.vline("Metal3", trunk, DRIVE_Y + DRIVE_HEIGHT, GAP_Y)
-        for x0 in (DIP_TAP - 2.0 - DRIVE_D, DQN_TAP - 2.0 - DRIVE_D):
-            if s.mirrored:
-                trans = pya.DTrans(pya.DTrans.M90, pya.DVector(s.x(x0), DRIVE_Y))
-            else:
-                trans = pya.DTrans(pya.DVector(x0, DRIVE_Y))
-            c.cell.insert(pya.DCellInstArray(drive.cell_index(), trans))
-        s.rect("Metal2", DQN_TAP - 2.0 - DRIVE_D, DRIVE_Y, DIP_TAP - 2.0 - DRIVE_D, DRIVE_Y + 0.6)
-        s.rect("Metal2", DQN_TAP - 2.0 - DRIVE_D, DRIVE_Y + 15.3, DIP_TAP - 2.0 - DRIVE_D, DRIVE_Y + DRIVE_HEIGHT)
+            s.hline("Metal4", GAP_Y, tap - 2.0, tap)
+            s.via("Metal3", tap - 2.0, GAP_Y)
+            s.vline("Metal3", tap - 2.0, DRIVE_Y + DRIVE_HEIGHT, GAP_Y)
+        for x0 in DRIVES:
+            mirror = pya.DTrans.M90 if s.mirrored else pya.DTrans.R0
+            c.cell.insert(pya.DCellInstArray(drive.cell_index(), pya.DTrans(mirror, pya.DVector(s.x(x0), DRIVE_Y))))
         plate(s, lmx, lmy)
+        s.drop(lmx, VSS_BIAS, lmy, "Metal4")
 
-        # shunt under the coupling mim
+        # the shunt under the coupling mim, both on MP
         (stx, sty), (smx, smy) = mim(s, DIP_TAP, GAP_Y - 16.0 - 5.2, 5.2, "above")
         plate(s, cmx, cmy)
         s.hline("Metal4", cmy, stx, cmx)
         s.vline("Metal4", stx, sty, cmy)
         plate(s, smx, smy)
+        s.drop(smx, DRIVE_Y + 0.3, smy, "Metal4")
 
-        # quad: MA drains above MB drains; YP and YN cross between the rows, on the sources' own columns
+        # quad gate bias, both resistors' MP ends at the bottom
+        low, high = resistor(s, "rhigh", BIAS_X, BIAS_Y, 0.5, 37)
+        mp, vss = resistor(s, "rhigh", BIAS_X + 2.5, BIAS_Y, 0.5, 36.43, 5)
+        s.hline("Metal2", low[1], low[0], mp[0])
+        s.drop(mp[0], mp[1], MP_RUN, "Metal4")
+        s.hline("Metal4", MP_RUN, mp[0], DIP_TAP)
+        s.rect("Metal2", vss[0] - HALF, VSS_BIAS, vss[0] + HALF, vss[1])
+        s.hline("Metal2", VSS_BIAS, 1.5, lmx)
+        s.via("Metal2", 1.5, VSS_BIAS)
+        s.hline("Metal2", high[1], ON_X, high[0])
+        s.via("Metal2", ON_X, high[1])
+
+        # the lo q drive's two dummy gates, beside its trunk
+        for i in (103, 106):
+            pads, (gx, gy, _) = mos(s, "nmos", i, VSS_BIAS + 0.4, 2, 0.13, 1, "VSS", n("dqn"), "VSS")
+            s.hline("Metal2", gy, DQN_TAP - 2.0, gx)
+        s.via("Metal2", DQN_TAP - 2.0, gy)
+        s.rect("Metal2", col(103) - HALF, VSS_BIAS, col(107) + HALF, VSS_BIAS + 0.4)
+
+        # drive inputs: lo q from the left, lo i and on for the inner drive through the gap between them
+        s.vline("Metal3", LOQN_X, ROWS[1], DRIVE_Y + DRIVE_LO)
+        s.vline("Metal3", ON_X, ROWS[8], high[1])
+        s.vline("Metal3", LOIP_X, ROWS[0], 110.0)
+        s.hline("Metal4", 110.0, LOIP_X, LOIP_GAP)
+        s.hline("Metal4", DRIVE_Y + 9.1, ON_X, ON_GAP)
+        for x, y1, y2 in ((LOIP_GAP, 110.0, DRIVE_Y + DRIVE_LO), (ON_GAP, DRIVE_Y + 9.1, DRIVE_Y + DRIVE_EN)):
+            s.vline("Metal3", x, y1, y2)
+        for x in (LOIP_X, LOIP_GAP):
+            s.via("Metal3", x, 110.0)
+        for x in (ON_X, ON_GAP):
+            s.via("Metal3", x, DRIVE_Y + 9.1)
+        for x, y, x0 in ((LOQN_X, DRIVE_LO, DRIVES[0]), (ON_X, DRIVE_EN, DRIVES[0]), (LOIP_GAP, DRIVE_LO, DRIVES[1]),
+                         (ON_GAP, DRIVE_EN, DRIVES[1])):
+            s.via("Metal2", x, DRIVE_Y + y)
+            s.hline("Metal2", DRIVE_Y + y, x, x0)
+
+        # supplies: spines at the edges, the drives' rails out to them
+        s.rect("Metal3", 1.0, 0, 2.0, 176.3)
+        s.rect("Metal3", 2.6, 4.0, 3.6, 128.0)
+        s.rect("Metal2", 1.0, DRIVE_Y, AXIS, DRIVE_Y + 0.6)
+        s.rect("Metal2", 2.6, DRIVE_Y + 15.3, DRIVES[1] + DRIVE_WIDTH, DRIVE_Y + DRIVE_HEIGHT)
+        for y in (1.5, DRIVE_Y + 0.3, VSS_TOP):
+            s.via("Metal2", 1.5, y)
+        for y in (5.5, DRIVE_Y + 15.6):
+            s.via("Metal2", 3.1, y)
+
+        # quad: YP and YN cross between the rows, on the sources' own columns
         high = mos(s, "nmos", QUAD, Q_HIGH, 2, 0.13, 1, "MA", n("MP"), n("YP"))
         low = mos(s, "nmos", QUAD, Q_LOW, 2, 0.13, 1, "MB", n("MP"), n("YN"), flip=True)
         s.drop(*high[0][0][:2], CROSS_Y[0])
@@ -376,9 +432,6 @@ def draw_top(c, drive):
     c.rect("Metal2", col(QUAD) - HALF, CROSS_Y[2] - HALF, col(176) + HALF, CROSS_Y[2] + HALF)
 
 
-# middle band: bias of the quad gates, drive inputs
-BIAS_X = 44.0
-ON_X, LOQN_X, LOIP_X, LOIP_GAP, ON_GAP = 31.2, 30.4, 40.0, 55.1, 55.9
 # gain stages: fingers A B B A on each side, the tails on the axis
 ROW1, ROW2 = 100.0, 91.69
 STAGE = (160, 163, 166, 169)
@@ -389,82 +442,11 @@ SECOND_TRACKS = {"gtail": 91.05, "GA": 90.54, "GB": 90.03}
 SHIELDS = {"ftail": 97.86, "gtail": 89.52}
 FRES_Y, GRES_Y, TAIL_RUN = 107.75, 86.7, 111.4
 MA_DOWN = 165  # column from the quad's MA track down to the first stage's gates
-# resistor bank, tops on VDD
-BANK_VDD = 109.0
+BANK_VDD = 109.0  # the loads hang from here
 FILTER_TAP = 57.0
 GA_X = 48.0
 LOGIC = 13  # first column of each logic block
 LOGIC_Y = 14.0
-
-
-def draw_middle(c):
-    for s, n in halves(c):
-        # quad gate bias: both resistors' MP ends at the bottom, beside the quad's coupling
-        low, high = resistor(s, "rhigh", BIAS_X, 130.0, 0.5, 37)
-        mp, vss = resistor(s, "rhigh", BIAS_X + 2.5, 130.0, 0.5, 36.43, 5)
-        s.hline("Metal2", low[1], low[0], mp[0])
-        s.via("Metal2", mp[0], mp[1])
-        s.vline("Metal3", mp[0], mp[1], GAP_Y - 14.7)
-        s.via("Metal3", mp[0], GAP_Y - 14.7)
-        s.hline("Metal4", GAP_Y - 14.7, mp[0], DIP_TAP)
-        s.rect("Metal2", vss[0] - HALF, 128.9, vss[0] + HALF, vss[1])
-        s.hline("Metal2", 128.9, 1.5, 57.46)
-        s.via("Metal2", 1.5, 128.9)
-        s.hline("Metal2", high[1], ON_X, high[0])
-        s.via("Metal2", ON_X, high[1])
-
-        # the lo q drive's two dummy gates, beside its trunk
-        for i in (103, 106):
-            pads, (gx, gy, _) = mos(s, "nmos", i, 129.3, 2, 0.13, 1, "VSS", n("dqn"), "VSS")
-            s.hline("Metal2", gy, DQN_TAP - 2.0, gx)
-        s.via("Metal2", DQN_TAP - 2.0, 131.7)
-        s.rect("Metal2", col(103) - HALF, 128.9, col(107) + HALF, 129.3)
-        s.via("Metal3", 57.46, 135.45)
-        s.vline("Metal3", 57.46, 128.9, 135.45)
-        s.via("Metal2", 57.46, 128.9)
-
-        # drive inputs
-        x0q, x0i = DQN_TAP - 2.0 - DRIVE_D, DIP_TAP - 2.0 - DRIVE_D
-        s.vline("Metal3", LOQN_X, ROWS[1], DRIVE_Y + DRIVE_LO)
-        s.via("Metal2", LOQN_X, DRIVE_Y + DRIVE_LO)
-        s.hline("Metal2", DRIVE_Y + DRIVE_LO, LOQN_X, x0q)
-        s.vline("Metal3", ON_X, ROWS[8], 167.28)
-        s.via("Metal2", ON_X, DRIVE_Y + DRIVE_EN)
-        s.hline("Metal2", DRIVE_Y + DRIVE_EN, ON_X, x0q)
-        s.via("Metal3", ON_X, DRIVE_Y + 9.1)
-        s.hline("Metal4", DRIVE_Y + 9.1, ON_X, ON_GAP)
-        s.via("Metal3", ON_GAP, DRIVE_Y + 9.1)
-        s.vline("Metal3", ON_GAP, DRIVE_Y + DRIVE_EN, DRIVE_Y + 9.1)
-        s.via("Metal2", ON_GAP, DRIVE_Y + DRIVE_EN)
-        s.hline("Metal2", DRIVE_Y + DRIVE_EN, ON_GAP, x0i)
-        s.vline("Metal3", LOIP_X, ROWS[0], 110.0)
-        s.via("Metal3", LOIP_X, 110.0)
-        s.hline("Metal4", 110.0, LOIP_X, LOIP_GAP)
-        s.via("Metal3", LOIP_GAP, 110.0)
-        s.vline("Metal3", LOIP_GAP, 110.0, DRIVE_Y + DRIVE_LO)
-        s.via("Metal2", LOIP_GAP, DRIVE_Y + DRIVE_LO)
-        s.hline("Metal2", DRIVE_Y + DRIVE_LO, LOIP_GAP, x0i)
-
-        # supplies: spines at the edges, the drives' rails out to them
-        s.rect("Metal3", 1.0, 0, 2.0, 176.3)
-        s.rect("Metal3", 2.6, 4.0, 3.6, 128.0)
-        s.rect("Metal2", 1.0, DRIVE_Y, x0q, DRIVE_Y + 0.6)
-        s.rect("Metal2", DIP_TAP - 2.0 - DRIVE_D + DRIVE_WIDTH, DRIVE_Y, AXIS, DRIVE_Y + 0.6)
-        s.rect("Metal2", 2.6, DRIVE_Y + 15.3, x0q, DRIVE_Y + DRIVE_HEIGHT)
-        s.hline("Metal2", VSS_TOP, 1.5, 2.0)
-        for y in (1.5, DRIVE_Y + 0.3, VSS_TOP):
-            s.via("Metal2", 1.5, y)
-        for y in (5.5, DRIVE_Y + 15.6):
-            s.via("Metal2", 3.1, y)
-        x, y = tie(s, "ptap1", AXIS - 0.5, 168.0)
-        s.drop(x, y, VSS_TOP)
-        x, y = tie(s, "ptap1", AXIS - 0.5, 124.5)
-        s.drop(x, y, DRIVE_Y + 0.3)
-        s.vline("Metal3", 80.7, DRIVE_Y + 0.3, 125.5)
-        s.via("Metal2", 80.7, DRIVE_Y + 0.3)
-        s.via("Metal3", 80.7, 125.5)
-
-
 def draw_gain(c):
     for s, n in halves(c):
         # first stage over the second, each row's drains on tracks shared with the next row's gates
@@ -683,8 +665,8 @@ def draw_resonance_detector(layout, comparator):
     c.rect("Metal2", 0, 0, WIDTH, 3)
     c.rect("Metal2", 0, 4, WIDTH, 7)
     drive = draw_lo_drive(layout)
-    draw_top(c, drive)
-    draw_middle(c)
+    draw_front(c)
+    draw_drives(c, drive)
     draw_gain(c)
     draw_bottom(c)
     x, y = COMPARATOR

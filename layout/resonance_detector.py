@@ -66,6 +66,12 @@ class Side:
         for metal in names[k:k + 2]:
             self.rect(metal, x - HALF, y - HALF, x + HALF, y + HALF)
 
+    def stack(self, x, y):
+        """Metal2 to Metal4 at one point; the Metal3 between is drawn long enough for its minimum area."""
+        self.via("Metal2", x, y)
+        self.via("Metal3", x, y)
+        self.vline("Metal3", x, y - 0.15, y + 0.15)
+
     def drop(self, x, y, track_y, track="Metal2"):
         """Metal3 from a terminal's Metal2 at (x, y) to the track of its net at track_y."""
         self.via("Metal2", x, y)
@@ -442,7 +448,7 @@ SECOND_TRACKS = {"gtail": 91.05, "GA": 90.54, "GB": 90.03}
 SHIELDS = {"ftail": 97.86, "gtail": 89.52}
 FRES_Y, GRES_Y, TAIL_RUN = 107.75, 86.7, 111.4
 MA_DOWN = 165  # column from the quad's MA track down to the first stage's gates
-BANK_VDD = 109.0  # the loads hang from here
+BANK_X, BANK_VDD = 50.0, 109.0  # the loads hang from here, between GA's column and the filter
 FILTER_TAP = 57.0
 GA_X = 48.0
 LOGIC = 13  # first column of each logic block
@@ -471,23 +477,21 @@ def draw_gain(c):
         s.hline("Metal2", MA_Y if not s.mirrored else MB_Y, col(MA_DOWN), col(QUAD + 1))
         (ftx, fty), (fmx, fmy) = mim(s, FILTER_TAP, 78.0, 18.3, "above")
         s.vline("Metal4", ftx, fty, GATE_TRACKS[n("MA")])
-        s.via("Metal3", ftx, GATE_TRACKS[n("MA")])
-        s.via("Metal2", ftx, GATE_TRACKS[n("MA")])
-        s.vline("Metal3", ftx, GATE_TRACKS[n("MA")] - 0.15, GATE_TRACKS[n("MA")] + 0.15)
+        s.stack(ftx, GATE_TRACKS[n("MA")])
         plate(s, fmx, fmy)
         s.hline("Metal4", fmy, 1.5, 79.5)
         s.via("Metal3", 1.5, fmy)
 
         # loads hanging from VDD
-        ma = resistor(s, "rppd", 8.5, BANK_VDD - 15.68, 1, 15.4)
-        fa = resistor(s, "rppd", 10.5, BANK_VDD - 25.28, 0.5, 25)
-        ga = resistor(s, "rppd", 12.5, BANK_VDD - 25.28, 0.5, 25)
+        ma = resistor(s, "rppd", BANK_X, BANK_VDD - 15.68, 1, 15.4)
+        fa = resistor(s, "rppd", BANK_X + 2.0, BANK_VDD - 25.28, 0.5, 25)
+        ga = resistor(s, "rppd", BANK_X + 3.5, BANK_VDD - 25.28, 0.5, 25)
         s.hline("Metal2", BANK_VDD, 3.1, ga[1][0])
         s.via("Metal2", 3.1, BANK_VDD)
         for (ex, ey), ty in ((ma[0], GATE_TRACKS[n("MA")]), (fa[0], FIRST_TRACKS[n("FA")]),
                              (ga[0], SECOND_TRACKS[n("GA")])):
             s.drop(ex, ey, ty)
-            s.hline("Metal2", ty, ex, col(STAGE[0]))
+            s.hline("Metal2", ty, min(ex, GA_X) if ty == SECOND_TRACKS[n("GA")] else ex, col(STAGE[0]))
 
         # GA to the comparator
         s.via("Metal2", GA_X, SECOND_TRACKS[n("GA")])
@@ -516,16 +520,15 @@ def draw_gain(c):
     center.hline("Metal2", GRES_Y, col(174), col(176))
     center.via("Metal3", col(176), GRES_Y)
     center.hline("Metal4", GRES_Y, col(176), 165.0)
-    center.hline("Metal2", gate[1], ON_X, gate[0])
-    center.via("Metal2", ON_X, gate[1])
+    center.stack(gate[0], gate[1])
+    center.hline("Metal4", gate[1], ON_X, gate[0])
+    center.via("Metal3", ON_X, gate[1])
     fres = resistor(center, "rppd", 14.5, 83.0, 1, 22)
     center.drop(fres[1][0], fres[1][1], TAIL_RUN, "Metal4")
     gres = resistor(center, "rppd", 164.5, 84.0, 1, 26)
     center.drop(gres[0][0], gres[0][1], GRES_Y, "Metal4")
     for (ex, ey), spine in ((fres[0], 1.5), (gres[1], 178.5)):
-        center.via("Metal2", ex, ey)
-        center.via("Metal3", ex, ey)
-        center.vline("Metal3", ex, ey - 0.15, ey + 0.15)
+        center.stack(ex, ey)
         center.hline("Metal4", ey, spine, ex)
         center.via("Metal3", spine, ey)
 

@@ -160,6 +160,22 @@ def plate(s, x, y):
     s.rect("Metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
+def sense(s, x, y):
+    """The sense finger, one rfnmos finger of 2 um at (x, y). Returns the Metal2 spots of its source, drain, gate
+    (with a Metal3 landing) and guard ring."""
+    s.device("rfnmos", x, y, w="2u", l="0.13u", ng="1")
+    s.rect("Metal2", x + 1.19, y + 1.30, x + 3.09, y + 1.50)
+    s.rect("Metal2", x + 1.19, y + 1.82, x + 3.09, y + 2.02)
+    s.rect("Metal1", x + 1.7, y + 2.275, x + 1.99, y + 2.565)
+    s.cut("Via1", x + 1.845, y + 2.42)
+    s.rect("Metal2", x + 1.7, y + 2.275, x + 1.99, y + 2.82)
+    s.via("Metal2", x + 1.845, y + 2.7)
+    s.rect("Metal1", x - 0.34, y + 1.255, x + 0.3, y + 1.545)
+    s.cut("Via1", x - 0.195, y + 1.40)
+    s.rect("Metal2", x - 0.34, y + 1.255, x - 0.05, y + 1.80)
+    return (x + 2.9, y + 1.40), (x + 1.34, y + 1.92), (x + 1.845, y + 2.555), (x - 0.195, y + 1.40)
+
+
 def tie(s, kind, x, y):
     """A 1 um substrate or well tie with its lower left at (x, y); returns its Metal2 pad."""
     s.device(kind, x, y, w="1u", l="1u")
@@ -168,7 +184,7 @@ def tie(s, kind, x, y):
     return x + 0.5, y + 0.5
 
 
-def route(s, pads, tracks, layer="Metal2"):
+def to_tracks(s, pads, tracks, layer="Metal2"):
     """Drops every pad whose net has a track in tracks to it, and draws the tracks over their pads' span."""
     spans = {}
     for px, py, net in pads:
@@ -203,7 +219,7 @@ def draw_lo_drive(layout):
         pads, gate = mos(s, *args)
         strips += pads
         gates.append(gate)
-    route(s, strips, {"VSS": 0.3, "stack": 1.2, "D": 1.71, "gated": 2.22, "off": 2.22})
+    to_tracks(s, strips, {"VSS": 0.3, "stack": 1.2, "D": 1.71, "gated": 2.22, "off": 2.22})
 
     # p row, gates below, in one well
     strips = []
@@ -212,7 +228,7 @@ def draw_lo_drive(layout):
         pads, gate = mos(s, *args, flip=True)
         strips += pads
         gates.append(gate)
-    route(s, strips, {"VDD": 15.6, "gated": 14.2, "D": 14.2, "off": 14.71})
+    to_tracks(s, strips, {"VDD": 15.6, "gated": 14.2, "D": 14.2, "off": 14.71})
     s.rect("NWell", 0, 9.75, DRIVE_WIDTH, DRIVE_HEIGHT)
 
     # gates joined across the middle
@@ -307,24 +323,14 @@ def draw_front(c):
         s.drop(*pads[1][:2], tracks[n("platep")], "Metal4")
         s.drop(gx, gy, ENB_TOP)
 
-        # sense finger under its gate pin; its drain on a Metal4 track to the quad
-        x, y = 43.155, 172.0
-        s.device("rfnmos", x, y, w="2u", l="0.13u", ng="1")
-        s.rect("Metal2", x + 1.19, y + 1.30, x + 3.09, y + 1.50)
-        s.rect("Metal2", x + 1.19, y + 1.82, x + 3.09, y + 2.02)
-        s.rect("Metal1", x + 1.7, y + 2.275, x + 1.99, y + 2.565)
-        s.cut("Via1", x + 1.845, y + 2.42)
-        s.rect("Metal2", x + 1.7, y + 2.275, x + 1.99, y + 2.82)
-        s.via("Metal2", x + 1.845, y + 2.7)
-        s.rect("Metal3", 44.75, y + 2.555, 45.25, 180)
+        # sense finger under its gate pin, its drain on a Metal4 track to the quad
+        (sx, sy), (dx, dy), (gx, gy), (bx, by) = sense(s, 43.155, 172.0)
+        s.rect("Metal3", gx - 0.25, gy, gx + 0.25, 180)
         s.rect("Metal3", 44, 178.4, 46, 180)
-        s.drop(x + 2.9, y + 1.40, SP_Y)
-        s.drop(x + 1.34, y + 1.92, Y_TRACK, "Metal4")
-        s.rect("Metal1", x - 0.34, y + 1.255, x + 0.3, y + 1.545)
-        s.cut("Via1", x - 0.195, y + 1.40)
-        s.rect("Metal2", x - 0.34, y + 1.255, x - 0.05, y + 1.80)
-        s.drop(x - 0.195, y + 1.40, VSS_TOP)
-        s.hline("Metal4", Y_TRACK, x + 1.34, col(174))
+        s.drop(sx, sy, SP_Y)
+        s.drop(dx, dy, Y_TRACK, "Metal4")
+        s.drop(bx, by, VSS_TOP)
+        s.hline("Metal4", Y_TRACK, dx, col(174))
         s.via("Metal3", col(174), Y_TRACK)
         s.vline("Metal3", col(174), Y_TRACK, CROSS_Y[2 if s.mirrored else 1])
         s.via("Metal2", col(174), CROSS_Y[2 if s.mirrored else 1])

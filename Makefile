@@ -19,7 +19,7 @@ netlists:
 	$(PYTHON) benches/decks.py
 
 # the drawn core; GDS stays under build/
-layout: build/bistune.gds build/bistune_diff.gds
+layout: build/bistune.gds build/bistune_diff.gds build/detector_comparator.gds
 
 # The kit's PCell library writes each preprocessed device module to a fixed name in the temporary folder and
 # deletes it after loading, so two KLayout runs that start together (signoff builds faults side by side) can
@@ -30,26 +30,34 @@ build/bistune.gds: layout/bistune.py
 	mkdir -p build
 	$(KLAYOUT) -r layout/bistune.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-build/bistune_diff.gds: layout/bistune_diff.py layout/bistune.py
+build/bistune_diff.gds: layout/bistune_diff.py layout/resonance_detector.py layout/detector_comparator.py layout/bistune.py
 	mkdir -p build
 	$(KLAYOUT) -r layout/bistune_diff.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
-# the committed picture of the drawn core
-layout-png: build/bistune.gds
-	$(KLAYOUT) -r layout/snapshot.py -rd gds=$< -rd png=doc/layout.png; status=$$?; rm -rf $$tmp; exit $$status
+# the comparator drawn alone, for its own bench
+build/detector_comparator.gds: layout/detector_comparator.py layout/bistune.py
+	mkdir -p build
+	$(KLAYOUT) -r layout/detector_comparator.py -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+# the committed pictures of the drawn cores
+layout-png: build/bistune.gds build/bistune_diff.gds
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/bistune.gds -rd png=doc/layout.png; status=$$?; rm -rf $$tmp; exit $$status
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/bistune_diff.gds -rd png=doc/layout_diff.png; status=$$?; rm -rf $$tmp; exit $$status
 
 unit: packages
 	$(PYTHON) -m pytest -q
 
 # LU.b and the wide-line spacing rules, measured by the project's own script as well as by the kit's deck
-rules: build/bistune.gds
+rules: layout
 	$(PYTHON) layout/rules.py build/bistune.gds
+	$(PYTHON) layout/rules.py build/bistune_diff.gds --top bistune_diff
+	$(PYTHON) layout/rules.py build/detector_comparator.gds --top detector_comparator
 
-# the two configurations of the drawn core run one after the other, since both extract it, and beside them
-# the differential one: 2 and 8 cores, two more than the machine's 8 while the drawn core's group runs (its
-# spec group of bistune took 950 s in the CI run of commit f225096), so that the differential one, whose four
-# whole searches and nine decide runs are most of CI's CPU, has all 8 after that
-SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff:8
+# each drawn core's two configurations run one after the other, since both extract it: bistune's on 2 cores,
+# and beside them bistune_diff's on 8, two more than the machine's 8 while bistune's group runs (its spec
+# group took 950 s in the CI run of commit f225096), so that the differential one, whose four whole searches
+# and nine decide runs are most of CI's CPU, has all 8 after that
+SIGNOFF_GROUPS := bistune,bistune_core:2 bistune_diff_core,bistune_diff:8
 
 signoff: packages netlists layout
 	cat signoff/pending

@@ -1,7 +1,7 @@
 """Draws the amplifier of bistune_diff with the devices and wiring steps of layout/bistune.py.
 
 Run as KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bistune_diff.py -rd out=build/bistune_diff.gds
-(`make layout`), with -rd detector=GDS to place that file's resonance_detector in the slot. Units are um.
+(`make layout`), with the resonance detector of layout/resonance_detector.py in the slot. Units are um.
 Coordinates are drawn from the axis between the halves (x = 0) and the bottom of the detector slot (y = 0);
 the finished cell is then moved so that its lower left is the origin. One half (amp_half, P) is drawn left of
 the axis and placed a second time mirrored for N, so that G, S and D of the two halves are mirror images.
@@ -14,6 +14,8 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(globals().get("__file__", "layout/bistune_diff.py"))))
 import bistune  # noqa: E402
+from detector_comparator import draw_detector_comparator  # noqa: E402
+from resonance_detector import draw_resonance_detector  # noqa: E402
 from bistune import (  # noqa: E402
     G_Y, GUARD_HI, GUARD_LO, HD, HS, HX, LEFT, PY, RAIL_LO, S_Y, STRIP, Canvas, between, carry, rfnmos, tap, vias,
 )
@@ -367,21 +369,12 @@ def draw_bistune_diff(layout, detector=None):
     return top
 
 
-def read_detector(layout, path):
-    """Copies the cell resonance_detector of another GDS into this layout, under names of its own."""
-    source = pya.Layout()
-    source.read(path)
-    cell = layout.create_cell("resonance_detector")
-    cell.copy_tree(source.cell("resonance_detector"))
-    return cell
-
-
 if __name__ == "__main__":
     ly = pya.Layout()
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
-    gds = globals().get("detector")
-    draw_bistune_diff(ly, read_detector(ly, gds) if gds else None)
+    detector = draw_resonance_detector(ly, draw_detector_comparator(ly))
+    draw_bistune_diff(ly, detector)
     path = globals().get("out", "build/bistune_diff.gds")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     ly.write(path)

@@ -540,17 +540,16 @@ def draw_gain(c):
 
 
 # control logic: EN, CHOP and switch a on the left, EQB, STROBE and switch b on the right, stage k on columns
-# LOGIC + 3k with its n and p device on one gate column. Note that chop and CHOP are one net in the schematic,
-# and so are eqb and EQB, so the second inverters drive their own input pins.
-LEFT_LOGIC = [("enb", "EN", 0.5, 1), ("on", "enb", 1, 2), ("chopb", "CHOP", 0.5, 1), ("CHOP", "chopb", 0.5, 1),
-              ("nora", "CHOP", 1, 2), ("nora", "enb", 1, 2), ("swab", "nora", 1, 2), ("swa", "swab", 4, 8)]
-RIGHT_LOGIC = [("eq", "EQB", 0.5, 1), ("EQB", "eq", 0.5, 1), ("strobeb", "STROBE", 0.5, 1),
+# LOGIC + 3k with its n and p device on one gate column
+LEFT_LOGIC = [("enb", "EN", 0.5, 1), ("on", "enb", 1, 2), ("chopb", "CHOP", 0.5, 1), ("chopd", "chopb", 0.5, 1),
+              ("nora", "chopd", 1, 2), ("nora", "enb", 1, 2), ("swab", "nora", 1, 2), ("swa", "swab", 4, 8)]
+RIGHT_LOGIC = [("eq", "EQB", 0.5, 1), ("eqbd", "eq", 0.5, 1), ("strobeb", "STROBE", 0.5, 1),
                ("fire", "strobeb", 1, 2), ("norb", "chopb", 1, 2), ("norb", "enb", 1, 2), ("swbb", "norb", 1, 2),
                ("swb", "swbb", 4, 8)]
-SERIES = {("nora", "CHOP"): ("nora1", "VDD"), ("nora", "enb"): ("nora", "nora1"),
+SERIES = {("nora", "chopd"): ("nora1", "VDD"), ("nora", "enb"): ("nora", "nora1"),
           ("norb", "chopb"): ("norb1", "VDD"), ("norb", "enb"): ("norb", "norb1")}  # the nor's p drain, source
 MIDDLE = [19.4, 19.91, 20.42, 20.93]
-LEFT_MIDDLE = {"enb": 0, "EN": 1, "chopb": 1, "nora": 1, "swab": 1, "CHOP": 2}
+LEFT_MIDDLE = {"enb": 0, "EN": 1, "chopb": 1, "nora": 1, "swab": 1, "CHOP": 2, "chopd": 2}
 RIGHT_MIDDLE = {"chopb": 0, "EQB": 1, "eq": 0, "strobeb": 1, "norb": 1, "swbb": 1, "STROBE": 2, "enb": 3}
 N_ROW, P_ROW, LOW_TRACK, HIGH_TRACK = 16.0, 22.1, 15.2, 24.9
 # one Metal4 row a net under the comparator, with a via wherever a column meets it
@@ -559,7 +558,7 @@ JOGS = [("LOIP", 0, (LOIP_X, 55)), ("DEC", 0, (90, 110)), ("LOIN", 0, (125, WIDT
         ("LOQN", 1, (LOQN_X, 65)), ("LOQP", 1, (115, WIDTH - LOQN_X)),
         ("EN", 2, (col(LOGIC - 2), 80)), ("STROBE", 2, (100, WIDTH - col(LOGIC - 3))),
         ("CHOP", 3, (col(LOGIC - 3), 85)), ("EQB", 3, (95, WIDTH - col(LOGIC - 2))),
-        ("EQB", 4, (70, WIDTH - col(LOGIC + 5))), ("fire", 5, (80, WIDTH - col(LOGIC + 11))),
+        ("eqbd", 4, (70, WIDTH - col(LOGIC + 5))), ("fire", 5, (80, WIDTH - col(LOGIC + 11))),
         ("enb", 6, (col(LOGIC + 2), col(LOGIC + 29), 90, WIDTH - col(LOGIC + 29))),
         ("chopb", 7, (col(LOGIC + 8), WIDTH - col(LOGIC + 28))), ("on", 8, (col(LOGIC + 5), ON_X, WIDTH - ON_X))]
 

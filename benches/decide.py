@@ -14,7 +14,7 @@ import shutil
 import time
 from pathlib import Path
 
-from rfbench import BenchError, balanced_source, deck, environment, guarded, pick_differential, run_retried, value
+from rfbench import BenchError, balanced_source, deck, environment, guarded, inside, pick_differential, run_retried, value
 
 LO = 2.44e9
 LO_EDGE = 30e-12
@@ -30,7 +30,8 @@ READ_AFTER = 3e-9
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # the comparator's input pins; its cds capacitors store their level at the end of the hold, so a margin is
 # the change between the hold's end and the strobe
-COMPARATOR = ("v(xdut.xdetector.ga)", "v(xdut.xdetector.gb)")
+COMPARATOR = ("xdetector.ga", "xdetector.gb")
+MIXER = ("xdetector.ma", "xdetector.mb")
 
 # transients of this core that stop at their first steps run again without klu, then with shorter steps
 RETRIES = (
@@ -216,12 +217,13 @@ def body(env, low, high, quadrature_deg, cycles=6):
     )
 
 
-def control(low, high, single=False):
+def control(env, low, high, single=False):
     decisions = (("low", 2),) if single else (("low", 2), ("high", 4))
     stop = falling(decisions[-1][1]) + READ_AFTER
+    ga, gb, ma, mb = (f"v({inside(env, node)})" for node in COMPARATOR + MIXER)
     # only the vectors read below are kept, which saves memory and some CPU over the run's 20 000 steps
-    saved = [*COMPARATOR, "v(xdut.xdetector.ma)", "v(xdut.xdetector.mb)", "v(dec)", "i(vsup)"]
-    lines = ["save " + " ".join(saved), f"tran 5p {stop:.6g} 0 10p", f"let difference = {COMPARATOR[0]} - {COMPARATOR[1]}"]
+    saved = [ga, gb, ma, mb, "v(dec)", "i(vsup)"]
+    lines = ["save " + " ".join(saved), f"tran 5p {stop:.6g} 0 10p", f"let difference = {ga} - {gb}"]
     for name, cycle in decisions:
         lines += [
             f"meas tran held_{name} find difference at={rising(cycle):.6g}",
@@ -236,8 +238,8 @@ def control(low, high, single=False):
         *([] if single else ["let input_high_mv = input_high * 1e3"]),
         "let idd_ma = (idd_off - idd_avg) * 1e3",
         "print input_low_mv dec_low idd_ma" if single else "print input_low_mv input_high_mv dec_low dec_high idd_ma",
-        "let mixer = v(xdut.xdetector.ma) - v(xdut.xdetector.mb)",
-        "let gain = v(xdut.xdetector.ga) - v(xdut.xdetector.gb)",
+        f"let mixer = {ma} - {mb}",
+        f"let gain = {ga} - {gb}",
         "linearize difference mixer gain",
         "wrdata decide_wave difference mixer gain",
     ]
@@ -252,7 +254,7 @@ def decide(env, low, high, quadrature_deg=0.0, single=False):
         env,
         low,
         body(env, low, high, quadrature_deg, cycles=3 if single else 6),
-        control(low, high, single),
+        control(env, low, high, single),
         board="board_diff.spice",
         static_pins=False,
     )

@@ -34,6 +34,14 @@ def environment():
         raise BenchError(f"{missing} is not set: run under signoff") from None
 
 
+def inside(env, path):
+    """A node inside the dut, named as in the schematic ("xdetector.ga"): a netlist that signoff extracted is
+    flat, with x1/n written x1_n."""
+    with open(env["netlist"]) as netlist:
+        extracted = any("extracted by Magic" in next(netlist, "") for _ in range(3))
+    return "xdut." + (path.replace(".", "_") if extracted else path)
+
+
 def source_dtemp(env):
     """The dtemp that holds a source resistor at 290 K (16.85 C) while the circuit sits at the corner."""
     return f"{16.85 - env['temp']:g}"

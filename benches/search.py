@@ -8,7 +8,7 @@ import time
 import numpy as np
 from decide import CLK, CLK_EDGE, DUTY, FIRST_EDGE, READ_AFTER, STANDARD_CELLS, clock_source, falling, lo_sources, rising
 from func_post import tone_gain
-from rfbench import ROOT, BenchError, balanced_source, deck, environment, guarded, pick_differential, run_retried, value
+from rfbench import ROOT, BenchError, balanced_source, deck, environment, guarded, inside, pick_differential, run_retried, value
 
 from model import trim
 
@@ -37,8 +37,8 @@ BRIDGE_IN_DELAY = 10e-12
 LOGIC_DELAY = 150e-12
 LOGIC_EDGE = 50e-12
 # the comparator's input pins, read as the change from the hold's end to the strobe
-COMPARATOR = ("v(xdut.xdetector.ga)", "v(xdut.xdetector.gb)")
-SAVED = ("v(outp)", "v(outn)", "v(emf)", "v(rst_n)", "v(en)", "v(done)", "v(dec)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "i(vsup)") + COMPARATOR
+COMPARATOR = ("xdetector.ga", "xdetector.gb")
+SAVED = ("v(outp)", "v(outn)", "v(emf)", "v(rst_n)", "v(en)", "v(done)", "v(dec)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "i(vsup)")
 LOGIC = "trim_search_cosim"
 END_READ = 1e-9
 SOURCES = (ROOT / "benches" / "trim_search_cosim.sv", ROOT / "rtl" / "trim_search.sv")
@@ -122,7 +122,7 @@ def body(env, tpin, schedule):
             "rreset rst_src rst_n 50",
             *pins(tpin),
             *logic(env),
-            f".save {' '.join(SAVED)}",
+            f".save {' '.join(SAVED + comparator(env))}",
             "* ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices; 7 keeps the truncation control",
             "* of the decide bench, whose decisions it moved by at most 3.5 mV at tt at 1.5 times less CPU",
             ".option xtrtol=7",
@@ -131,10 +131,15 @@ def body(env, tpin, schedule):
     )
 
 
+def comparator(env):
+    return tuple(f"v({inside(env, node)})" for node in COMPARATOR)
+
+
 def control(env, schedule):
     threshold = env["vdd"] / 2
     stop = schedule["stop"]
-    lines = [TRAN.format(stop=stop), f"let difference = {COMPARATOR[0]} - {COMPARATOR[1]}"]
+    ga, gb = comparator(env)
+    lines = [TRAN.format(stop=stop), f"let difference = {ga} - {gb}"]
     lines += [
         f"meas tran release_s when v(rst_n)={threshold:g} rise=1",
         # DONE follows the supply while MODE's buffer still reads low in the ramp, so only rises after the

@@ -30,6 +30,8 @@ VSS_TRUNK, VDD_TRUNK = (145.5, 147.5), (148.0, 153.0)  # Metal3 and TopMetal1 up
 ARM = (SLOT + 74.0, SLOT + 78.0)  # TopMetal1 VDD from the trunks to Rq and the VCAS branch
 VCAS_Y = SLOT + 82.6  # bottom of the VCAS decap row
 SHEET_TOP = SLOT + 144.0  # top of the VSS Metal5 sheet under the VCAS decaps; dmid starts 0.8 above
+DECAP_SIDE, DECAP_PITCH = 70.0, 73.2  # the supply decap's 4 x 4 MIMs
+DECAP_TOP = SHEET_TOP + 2.0 + 3 * DECAP_PITCH + DECAP_SIDE  # top of its last row
 T_LINE = [SLOT + 0.5 + k * 1.0 for k in range(4)]  # Metal4 code lines under the cores, T0 lowest
 CLUSTER = (31.35, SLOT + 24.0)  # origin of the VCAS branch and clamp (bistune's x 170 is its M4)
 DETECTOR_PINS = [("LOIP", 55), ("LOQN", 65), ("EN", 80), ("CHOP", 85), ("DEC", 90), ("EQB", 95),
@@ -170,7 +172,7 @@ def draw_half(layout, bank, core, edges):
     c.rect("Metal3", -VSS_TRUNK[1], 0.5, -VSS_TRUNK[0], VCAS_Y + 30.0)
     c.via("Metal2", "Metal3", -sum(VSS_TRUNK) / 2, 1.5, 2, 3)
     c.via("Metal3", "Metal5", -sum(VSS_TRUNK) / 2, VCAS_Y + 28.0, 2, 4)
-    c.rect("TopMetal1", -VDD_TRUNK[1], VDD_RAIL[0], -VDD_TRUNK[0], SLOT + 270.0)
+    c.rect("TopMetal1", -VDD_TRUNK[1], VDD_RAIL[0], -VDD_TRUNK[0], DECAP_TOP - DECAP_SIDE / 2 + 8.0)
     c.via("Metal2", "TopMetal1", -sum(VDD_TRUNK) / 2, 5.5, 6, 3)
     c.rect("TopMetal1", -EDGE, ARM[0], CX + 6.7, ARM[1])
     return cell
@@ -296,25 +298,27 @@ def draw_bias(c, edges):
 
 
 def draw_supply_decap(c):
-    """Damped supply decap: 8 cmim of 58 x 58 (40 pF) over one dmid sheet, and a 48 x 1 um rppd to the VSS sheet."""
-    pitch, x0, y0 = 61.2, -120.8, SHEET_TOP + 2.0
-    for row in range(2):
+    """Damped supply decap: 16 cmim of 70 x 70 (118 pF) over one dmid sheet, and an 80 x 1 um rppd to the VSS sheet."""
+    side, pitch, x0, y0 = DECAP_SIDE, DECAP_PITCH, -144.8, SHEET_TOP + 2.0
+    inset = 0.45  # the PCell's top plate stops 0.35 um inside a 70 um MIM
+    for row in range(4):
         for col in range(4):
-            c.device("cmim", x0 + col * pitch, y0 + row * pitch, w="58u", l="58u")
-    c.rect("Metal5", x0 - 0.6, SHEET_TOP + 0.8, x0 + 3 * pitch + 58.6, y0 + pitch + 58.6)
-    for row in range(2):
-        yc = y0 + 29.0 + row * pitch
+            c.device("cmim", x0 + col * pitch, y0 + row * pitch, w=f"{side}u", l=f"{side}u")
+    c.rect("Metal5", x0 - 0.6, SHEET_TOP + 0.8, x0 + 3 * pitch + side + 0.6, y0 + 3 * pitch + side + 0.6)
+    for row in range(4):
+        yc = y0 + side / 2 + row * pitch
         for col in range(3):
-            c.rect("TopMetal1", x0 + col * pitch + 57.9, yc - 8.0, x0 + (col + 1) * pitch + 0.1, yc + 8.0)
-        c.rect("TopMetal1", -EDGE, yc - 8.0, x0 + 0.1, yc + 8.0)
-        c.rect("TopMetal1", x0 + 3 * pitch + 57.9, yc - 8.0, EDGE, yc + 8.0)
-    for col in range(4):
-        xc = x0 + col * pitch + 29.0
-        c.rect("TopMetal1", xc - 8.0, y0 + 57.9, xc + 8.0, y0 + pitch + 0.1)
-    c.device("rppd", -24.0, SHEET_TOP - 0.1, w="48u", l="1u", b="0")
-    for k in range(3):
-        c.via("Metal1", "Metal5", -16.0 + 16.0 * k, SHEET_TOP - 0.38, columns=30, rows=1)
-        c.via("Metal1", "Metal5", -16.0 + 16.0 * k, SHEET_TOP + 1.18, columns=30, rows=1)
+            c.rect("TopMetal1", x0 + col * pitch + side - inset, yc - 8.0, x0 + (col + 1) * pitch + inset, yc + 8.0)
+        c.rect("TopMetal1", -EDGE, yc - 8.0, x0 + inset, yc + 8.0)
+        c.rect("TopMetal1", x0 + 3 * pitch + side - inset, yc - 8.0, EDGE, yc + 8.0)
+    for row in range(3):
+        for col in range(4):
+            xc = x0 + col * pitch + side / 2
+            c.rect("TopMetal1", xc - 8.0, y0 + row * pitch + side - inset, xc + 8.0, y0 + (row + 1) * pitch + inset)
+    c.device("rppd", -40.0, SHEET_TOP - 0.1, w="80u", l="1u", b="0")
+    for k in range(5):
+        c.via("Metal1", "Metal5", -32.0 + 16.0 * k, SHEET_TOP - 0.38, columns=30, rows=1)
+        c.via("Metal1", "Metal5", -32.0 + 16.0 * k, SHEET_TOP + 1.18, columns=30, rows=1)
 
 
 # the cell

@@ -20,14 +20,24 @@ xcdcn GN RFINN cap_cmim w=47u l=47u
 xrqp OUTP VDD VSS rppd w=4.7u l=1u b=0
 xrqn OUTN VDD VSS rppd w=4.7u l=1u b=0
 
-* supply decap, damped as in bistune: the common mode still crosses the supply and ground bond wires
-xcdec0 VDD dmid cap_cmim w=58u l=58u ; 5 pF each, top plate on VDD
-xcdec1 VDD dmid cap_cmim w=58u l=58u
-xcdec2 VDD dmid cap_cmim w=58u l=58u
-xcdec3 VDD dmid cap_cmim w=58u l=58u
-xcdec4 VDD dmid cap_cmim w=58u l=58u
-xcdec5 VDD dmid cap_cmim w=58u l=58u
-xcdec6 VDD dmid cap_cmim w=58u l=58u
-xcdec7 VDD dmid cap_cmim w=58u l=58u
-xrdec dmid VSS VSS rppd w=48u l=1u b=0 ; about 7 ohm
+* supply decap, damped as in bistune but three times larger: the common mode still crosses the supply and
+* ground bond wires, and drawn, the gates' and pads' capacitance to the die's ground took mu of the common
+* mode to 0.74 at 0.63 GHz with 40 pF and 7 ohm
+xcdec0 VDD dmid cap_cmim w=70u l=70u ; 7.35 pF each, top plate on VDD
+xcdec1 VDD dmid cap_cmim w=70u l=70u
+xcdec2 VDD dmid cap_cmim w=70u l=70u
+xcdec3 VDD dmid cap_cmim w=70u l=70u
+xcdec4 VDD dmid cap_cmim w=70u l=70u
+xcdec5 VDD dmid cap_cmim w=70u l=70u
+xcdec6 VDD dmid cap_cmim w=70u l=70u
+xcdec7 VDD dmid cap_cmim w=70u l=70u
+xcdec8 VDD dmid cap_cmim w=70u l=70u
+xcdec9 VDD dmid cap_cmim w=70u l=70u
+xcdec10 VDD dmid cap_cmim w=70u l=70u
+xcdec11 VDD dmid cap_cmim w=70u l=70u
+xcdec12 VDD dmid cap_cmim w=70u l=70u
+xcdec13 VDD dmid cap_cmim w=70u l=70u
+xcdec14 VDD dmid cap_cmim w=70u l=70u
+xcdec15 VDD dmid cap_cmim w=70u l=70u
+xrdec dmid VSS VSS rppd w=80u l=1u b=0 ; about 4.2 ohm, sqrt(2 nH / 118 pF)
 .ends bistune_diff

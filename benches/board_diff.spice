@@ -5,9 +5,9 @@
 * (pins_diff.spice for static pins)
 
 .param w0='2*3.14159265*2.44e9'
-* lg and ls centre the match on code 7 at tt with 50 ohm a side; the differential mode sees each source
-* wire as ls (1 - kls), 0.75 nH
-.param lg=12.45n ls=1.07n ld=10n lbond=1n kls=0.3
+* lg and ls centre the match on the extracted core, code 8 at tt with 50 ohm a side; the differential mode
+* sees each source wire as ls (1 - kls), 0.95 nH
+.param lg=11.55n ls=1.35n ld=10n lbond=1n kls=0.3
 
 xdut rfinp rfinn srcp srcn outp outn vdd_die vss_die iref t0 t1 t2 t3 loip loin loqp loqn en chop eqb strobe dec
 + bistune_diff

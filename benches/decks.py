@@ -1,5 +1,5 @@
-"""Types out the code-loop decks, stab.sp and trim.sp and their differential twins stab_diff.sp and
-trim_diff.sp: the same S-parameter set-up, one block a code."""
+"""Types out the code-loop decks stab.sp and trim.sp of bistune, one block a code; the blocks and the ports of
+their differential twins, the command benches stab_diff.py and trim_diff.py, are kept here beside them."""
 
 from pathlib import Path
 
@@ -28,14 +28,6 @@ vport4 port4 vss_die dc 0 ac 1 portnum 4 z0 50
 cblock3 port3 outp 1u
 cblock4 port4 outn 1u
 """
-
-SETUP_DIFF = f""".include board_diff.spice
-.include pins_diff.spice
-.param code=0
-vsup vdd 0 {{vdd}}
-iiref vdd_die iref 200u
-
-{DIFF_PORTS}"""
 
 S_VECTORS = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
 WRDATA = "set wr_singlescale\nset wr_vecnames"
@@ -92,16 +84,5 @@ if __name__ == "__main__":
             "bistune trim steps: the S11 minimum of every code on a 0.5 MHz grid",
             "* a coarse sweep finds the dip, then 25 points at 0.5 MHz span it",
             trim,
-        )
-    )
-    (here / "stab_diff.sp").write_text(
-        deck("bistune_diff stability: the 4-port over 0.1 to 10 GHz at every trim code", WRDATA, stab_diff, SETUP_DIFF)
-    )
-    (here / "trim_diff.sp").write_text(
-        deck(
-            "bistune_diff trim steps: the Sdd11 minimum of every code on a 0.5 MHz grid",
-            WRDATA + "\n* a coarse sweep finds the dip of |Sdd11|, then 25 points at 0.5 MHz span it",
-            trim_diff,
-            SETUP_DIFF,
         )
     )

@@ -71,6 +71,34 @@ def balanced_source(env, drive="dc 0 ac 1", reference="0"):
     )
 
 
+def tied_netlist(env):
+    """The dut's netlist, written into the bench's folder; an extracted one gets 1 Tohm from each of its nets
+    to VSS. Magic leaves 53 nets over the bent poly resistors' bodies that reach no device, and with them the
+    operating points of the extracted bistune_diff at ss_cold failed at some codes: tying those nets alone
+    still left code 11 failing in a sweep, and ngspice's rshunt, which also shunts every model's internal
+    nodes, made the sweeps ten times slower."""
+    path = env["dir"] / "cells_tied.spice"
+    text = Path(env["netlist"]).read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    if not any("extracted by Magic" in line for line in lines[:3]):
+        path.write_text(text)
+        return path
+    out, nets = [], set()
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            nets = set(words[2:])
+        elif words and words[0].lower().startswith(".ends") and "VSS" in nets:
+            out += [f"rtie{k} {net} VSS 1e12" for k, net in enumerate(sorted(nets - {"VSS", "0"}))]
+        elif words and words[0][0] in "cC":
+            nets.update(words[1:3])
+        elif words and words[0][0] in "xX":
+            nets.update([word for word in words[1:] if "=" not in word][:-1])
+        out.append(line)
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
 def deck(title, env, code, body, control, ramp=None, board="board.spice", static_pins=True):
     """The dut on its board at one trim code, then the bench's own sources and analyses.
 
@@ -81,7 +109,7 @@ def deck(title, env, code, body, control, ramp=None, board="board.spice", static
         [
             title,
             f".include {env['header']}",
-            f".include {env['netlist']}",
+            f".include {tied_netlist(env)}",
             f".include {ROOT / 'benches' / board}",
             *([f".include {ROOT / 'benches' / 'pins_diff.spice'}"] if board == "board_diff.spice" and static_pins else []),
             f".param code={code}",

@@ -501,3 +501,62 @@ ngspice 45 that call ended the process with a segmentation fault: the first `sea
 f1adfff) failed after its sweep, and the five samples started beside it were stopped. Fix: the call is gone,
 and the runner refuses to start where a `.spiceinit` in the working folder or the user's home would be read
 (commit d9a7360).
+
+## Bistune-D drawn (extracted)
+
+**Extraction moved every corner's pick to code 0.** On the first extraction of the drawn core (a first
+drawing of the detector in its slot), with Lg 12.45 and Ls 1.07 nH, `rf_diff` picked code 0 at all four
+locked corners: the Sdd11 minimum of code 7 lay at 2330 MHz at tt, about seven codes below the band. The
+real part of the differential input at the picked codes was 72 to 83 ohm against 100. Lg 11.3 nH put tt on
+code 7 with Sdd11 at -14.9 dB at ss_hot (code 9); Ls 1.35 nH brought the real part to 87 to 100 ohm, and
+Lg 11.55 nH re-centred the codes (`signoff sim signoff/bistune_diff.toml rf_diff --corner X`, extracted).
+Larger Ls raised the codes, since the bank's share of the gate-source capacitance then matters less.
+
+**Drawn, the common mode had mu 0.74 at 0.63 GHz (code 0, tt, extracted).** The schematic's common mode
+held 1.33 at 0.53 GHz. A what-if on the extracted netlist found the cause: without the wiring capacitance
+to VSS mu rose to 1.45, without only the gates' (43.6 fF each) to 1.07, without only the pads' side of Cdc
+(RFINP and RFINN, 23.7 fF each) to 0.92. The die's ground moves on its bond wire with the common-mode
+current that returns through the supply decap, and these capacitances bring that movement to the gates.
+With Lg 12.45 and Ls 1.07 nH mu was 0.51. Damping alone could not hold it: 14 ohm in place of 7 gave 0.71,
+3.5 ohm 0.59. Fix: the supply decap is three times larger, 16 MIMs of 70 um (118 pF) with 4.2 ohm (near
+sqrt(2 nH / 118 pF)): `stab_diff` at tt reads 1.22 at 0.47 GHz, and the what-if at the other three corners
+1.25 to 1.26.
+
+**The comparator, drawn, decided against +8 mV.** Its first drawing put the a and b nets of each pair on
+tracks with different neighbours: on the extracted cell the 30 samples at tt lay at +6.5 to +9.5 mV, about
+one code's signal at ss_hot, though the row, which judges only sigma, passed (0.86 mV). The largest
+one-sided couplings were latb to PB (6.41 fF against 0.55 fF for lata to PA) and ctail to sideb (6.66
+against 2.37 fF). Fix: both pairs common-centroid about their tails, a pair whose tracks meet swapped at the
+axis on a Metal3 and Metal4 staircase, VSS shielding the lowest mirrored channel, strobe and on on the track
+next to their row: nominal -0.12 mV at tt, 30 samples mean -0.40 mV and sigma 0.587 mV (`signoff sim
+... comparator --corner tt`, extracted cell).
+
+**Spice read the detector's buffered CHOP and EQB as the ports themselves.** The second inverters of CHOP
+and EQB in `resonance_detector` drove nets named chop and eqb, which spice, blind to case, joins to the ports
+CHOP and EQB: each pair of inverters latched its own input, the NOR of switch a took CHOP straight from the
+pin and the comparator took EQB from it, and the logic's drivers overpowered the inverters at every edge.
+Drawing the detector from the netlist found it. Fix: the nets are chopd and eqbd. The decisions on the
+schematic were taken with the loop in place and are not retaken.
+
+**The operating point at ss_cold failed on nets that reach no device.** Magic leaves 53 nets over the bent
+poly resistors' bodies, joined to the rest by capacitance alone, and signoff ties each to ground through
+1e15 ohm. With them `rf_diff` at ss_cold spent minutes on codes 7 and 9, whose operating points failed
+gmin stepping, source stepping and the transient start. ngspice's rshunt of 1 Tohm made them converge but
+slowed every sweep tenfold (two codes at tt took 126 s against 12 s), since it also shunts the models'
+internal nodes; 1 Tohm on the 53 nets alone left code 11 failing after code 10 in a sweep. Fix: the command
+benches include the extracted netlist with 1 Tohm from each of its 216 nets to VSS (`benches/rfbench.py`,
+tied_netlist), and `stab_diff` and `trim_diff` became command benches for it; `rf_diff` at ss_cold then swept
+every code in 6 to 13 s.
+
+**The decide bench could not find the comparator's nodes.** It probed v(xdut.xdetector.ga), which the flat
+extracted netlist calls xdut.xdetector_ga, and its first run at tt failed after the sweep. Fix: the
+benches name nodes inside the dut through rfbench.inside.
+
+**The kit's 2.2 um MIM has a TopMetal1 plate narrower than TM1.a.** The cmim PCell draws a 1.26 um plate at
+that size against the rule's 1.64 um (kit's DRC deck). The trim units' top plates are widened by the G strips
+over them; the dummies' plates, which no strip covers, are widened in `layout/bistune_diff.py`.
+
+**The first 70 um decap MIMs were drawn open.** The straps that join the top plates were placed as for the
+58 um MIM, whose TopMetal1 plate reaches 0.02 um from its edge; at 70 um the kit's plate stops 0.35 um in,
+so every strap ended 0.25 um short of its plates (LVS: 15 unmatched top plates) and left a notch (TM1.b).
+Fix: the straps start 0.45 um inside each MIM.

@@ -337,7 +337,7 @@ def draw_front(c):
 
         # injection mims on one bottom plate, fed from FEED
         mim(s, DIP_TAP, GAP_Y + 3.0, 8.95, "below")
-        mim(s, DQN_TAP, GAP_Y + 3.0, 3.435, "below")
+        mim(s, DQN_TAP, GAP_Y + 3.0, 4.8, "below")
         s.rect("Metal5", DQN_TAP + 2.4, GAP_Y + 3.0, DIP_TAP - 1.0, GAP_Y + 4.0)
         s.rect("Metal5", DIP_TAP + 7.0, GAP_Y + 11.0, FEED + 0.45, GAP_Y + 13.75)
         plate(s, FEED, GAP_Y + 13.4)

@@ -27,12 +27,12 @@ xdriveqn LOQN on dqn VDD VSS lo_drive
 
 * injection: lo i and a share of inverted lo q summed on each plate; the ratio sets the test signal's phase
 xcinjectip dip platep cap_cmim w=8.95u l=8.95u ; 120 fF into the source, in series with the loop
-xcinjectqn dqn platep cap_cmim w=3.435u l=3.435u ; 17.7 fF, about 2.3 fF a code of balance
+xcinjectqn dqn platep cap_cmim w=4.8u l=4.8u ; 34.6 fF, set on the extracted core with Ls 1.35 nH, about 3 fF a code of balance at tt
 xcinjectin din platen cap_cmim w=8.95u l=8.95u
-xcinjectqp dqp platen cap_cmim w=3.435u l=3.435u
+xcinjectqp dqp platen cap_cmim w=4.8u l=4.8u
 
 * lo q's drives get lo i's load, so that the four edges move alike over the corners
-xloadqp dqp VSS cap_cmim w=8.25u l=8.25u ; 102 fF, with the 17.7 fF beside it
+xloadqp dqp VSS cap_cmim w=8.25u l=8.25u ; 102 fF, set beside a 17.7 fF share; with 34.6 fF the q drive carries 17 fF more than i
 xloadqn dqn VSS cap_cmim w=8.25u l=8.25u
 xgateqp1 VSS dqp VSS VSS sg13_lv_nmos w=2u l=0.13u
 xgateqp2 VSS dqp VSS VSS sg13_lv_nmos w=2u l=0.13u

@@ -35,17 +35,18 @@ Bistune-D:
 
 ```
  100 ohm balanced source (the balun is the board's)
-  P: --[Lg 12.45 nH, Q 30]-- RFINP --||Cdc 3.3 pF-- GP --+-- lna_half (52 x 2 um) -- OUTP --[Ld 10 nH]-- VDD, Rq 70 ohm, 100 fF
+  P: --[Lg 11.55 nH, Q 30]-- RFINP --||Cdc 3.3 pF-- GP --+-- lna_half (52 x 2 um) -- OUTP --[Ld 10 nH]-- VDD, Rq 70 ohm, 100 fF
                                                          +-- trim_bank_diff (GP to SP, 7.6 fF units)
-  N: --[Lg 12.45 nH, Q 30]-- RFINN --||Cdc 3.3 pF-- GN --+-- lna_half (52 x 2 um) -- OUTN --[Ld 10 nH]-- VDD, Rq 70 ohm, 100 fF
+  N: --[Lg 11.55 nH, Q 30]-- RFINN --||Cdc 3.3 pF-- GN --+-- lna_half (52 x 2 um) -- OUTN --[Ld 10 nH]-- VDD, Rq 70 ohm, 100 fF
                                                          +-- trim_bank_diff (GN to SN, 7.6 fF units)
-     SRCP --[Ls 1.07 nH]-- board ground, SRCN --[Ls 1.07 nH]-- board ground (side by side, k 0.3)
+     SRCP --[Ls 1.35 nH]-- board ground, SRCN --[Ls 1.35 nH]-- board ground (side by side, k 0.3)
      lna_bias_diff: one replica 1:26, one Rb 62 kohm to each gate, VCAS shared with 16 pF
-     VDD --||40 pF--[7 ohm]-- VSS (damped supply decap), T3..T0 to both banks
-     resonance_detector (no current with EN low), for the start-up search:
-       radio's LO I --[chop by CHOP]--||80 fF-- SP (inverted: SN), inverted LO Q --[chop]--||7.2 fF-- SP (SN)
-       GP-SP, GN-SN -- sense finger each -- quad driven by LO I -- 4 kohm, 0.5 pF -- two gain stages
-       --||0.3 pF (held by EQB)-- StrongARM comparator on STROBE -- latch -- DEC
+     VDD --||118 pF--[4.2 ohm]-- VSS (damped supply decap), T3..T0 to both banks
+     resonance_detector (nothing switches with EN low), for the start-up search:
+       LO I and inverted LO Q drive nodes (lo_drive, gated by EN) --||120 fF and 34.6 fF-- plate,
+       plate --[40 um switch, a or b by CHOP]-- SP or SN; the same LO I nodes --||40 fF-- quad gates
+       GP-SP, GN-SN -- sense finger each -- quad -- 4 kohm, 0.5 pF -- two gain stages
+       --||0.15 pF (held by EQB)-- auto-zeroed preamplifier, StrongARM comparator on STROBE -- latch -- DEC
      trim_search (rtl/trim_search.sv): CLK, RST_N, MODE, TPIN3..0, DEC -> T3..T0, EN, CHOP, EQB, STROBE, DONE
 ```
 

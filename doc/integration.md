@@ -40,13 +40,13 @@ The board of Bistune-D (`benches/board_diff.spice`) differs from the single-ende
 
 | part | value |
 |---|---|
-| Lg | 12.45 nH, Q 30, one per side |
-| Ls | 1.07 nH, Q 20, one bond wire per side, the two side by side (coupling 0.3), so the differential mode sees 0.75 nH |
+| Lg | 11.55 nH, Q 30, one per side |
+| Ls | 1.35 nH, Q 20, one bond wire per side, the two side by side (coupling 0.3), so the differential mode sees 0.95 nH |
 | Ld | 10 nH, Q 8, one per side |
 | package | one 1 nH bond wire each on VDD and VSS |
 | mixer input | 100 fF from each of OUTP and OUTN to the die's VSS |
 | search pins | LOIP, LOIN, LOQP and LOQN from the radio's quadrature LO, behind 50 ohm; EN, CHOP, EQB and STROBE from the search logic; DEC into the logic (5 fF); held low by `benches/pins_diff.spice` for static trim pins |
 
-Lg and Ls centre the match on code 7 at tt. With the first-cut unit, Ls held the real part of the input at
-45.3 to 54.4 ohm a side over the four corners at their picked codes (`doc/failures.md`, "Differential
-variant"). The blocks of Bistune-D are listed in `doc/differential.md`.
+Lg and Ls centre the match of the extracted core: the production pick is code 8 at tt, 9 at ss_hot, 6 at
+ff_cold and 5 at ss_cold, with the real part of the differential input at 84 to 97 ohm at 2.44 GHz at the picked
+codes (`doc/failures.md`, "Bistune-D drawn"). On the schematic they were 12.45 and 1.07 nH. The blocks of Bistune-D are listed in `doc/differential.md`.

@@ -241,22 +241,17 @@ def between(strips):
     return [snap((a.right + b.left) / 2) for a, b in zip(strips, strips[1:])]
 
 
-def draw_lna_core(layout):
-    cell = layout.create_cell("lna_core")
-    c = Canvas(layout, cell)
+def draw_rows(c, fingers):
+    """M1 (bottom row) and M2 (row above) as 4 + 4 rfnmos of fingers each from the cell's origin, neighbours
+    sharing a guard ring side, with the S, X and D buses, M1's gate band fed from the left edge and M2's gate
+    taps. Returns the rows and their edges."""
     x0, y1 = 1.0, HS + 0.25
-
-    # m1 (bottom row) and m2 (row above): 4 + 4 rfnmos of NG fingers; neighbours share a guard ring side
-    m1 = [rfnmos(c, x0, y1, NG)]
+    m1 = [rfnmos(c, x0, y1, fingers)]
     pitch, y2 = m1[0][0].width() - 0.38, m1[0][0].top + HX
-    m1 += [rfnmos(c, x0 + k * pitch, y1, NG) for k in range(1, 4)]
-    m2 = [rfnmos(c, x0 + k * pitch, y2, NG) for k in range(4)]
+    m1 += [rfnmos(c, x0 + k * pitch, y1, fingers) for k in range(1, 4)]
+    m2 = [rfnmos(c, x0 + k * pitch, y2, fingers) for k in range(4)]
     right = m1[-1][0].right
     top = y2 + m2[0][0].height() + HD
-    # replica beside m1, same fingers and rows: m3a+m3b as one rfnmos of 2, m3c+m3d as another
-    ab_box, ab = rfnmos(c, right - 0.38, y1, 2)
-    cd_box, cd = rfnmos(c, ab_box.right - 0.38, y1, 2)
-    xr = cd_box.right + 1.0
 
     # S: m1 sources down to a Metal1+Metal2 bus on the bottom edge (the Ls bond pad is below)
     for _, strips in m1:
@@ -297,11 +292,26 @@ def draw_lna_core(layout):
     vias(c, "Via3", 0.2, g_lo, g_end - 0.2, g_hi)
     vias(c, "Via4", 0.2, g_lo, g_end - 0.2, g_hi)
 
-    # VCASG: m2's lower gate rails tapped between its sources, away from the drains; one Metal3 strip
-    # out to the right edge
+    # m2's gates: its lower gate rails tapped between its sources, away from the drains
     for _, strips in m2:
         for x in between(strips[0::2]):
             tap(c, x, (y2 + RAIL_LO[0], y2 + RAIL_LO[1]), down=True)
+    return dict(m1=m1, m2=m2, y1=y1, y2=y2, top=top, right=right, xa=xa, xb=xb, g=(g_lo, g_hi), g_end=g_end)
+
+
+def draw_lna_core(layout):
+    cell = layout.create_cell("lna_core")
+    c = Canvas(layout, cell)
+    rows = draw_rows(c, NG)
+    m1, y1, y2, right, top = rows["m1"], rows["y1"], rows["y2"], rows["right"], rows["top"]
+    xa, xb, (g_lo, g_hi), g_end = rows["xa"], rows["xb"], rows["g"], rows["g_end"]
+
+    # replica beside m1, same fingers and rows: m3a+m3b as one rfnmos of 2, m3c+m3d as another
+    ab_box, ab = rfnmos(c, right - 0.38, y1, 2)
+    cd_box, cd = rfnmos(c, ab_box.right - 0.38, y1, 2)
+    xr = cd_box.right + 1.0
+
+    # VCASG: one Metal3 strip from m2's gate taps out to the right edge
     c.rect("Metal3", xa - 0.5, y2 + 0.1, xr, y2 + 1.05)
 
     # replica, m3a/m3b: sources on the guard ring (VSS), drains up to mid, gate IREF tapped below

@@ -17,7 +17,7 @@ import bistune  # noqa: E402
 from detector_comparator import draw_detector_comparator  # noqa: E402
 from resonance_detector import draw_resonance_detector  # noqa: E402
 from bistune import (  # noqa: E402
-    G_Y, GUARD_HI, GUARD_LO, HD, HS, HX, LEFT, PY, RAIL_LO, S_Y, STRIP, Canvas, between, carry, rfnmos, tap, vias,
+    G_Y, GUARD_HI, GUARD_LO, HS, HX, LEFT, PY, RAIL_LO, S_Y, STRIP, Canvas, carry, draw_rows, rfnmos, tap, vias,
 )
 
 SLOT = 180.0
@@ -51,57 +51,8 @@ def place(parent, cell, x, y, mirror=False):
 def draw_core(layout):
     cell = layout.create_cell("amp_core")
     c = Canvas(layout, cell)
-    x0, y1 = 1.0, HS + 0.25
-
-    m1 = [rfnmos(c, x0, y1, NG)]
-    pitch, y2 = m1[0][0].width() - 0.38, m1[0][0].top + HX
-    m1 += [rfnmos(c, x0 + k * pitch, y1, NG) for k in range(1, 4)]
-    m2 = [rfnmos(c, x0 + k * pitch, y2, NG) for k in range(4)]
-    right = m1[-1][0].right
-    top = y2 + m2[0][0].height() + HD
-
-    # S: sources down to the bus on the bottom edge
-    for _, strips in m1:
-        for s in strips[0::2]:
-            carry(c, s, y1 + STRIP[0], y1 - 0.25)
-    for metal in ("Metal1", "Metal2"):
-        c.rect(metal, 0, 0, right - 0.7, HS)
-    vias(c, "Via1", 0.2, 0.2, right - 0.9, HS - 0.2)
-
-    # X between the rows
-    for (_, s1), (_, s2) in zip(m1, m2):
-        for s in s1[1::2]:
-            carry(c, s, y1 + STRIP[1], y2 - HX)
-        for s in s2[0::2]:
-            carry(c, s, y2 + STRIP[0], y2)
-    xa, xb = m1[0][1][0].left, m1[-1][1][-1].right
-    c.rect("Metal2", xa, y2 - HX, xb, y2)
-    c.rect("Metal3", xa, y2 - HX, xb, y2 - 0.15)
-    vias(c, "Via2", xa, y2 - HX, xb, y2 - 0.15)
-
-    # D on the top edge
-    for _, strips in m2:
-        for s in strips[1::2]:
-            carry(c, s, y2 + STRIP[1], y2 + GUARD_HI[1] + 0.03)
-    c.rect("Metal2", xa, y2 + GUARD_HI[1] + 0.03, xb, top)
-    c.rect("Metal3", xa, y2 + GUARD_HI[1] + 0.03 + 0.25, xb, top)
-    vias(c, "Via2", xa, y2 + GUARD_HI[1] + 0.3, xb, top)
-
-    # G: bistune's gate band, fed at the outer end
-    for _, strips in m1:
-        for x in between(strips[0::2]):
-            tap(c, x, (y1 + RAIL_LO[0], y1 + RAIL_LO[1]), down=True)
-    g_lo, g_hi, g_end = y1 + 0.1, y1 + 1.05, right - 0.5
-    for metal in ("Metal3", "Metal4"):
-        c.rect(metal, 0, g_lo, g_end, g_hi)
-    c.rect("Metal5", 0, 0.25, g_end, g_hi)
-    vias(c, "Via3", 0.2, g_lo, g_end - 0.2, g_hi)
-    vias(c, "Via4", 0.2, g_lo, g_end - 0.2, g_hi)
-
-    # VCAS: m2's lower gate rails tapped between its sources
-    for _, strips in m2:
-        for x in between(strips[0::2]):
-            tap(c, x, (y2 + RAIL_LO[0], y2 + RAIL_LO[1]), down=True)
+    rows = draw_rows(c, NG)
+    m1, y1, y2, right = rows["m1"], rows["y1"], rows["y2"], rows["right"]
 
     # VSS: rings joined, out past the inner end
     for x in (m1[0][0].left, m1[-1][0].right - 0.38):
@@ -109,7 +60,7 @@ def draw_core(layout):
     for y in (y1, y2):
         c.rect("Metal1", right - 0.35, y + 1.0, right + 1.0, y + 3.2)
         vias(c, "Via1", right + 0.1, y + 1.0, right + 1.0, y + 3.2)
-    return cell, dict(y1=y1, y2=y2, top=top, right=right, xa=xa, xb=xb, g=(g_lo, g_hi))
+    return cell, rows
 
 
 # one half, P, left of the axis

@@ -318,9 +318,11 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
    * - R37
      - Extraction will move the variant's codes down
      - high
-     - open: the variant is not drawn yet
-     - ``rf_diff.code``, extracted, once drawn
-     - open (``signoff/pending``, ``bistune_diff_layout``)
+     - the variant is drawn and every bench simulates its extracted netlist; extracted, Lg 12.45 and Ls
+       1.07 nH put every locked corner on code 0, so Lg is 11.55 and Ls 1.35 nH; the project's row
+       ``picked_code`` holds the pick within codes 2 to 13
+     - ``rf_diff.code``, extracted
+     - FIGURE_R37
    * - R38
      - The README's results come after its integration and layout sections, and it repeats the datasheet
      - low
@@ -535,7 +537,8 @@ a clean clone unless another run is named. The tables above keep the first form'
      - the switches were sized from an ac deck of the injection path at the eight corners (40 um: 1.83 to
        2.99 ps; 120 um: 1.18 to 1.83 ps; 160 um: 1.10 to 1.69 ps); wider switches than 40 um tuned the source
        node towards the third harmonic and moved the balance by up to 10 codes at ff_cold, so 40 um stands,
-       and their spread is taken in the timing error's budget
+       and their spread is taken in the timing error's budget; drawn in the detector's slot, their off
+       capacitance is in the extracted netlist on which Lg and Ls were re-centred (R37)
      - the ac deck (a design deck, not kept); ``make lo-timing`` at the eight corners
      - the timing error over the eight corners reads -8.84 (ss_cold) to -5.98 ps (x_ff_cold_bcs), a spread of
        2.87 ps against the plan's 0.6 ps (``make lo-timing`` at 7f372cc); the switches' lag alone spreads by

@@ -4,7 +4,8 @@ Bistune is a trimmable low-noise amplifier for the 2.4 GHz ISM band on IHP SG13G
 MOS on a 1.2 V supply (1.14 to 1.26 V, -40 to 85 C). It comes in two variants. Bistune (`bistune`) is a
 single-ended cascode with inductive source degeneration. Bistune-D (`bistune_diff`) drives two halves of
 the stage in antiphase from a 100 ohm balanced source, so the differential signal current stays off the
-die's supply and ground bond wires. Bistune-D is simulated on the schematic only. It carries a resonance
+die's supply and ground bond wires. Both analog cores are drawn, and their rows are taken on the extracted
+netlists. Bistune-D carries a resonance
 detector for a start-up trim search: the radio's LO, injected in series with each half's input loop and
 demodulated from the loop's gate-source voltage, tells whether the loop resonates above or below 2.44 GHz
 at the code under test (`doc/differential.md`). With MODE high its logic, `trim_search`, runs that

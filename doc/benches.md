@@ -16,6 +16,7 @@ simulate the schematic on `benches/board_diff.spice`.
 | `iip3` | command (`benches/iip3.py`): trim search, power-up from 0 V, two tones at -30 and -25 dBm after 2 us, IM3 slope checked | iip3_dbm |
 | `zin` | deck `benches/zin.sp`: impedance at the pad at 2.44 GHz, code 8 | pad_real_ohm, pad_imag_ohm |
 | `idd` | deck `benches/idd.sp` (in `signoff/bistune_core.toml`): operating point of the core on the package, code 8 | idd_ma |
+| `idd_diff` | deck `benches/idd_diff.sp` (in `signoff/bistune_diff_core.toml`): operating point of Bistune-D's core on its package, code 7, the detector off | idd_ma |
 
 The `zin` bench carries no row, so `signoff run` skips it. `make characterise` runs it.
 
@@ -40,8 +41,8 @@ by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixe
 | bench | kind | prints |
 |---|---|---|
 | `rf_diff` | command (`benches/rf_diff.py`): 4-port sweep of all 16 codes over 2.30 to 2.60 GHz, the pick on Sdd11, then AC and .noise at the picked code | code, sdd11_band_max_db, sdd11_mid_band_max_db (code 8), gain_db, nf_db |
-| `stab_diff` | deck `benches/stab_diff.sp` (typed out by `benches/decks.py`), then `benches/stab_diff_post.py` | mu_dd_min and mu_cc_min over 0.1 to 10 GHz and all codes, each with its code and frequency |
-| `trim_diff` | deck `benches/trim_diff.sp` (typed out by `benches/decks.py`), then `benches/trim_diff_post.py` | step_min_mhz, step_max_mhz of the Sdd11 minimum on a 0.5 MHz grid, the code-8 minimum |
+| `stab_diff` | command (`benches/stab_diff.py`): the 4-port over 0.1 to 10 GHz at every code | mu_dd_min and mu_cc_min over 0.1 to 10 GHz and all codes, each with its code and frequency |
+| `trim_diff` | command (`benches/trim_diff.py`): the Sdd11 minimum of every code, found coarsely and then on a 0.5 MHz grid | step_min_mhz, step_max_mhz of the Sdd11 minimum, the code-8 minimum |
 | `func_diff` | deck `benches/func_diff.sp`, then `benches/func_post.py`: power-up from 0 V, 3 us of settling, a -40 dBm differential tone at code 8 | gain_db, idd_ma |
 | `iip3_diff` | command (`benches/iip3_diff.py`): the pick on Sdd11, power-up from 0 V, two differential tones at -30 and -25 dBm after 2 us | iip3_dbm, with the IM3 and fundamental slopes |
 | `decide` | command (`benches/decide.py`): the pick on Sdd11, then one transient with the resonance detector on: the discarded start cycle, a decision at p - 2, one at p + 2 | code_sweep, decisions_right (0, 1 or 2), margin_low_mv and margin_high_mv (the comparator's input at each strobe, positive when right), idd_search_ma (the detector's own current), cpu_s, wall_s |
@@ -49,6 +50,13 @@ by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixe
 | `lo_idle` | command (`benches/lo_idle.py`): from the operating point at code 7 with EN low, the radio's four LO phases start at 1 ns and run for 12 periods | idd_rise_ua (supply plus reference current, averaged over LO periods 5 to 12, less its average before the LO starts), lo_rfinp_dbm, lo_rfinn_dbm, lo_outp_dbm, lo_outn_dbm (the 2.44 GHz component at each node over the same periods, as power into 50 ohm), cpu_s |
 | `comparator` | deck `benches/comparator.sp`: `detector_comparator` alone, GA and GB behind 13 kohm from 0.8 V, twelve single decisions bisecting the GA-GB step between hold and strobe over +-32 mV, then two decisions back to back at the threshold less 2 mV and more 1 mV | offset_mv, idd_on_ua (over a decision), idd_off_na, dec_delay_ns (FIRE to DEC at 1 mV of overdrive), decisions_right (0, 1 or 2), cpu_s |
 | `logic` | command (`benches/logic.py`, no corners): `trim_search` and its self-checking testbench `benches/logic/trim_search_tb.sv` in Icarus Verilog | failures, x_outputs, cycles |
+
+The command benches of both variants simulate the dut through `rfbench.deck`, which includes the netlist
+that signoff hands them with 1 Tohm from each of its nets to VSS where that netlist is extracted
+(`rfbench.tied_netlist`): Magic leaves nets over the bent poly resistors that reach no device (53 in
+`bistune_diff`), and without the ties some operating points of `bistune_diff` at ss_cold failed
+(`doc/failures.md`, "Bistune-D drawn"). Nodes inside the dut are named through `rfbench.inside`, since the
+extracted netlist is flat. The deck benches take the netlist as it is.
 
 The balanced source is one EMF split by two noiseless controlled sources into antiphase halves, each behind
 50 ohm, so that .noise refers the noise to the one differential EMF. Gain is |v(OUTP) - v(OUTN)| over half

@@ -4,8 +4,8 @@
 differential signal current stays off the die's supply and ground bond wires. Each half (`lna_half`, 52
 fingers of 2 um, typed out by `spice/lna_stage.py`) carries 5.2 mA and has its own trim bank of 7.6 fF
 units, and both banks follow the same four pins. One replica (`lna_bias_diff`) biases both gates through one
-Rb each and shares VCAS. The variant is simulated on the schematic only, and is judged by
-`signoff/bistune_diff.toml`, whose four corners equal the locked ones and whose rows repeat the
+Rb each and shares VCAS. The variant is drawn (`layout/bistune_diff.py`, `doc/layout.md`), and every bench of
+`signoff/bistune_diff.toml` simulates its extracted netlist. It is judged by that configuration, whose four corners equal the locked ones and whose rows repeat the
 specification's limits on the differential figures. Its block diagram and its results are in the
 [README](../README.md), its board in `doc/integration.md` and its benches in `doc/benches.md`.
 
@@ -44,8 +44,8 @@ ff_cold (`doc/failures.md`, "Differential variant"). The differential mode's mu 
 lower edge (0.1 GHz, code 15) at every corner, as the single-ended schematic's was before the package
 (review finding R12). The common mode's minimum lies inside the sweep.
 
-The model, the layout, the crossings, the planted circuit and layout faults and the logic's pass through the
-kit's OpenROAD flow are not built for this variant (`signoff/pending`).
+The model, the crossings, the planted circuit faults and the logic's pass through the kit's OpenROAD flow are
+not built for this variant (`signoff/pending`).
 
 ## Start-up search: the resonance detector
 
@@ -58,7 +58,7 @@ from two chains of four gates each, whose mismatch moved the decision by codes; 
 
 Each of the radio's four LO phases drives one node through a gate that EN enables (`lo_drive`, a NAND and a
 weak inverter). The LO I drive nodes (dip, din) feed both the injection and the quad, so no gate lies between
-the point where the two paths part and their capacitors. 120 fF from dip and 14 fF from the inverted LO Q
+the point where the two paths part and their capacitors. 120 fF from dip and 34.6 fF from the inverted LO Q
 (dqn) are summed on a plate, and din with dqp on a second plate. The ratio of the two MIMs sets the test
 signal's phase, because the loop takes it linearly. Four 40 um NMOS switches route the plates: in half A the
 first plate lands on SP and the second on SN, in half B the other way round. The chop therefore moves where

@@ -324,7 +324,7 @@ input crosses zero, interpolated between p - 2 and p + 2, in codes against the p
      - ``rf_diff.code``, extracted
      - closed: picks 8 (tt), 9 (ss_hot), 6 (ff_cold) and 5 (ss_cold) in the CI run of 7eb3d00, extracted;
        in the ten ``trim_diff`` samples at tt code 8's Sdd11 minimum lies at 2430.7 to 2434.4 MHz, within
-       2 MHz of the nominal core's, with steps of 11.7 to 14.5 MHz, so every sample picks as tt does
+       2 MHz of the nominal core's, with steps of 11.7 to 14.5 MHz, so that a sample's pick stays within a code of tt's
    * - R38
      - The README's results come after its integration and layout sections, and it repeats the datasheet
      - low

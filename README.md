@@ -5,11 +5,11 @@ MOS on a 1.2 V supply (1.14 to 1.26 V, -40 to 85 C). It comes in two variants. B
 single-ended cascode with inductive source degeneration. Bistune-D (`bistune_diff`) drives two halves of
 the stage in antiphase from a 100 ohm balanced source, so the differential signal current stays off the
 die's supply and ground bond wires. Both analog cores are drawn, and their rows are taken on the extracted
-netlists. Bistune-D carries a resonance
-detector for a start-up trim search: the radio's LO, injected in series with each half's input loop and
-demodulated from the loop's gate-source voltage, tells whether the loop resonates above or below 2.44 GHz
-at the code under test (`doc/differential.md`). With MODE high its logic, `trim_search`, runs that
-search after each reset and sets the code itself; with MODE low the pins set it, as in Bistune.
+netlists. Bistune-D carries a resonance detector for a start-up trim search: the radio's LO, injected in
+series with each half's input loop and demodulated from the loop's gate-source voltage, tells whether the
+loop resonates above or below 2.44 GHz at the code under test (`doc/differential.md`). With MODE high its
+logic, `trim_search`, runs that search after each reset and sets the code itself; with MODE low the pins set
+it, as in Bistune.
 
 The input match rests on the gate-source capacitance, which drifts with process, temperature and layout,
 so a 4-bit binary MIM bank from gate to source re-centres it. The trim code is set by four static pins (T3
@@ -53,45 +53,46 @@ Bistune-D:
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit 2544289 with an empty HOME on
-2026-12-25 (every Bistune figure in the table equals that of the CI run of commit 15cd7e2). The Bistune figures are from the extracted core (`signoff/bistune.toml` simulates the extracted
-netlist of `build/bistune.gds`, and signoff marks these runs "configured"); that run ended `SIGNOFF PASS` for
-`bistune` and `bistune_core`. The Bistune-D figures are from the schematic with the resonance detector (second
-form) in place and off, but for the search's and the detector's rows, taken with the detector on;
-`bistune_diff` ended `SIGNOFF PASS`. Each figure is given at its worst corner, and the bench named
-beside it printed it. RF rows are taken at the code the production picker chose at that corner and sample: 7
-at tt, 8 at ss_hot, 6 at ff_cold and 5 at ss_cold for Bistune (`rf.code`), and 7 at tt, 8 at ss_hot, 4 at
-ff_cold and 4 at ss_cold for Bistune-D (`rf_diff.code`). At ss_hot, ff_cold and ss_cold these are one code below the picks of the core without
-the detector (9, 5 and 5, `doc/search_method.md`, "The present loop"): off, the detector loads each source
-with 266 fF (schematic, `signoff sim study/search.toml detector_load --corner tt` on commit 078ca18, whose netlists
-equal 2544289's).
+All figures are from one run of `.ci/run` on a clean clone of commit 7eb3d00 with an empty HOME on
+2026-12-25; the CI run of commit 0174ab9, whose benches and netlists are the same, printed the same figures.
+Both variants' figures are from the extracted cores: `signoff/bistune.toml` and `signoff/bistune_diff.toml`
+simulate the extracted netlists of `build/bistune.gds` and `build/bistune_diff.gds` (signoff marks these
+runs "configured"), and every Bistune figure equals that of the CI run of commit 15cd7e2. That run ended
+`SIGNOFF PASS` for `bistune`, `bistune_core` and `bistune_diff_core`, and `bistune_diff` failed on one row,
+the whole search's code at ss_cold, which now stands in `signoff/pending` (below). The Bistune-D figures are
+taken with the resonance detector in place and off, but for the search's and the detector's rows, taken with
+it on. Each figure is given at its worst corner, and the bench named beside it printed it. RF rows are taken
+at the code the production picker chose at that corner and sample: 7 at tt, 8 at ss_hot, 6 at ff_cold and 5
+at ss_cold for Bistune (`rf.code`), and 8 at tt, 9 at ss_hot, 6 at ff_cold and 5 at ss_cold for Bistune-D
+(`rf_diff.code`).
 
-| row | limit | Bistune (extracted) | Bistune-D (schematic) |
+| row | limit | Bistune (extracted) | Bistune-D (extracted) |
 |---|---|---|---|
-| S11 (Sdd11) over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB, ss_cold, code 5 (`rf.s11_band_max_db`) | -20.4 dB, ff_cold, code 4; -21.9 dB at tt (`rf_diff.sdd11_band_max_db`) |
-| voltage gain at 2.44 GHz | at least 12 dB | 15.4 dB, ss_hot (`rf.gain_db`) | 15.0 dB, ss_hot; 16.6 dB at tt (`rf_diff.gain_db`) |
-| voltage gain at 2.44 GHz, the project's ceiling | at most 20 dB | 18.2 dB, ff_cold (`rf.gain_db`) | no row; 17.9 dB at ff_cold (`rf_diff.gain_db`) |
-| NF at 2.44 GHz | at most 3.5 dB | 1.98 dB, ss_hot (`rf.nf_db`) | 1.88 dB, ss_hot (`rf_diff.nf_db`) |
+| S11 (Sdd11) over 2.40 to 2.48 GHz, picked code | at most -10 dB | -15.7 dB, ss_cold, code 5 (`rf.s11_band_max_db`) | -19.2 dB, ss_hot, code 9; -22.5 dB at tt (`rf_diff.sdd11_band_max_db`) |
+| voltage gain at 2.44 GHz | at least 12 dB | 15.4 dB, ss_hot (`rf.gain_db`) | 14.4 dB, ss_hot; 16.0 dB at tt (`rf_diff.gain_db`) |
+| voltage gain at 2.44 GHz, the project's ceiling | at most 20 dB | 18.2 dB, ff_cold (`rf.gain_db`) | no row; 17.2 dB at ff_cold (`rf_diff.gain_db`) |
+| NF at 2.44 GHz | at most 3.5 dB | 1.98 dB, ss_hot (`rf.nf_db`) | 1.86 dB, ss_hot (`rf_diff.nf_db`) |
 | IIP3 | at least -12 dBm | -3.9 dBm, tt (`iip3.iip3_dbm`) | -1.3 dBm, tt (`iip3_diff.iip3_dbm`) |
-| supply plus reference current | at most 12 mA | 6.10 mA, tt (`func.idd_ma`) | 10.54 mA, tt (`func_diff.idd_ma`) |
-| trim step, smallest | at least 10 MHz | 12.4 MHz, tt, 10 mismatch samples (`trim.step_min_mhz`) | 14.4 MHz, tt, 10 mismatch samples (`trim_diff.step_min_mhz`) |
-| trim step, largest | at most 40 MHz | 16.1 MHz, tt, 10 mismatch samples (`trim.step_max_mhz`) | 20.0 MHz, tt, 10 mismatch samples (`trim_diff.step_max_mhz`) |
-| mu, 0.1 to 10 GHz, all codes (Bistune-D: differential mode) | at least 1 | 1.64 at 0.53 GHz, code 0, ss_hot (`stab.mu_min`, `stab.mu_min_ghz`) | 1.84 at 0.1 GHz, code 15, ss_hot (`stab_diff.mu_dd_min`) |
-| mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | | 1.33 at 0.53 GHz, code 0, ss_hot (`stab_diff.mu_cc_min`) |
-| whole circuit from power-up, gain | at least 12 dB | 15.4 dB, ss_hot; 16.8 dB at tt (`func.gain_db`) | 15.0 dB, ss_hot; 16.5 dB at tt (`func_diff.gain_db`) |
+| supply plus reference current | at most 12 mA | 6.10 mA, tt (`func.idd_ma`) | 10.45 mA, tt (`func_diff.idd_ma`) |
+| trim step, smallest | at least 10 MHz | 12.4 MHz, tt, 10 mismatch samples (`trim.step_min_mhz`) | 11.7 MHz, tt, 10 mismatch samples (`trim_diff.step_min_mhz`) |
+| trim step, largest | at most 40 MHz | 16.1 MHz, tt, 10 mismatch samples (`trim.step_max_mhz`) | 14.5 MHz, tt, 10 mismatch samples (`trim_diff.step_max_mhz`) |
+| mu, 0.1 to 10 GHz, all codes (Bistune-D: differential mode) | at least 1 | 1.64 at 0.53 GHz, code 0, ss_hot (`stab.mu_min`, `stab.mu_min_ghz`) | 1.84, ss_hot (`stab_diff.mu_dd_min`) |
+| mu, common mode, 0.1 to 10 GHz, all codes | at least 1 | | 1.22 at 0.47 GHz, code 0, tt (`stab_diff.mu_cc_min`) |
+| whole circuit from power-up, gain | at least 12 dB | 15.4 dB, ss_hot; 16.8 dB at tt (`func.gain_db`) | 14.5 dB, ss_hot; 16.0 dB at tt (`func_diff.gain_db`) |
 | model NF against .noise | within 0.4 dB | 0.080 dB, ss_hot, model against extracted (`model.nf_error_db`) | not built |
-| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.45 dB (`rf_diff.nf_db`) |
-| S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -19.9 dB (`rf_diff.sdd11_mid_band_max_db`) |
-| core alone, supply plus reference current (`signoff/bistune_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | not built |
-| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | 2 right | | 2 right at all four; the least margin at the comparator's input 16.3 mV, ss_hot (`decide.decisions_right`, `decide.margin_low_mv`) |
-| the same in five fixed-seed samples at tt (the project's row) | 2 right | | 2 right in all five; the least margin 26.3 mV, sample 1 (`decide`) |
-| whole search from power-up, MODE high: code found less the production pick, four locked corners (the project's row) | -2 to 2 | | -2 at tt, -1 at ss_hot and ff_cold, 0 at ss_cold (`search.code_error`) |
-| Sdd11 over 2.40 to 2.48 GHz at the code found (the project's row) | at most -13 dB | | -18.8 dB, ff_cold; -19.3 dB at tt (`search.sdd11_search_db`) |
+| NF at tt (stretch) | at most 2.5 dB | 1.50 dB (`rf.nf_db`) | 1.41 dB (`rf_diff.nf_db`) |
+| S11 (Sdd11) at mid-code (code 8), tt (stretch) | at most -10 dB | -19.6 dB (`rf.s11_mid_band_max_db`) | -22.5 dB (`rf_diff.sdd11_mid_band_max_db`) |
+| core alone, supply plus reference current (`signoff/bistune_core.toml`, `signoff/bistune_diff_core.toml`) | at most 12 mA | 6.10 mA, tt (`idd.idd_ma`) | 10.45 mA, tt, code 7 (`idd_diff.idd_ma`) |
+| code picked by the production sweep (the project's row) | 2 to 13 | | 5 (ss_cold) to 9 (ss_hot); 8 at tt (`rf_diff.code`) |
+| start-up detector: both decisions right at p - 2 and p + 2, four locked corners (the project's row) | 2 right | | 2 right at all four; the least margin at the comparator's input 1.52 mV, ss_cold (`decide.decisions_right`, `decide.margin_high_mv`) |
+| the same in five fixed-seed samples at tt (the project's row) | 2 right | | 2 right in all five; the least margin 3.20 mV, sample 3 (`decide`) |
+| whole search from power-up, MODE high: code found less the production pick, four locked corners (the project's row) | -2 to 2 | | -1 at tt and ff_cold, 0 at ss_hot, +3 at ss_cold: missed at ss_cold (`search.code_error`, `signoff/pending`) |
+| Sdd11 over 2.40 to 2.48 GHz at the code found (the project's row) | at most -13 dB | | -16.9 dB, ss_cold; -22.3 dB at tt (`search.sdd11_search_db`) |
 | CLK cycles from RST_N's release to DONE (the project's row) | at most 128 | | 75 at every corner (`search.cycles`); 75 in the logic bench (`logic.cycles`) |
-| function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 15.06 dB, ss_hot; 16.80 dB at tt (`search.gain_db`) |
-| supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.82 mA, tt (`search.idd_ma`) |
-| rise of the supply plus reference current when the LO starts with EN low (the project's row) | at most 10 uA | | 5.52 uA, ff_cold; 3.30 uA at tt (`lo_idle.idd_rise_ua`) |
-| start-up detector's comparator: offset at its input, sigma over 30 samples at tt and at ss_hot (the project's row) | at most 2.0 mV | | 0.63 mV at tt, 0.83 mV at ss_hot (30 samples each; worst sample -2.01 mV, ss_hot) (`comparator.offset_mv`) |
+| function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 14.37 dB, ss_hot; 16.09 dB at tt (`search.gain_db`) |
+| supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.52 mA, tt (`search.idd_ma`) |
+| rise of the supply plus reference current when the LO starts with EN low (the project's row) | at most 10 uA | | 6.35 uA, ff_cold; 3.71 uA at tt (`lo_idle.idd_rise_ua`) |
+| start-up detector's comparator: offset at its input, sigma over 30 samples at tt and at ss_hot (the project's row) | at most 2.0 mV | | 0.59 mV at tt, 0.75 mV at ss_hot (30 samples each, the comparator drawn alone) (`comparator.offset_mv`) |
 | search logic: failed checks and unknown outputs, RTL (the project's rows) | 0 and 0 | | 0 and 0 over 144 searches (`logic.failures`, `logic.x_outputs`) |
 
 The gain ceiling is the project's own row, from the plan's budget: above about 20 dB the output stage would
@@ -100,12 +101,13 @@ set IIP3. The crossings of Bistune are in [doc/crossings.md](doc/crossings.md) a
 
 `signoff/pending` holds no entry for Bistune: every row of its specification has its figure, and the model,
 its row, the planted faults, the project's own rule script and the datasheet are built. For Bistune-D it
-holds the layout, the logic's pass through the kit's OpenROAD flow, the model and the planted circuit and
-layout faults, not built yet; the detector's aim of a balance within one code of the production pick, met at
-the four locked corners and not yet judged at the crossings and with the LO's quadrature error; the timing
-error's spread over the corners, 2.87 ps against the plan's 0.6 ps; the whole searches of mismatch samples,
-not retaken with the detector's second form (outside CI); and CI's time against the plan's 30 minutes
-(below). Every row of `signoff/bistune_diff.toml` is met in the CI run of commit 2544289.
+holds one row, the whole search's code at ss_cold (+3 against the row's 2, one attempt recorded); the logic's
+pass through the kit's OpenROAD flow, the model and the two planted circuit faults, not built yet; the
+detector's aims on the extracted core (a balance within one code of the production pick, missed at ff_cold,
+-1.35, and ss_cold, +1.92 codes, and a residual of a third of a code, 0.44 over five samples), the timing
+error's spread over the corners on the schematic, 2.87 ps against 0.6 ps, and the whole searches of mismatch
+samples (outside CI); the plan's budgets of gain (14.4 dB at ss_hot against 15) and trim step (11.7 MHz
+against 13) on the extracted core; and CI's time against the plan's 30 minutes (below).
 
 ## Start-up search (Bistune-D)
 
@@ -149,12 +151,14 @@ The logic bench (`logic`, Icarus Verilog, 144 searches against a model of the de
 four times a CLK cycle in each of these cases but one: it changes TPIN only with MODE low. `search` runs the
 whole circuit from power-up (`doc/benches.md`).
 
-In the CI run of commit 2544289, with the detector's second form (schematic, `search` at the four locked
-corners, CLK at 45 % duty, TPIN strapped to the far end of the bank), the search landed 2 codes below the
-production pick at tt (5 against 7), 1 below at ss_hot and ff_cold and on it at ss_cold, with Sdd11 in band
-at -18.8 dB or better at the code found, DONE 75 CLK edges after the release at every corner, and 15.06 to
-18.06 dB of gain after DONE. The search keeps the largest code below the comparator's zero, which `decide`
-puts 0.92 code below p at tt (`doc/differential.md`). With the first form, in the CI run of commit 15cd7e2,
+On the drawn core, in the CI run of commit 7eb3d00 (extracted, `search` at the four locked corners, CLK at 45 %
+duty, TPIN strapped to the far end of the bank), the search landed 1 code below the production pick at tt (7
+against 8) and ff_cold (5 against 6), on it at ss_hot (9) and 3 codes above it at ss_cold (8 against 5),
+beyond the row's 2, with Sdd11 in band at -16.9 dB or better at the code found, DONE 75 CLK edges after the
+release at every corner, and 14.37 to 17.40 dB of gain after DONE. The search keeps the largest code below the
+comparator's zero, which `decide` puts 0.89 code below p at tt and 1.92 codes above it at ss_cold
+(`doc/differential.md`, "The drawn core"). On the schematic, in the CI run of commit 2544289, the second form
+landed 2 codes below the pick at tt, 1 below at ss_hot and ff_cold and on it at ss_cold. With the first form, in the CI run of commit 15cd7e2,
 the search found the production pick at tt (7) and ss_hot (8) and one
 code above it at ff_cold and ss_cold (5 against 4), with Sdd11 in band at -19.6 dB or better at the code
 found; DONE rose 75 CLK edges after the release at every corner, and the gain after DONE was 14.95 dB
@@ -186,20 +190,25 @@ sets itself up the same way:
 
 CI (`.ci/run`) checks the tools and the kit, installs the packages, checks that `spice/lna_stage.spice`,
 `benches/stab.sp` and `benches/trim.sp` match their generators (`spice/lna_stage.py`, `benches/decks.py`),
-and runs `make test`, which draws the core (`make layout`) and runs `signoff run` on `signoff/bistune.toml`,
-`signoff/bistune_core.toml` and `signoff/bistune_diff.toml`, the first two one after the other on 2 cores
-and beside them the third on 8 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit 2544289 on a clean
-clone with an empty HOME took 43 minutes 2 seconds of wall time on this machine's 8 cores on 2026-12-25, including the
-four planted faults, with the runs of `make decide-record` and `make lo-timing` beside it at the lowest
-priority until they were stopped at about 17:09 UTC: over the plan's aim of 30 minutes, which the CI run of
-commit f225096, without the search, met at 28 minutes 57 seconds, and under the 49 minutes 56 seconds of the
-CI run of 15cd7e2. No row leaves CI for time (design review R51); the miss stands in `signoff/pending`. It
-ended `SIGNOFF PASS` for `bistune` and `bistune_core`, and `SIGNOFF PASS`, every row met for `bistune_diff`.
+and runs `make test`, which draws both cores (`make layout`), runs the project's rule script on them and runs
+`signoff run` on `signoff/bistune.toml`, `signoff/bistune_core.toml`, `signoff/bistune_diff_core.toml` and
+`signoff/bistune_diff.toml`: the first two one after the other on 2 cores, and beside them the last two one
+after the other on 8 (`SIGNOFF_GROUPS` in the Makefile). The CI run of commit 7eb3d00 on a clean clone with an
+empty HOME, nothing beside it, took 42 minutes 17 seconds of wall time on this machine's 8 cores on
+2026-12-25, including the five planted faults, and the run of commit 0174ab9, which added the one row of
+`signoff/pending` that the first run failed on, took 40 minutes 4 seconds, with six single-bench runs of the
+variant started beside it at a lower priority (four of them ran out of their time-outs). Both are over the plan's aim of 30
+minutes (the schematic's CI run of 2544289 took 43 minutes 2 seconds). No row leaves CI for time (design
+review R51); the miss stands in `signoff/pending`. The run of 0174ab9 ended `SIGNOFF PASS` for `bistune`,
+`bistune_core` and `bistune_diff_core`, and `SIGNOFF OPEN` for `bistune_diff`, whose one failed row (the
+search's code at ss_cold) is listed in `signoff/pending`.
 
-Each bench's CPU time, user and system, for one run at tt without mismatch, from `/usr/bin/time` around
-`signoff sim CONFIG BENCH --corner tt --samples 0` on the clean clone of commit f225096 (four at a time on
-the 8 cores, 2026-12-25; the single-ended benches include the extraction of the drawn core, a few seconds),
-and the runs that CI makes of it:
+Each bench's CPU time, user and system, for one run at tt without mismatch: for Bistune, from `/usr/bin/time`
+around `signoff sim CONFIG BENCH --corner tt --samples 0` on the clean clone of commit f225096 (four at a time on
+the 8 cores; the benches include the extraction of the drawn core, a few seconds); for Bistune-D on the
+extracted core, from `/usr/bin/time` around the same command on the tree of commit 0174ab9 (rf_diff beside
+the CI run, the others four at a time after it), or, where named, as the bench printed it in the CI run of
+0174ab9 (its ngspice processes alone):
 
 | configuration | bench | CPU a run | runs in CI |
 |---|---|---|---|
@@ -211,32 +220,22 @@ and the runs that CI makes of it:
 | | `model` | 60 s | 4 corners |
 | | `zin` | 3 s | none (no row reads it) |
 | `bistune_core` (extracted) | `idd` | 4 s | tt |
-| `bistune_diff` (schematic) | `rf_diff` | 147 s | 4 corners |
-| | `stab_diff` | 120 s | 4 corners |
-| | `trim_diff` | 192 s | 10 samples at tt |
-| | `func_diff` | 329 s | 4 corners |
-| | `iip3_diff` | 486 s | tt |
-| | `decide` | 490 s (first form; see below) | 4 corners and 5 samples at tt |
-| | `search` | 1391 s (see below) | 4 corners |
-| | `lo_idle` | 21 s (see below) | 4 corners |
-| | `comparator` | 12 s (see below) | 30 samples at tt and 30 at ss_hot |
-| | `logic` | 2 s (see below) | once (no corners) |
+| `bistune_diff_core` (extracted) | `idd_diff` | 14 s | tt |
+| `bistune_diff` (extracted) | `rf_diff` | 142 s | 4 corners |
+| | `stab_diff` | 87 s | 4 corners |
+| | `trim_diff` | 153 s | 10 samples at tt |
+| | `func_diff` | 289 s | 4 corners |
+| | `iip3_diff` | IIP3_CPU | tt |
+| | `decide` | 490 s printed (`decide.cpu_s`; 475 to 727 s over its nine runs) | 4 corners and 5 samples at tt |
+| | `search` | 1183 s printed (`search.cpu_s`; 1183 to 1403 s at the four corners) | 4 corners |
+| | `lo_idle` | 21.8 s printed (`lo_idle.cpu_s`; 16.2 to 31.3 s) | 4 corners |
+| | `comparator` | 16 to 18 s a sample printed (`comparator.cpu_s`, the comparator drawn alone) | 30 samples at tt and 30 at ss_hot |
+| | `logic` | 2 s (RTL, unchanged) | once (no corners) |
 
-In the CI run the decide runs printed 479 to 592 s of CPU (`decide.cpu_s`), and one `trim_diff` sample (7)
-took 520 s of wall time against 200 to 415 s for the others, since one of its operating points fell back
-to source stepping.
-
-`search` and `logic` came after that clone: `search` printed 1391 s of CPU at tt (`search.cpu_s`, the
-bench's own ngspice processes, sweep included; `signoff sim signoff/bistune_diff.toml search --corner tt` on
-commit d9a7360, beside five other search runs), and `logic` took 1.9 s under `/usr/bin/time` on the same
-tree. In the CI run of commit 15cd7e2, ten processes on the 8 cores, the searches printed 1547 to 1612 s and
-the decide runs 649 to 804 s.
-
-`lo_idle` came later still: 21 s under `/usr/bin/time` at tt on a work tree of commit 5acbc28, of which
-its ngspice run printed 16 s (`lo_idle.cpu_s`), and 15 to 19 s at the four locked corners. `comparator`
-printed 10 to 16 s a sample (`comparator.cpu_s`, its ngspice process, work tree of 40a6050's comparator).
-With the detector's second form, in the CI run of commit 2544289, the decide runs printed 402 to 595 s of
-CPU and the searches 1054 to 1187 s.
+On the schematic, `rf_diff` took 147 s, `stab_diff` 120 s, `trim_diff` 192 s, `func_diff` 329 s and
+`iip3_diff` 486 s under `/usr/bin/time` (clean clone of f225096), and in the CI run of 2544289 the decide runs
+printed 402 to 595 s and the searches 1054 to 1187 s. Extraction did not double them: the extracted netlist
+carries 1972 capacitors but the same devices.
 
 ## Documents
 

@@ -225,7 +225,7 @@ the CI run, the others four at a time after it), or, where named, as the bench p
 | | `stab_diff` | 87 s | 4 corners |
 | | `trim_diff` | 153 s | 10 samples at tt |
 | | `func_diff` | 289 s | 4 corners |
-| | `iip3_diff` | IIP3_CPU | tt |
+| | `iip3_diff` | 383 s | tt |
 | | `decide` | 490 s printed (`decide.cpu_s`; 475 to 727 s over its nine runs) | 4 corners and 5 samples at tt |
 | | `search` | 1183 s printed (`search.cpu_s`; 1183 to 1403 s at the four corners) | 4 corners |
 | | `lo_idle` | 21.8 s printed (`lo_idle.cpu_s`; 16.2 to 31.3 s) | 4 corners |

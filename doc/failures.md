@@ -560,3 +560,16 @@ over them; the dummies' plates, which no strip covers, are widened in `layout/bi
 58 um MIM, whose TopMetal1 plate reaches 0.02 um from its edge; at 70 um the kit's plate stops 0.35 um in,
 so every strap ended 0.25 um short of its plates (LVS: 15 unmatched top plates) and left a notch (TM1.b).
 Fix: the straps start 0.45 um inside each MIM.
+
+**The whole search at ss_cold landed 3 codes above the pick (extracted, three attempts).** With the 34.6 fF Q
+share the four locked corners' balances lie at -0.89 (tt), -0.19 (ss_hot), -1.35 (ff_cold) and +1.92 codes
+(ss_cold), a spread of 3.3 codes against the schematic's 1.3, and in the search, whose decision at code 8
+read +2.5 mV at ss_cold, ss_cold landed on code 8 against the pick of 5 (CI runs of 7eb3d00 and 0174ab9). Two
+more shares were tried outside CI on the same extracted netlist, with the Q MIMs resized in it
+(`benches/search.py` at ss_cold and `benches/decide.py` at ff_cold, each run alone): 32.5 fF landed ss_cold
+on code 6 (+1) and kept both decisions right at ff_cold with 6.5 mV at p - 2; 31.0 fF landed ss_cold on
+code 6 (+1) too but decided wrong at ff_cold's p - 2 (-25.3 mV). Every share moves all four balances
+together, about 0.32 code a fF at tt, so a share that brings ss_cold's search within two codes takes the
+ones below p further down: at 32.5 fF the tt sample whose balance lay at -1.53 codes would lie near -2.2 and
+decide wrong at p - 2 (not run). The row stays open in `signoff/pending` with 34.6 fF, the share that CI
+judged; the spread over the corners, which extraction and Ls 1.35 nH widened, is the detector's to close.

@@ -1,7 +1,7 @@
 """stab_diff bench: the 4-port over 0.1 to 10 GHz at every trim code, then the least mu of the differential
 and of the common mode over all codes."""
 
-from decks import CODES, DIFF_PORTS, WRDATA, stab_diff
+from decks import CODES, DIFF_PORTS, WRDATA, code_steps, stab_diff
 from rfbench import deck, environment, guarded, run
 
 from model import diff, rf
@@ -12,10 +12,7 @@ F_HIGH = 10e9
 
 def main():
     env = environment()
-    steps = [WRDATA]
-    for code in CODES:
-        # each sweep's plot holds every node of some 210 RF transistors: free it once written
-        steps += [f"alterparam code={code}", "reset", *stab_diff(code), "destroy all"]
+    steps = [WRDATA, *code_steps(stab_diff)]
     run(env, "stab", deck("bistune_diff stability at every trim code", env, 0, DIFF_PORTS, "\n".join(steps), board="board_diff.spice"))
 
     differential, common = {}, {}

@@ -2,7 +2,7 @@
 positive when a higher code lowers the minimum."""
 
 import numpy as np
-from decks import CODES, DIFF_PORTS, WRDATA, trim_diff
+from decks import CODES, DIFF_PORTS, WRDATA, code_steps, trim_diff
 from rfbench import deck, environment, guarded, run
 from trim_post import report
 
@@ -21,9 +21,7 @@ def fine_sweep(path):
 
 def main():
     env = environment()
-    steps = [WRDATA, "* a coarse sweep finds the dip of |Sdd11|, then 25 points at 0.5 MHz span it"]
-    for code in CODES:
-        steps += [f"alterparam code={code}", "reset", *trim_diff(code), "destroy all"]
+    steps = [WRDATA, "* a coarse sweep finds the dip of |Sdd11|, then 25 points at 0.5 MHz span it", *code_steps(trim_diff)]
     run(env, "trim", deck("bistune_diff trim steps at every code", env, 0, DIFF_PORTS, "\n".join(steps), board="board_diff.spice"))
     report([trim.s11_minimum_hz(fine_sweep(env["dir"] / f"trim{code:02d}")) for code in CODES])
 

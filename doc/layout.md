@@ -34,8 +34,8 @@ their tails, and a pair whose tracks meet swaps them at the axis, so that the a 
 neighbours (INA and INB extract at 23.68 and 23.76 fF, PA and PB at 39.17 and 39.15 fF). The comparator is
 also typed out alone (`build/detector_comparator.gds`), for the comparator bench.
 
-The core measures 306 x 616 um (188,557 um2, `signoff`'s area figure), of which the supply decap takes
-about 300 x 296 um.
+The core measures 306 x 616 um (188,557 um2, `signoff`'s area figure in `bistune_diff_core` of the CI run of
+commit 0174ab9), of which the supply decap takes about 300 x 296 um.
 
 ## Checks
 
@@ -52,7 +52,7 @@ about 300 x 296 um.
 The supply current of the core alone is in the results table of the README.
 
 `signoff/bistune_diff_core.toml` judges the drawn Bistune-D the same way, `bistune_diff` with its 22 ports and
-the comparator alone with its 8:
+the comparator alone with its 8 (figures from the CI run of commit 0174ab9):
 
 - zero DRC errors in the kit's deck for both cells
 - an LVS match (533 devices and 22 ports once parallel devices are merged; 56 devices for the comparator)

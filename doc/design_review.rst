@@ -583,3 +583,9 @@ a clean clone unless another run is named. The tables above keep the first form'
      - bench ``lo_idle``: from the operating point with EN low, the LO started through 50 ohm
      - row ``lo_idle_current`` at the four locked corners
      - the first form read a rise of 141.8 to 162.4 uA (work tree of 5acbc28); the second form 1.95 to 5.52 uA, with the LO at RFINP below -139 dBm
+   * - R57
+     - Idle-LO current figures and "draws no current" hold only from LOIN and LOQN high
+     - low
+     - documents name that start, and the static current of each ``lo_drive`` whose LO pin is high
+     - reading ``spice/lo_drive.spice``
+     - none

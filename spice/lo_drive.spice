@@ -1,6 +1,7 @@
 .subckt lo_drive LO EN D VDD VSS
 
-* gated by en, so nothing switches while off; lo next to the output, as its delay does not depend on en
+* gated by en, so the gated node and D do not switch while off; lo next to the output, as its delay does not
+* depend on en
 xgatep gated LO VDD VDD sg13_lv_pmos w=2u l=0.13u
 xgateenp gated EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 xgaten gated LO stack VSS sg13_lv_nmos w=3u l=0.13u

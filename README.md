@@ -43,7 +43,7 @@ Bistune-D:
      SRCP --[Ls 1.35 nH]-- board ground, SRCN --[Ls 1.35 nH]-- board ground (side by side, k 0.3)
      lna_bias_diff: one replica 1:26, one Rb 62 kohm to each gate, VCAS shared with 16 pF
      VDD --||118 pF--[4.2 ohm]-- VSS (damped supply decap), T3..T0 to both banks
-     resonance_detector (nothing switches with EN low), for the start-up search:
+     resonance_detector (no drive node switches with EN low), for the start-up search:
        LO I and inverted LO Q drive nodes (lo_drive, gated by EN) --||120 fF and 34.6 fF-- plate,
        plate --[40 um switch, a or b by CHOP]-- SP or SN; the same LO I nodes --||40 fF-- quad gates
        GP-SP, GN-SN -- sense finger each -- quad -- 4 kohm, 0.5 pF -- two gain stages
@@ -91,7 +91,7 @@ at ss_cold for Bistune (`rf.code`), and 8 at tt, 9 at ss_hot, 6 at ff_cold and 5
 | CLK cycles from RST_N's release to DONE (the project's row) | at most 128 | | 75 at every corner (`search.cycles`); 75 in the logic bench (`logic.cycles`) |
 | function with MODE high: gain of a -40 dBm tone after DONE | at least 12 dB | | 14.37 dB, ss_hot; 16.09 dB at tt (`search.gain_db`) |
 | supply plus reference current after DONE, the LO running and the tone on | at most 12 mA | | 10.52 mA, tt (`search.idd_ma`) |
-| rise of the supply plus reference current when the LO starts with EN low (the project's row) | at most 10 uA | | 6.35 uA, ff_cold; 3.71 uA at tt (`lo_idle.idd_rise_ua`) |
+| rise of the supply plus reference current when the LO starts with EN low, from LOIN and LOQN high (the project's row) | at most 10 uA | | 6.35 uA, ff_cold; 3.71 uA at tt (`lo_idle.idd_rise_ua`); from all four LO pins low the rise is larger and fails 10 uA at ff_cold (a start that `lo_idle` does not run) |
 | start-up detector's comparator: offset at its input, sigma over 30 samples at tt and at ss_hot (the project's row) | at most 2.0 mV | | 0.59 mV at tt, 0.75 mV at ss_hot (30 samples each, the comparator drawn alone) (`comparator.offset_mv`) |
 | search logic: failed checks and unknown outputs, RTL (the project's rows) | 0 and 0 | | 0 and 0 over 144 searches (`logic.failures`, `logic.x_outputs`) |
 

@@ -47,7 +47,7 @@ by `wrdata`, since ngspice's `wrs2p` writes two ports only), converts it to mixe
 | `iip3_diff` | command (`benches/iip3_diff.py`): the pick on Sdd11, power-up from 0 V, two differential tones at -30 and -25 dBm after 2 us | iip3_dbm, with the IM3 and fundamental slopes |
 | `decide` | command (`benches/decide.py`): the pick on Sdd11, then one transient with the resonance detector on: the discarded start cycle, a decision at p - 2, one at p + 2 | code_sweep, decisions_right (0, 1 or 2), margin_low_mv and margin_high_mv (the comparator's input at each strobe, positive when right), idd_search_ma (the detector's own current), cpu_s, wall_s |
 | `search` | command (`benches/search.py`): the pick on Sdd11, then one transient from power-up with MODE high, `trim_search` in d_cosim finding the code, then a -40 dBm differential tone | code_search, code_sweep, code_error, cycles (CLK rising edges from RST_N's release to DONE), sdd11_search_db (from the same sweep), gain_db and idd_ma with the tone on, input_bitN_mv and dec_bitN (the comparator's input and DEC at each bit's strobe), tpin, cpu_s, wall_s |
-| `lo_idle` | command (`benches/lo_idle.py`): from the operating point at code 7 with EN low, the radio's four LO phases start at 1 ns and run for 12 periods | idd_rise_ua (supply plus reference current, averaged over LO periods 5 to 12, less its average before the LO starts), lo_rfinp_dbm, lo_rfinn_dbm, lo_outp_dbm, lo_outn_dbm (the 2.44 GHz component at each node over the same periods, as power into 50 ohm), cpu_s |
+| `lo_idle` | command (`benches/lo_idle.py`): from the operating point at code 7 with EN low, the radio's four LO phases start at 1 ns from LOIN and LOQN high and run for 12 periods | idd_rise_ua (supply plus reference current, averaged over LO periods 5 to 12, less its average before the LO starts), lo_rfinp_dbm, lo_rfinn_dbm, lo_outp_dbm, lo_outn_dbm (the 2.44 GHz component at each node over the same periods, as power into 50 ohm), cpu_s |
 | `comparator` | deck `benches/comparator.sp`: `detector_comparator` alone, GA and GB behind 13 kohm from 0.8 V, twelve single decisions bisecting the GA-GB step between hold and strobe over +-32 mV, then two decisions back to back at the threshold less 2 mV and more 1 mV | offset_mv, idd_on_ua (over a decision), idd_off_na, dec_delay_ns (FIRE to DEC at 1 mV of overdrive), decisions_right (0, 1 or 2), cpu_s |
 | `logic` | command (`benches/logic.py`, no corners): `trim_search` and its self-checking testbench `benches/logic/trim_search_tb.sv` in Icarus Verilog | failures, x_outputs, cycles |
 

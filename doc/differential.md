@@ -77,7 +77,7 @@ schematic, each with its failure note in `doc/failures.md` ("Bistune-D drawn"):
 | balance in five samples at tt | a third of a code (sigma) | -1.53 to -0.62 codes, sigma 0.44 code, missed |
 | whole search: code found less p | within 2 codes | -1 (tt, ff_cold), 0 (ss_hot), +3 (ss_cold), missed at ss_cold |
 | current while deciding | at most 3 mA | 1.52 (ss_hot) to 2.75 mA (ff_cold) |
-| supply current's rise when the LO starts with EN low | at most 10 uA | 6.35 uA (ff_cold) |
+| supply current's rise when the LO starts with EN low, from LOIN and LOQN high | at most 10 uA | 6.35 uA (ff_cold); from all four LO pins low the rise is larger and fails 10 uA at ff_cold (a start that `lo_idle` does not run) |
 
 The figures are from the CI run of commit 7eb3d00 on a clean clone (extracted, 2026-12-25). Every row but
 the search's code at ss_cold is met; that row and the missed budgets stand in `signoff/pending`. The
@@ -91,8 +91,8 @@ budget there by 0.05 mV.
 
 The start-up search takes one sign decision at each step of a successive approximation: does the input
 loop resonate above or below 2.44 GHz at the code under test? `resonance_detector` answers it. It is part of
-`bistune_diff`, so every row judges the amplifier with the detector in place, and nothing in it switches or
-draws current while EN is low. This is its second form. The first form drove the injection and the quad
+`bistune_diff`, so every row judges the amplifier with the detector in place. While EN is low none of its
+drive nodes switches, and with its LO pins low it draws no current. This is its second form. The first form drove the injection and the quad
 from two chains of four gates each, whose mismatch moved the decision by codes; its record is kept in
 `doc/search_method.md`.
 
@@ -140,7 +140,7 @@ the bit. It is valid about 1.6 ns after STROBE rises (`comparator`, ss_hot) and 
 | balance in the five samples at tt | a third of a code from nominal (sigma) | -1.13 to -0.78 codes, against -0.92 nominal (`decide`) |
 | one code's signal at the comparator's input (GA - GB, from hold to strobe) | four times the comparator's offset | 8.2 mV (ss_hot) to 92.8 mV (ff_cold) |
 | comparator's own offset, sigma over 30 samples | a quarter of the smallest code's signal (2.0 mV) | 0.63 mV at tt, 0.83 mV at ss_hot (30 samples each; worst sample -2.01 mV, ss_hot) (`comparator`) |
-| supply current's rise when the radio's LO starts with EN low | at most 10 uA | 5.52 uA, ff_cold; 3.30 uA at tt (`lo_idle`) |
+| supply current's rise when the radio's LO starts with EN low, from LOIN and LOQN high | at most 10 uA | 5.52 uA, ff_cold; 3.30 uA at tt (`lo_idle`) |
 | current while deciding | at most 3 mA | 1.55 (ss_hot) to 2.59 mA (ff_cold) (`decide`) |
 | whole search from power-up: code found less p | within 2 codes | -2 (tt), -1 (ss_hot, ff_cold), 0 (ss_cold) (`search`) |
 | decision time | two CLK cycles | two CLK cycles, after one discarded start cycle |
@@ -154,9 +154,11 @@ in `doc/search_method.md`, "Decisions of the resonance detector"; `make lo-timin
 in the design review, R52 and R53.
 
 Off, the detector adds 1.70 fF at each gate, 266 fF at each source and 0.013 dB of NF (1.452 dB with it), and
-draws no current, at tt and code 7, against aims of 10 fF and 0.1 dB (schematic, `signoff sim study/search.toml
-detector_load --corner tt` on commit 078ca18, whose netlists equal 2544289's; the first form added 1.05 fF and
-0.016 dB). While the radio's LO runs with EN low nothing behind its LO pins switches.
+draws no current with the LO pins low, at tt and code 7, against aims of 10 fF and 0.1 dB (schematic, `signoff
+sim study/search.toml detector_load --corner tt` on commit 078ca18, whose netlists equal 2544289's; the first
+form added 1.05 fF and 0.016 dB). With EN low, each lo_drive whose LO pin is high draws a static current
+through its stack's pull-down. While the radio's LO runs with EN low no drive node switches; the input devices
+of each lo_drive follow the LO.
 
 One point is open from reading the netlist: the gates of the B switches are driven from CHOP's first inverter
 and those of the A switches from its second, so at CHOP's rising edge the B switches close about one gate

@@ -201,14 +201,12 @@ variant started beside it at a lower priority (four of them ran out of their tim
 minutes (the schematic's CI run of 2544289 took 43 minutes 2 seconds). No row leaves CI for time (design
 review R51); the miss stands in `signoff/pending`. The run of 0174ab9 ended `SIGNOFF PASS` for `bistune`,
 `bistune_core` and `bistune_diff_core`, and `SIGNOFF OPEN` for `bistune_diff`, whose one failed row (the
-search's code at ss_cold) is listed in `signoff/pending`. The CI run of commit d31f6da on a clean clone with an
-empty HOME (2026-12-26), on the same netlists, found the machine slower: `decide` printed 1252 to 1410 s of CPU
-against 475 to 727 s, and after 101 minutes the four searches and the `decide` runs at ss_hot and ss_cold had
-reached their time-outs of 60 and 30 minutes unfinished, so `signoff/bistune_diff.toml` sets `patience = 2`,
-which doubles every tool's time-out and changes no figure or limit. With it, the CI run of commit cbf3246 on a
-clean clone with an empty HOME took 99 minutes 26 seconds and passed (exit 0; `SIGNOFF PASS` for `bistune`,
-`bistune_core` and `bistune_diff_core`, `SIGNOFF OPEN` for `bistune_diff` on the same row of
-`signoff/pending`); its four searches took 3344 to 3922 s of wall time, against CI's limit of 120 minutes.
+search's code at ss_cold) is listed in `signoff/pending`. On a slower machine the CI run of d31f6da ran out of
+the variant's time-outs (doc/failures.md, "Benches"), so `signoff/bistune_diff.toml` sets `patience = 2`, which
+doubles every tool's time-out. With it, the CI run of commit cbf3246 on a clean clone with an empty HOME took
+99 minutes 26 seconds and passed (exit 0; `SIGNOFF PASS` for `bistune`, `bistune_core` and `bistune_diff_core`,
+`SIGNOFF OPEN` for `bistune_diff` on the same row of `signoff/pending`); its four searches took 3344 to 3922 s
+of wall time.
 
 Each bench's CPU time, user and system, for one run at tt without mismatch: for Bistune, from `/usr/bin/time`
 around `signoff sim CONFIG BENCH --corner tt --samples 0` on the clean clone of commit f225096 (four at a time on

@@ -89,12 +89,12 @@ budget there by 0.05 mV.
 
 ## Start-up search: the resonance detector
 
-The start-up search takes one sign decision at each step of a successive approximation: does the input
-loop resonate above or below 2.44 GHz at the code under test? `resonance_detector` answers it. It is part of
-`bistune_diff`, so every row judges the amplifier with the detector in place. While EN is low none of its
-drive nodes switches, and with its LO pins low it draws no current. This is its second form. The first form drove the injection and the quad
-from two chains of four gates each, whose mismatch moved the decision by codes; its record is kept in
-`doc/search_method.md`.
+The start-up search takes one sign decision at each step of a successive approximation: does the input loop
+resonate above or below 2.44 GHz at the code under test? `resonance_detector` answers it. It is part of
+`bistune_diff`, so every row judges the amplifier with the detector in place. While EN is low none of its drive
+nodes switches, and with its LO pins low it draws no current. This is its second form. The first form drove the
+injection and the quad from two chains of four gates each, whose mismatch moved the decision by codes; its
+record is kept in `doc/search_method.md`.
 
 Each of the radio's four LO phases drives one node through a gate that EN enables (`lo_drive`, a NAND and a
 weak inverter). The LO I drive nodes (dip, din) feed both the injection and the quad, so no gate lies between

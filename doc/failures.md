@@ -146,6 +146,13 @@ the bench's 20 minute time-out and gave no value. `.option rshunt=1e12` found th
 deck slower, so it was not kept. The cause, which nodes stop Newton's method there, is not separated; not
 fixed.
 
+**The whole searches and two decide runs ran out of their time-outs.** The CI run of commit d31f6da on a clean
+clone (2026-12-26, extracted core, the netlists of 0174ab9) failed after 101 minutes: the four searches and the
+`decide` runs at ss_hot and ss_cold were still running at their time-outs of 60 and 30 minutes. The machine was
+slower: `decide` printed 1252 to 1410 s of CPU at tt, ff_cold and the five samples against 475 to 727 s in the
+CI run of 0174ab9. Fix: `patience = 2` in `signoff/bistune_diff.toml`, which doubles every tool's time-out; no
+figure or limit changes. In the CI run of cbf3246 the searches took 3344 to 3922 s of wall time.
+
 ## Model
 
 The first cut of the model took the gate-source branch's resistance at code 0 as R_g and only the
